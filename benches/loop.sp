@@ -1,0 +1,120 @@
+* gopal-argmax winner loop gain, broken at the follower gate of cell 0
+* The macro is assembled here from its leaf blocks because cell 0 needs its follower gate on a node
+* of its own. The break is DC-closed by an inductor and AC-driven through a capacitor.
+
+vdd vdd 0 {vdd}
+ibias 0 ibias 5u
+rbias ibias 0 50Meg
+cbias ibias 0 1p
+
+* BIAS AND REPLICAS
+xbias ibias vbn vbp vcasn ifloor vdd 0 bias_tree
+xreplica vmcg vth vbn vbp vdd 0 replica_stack
+
+* INPUT MIRRORS
+xmirror0 iin0 z0 vcasn vdd 0 input_mirror
+xmirror1 iin1 z1 vcasn vdd 0 input_mirror
+xmirror2 iin2 z2 vcasn vdd 0 input_mirror
+xmirror3 iin3 z3 vcasn vdd 0 input_mirror
+xmirror4 iin4 z4 vcasn vdd 0 input_mirror
+xmirror5 iin5 z5 vcasn vdd 0 input_mirror
+xmirror6 iin6 z6 vcasn vdd 0 input_mirror
+xmirror7 iin7 z7 vcasn vdd 0 input_mirror
+
+* CELLS
+xcell0 z0 zg0 x y vmcg vbn vbp vdd 0 wta_cell
+xcell1 z1 z1 x y vmcg vbn vbp vdd 0 wta_cell
+xcell2 z2 z2 x y vmcg vbn vbp vdd 0 wta_cell
+xcell3 z3 z3 x y vmcg vbn vbp vdd 0 wta_cell
+xcell4 z4 z4 x y vmcg vbn vbp vdd 0 wta_cell
+xcell5 z5 z5 x y vmcg vbn vbp vdd 0 wta_cell
+xcell6 z6 z6 x y vmcg vbn vbp vdd 0 wta_cell
+xcell7 z7 z7 x y vmcg vbn vbp vdd 0 wta_cell
+xcell8 ifloor ifloor x y vmcg vbn vbp vdd 0 wta_cell
+
+* COMPARATOR LOADS
+xcmp0 z0 vth vbn win0 vdd 0 comparator
+xcmp1 z1 vth vbn win1 vdd 0 comparator
+xcmp2 z2 vth vbn win2 vdd 0 comparator
+xcmp3 z3 vth vbn win3 vdd 0 comparator
+xcmp4 z4 vth vbn win4 vdd 0 comparator
+xcmp5 z5 vth vbn win5 vdd 0 comparator
+xcmp6 z6 vth vbn win6 vdd 0 comparator
+xcmp7 z7 vth vbn win7 vdd 0 comparator
+xcmp8 ifloor vth vbn win_floor vdd 0 comparator
+
+* LOOP BREAK
+lbreak z0 zg0 1G
+cbreak zg0 drive 1
+vdrive drive 0 dc 0 ac 1
+
+* MATCH CURRENTS AND SOURCE IMPEDANCE
+i0 iin0 0 10u
+i1 iin1 0 9u
+i2 iin2 0 9u
+i3 iin3 0 9u
+i4 iin4 0 9u
+i5 iin5 0 9u
+i6 iin6 0 9u
+i7 iin7 0 9u
+rsrc0 iin0 0 5Meg
+rsrc1 iin1 0 5Meg
+rsrc2 iin2 0 5Meg
+rsrc3 iin3 0 5Meg
+rsrc4 iin4 0 5Meg
+rsrc5 iin5 0 5Meg
+rsrc6 iin6 0 5Meg
+rsrc7 iin7 0 5Meg
+csrc0 iin0 0 0.5p
+csrc1 iin1 0 0.5p
+csrc2 iin2 0 0.5p
+csrc3 iin3 0 0.5p
+csrc4 iin4 0 0.5p
+csrc5 iin5 0 0.5p
+csrc6 iin6 0 0.5p
+csrc7 iin7 0 0.5p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(z0) v(zg0)
+
+* winner at 10 uA, the others at 9 uA
+ac dec 20 10 1G
+let loop_gain = -v(z0) / v(zg0)
+let loop_mag = mag(loop_gain)
+let loop_phase = 180 / pi * cph(loop_gain)
+wrdata loop_main.txt loop_mag loop_phase
+
+* winner at 2 uA, the others at 1.8 uA
+alter i0 2u
+alter i1 1.8u
+alter i2 1.8u
+alter i3 1.8u
+alter i4 1.8u
+alter i5 1.8u
+alter i6 1.8u
+alter i7 1.8u
+ac dec 20 10 1G
+let loop_gain = -v(z0) / v(zg0)
+let loop_mag = mag(loop_gain)
+let loop_phase = 180 / pi * cph(loop_gain)
+wrdata loop_low_current.txt loop_mag loop_phase
+
+* winner at 10 uA, the others 1 percent below
+alter i0 10u
+alter i1 9.9u
+alter i2 9.9u
+alter i3 9.9u
+alter i4 9.9u
+alter i5 9.9u
+alter i6 9.9u
+alter i7 9.9u
+ac dec 20 10 1G
+let loop_gain = -v(z0) / v(zg0)
+let loop_mag = mag(loop_gain)
+let loop_phase = 180 / pi * cph(loop_gain)
+wrdata loop_close_losers.txt loop_mag loop_phase
+.endc
+.end

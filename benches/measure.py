@@ -1,0 +1,299 @@
+#!/usr/bin/env python3
+
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# TABLES
+
+def read_table(path):
+    """Read a wrdata table written with wr_vecnames and wr_singlescale."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number") from None
+    if not header or not rows:
+        raise MeasureError(f"{path}: empty")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: nan or inf in the data")
+    table = {}
+    for index, name in enumerate(header):
+        table[name.lower()] = data[:, index]
+    return table
+
+
+def column(table, name):
+    try:
+        return table[name.lower()]
+    except KeyError:
+        raise MeasureError(f"column {name} missing") from None
+
+
+def constant(table, name):
+    values = column(table, name)
+    return float(values[0])
+
+
+# WAVEFORM MEASURES
+
+def crossing_time(time, wave, threshold, index):
+    """Linear crossing time between samples index and index + 1."""
+    v0 = wave[index] - threshold[index]
+    v1 = wave[index + 1] - threshold[index + 1]
+    if v1 == v0:
+        return float(time[index + 1])
+    return float(time[index] + (time[index + 1] - time[index]) * (-v0) / (v1 - v0))
+
+
+def settle_time(time, wave, threshold, start):
+    """Final logic state and the last crossing into it after start (None if none after start)."""
+    state = wave > threshold
+    final = bool(state[-1])
+    differs = np.nonzero(state != final)[0]
+    differs = differs[time[differs] >= start] if len(differs) else differs
+    if len(differs) == 0:
+        return final, None
+    return final, crossing_time(time, wave, threshold, int(differs[-1]))
+
+
+def count_crossings(time, wave, threshold, start, stop):
+    keep = (time >= start) & (time <= stop)
+    state = (wave > threshold)[keep]
+    return int(np.count_nonzero(state[1:] != state[:-1]))
+
+
+def sample(time, wave, at):
+    if at < time[0] or at > time[-1]:
+        raise MeasureError(f"time {at} outside the record")
+    return float(np.interp(at, time, wave))
+
+
+def zero_crossing(x, y):
+    """The one place where y changes sign; several or none is an error."""
+    positive = y > 0
+    changes = np.nonzero(positive[1:] != positive[:-1])[0]
+    if len(changes) == 0:
+        raise MeasureError("no crossing in the sweep")
+    if len(changes) > 1:
+        raise MeasureError(f"{len(changes)} crossings in the sweep")
+    index = int(changes[0])
+    if y[index + 1] == y[index]:
+        return float(x[index + 1])
+    return float(x[index] - y[index] * (x[index + 1] - x[index]) / (y[index + 1] - y[index]))
+
+
+def phase_margin(frequency, magnitude, phase_deg):
+    """Phase margin and unity-gain frequency of a loop gain with positive DC gain."""
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain below 1 at the lowest frequency")
+    below = np.nonzero(magnitude <= 1)[0]
+    if len(below) == 0:
+        raise MeasureError("loop gain never falls to 1")
+    index = int(below[0]) - 1
+    log_f = np.log10(frequency[index:index + 2])
+    log_m = np.log10(magnitude[index:index + 2])
+    fraction = -log_m[0] / (log_m[1] - log_m[0])
+    unity = 10 ** (log_f[0] + fraction * (log_f[1] - log_f[0]))
+    phase = phase_deg[index] + fraction * (phase_deg[index + 1] - phase_deg[index])
+    return 180.0 + float(phase), float(unity)
+
+
+def word(values, threshold):
+    return [bool(value > threshold) for value in values]
+
+
+def one_hot(position, width=9):
+    return [bit == position for bit in range(width)]
+
+
+# BENCHES
+
+WINNER_COLUMNS = [f"win{i}" for i in range(8)] + ["win_floor"]
+
+
+def decision(folder):
+    table = read_table(os.path.join(folder, "decision.txt"))
+    time = column(table, "time")
+    threshold = column(table, "vdd") / 2
+    start = constant(table, "t_mid")
+    if time[-1] - start < 15e-6:
+        raise MeasureError("record ends less than 15 us after the step")
+    finals, lasts = [], []
+    for name in WINNER_COLUMNS:
+        final, last = settle_time(time, column(table, name), threshold, start)
+        finals.append(final)
+        lasts.append(last)
+    if finals != one_hot(7):
+        raise MeasureError(f"final word {bits(finals)} is not cell 7 alone")
+    if lasts[7] is None:
+        raise MeasureError("cell 7 did not change after the step")
+    return {"winner": 7, "time_us": (max(t for t in lasts if t is not None) - start) * 1e6}
+
+
+def levels(table):
+    """Headroom of a settled lone winner (cell 7 leading by 1 percent)."""
+    value = {name: constant(table, name) for name in ("vdd", "x", "y", "z7", "vth", "vmcg", "vcasn", "pin7")}
+    return {
+        "x_v": value["x"],
+        "y_v": value["y"],
+        "z_winner_v": value["z7"],
+        "mp2_vsd_v": value["vdd"] - value["z7"],
+        "pin_v": value["pin7"],
+        "vmcg_v": value["vmcg"],
+        "vcasn_v": value["vcasn"],
+    }
+
+
+def psr(folder):
+    table = read_table(os.path.join(folder, "psr.txt"))
+    time = column(table, "time")
+    threshold = column(table, "vdd") / 2
+    start = constant(table, "t_square")
+    if time[-1] - start < 5e-6:
+        raise MeasureError("record ends less than 5 us after the square starts")
+    settled = word([sample(time, column(table, name), start) for name in WINNER_COLUMNS],
+                   sample(time, threshold, start))
+    count = 0 if settled == one_hot(7) else 1
+    for name in WINNER_COLUMNS:
+        count += count_crossings(time, column(table, name), threshold, start, time[-1])
+    return {"false_transitions": count}
+
+
+FUNCTION_BITS = [f"one_hot{i}" for i in range(8)] + [f"index{i}" for i in range(3)]
+
+
+def function(folder):
+    table = read_table(os.path.join(folder, "function.txt"))
+    time = column(table, "time")
+    threshold = column(table, "vccd") / 2
+    check = column(table, "check")
+    marks = np.nonzero((check[1:] > 0.5) & (check[:-1] <= 0.5))[0] + 1
+    expected_count = int(round(constant(table, "checks")))
+    if len(marks) != expected_count:
+        raise MeasureError(f"{len(marks)} check marks, {expected_count} expected")
+    errors = 0
+    for mark in marks:
+        at = float(time[mark])
+        code = int(round(sample(time, column(table, "expected"), at)))
+        got = {name: sample(time, column(table, name), at) > sample(time, threshold, at)
+               for name in FUNCTION_BITS + ["valid", "none", "multi"]}
+        one_hot_got = sum(got[f"one_hot{i}"] << i for i in range(8))
+        index_got = sum(got[f"index{i}"] << i for i in range(3))
+        flags_got = got["valid"] | got["none"] << 1 | got["multi"] << 2
+        errors += one_hot_got != code & 0xFF
+        errors += index_got != (code >> 8) & 0x7
+        errors += flags_got != (code >> 11) & 0x7
+    return {"errors": errors}
+
+
+def resolve(folder):
+    figures = {}
+    margins = []
+    for lead in ("1pct", "0p5pct"):
+        wrong = 0
+        for cell in range(8):
+            table = read_table(os.path.join(folder, f"resolve_{lead}_{cell}.txt"))
+            threshold = constant(table, "vdd") / 2
+            outputs = word([constant(table, name) for name in WINNER_COLUMNS], threshold)
+            wrong += outputs != one_hot(cell)
+            if lead == "1pct":
+                vth = constant(table, "vth")
+                z = [constant(table, f"z{i}") for i in range(9)]
+                loser = max(z[i] for i in range(9) if i != cell)
+                margins.append(min(z[cell] - vth, vth - loser) * 1e3)
+        figures[f"wrong_{lead}"] = wrong
+    figures["margin_mv"] = min(margins)
+    figures.update(levels(read_table(os.path.join(folder, "resolve_1pct_7.txt"))))
+    return figures
+
+
+def offset(folder):
+    table = read_table(os.path.join(folder, "offset.txt"))
+    lead = column(table, "lead_pct")
+    difference = column(table, "z3") - column(table, "z4")
+    return {"pair_pct": zero_crossing(lead, difference)}
+
+
+def loop(folder):
+    figures = {}
+    names = {"main": "phase_margin_deg", "low_current": "pm_2ua_deg", "close_losers": "pm_1pct_deg"}
+    for case, name in names.items():
+        table = read_table(os.path.join(folder, f"loop_{case}.txt"))
+        margin, unity = phase_margin(column(table, "frequency"), column(table, "loop_mag"),
+                                     column(table, "loop_phase"))
+        figures[name] = margin
+        if case == "main":
+            figures["unity_gain_khz"] = unity / 1e3
+            figures["dc_gain_db"] = 20 * math.log10(float(column(table, "loop_mag")[0]))
+    return figures
+
+
+def bias(folder):
+    table = read_table(os.path.join(folder, "bias.txt"))
+    time = column(table, "time")
+    start, stop = constant(table, "t_from"), constant(table, "t_to")
+    if start < time[0] or stop > time[-1] or stop - start < 9.999e-6:
+        raise MeasureError("averaging window not inside the record or under 10 us")
+    keep = (time >= start) & (time <= stop)
+
+    def average(name):
+        return float(np.trapezoid(column(table, name)[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+
+    supply = -average("i_vdd")
+    inputs = sum(average(f"i_pin{i}") for i in range(8))
+    if inputs <= 0:
+        raise MeasureError("summed input current is not positive")
+    return {"current_ua": (supply - 2 * inputs) * 1e6}
+
+
+def bits(values):
+    return "".join("1" if value else "0" for value in reversed(values))
+
+
+BENCHES = {
+    "decision": decision,
+    "psr": psr,
+    "function": function,
+    "resolve": resolve,
+    "offset": offset,
+    "loop": loop,
+    "bias": bias,
+}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}} [folder]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"{argv[1]}: measure failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,43 @@
+* WTA CORE
+.subckt wta_core IIN0 IIN1 IIN2 IIN3 IIN4 IIN5 IIN6 IIN7 Z0 Z1 Z2 Z3 Z4 Z5 Z6 Z7 Z8
++ X Y VMCG VBN VBP VCASN IFLOOR VDD VSS
+
+* INPUT MIRRORS
+XMIR0 IIN0 Z0 VCASN VDD VSS input_mirror
+XMIR1 IIN1 Z1 VCASN VDD VSS input_mirror
+XMIR2 IIN2 Z2 VCASN VDD VSS input_mirror
+XMIR3 IIN3 Z3 VCASN VDD VSS input_mirror
+XMIR4 IIN4 Z4 VCASN VDD VSS input_mirror
+XMIR5 IIN5 Z5 VCASN VDD VSS input_mirror
+XMIR6 IIN6 Z6 VCASN VDD VSS input_mirror
+XMIR7 IIN7 Z7 VCASN VDD VSS input_mirror
+
+* CELLS
+XCELL0 Z0 Z0 X Y VMCG VBN VBP VDD VSS wta_cell
+XCELL1 Z1 Z1 X Y VMCG VBN VBP VDD VSS wta_cell
+XCELL2 Z2 Z2 X Y VMCG VBN VBP VDD VSS wta_cell
+XCELL3 Z3 Z3 X Y VMCG VBN VBP VDD VSS wta_cell
+XCELL4 Z4 Z4 X Y VMCG VBN VBP VDD VSS wta_cell
+XCELL5 Z5 Z5 X Y VMCG VBN VBP VDD VSS wta_cell
+XCELL6 Z6 Z6 X Y VMCG VBN VBP VDD VSS wta_cell
+XCELL7 Z7 Z7 X Y VMCG VBN VBP VDD VSS wta_cell
+XCELL8 Z8 Z8 X Y VMCG VBN VBP VDD VSS wta_cell
+
+* FLOOR CELL INPUT
+* SPICE cannot give one net two port names, so a 0 V source joins IFLOOR to Z8.
+VFLOOR IFLOOR Z8 0
+
+* WIRE LOADS
+* Estimated routing capacitance until the core is drawn and extracted.
+CWX X VSS 60f
+CWY Y VSS 60f
+CWZ0 Z0 VSS 20f
+CWZ1 Z1 VSS 20f
+CWZ2 Z2 VSS 20f
+CWZ3 Z3 VSS 20f
+CWZ4 Z4 VSS 20f
+CWZ5 Z5 VSS 20f
+CWZ6 Z6 VSS 20f
+CWZ7 Z7 VSS 20f
+CWZ8 Z8 VSS 20f
+.ends

@@ -1,0 +1,253 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+WINNERS = measure.WINNER_COLUMNS
+
+
+def write(folder, name, columns):
+    names = list(columns)
+    length = max(np.size(value) for value in columns.values())
+    data = np.column_stack([np.broadcast_to(np.asarray(columns[n], dtype=float), (length,)) for n in names])
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in data:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def ramp(time, start, stop, low, high):
+    return np.interp(time, [start, stop], [low, high])
+
+
+# TABLES
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.decision(str(tmp_path))
+
+
+def test_garbled_table_fails(tmp_path):
+    (tmp_path / "offset.txt").write_text("lead_pct z3 z4\n0 1 2\n1 2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.offset(str(tmp_path))
+    (tmp_path / "offset.txt").write_text("lead_pct z3 z4\n0 1 x\n")
+    with pytest.raises(measure.MeasureError):
+        measure.offset(str(tmp_path))
+
+
+def test_nan_fails(tmp_path):
+    (tmp_path / "offset.txt").write_text("lead_pct z3 z4\n0 1 nan\n1 2 1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.offset(str(tmp_path))
+
+
+def test_cli_fails_on_missing_data(tmp_path):
+    assert measure.main(["measure.py", "psr", str(tmp_path)]) == 1
+    assert measure.main(["measure.py", "nobench", str(tmp_path)]) == 2
+
+
+# DECISION
+
+def decision_case(tmp_path, fall_at, rise_at, stop=22e-6):
+    time = np.linspace(0, stop, 22001)
+    columns = {"time": time, "vdd": 1.8, "t_mid": 2e-6}
+    for cell in range(7):
+        columns[f"win{cell}"] = ramp(time, fall_at[cell], fall_at[cell] + 10e-9, 1.8, 0.0)
+    columns["win7"] = ramp(time, rise_at, rise_at + 10e-9, 0.0, 1.8)
+    columns["win_floor"] = np.zeros_like(time)
+    write(str(tmp_path), "decision.txt", columns)
+
+
+def test_decision_takes_the_last_output(tmp_path):
+    decision_case(tmp_path, [3e-6, 4.5e-6, 3e-6, 3e-6, 3e-6, 3e-6, 3e-6], 2.5e-6)
+    figure = measure.decision(str(tmp_path))["time_us"]
+    assert figure == pytest.approx(2.505, abs=0.01)
+
+
+def test_decision_last_output_in_either_order(tmp_path):
+    decision_case(tmp_path, [3e-6] * 7, 6e-6)
+    assert measure.decision(str(tmp_path))["time_us"] == pytest.approx(4.005, abs=0.01)
+
+
+def test_decision_fails_when_an_old_leader_stays_high(tmp_path):
+    decision_case(tmp_path, [3e-6, 3e-6, 30e-6, 3e-6, 3e-6, 3e-6, 3e-6], 2.5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.decision(str(tmp_path))
+
+
+def test_decision_fails_on_a_short_record(tmp_path):
+    decision_case(tmp_path, [3e-6] * 7, 2.5e-6, stop=10e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.decision(str(tmp_path))
+
+
+# PSR
+
+def psr_case(tmp_path, glitch_cell=None, wrong_start=False):
+    time = np.linspace(0, 8e-6, 8001)
+    columns = {"time": time, "vdd": 1.8, "t_square": 2e-6}
+    for name in WINNERS:
+        columns[name] = np.zeros_like(time)
+    columns["win7"] = np.full_like(time, 1.8)
+    if wrong_start:
+        columns["win3"] = np.where(time < 2.5e-6, 1.8, 0.0)
+    if glitch_cell is not None:
+        columns[glitch_cell] = np.where((time > 4e-6) & (time < 4.01e-6), 1.8 - columns[glitch_cell], columns[glitch_cell])
+    write(str(tmp_path), "psr.txt", columns)
+
+
+def test_psr_clean(tmp_path):
+    psr_case(tmp_path)
+    assert measure.psr(str(tmp_path))["false_transitions"] == 0
+
+
+def test_psr_counts_a_glitch_as_two(tmp_path):
+    psr_case(tmp_path, glitch_cell="win7")
+    assert measure.psr(str(tmp_path))["false_transitions"] == 2
+    psr_case(tmp_path, glitch_cell="win2")
+    assert measure.psr(str(tmp_path))["false_transitions"] == 2
+
+
+def test_psr_counts_a_wrong_start(tmp_path):
+    psr_case(tmp_path, wrong_start=True)
+    assert measure.psr(str(tmp_path))["false_transitions"] == 2
+
+
+# FUNCTION
+
+def function_case(tmp_path, flip=None):
+    time = np.linspace(0, 4e-6, 4001)
+    expected = np.where(time < 2e-6, 0x800 | 0x100 * 3 | 0x08, 0x1000)
+    columns = {"time": time, "vccd": 1.8, "checks": 2, "expected": expected}
+    columns["check"] = np.where(((time > 1.5e-6) & (time < 1.6e-6)) | ((time > 3.5e-6) & (time < 3.6e-6)), 1.0, 0.0)
+    for bit in range(8):
+        columns[f"one_hot{bit}"] = np.where((time < 2e-6) & (bit == 3), 1.8, 0.0)
+    for bit in range(3):
+        columns[f"index{bit}"] = np.where((time < 2e-6) & (bit in (0, 1)), 1.8, 0.0)
+    columns["valid"] = np.where(time < 2e-6, 1.8, 0.0)
+    columns["none"] = np.where(time < 2e-6, 0.0, 1.8)
+    columns["multi"] = np.zeros_like(time)
+    if flip:
+        columns[flip] = np.where(time > 3e-6, 1.8 - columns[flip], columns[flip])
+    write(str(tmp_path), "function.txt", columns)
+
+
+def test_function_clean(tmp_path):
+    function_case(tmp_path)
+    assert measure.function(str(tmp_path))["errors"] == 0
+
+
+@pytest.mark.parametrize("flip", ["one_hot5", "index2", "multi", "none"])
+def test_function_counts_each_wrong_field(tmp_path, flip):
+    function_case(tmp_path, flip)
+    assert measure.function(str(tmp_path))["errors"] == 1
+
+
+# RESOLVE
+
+def resolve_case(tmp_path, wrong=(), low_margin=None):
+    for lead in ("1pct", "0p5pct"):
+        for cell in range(8):
+            columns = {"vdd": [1.8], "vth": [0.80], "x": [0.2], "y": [0.7], "vmcg": [0.7],
+                       "vcasn": [0.9], "pin7": [0.25]}
+            for index in range(9):
+                columns[f"z{index}"] = [0.90 if index == cell else 0.60]
+                columns[WINNERS[index]] = [1.8 if index == cell else 0.0]
+            if (lead, cell) in wrong:
+                columns[WINNERS[(cell + 1) % 8]] = [1.8]
+            if low_margin == (lead, cell):
+                columns[f"z{(cell + 2) % 9}"] = [0.78]
+            write(str(tmp_path), f"resolve_{lead}_{cell}.txt", columns)
+
+
+def test_resolve_counts_wrong_words(tmp_path):
+    resolve_case(tmp_path, wrong=[("1pct", 2), ("0p5pct", 5), ("0p5pct", 6)])
+    figures = measure.resolve(str(tmp_path))
+    assert figures["wrong_1pct"] == 1
+    assert figures["wrong_0p5pct"] == 2
+    assert figures["margin_mv"] == pytest.approx(100)
+    assert figures["mp2_vsd_v"] == pytest.approx(0.9)
+
+
+def test_resolve_margin_takes_the_worst_in_either_order(tmp_path):
+    resolve_case(tmp_path, low_margin=("1pct", 0))
+    assert measure.resolve(str(tmp_path))["margin_mv"] == pytest.approx(20)
+    resolve_case(tmp_path, low_margin=("1pct", 7))
+    assert measure.resolve(str(tmp_path))["margin_mv"] == pytest.approx(20)
+
+
+def test_resolve_fails_on_a_missing_case(tmp_path):
+    resolve_case(tmp_path)
+    os.remove(tmp_path / "resolve_1pct_4.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.resolve(str(tmp_path))
+
+
+# OFFSET
+
+@pytest.mark.parametrize("trade", [-1.3, 0.7])
+def test_offset_finds_the_trade_point(tmp_path, trade):
+    lead = np.linspace(-8, 8, 321)
+    write(str(tmp_path), "offset.txt", {"lead_pct": lead, "z3": 0.5 + 0.05 * np.tanh(lead - trade), "z4": 0.5})
+    assert measure.offset(str(tmp_path))["pair_pct"] == pytest.approx(trade, abs=0.01)
+
+
+def test_offset_fails_without_a_crossing(tmp_path):
+    lead = np.linspace(-8, 8, 321)
+    write(str(tmp_path), "offset.txt", {"lead_pct": lead, "z3": 0.6, "z4": 0.5})
+    with pytest.raises(measure.MeasureError):
+        measure.offset(str(tmp_path))
+
+
+# LOOP
+
+def loop_case(tmp_path, name, gain, pole1, pole2):
+    frequency = np.logspace(0, 9, 901)
+    transfer = gain / ((1 + 1j * frequency / pole1) * (1 + 1j * frequency / pole2))
+    write(str(tmp_path), f"loop_{name}.txt", {"frequency": frequency, "loop_mag": np.abs(transfer),
+                                               "loop_phase": np.degrees(np.unwrap(np.angle(transfer)))})
+
+
+def test_loop_two_pole_margin(tmp_path):
+    # unity gain at the second pole gives 45 degrees
+    loop_case(tmp_path, "main", 1e4 * np.sqrt(2), 1e2, 1e6)
+    loop_case(tmp_path, "low_current", 1e4, 1e2, 1e7)
+    loop_case(tmp_path, "close_losers", 1e4, 1e2, 1e5)
+    figures = measure.loop(str(tmp_path))
+    assert figures["phase_margin_deg"] == pytest.approx(45, abs=1)
+    assert figures["unity_gain_khz"] == pytest.approx(1e3, rel=0.05)
+    assert figures["pm_2ua_deg"] > 80
+    assert figures["pm_1pct_deg"] < 25
+
+
+def test_loop_fails_without_unity_gain(tmp_path):
+    for name in ("main", "low_current", "close_losers"):
+        loop_case(tmp_path, name, 0.5, 1e2, 1e6)
+    with pytest.raises(measure.MeasureError):
+        measure.loop(str(tmp_path))
+
+
+# BIAS
+
+def test_bias_subtracts_twice_the_inputs(tmp_path):
+    time = np.linspace(0, 20e-6, 2001)
+    columns = {"time": time, "t_from": 5e-6, "t_to": 15e-6, "i_vdd": -(2 * 81e-6 + 50e-6)}
+    for pin in range(8):
+        columns[f"i_pin{pin}"] = 11e-6 if pin == 0 else 10e-6
+    write(str(tmp_path), "bias.txt", columns)
+    assert measure.bias(str(tmp_path))["current_ua"] == pytest.approx(50, abs=0.01)
+
+
+def test_bias_fails_on_a_short_window(tmp_path):
+    time = np.linspace(0, 20e-6, 2001)
+    columns = {"time": time, "t_from": 5e-6, "t_to": 8e-6, "i_vdd": -1e-4}
+    for pin in range(8):
+        columns[f"i_pin{pin}"] = 10e-6
+    write(str(tmp_path), "bias.txt", columns)
+    with pytest.raises(measure.MeasureError):
+        measure.bias(str(tmp_path))
