@@ -39,7 +39,7 @@ cosim: $(COSIM)
 
 $(COSIM): rtl/wta_decode.sv benches/wta_decode_cosim.sv
 	@mkdir -p build/cosim
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -s wta_decode_cosim -o $@ $^
 
 # SIMULATION
 sim: all

@@ -179,6 +179,7 @@ def psr(folder):
 
 
 FUNCTION_BITS = [f"one_hot{i}" for i in range(8)] + [f"index{i}" for i in range(3)]
+ONE_HOT_OPEN = 1 << 14  # expected-word flag: the case leaves ONE_HOT open, flags and index are still judged
 
 
 def function(folder):
@@ -199,7 +200,8 @@ def function(folder):
         one_hot_got = sum(got[f"one_hot{i}"] << i for i in range(8))
         index_got = sum(got[f"index{i}"] << i for i in range(3))
         flags_got = got["valid"] | got["none"] << 1 | got["multi"] << 2
-        errors += one_hot_got != code & 0xFF
+        if not code & ONE_HOT_OPEN:
+            errors += one_hot_got != code & 0xFF
         errors += index_got != (code >> 8) & 0x7
         errors += flags_got != (code >> 11) & 0x7
     return {"errors": errors}

@@ -1,5 +1,5 @@
-* WTA CORE
-.subckt wta_core IIN0 IIN1 IIN2 IIN3 IIN4 IIN5 IIN6 IIN7 Z0 Z1 Z2 Z3 Z4 Z5 Z6 Z7 Z8
+* The floor cell's z is the port IFLOOR, fed by the bias tree.
+.subckt wta_core IIN0 IIN1 IIN2 IIN3 IIN4 IIN5 IIN6 IIN7 Z0 Z1 Z2 Z3 Z4 Z5 Z6 Z7
 + X Y VMCG VBN VBP VCASN IFLOOR VDD VSS
 
 * INPUT MIRRORS
@@ -21,11 +21,7 @@ XCELL4 Z4 Z4 X Y VMCG VBN VBP VDD VSS wta_cell
 XCELL5 Z5 Z5 X Y VMCG VBN VBP VDD VSS wta_cell
 XCELL6 Z6 Z6 X Y VMCG VBN VBP VDD VSS wta_cell
 XCELL7 Z7 Z7 X Y VMCG VBN VBP VDD VSS wta_cell
-XCELL8 Z8 Z8 X Y VMCG VBN VBP VDD VSS wta_cell
-
-* FLOOR CELL INPUT
-* SPICE cannot give one net two port names, so a 0 V source joins IFLOOR to Z8.
-VFLOOR IFLOOR Z8 0
+XCELL8 IFLOOR IFLOOR X Y VMCG VBN VBP VDD VSS wta_cell
 
 * WIRE LOADS
 * Estimated routing capacitance until the core is drawn and extracted.
@@ -39,5 +35,5 @@ CWZ4 Z4 VSS 20f
 CWZ5 Z5 VSS 20f
 CWZ6 Z6 VSS 20f
 CWZ7 Z7 VSS 20f
-CWZ8 Z8 VSS 20f
+CWZ8 IFLOOR VSS 20f
 .ends

@@ -3,10 +3,10 @@
 
 * CORE
 xcore IIN0 IIN1 IIN2 IIN3 IIN4 IIN5 IIN6 IIN7
-+ Z0 Z1 Z2 Z3 Z4 Z5 Z6 Z7 Z8 X Y VMCG VBN VBP VCASN IFLOOR VDD VSS wta_core
++ Z0 Z1 Z2 Z3 Z4 Z5 Z6 Z7 X Y VMCG VBN VBP VCASN Z8 VDD VSS wta_core
 
 * BIAS AND REPLICAS
-xbias IBIAS VBN VBP VCASN IFLOOR VDD VSS bias_tree
+xbias IBIAS VBN VBP VCASN Z8 VDD VSS bias_tree
 xreplica VMCG VTH VBN VBP VDD VSS replica_stack
 
 * COMPARATORS

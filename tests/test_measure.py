@@ -120,9 +120,10 @@ def test_psr_counts_a_wrong_start(tmp_path):
 
 # FUNCTION
 
-def function_case(tmp_path, flip=None):
+def function_case(tmp_path, flip=None, open_word=False):
     time = np.linspace(0, 4e-6, 4001)
-    expected = np.where(time < 2e-6, 0x800 | 0x100 * 3 | 0x08, 0x1000)
+    second = 0x1000 | (measure.ONE_HOT_OPEN if open_word else 0)
+    expected = np.where(time < 2e-6, 0x800 | 0x100 * 3 | 0x08, second)
     columns = {"time": time, "vccd": 1.8, "checks": 2, "expected": expected}
     columns["check"] = np.where(((time > 1.5e-6) & (time < 1.6e-6)) | ((time > 3.5e-6) & (time < 3.6e-6)), 1.0, 0.0)
     for bit in range(8):
@@ -251,3 +252,10 @@ def test_bias_fails_on_a_short_window(tmp_path):
     write(str(tmp_path), "bias.txt", columns)
     with pytest.raises(measure.MeasureError):
         measure.bias(str(tmp_path))
+
+
+def test_function_open_word_still_judges_flags(tmp_path):
+    function_case(tmp_path, "one_hot5", open_word=True)
+    assert measure.function(str(tmp_path))["errors"] == 0
+    function_case(tmp_path, "multi", open_word=True)
+    assert measure.function(str(tmp_path))["errors"] == 1
