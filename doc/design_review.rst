@@ -21,14 +21,14 @@ ff_hot, in the run named in the README's results table.
      - blocks function rows
      - A ninth floor cell takes a fixed 1 uA from the bias tree and has its own comparator. NONE is its
        bit with no input bit set.
-     - function bench, slot "no input" at every corner. RESULT_R1
+     - function bench, slot "no input" at every corner. NONE read correctly at every corner (function.errors 0).
    * - R2
      - A 1% hand-over settles about three times slower than the 9 to 11 uA step, so fixed windows in the
        resolve and psr benches would score true settling as wrong words or false transitions.
      - blocks winner_1pct, supply_square at ss_cold
      - resolve settles each case by an operating point. psr applies its 2% lead from the start and starts
        the square 2 us after a settled operating point, counting a wrong word at that instant as a miss.
-     - resolve and psr benches at every corner. RESULT_R2
+     - resolve and psr benches at every corner. winner_1pct 0 wrong words and supply_square 0 false transitions at every corner.
    * - R3
      - The plan took the PMOS threshold as 0.7 V at ss_cold. The kit's pfet_01v8 needs 1.44 V of VSG at
        10 uA (W/L 10/4, ss, -20 C), so the input stack and the comparator load did not fit in 1.5 V.
@@ -36,20 +36,20 @@ ff_hot, in the run named in the README's results table.
      - Budgets redone from one-device runs. Wide PMOS in weak or moderate inversion, x near 0.2 V, pins
        at 0.15 V or more, comparator load at VSG of 1.2 V or less.
      - decision bench prints x, y, the winner's z, its lead over VTH, the VSD of MP2 and the pin voltage
-       at each corner. RESULT_R3
+       at each corner. At ss_cold a settled lone winner has x at 0.28 V, z at 1.07 V, 0.43 V across MP2 and the pin at 0.24 V. The pin at 20 uA is not printed by a bench yet.
    * - R4
      - The plan's PMOS mismatch constant was low (5 against 5.86 mV um). With 40 um2 mirrors the
        cell-to-cell sigma comes to about 1.45% against 1.5%.
      - blocks offset_sigma
      - Mirror PMOS near 275 um2 each, M1 near 50 um2, design target 1.1% sigma.
-     - offset bench, 40 samples at tt. RESULT_R4
+     - offset bench, 40 samples at tt. 0.94% sigma at tt. Mirror PMOS grew to 480 um2 each because 275 um2 gave 1.38% at ss_cold.
    * - R5
      - With Cc from y to every z, the second pole over the unity-gain frequency stays under gm1/(8 G1)
        whatever Cc is. The reference's 4:1 split of the tail gives G1 above gm1 and the loop oscillates.
      - blocks loop_phase_margin
      - IbCG of a few tens of nA a cell so that G1 stays near gm1/12, Cc of 1 pF or less.
      - loop bench at every corner, also printing the margin at 2 uA and with the losers 1% below.
-       RESULT_R5
+       84 to 101 deg at 10 uA, 71 deg or more at 2 uA. A series resistor with each Cc and IbCG of 60 nA were needed.
    * - R6
      - Breaking the loop at M1_0's gate leaves the loop through z_0, M2_0, x, MCG, y and Cc_0 closed.
      - blocks loop_phase_margin
@@ -61,7 +61,7 @@ ff_hot, in the run named in the README's results table.
        about 2.5 us per pF at ss_cold.
      - degrades decision_time
      - Cc of 1 pF or less. The model's old leaders fall at the summed IbCG over their Cc.
-     - decision bench at every corner. RESULT_R7
+     - decision bench at every corner. 0.93 to 1.39 us. Large hand-overs (every input removed) take about 12 us at ss_cold, so the function bench uses SETTLE of 150 cycles.
    * - R8
      - The settling counter held at zero while idle, so VALID rose after reset without START, SETTLE of 0
        never fired, and synchroniser flops without reset put X on ONE_HOT.
@@ -75,19 +75,19 @@ ff_hot, in the run named in the README's results table.
        VTH plus offset.
      - stretch row only
      - None for now. R_z of 4 Mohm or more would be needed.
-     - resolve bench, winner_0p5pct (stretch). RESULT_R9
+     - resolve bench, winner_0p5pct (stretch). 0 wrong words at 0.5% at tt (stretch, printed only).
    * - R10
      - The CI estimate left out resolve, the model's vectors, the fault reruns and the flow.
      - degrades CI time
      - psr kept near a minute a corner, offset by DC sweeps, wall time recorded at each landing.
-     - .ci/run prints its wall time. RESULT_R10
+     - .ci/run prints its wall time. NONE read correctly at every corner (function.errors 0).0
    * - S1
      - An eight-way tie can leave all nine comparator bits low. NONE needs the floor bit and MULTI needs
        two input bits, so VALID would rise with ONE_HOT at 0 and INDEX 0, reading as class 0.
      - blocks function rows
      - MULTI is also asserted when all nine synchronised bits are zero, with INDEX 0. VTH sits near
        1/16 of the winner's M2 current density, below the eight-way tie level.
-     - function bench, slot "eight-way tie". RESULT_S1
+     - function bench, slot "eight-way tie". MULTI read correctly at every corner.
    * - S2
      - The decision bench took the last comparator crossing in its record, so old leaders still high at
        the end of a short run gave a short, passing time.

@@ -1,0 +1,84 @@
+# gopal-argmax
+
+gopal-argmax is an eight-input current-mode winner-take-all macro for the sky130 process. It finds the largest of eight class-match currents and reports it as a one-hot word and a 3-bit index, with flags for no winner and for several winners. It is meant for an always-on pattern classifier, fed by an analog template-match array and read by a digital core.
+
+The array is Lazzaro's two-transistor cell with a common-gate stage added to every cell (MCG, biased at VMCG with its own current IbCG), after "Low Voltage Lazzaro's WTA with enhanced loop gain" (Molinar-Solis et al., section 3). The extra stage breaks the stack of two gate-source drops in the loop, so the macro runs from 1.5 V on standard-threshold devices, and it multiplies the loop gain by the stage's gm ro. A ninth floor cell, fed a fixed 1 uA, wins when no input is above it.
+
+```
+ IIN0..7 --> [input mirrors] --z0..7--> [WTA array: 8 cells + floor cell] --> [9 comparators] --WIN[7:0], WIN_FLOOR--> [wta_decode] --> ONE_HOT, INDEX, VALID, NONE, MULTI
+ IBIAS ----> [bias tree] --> tails, IbCG, floor current, comparator tails, VCASN
+                   '-----> [replica stack] --> VMCG, VTH
+```
+
+## Results
+
+Every locked row of the specification, from the schematic (junction areas on every device, estimated wire loads in the core), as printed by `signoff run signoff/wta.toml` in the full run of 2026-12-24 on the sources of this revision (13 minutes on 8 cores). No figure comes from an extracted layout yet, because the core is not drawn. Rows marked pending are listed with their reasons in `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| function_typical: wrong words, indices or flags, whole macro with its logic | 0 | 0 | | | schematic | met |
+| function_corners: the same at every corner | 0 | 0 | 0 | 0 | schematic | met |
+| winner_1pct: wrong words of 8 cases, each cell leading by 1% at 10 uA | 0 | 0 | 0 | 0 | schematic | met |
+| offset_sigma: cell-to-cell offset at 10 uA, sigma of 40 samples | 1.5 % | 0.94 % | | | schematic | met |
+| decision_time: 9 to 11 uA step to settled comparator outputs | 5 us | 1.13 us | 1.39 us | 0.93 us | schematic | met |
+| loop_phase_margin: winner loop at 10 uA | 50 deg min | 95.0 deg | 100.7 deg | 83.9 deg | schematic | met |
+| supply_square: false transitions, 100 mV 20 MHz square, 2% lead | 0 | 0 | 0 | 0 | schematic | met |
+| bias_current: supply less twice the inputs, 1.8 V | 120 uA | 50.1 uA | | | schematic | met |
+| model_decision_time: model against transistors | 20 % | | | | model | pending, no model yet |
+| model_winner: model winner mismatches over 20 vectors | 0 | | | | model | pending, no model yet |
+| logic_bench: logic bench and reset test failures | 0 | | | | | pending, not built yet |
+| logic_setup_slack, logic_hold_slack, logic_routed: routed logic | 0 ns, 0 ns, 0 | | | | | pending, no flow yet |
+| low_supply_1v4 (stretch): function at 1.4 V, ss, 0 C | 0 | | 0 | | schematic | met |
+| winner_0p5pct (stretch): wrong words at a 0.5% lead | 0 | 0 | | | schematic | met |
+| core_area (reported) | | | | | | no layout yet |
+
+The benches print more than the rows judge. From the same run:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| resolve margin at 1% (worst of winner over VTH and VTH over the top loser) | 139 mV | 128 mV | 154 mV |
+| phase margin at 2 uA, and with the losers 1% below | 81, 109 deg | 90, 115 deg | 71, 103 deg |
+| loop unity-gain frequency | 1.0 MHz | 1.2 MHz | 0.8 MHz |
+| settled lone winner (cell 7 by 1%): x, winner's z, VSD of MP2 | 0.28, 1.02, 0.78 V | 0.28, 1.07, 0.43 V | 0.26, 0.96, 1.02 V |
+| input pin at 10 uA | 0.25 V | 0.24 V | 0.24 V |
+
+## Pins
+
+| Pin | Direction | Level | Use |
+|---|---|---|---|
+| VDD, VSS | supply | 1.5 to 1.98 V | analog supply and ground, also the logic's ground |
+| VCCD | supply | 1.60 to 1.95 V | logic supply |
+| IIN[7:0] | in | pin at 0.15 V or more at 20 uA | match current sunk by the template array, 2 to 20 uA, 10 uA nominal |
+| IBIAS | in | about 0.6 V | 5 uA reference current sourced into the pin |
+| CLK, RST_N, START, SETTLE[9:0] | in | VCCD | logic clock (50 MHz), reset, decision request, settling count in clock cycles |
+| ONE_HOT[7:0], INDEX[2:0], VALID, NONE, MULTI | out | VCCD | latched result and flags |
+
+START clears VALID and loads SETTLE. When the count runs out the synchronised comparator word is latched into ONE_HOT, and VALID rises. NONE means that only the floor cell won. MULTI means that two or more cells read high, or that no cell did. INDEX is the winning cell, and 0 with either flag. SETTLE must cover the settling of the smallest lead the application needs, plus two clock periods. A hand-over to the floor cell (every input removed at once) is the slowest case and takes about 12 us at ss, 1.5 V, -20 C, so the function bench uses SETTLE of 150 cycles at 10 MHz.
+
+## Use
+
+The kit is found through `$PDK_ROOT` (sky130A). The commands are:
+
+| Command | What it does |
+|---|---|
+| `make sim CORNER=ss VDD=1.5 TEMP=-20` | runs the whole macro in ngspice with cell 7 stepping from 9 to 11 uA and prints the winner and the decision time (defaults tt, 1.8 V, 27 C) |
+| `make psr CORNER=ff` | the same macro with cell 7 leading by 2% and a 100 mV, 20 MHz square on VDD, printing the false comparator transitions |
+| `make check` | the project's own tests, then `signoff run` on every configuration in `signoff/` |
+
+CORNER is tt, ss or ff (ss takes resistors and capacitors high, ff low). An unknown corner, a supply outside 1.4 to 1.98 V or a `$PDK_ROOT` without the kit stops with a one-line error.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the build machines. It runs the benches under `benches/` at the corners tt (1.8 V, 27 C), ss_cold (1.5 V, -20 C) and ff_hot (1.98 V, 85 C), with 40 fixed-seed mismatch samples for the offset row, holds each figure to the locked limits in `signoff/wta.limits.toml`, and plants the faults listed in `signoff/wta.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `xschem/` | leaf cells: input_mirror and wta_cell (written by hand), comparator (typed out by `make_comparator_sheet.py`), bias_tree and replica_stack (typed out by `make_bias_sheets.py`) |
+| `spice/` | hand-written levels above: wta_core (eight mirrors and nine cells) and wta_macro |
+| `rtl/` | wta_decode, the output logic |
+| `benches/` | ngspice testbenches, their measurements (`measure.py`) and the function bench's generator |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tests/` | tests of the measurements and the make targets, planted faults |
+| `doc/` | design review and design notes |
