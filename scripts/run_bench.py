@@ -30,8 +30,8 @@ def header(corner, vdd, temp, vccd):
     lines = [
         ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
         f".include {combined}/continuous/parameters_fet_{corner}.spice",
-        f".include {combined}/continuous/parameters_res_nom.spice",
-        f".include {combined}/continuous/parameters_cap_nom.spice",
+        f".include {combined}/continuous/parameters_res_{rescap.replace('typical', 'nom')}.spice",
+        f".include {combined}/continuous/parameters_cap_{rescap.replace('typical', 'nom')}.spice",
     ]
     for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
         lines.append(f".include {combined}/continuous/models_{name}.spice")
