@@ -225,6 +225,9 @@ def resolve(folder):
         figures[f"wrong_{lead}"] = wrong
     figures["margin_mv"] = min(margins)
     figures.update(levels(read_table(os.path.join(folder, "resolve_1pct_7.txt"))))
+    pin = read_table(os.path.join(folder, "resolve_pin_20ua.txt"))
+    figures["pin_20ua_v"] = constant(pin, "pin7")
+    figures["mn0_vds_20ua_v"] = constant(pin, "mn0_drain7") - constant(pin, "pin7")
     return figures
 
 

@@ -35,8 +35,8 @@ ff_hot, in the run named in the README's results table.
      - blocks every ss_cold row
      - Budgets redone from one-device runs. Wide PMOS in weak or moderate inversion, x near 0.2 V, pins
        at 0.15 V or more, comparator load at VSG of 1.2 V or less.
-     - decision bench prints x, y, the winner's z, its lead over VTH, the VSD of MP2 and the pin voltage
-       at each corner. At ss_cold a settled lone winner has x at 0.28 V, z at 1.07 V, 0.43 V across MP2 and the pin at 0.24 V. The pin at 20 uA is not printed by a bench yet.
+     - resolve bench prints x, y, the winner's z, the VSD of MP2, and the pin voltage at 10 and 20 uA
+       with the VDS of MN0, at each corner. At ss_cold a settled lone winner has x at 0.28 V, z at 1.07 V, 0.43 V across MP2 and the pin at 0.24 V. With one input at 20 uA the pin sits at 0.21 V but MN0 keeps only 50 mV, so it is in triode there (design note, left for the corner work).
    * - R4
      - The plan's PMOS mismatch constant was low (5 against 5.86 mV um). With 40 um2 mirrors the
        cell-to-cell sigma comes to about 1.45% against 1.5%.
@@ -61,7 +61,7 @@ ff_hot, in the run named in the README's results table.
        about 2.5 us per pF at ss_cold.
      - degrades decision_time
      - Cc of 1 pF or less. The model's old leaders fall at the summed IbCG over their Cc.
-     - decision bench at every corner. 0.93 to 1.39 us. Large hand-overs (every input removed) take about 12 us at ss_cold, so the function bench uses SETTLE of 150 cycles.
+     - decision bench at every corner. 0.93 to 1.39 us. Large hand-overs (every input removed) take about 8 us at ss_cold in a development run, so the function bench uses SETTLE of 150 cycles.
    * - R8
      - The settling counter held at zero while idle, so VALID rose after reset without START, SETTLE of 0
        never fired, and synchroniser flops without reset put X on ONE_HOT.

@@ -164,6 +164,7 @@ def resolve_case(tmp_path, wrong=(), low_margin=None):
             if low_margin == (lead, cell):
                 columns[f"z{(cell + 2) % 9}"] = [0.78]
             write(str(tmp_path), f"resolve_{lead}_{cell}.txt", columns)
+    write(str(tmp_path), "resolve_pin_20ua.txt", {"vdd": [1.8], "pin7": [0.17], "mn0_drain7": [0.27]})
 
 
 def test_resolve_counts_wrong_words(tmp_path):
@@ -173,6 +174,8 @@ def test_resolve_counts_wrong_words(tmp_path):
     assert figures["wrong_0p5pct"] == 2
     assert figures["margin_mv"] == pytest.approx(100)
     assert figures["mp2_vsd_v"] == pytest.approx(0.9)
+    assert figures["pin_20ua_v"] == pytest.approx(0.17)
+    assert figures["mn0_vds_20ua_v"] == pytest.approx(0.10)
 
 
 def test_resolve_margin_takes_the_worst_in_either_order(tmp_path):

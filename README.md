@@ -41,6 +41,9 @@ The benches print more than the rows judge. From the same run:
 | loop unity-gain frequency | 1.0 MHz | 1.2 MHz | 0.8 MHz |
 | settled lone winner (cell 7 by 1%): x, winner's z, VSD of MP2 | 0.28, 1.02, 0.78 V | 0.28, 1.07, 0.43 V | 0.26, 0.96, 1.02 V |
 | input pin at 10 uA | 0.25 V | 0.24 V | 0.24 V |
+| input pin, and VDS of MN0, at 20 uA | 0.22, 0.41 V | 0.21, 0.05 V | 0.20, 0.71 V |
+
+At ss_cold the input cascode MN0 is in triode at 20 uA, which is written up in the design notes.
 
 ## Pins
 
@@ -53,7 +56,7 @@ The benches print more than the rows judge. From the same run:
 | CLK, RST_N, START, SETTLE[9:0] | in | VCCD | logic clock (50 MHz), reset, decision request, settling count in clock cycles |
 | ONE_HOT[7:0], INDEX[2:0], VALID, NONE, MULTI | out | VCCD | latched result and flags |
 
-START clears VALID and loads SETTLE. When the count runs out the synchronised comparator word is latched into ONE_HOT, and VALID rises. NONE means that only the floor cell won. MULTI means that two or more cells read high, or that no cell did. INDEX is the winning cell, and 0 with either flag. SETTLE must cover the settling of the smallest lead the application needs, plus two clock periods. A hand-over to the floor cell (every input removed at once) is the slowest case and takes about 12 us at ss, 1.5 V, -20 C, so the function bench uses SETTLE of 150 cycles at 10 MHz.
+START clears VALID and loads SETTLE. When the count runs out the synchronised comparator word is latched into ONE_HOT, and VALID rises. NONE means that only the floor cell won. MULTI means that two or more cells read high, or that no cell did. INDEX is the winning cell, and 0 with either flag. SETTLE must cover the settling of the smallest lead the application needs, plus two clock periods. A hand-over to the floor cell (every input removed at once) is the slowest case seen so far and takes about 8 us at ss, 1.5 V, -20 C (development run of the whole macro, schematic), so the function bench uses SETTLE of 150 cycles at 10 MHz.
 
 ## Use
 
