@@ -87,7 +87,7 @@ ff_hot, in the run named in the README's results table.
        two input bits, so VALID would rise with ONE_HOT at 0 and INDEX 0, reading as class 0.
      - blocks function rows
      - MULTI is also asserted when all nine synchronised bits are zero, with INDEX 0. VTH sits near
-       1/16 of the winner's M2 current density, below the eight-way tie level.
+       1/18 of the winner's M2 current density, below the eight-way tie level.
      - function bench, slot "eight-way tie". MULTI read correctly at every corner.
    * - S2
      - The decision bench took the last comparator crossing in its record, so old leaders still high at
