@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-# Types out function.sp: the whole-macro power-up and decision sequence with its expected words.
+# Types out function.sp beside this script: the whole-macro power-up and decision sequence with
+# its expected words. Usage: python3 benches/make_function.py
+import os
 
 ONE_HOT_OPEN = 1 << 14
 SLOT_US = 17.0
@@ -123,7 +125,7 @@ def main():
         ".endc",
         ".end",
     ]
-    with open("function.sp", "w") as handle:
+    with open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "function.sp"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
 
