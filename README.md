@@ -83,5 +83,5 @@ The project needs `signoff`, the sign-off command installed on the build machine
 | `rtl/` | wta_decode, the output logic |
 | `benches/` | ngspice testbenches, their measurements (`measure.py`) and the function bench's generator |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `tests/` | tests of the measurements and the make targets, planted faults |
+| `tests/` | tests of the measurements, the make targets and the generated files, planted faults |
 | `doc/` | design review and design notes |
