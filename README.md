@@ -12,7 +12,7 @@ The array is Lazzaro's two-transistor cell with a common-gate stage added to eve
 
 ## Results
 
-Every locked row of the specification, from the schematic (junction areas on every device, estimated wire loads in the core), as printed by `signoff run signoff/wta.toml` in the `.ci/run` of 2026-12-24 on a fresh clone of this revision (sign-off 642 s, CI 648 s on 8 cores). No figure comes from an extracted layout yet, because the core is not drawn. Rows marked pending are listed with their reasons in `signoff/pending`.
+Every locked row of the specification, from the schematic (junction areas on every device, estimated wire loads in the core), as printed by `signoff run signoff/wta.toml` in the `.ci/run` of 2026-12-24 on a fresh clone of this revision (sign-off spec check 556 s, CI 560 s on 8 cores). No figure comes from an extracted layout yet, because the core is not drawn. Rows marked pending are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
