@@ -2,6 +2,9 @@ CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
 
+# Icarus takes TEMP from the environment as its temporary folder.
+unexport TEMP
+
 CELLS := input_mirror wta_cell bias_tree replica_stack comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -24,7 +27,16 @@ ifneq ($(filter sim psr,$(MAKECMDGOALS)),)
   ifneq ($(shell python3 -c 'import sys; sys.exit(not 1.4 <= float(sys.argv[1]) <= 1.98)' '$(VDD)' 2>/dev/null && echo ok),ok)
     $(error supply VDD=$(VDD) is outside 1.4 to 1.98 V)
   endif
+  ifneq ($(shell python3 -c 'import sys; sys.exit(not -40 <= float(sys.argv[1]) <= 125)' '$(TEMP)' 2>/dev/null && echo ok),ok)
+    $(error temperature TEMP=$(TEMP) is outside -40 to 125 C)
+  endif
 endif
+
+# CORNER picks the sign-off corner whose process it names
+SIGNOFF_CORNER_tt := tt
+SIGNOFF_CORNER_ss := ss_cold
+SIGNOFF_CORNER_ff := ff_hot
+SIM_POINT = --corner $(SIGNOFF_CORNER_$(CORNER)) --at vdd=$(VDD) --at temp=$(TEMP)
 
 all: netlists cosim
 
@@ -43,10 +55,10 @@ $(COSIM): rtl/wta_decode.sv benches/wta_decode_cosim.sv
 
 # SIMULATION
 sim: all
-	python3 scripts/run_bench.py decision --corner $(CORNER) --vdd $(VDD) --temp $(TEMP)
+	signoff sim signoff/wta.toml decision $(SIM_POINT)
 
 psr: all
-	python3 scripts/run_bench.py psr --corner $(CORNER) --vdd $(VDD) --temp $(TEMP)
+	signoff sim signoff/wta.toml psr $(SIM_POINT)
 
 # CHECKS
 test:

@@ -3,6 +3,7 @@
 * of its own. The break is DC-closed by an inductor and AC-driven through a capacitor.
 
 vdd vdd 0 {vdd}
+vccd vccd 0 {vccd}
 ibias 0 ibias 5u
 rbias ibias 0 50Meg
 cbias ibias 0 1p
@@ -42,6 +43,31 @@ xcmp5 z5 vth vbn win5 vdd 0 comparator
 xcmp6 z6 vth vbn win6 vdd 0 comparator
 xcmp7 z7 vth vbn win7 vdd 0 comparator
 xcmp8 ifloor vth vbn win_floor vdd 0 comparator
+
+* ONE FLOP INPUT ON EACH COMPARATOR
+xload0 0 win0 0 0 vccd vccd q0 sky130_fd_sc_hd__dfxtp_1
+xload1 0 win1 0 0 vccd vccd q1 sky130_fd_sc_hd__dfxtp_1
+xload2 0 win2 0 0 vccd vccd q2 sky130_fd_sc_hd__dfxtp_1
+xload3 0 win3 0 0 vccd vccd q3 sky130_fd_sc_hd__dfxtp_1
+xload4 0 win4 0 0 vccd vccd q4 sky130_fd_sc_hd__dfxtp_1
+xload5 0 win5 0 0 vccd vccd q5 sky130_fd_sc_hd__dfxtp_1
+xload6 0 win6 0 0 vccd vccd q6 sky130_fd_sc_hd__dfxtp_1
+xload7 0 win7 0 0 vccd vccd q7 sky130_fd_sc_hd__dfxtp_1
+xload8 0 win_floor 0 0 vccd vccd q8 sky130_fd_sc_hd__dfxtp_1
+
+* WIRE LOADS
+* The core's estimated routing capacitance, as in wta_core before it was drawn.
+cwx x 0 60f
+cwy y 0 60f
+cwz0 z0 0 20f
+cwz1 z1 0 20f
+cwz2 z2 0 20f
+cwz3 z3 0 20f
+cwz4 z4 0 20f
+cwz5 z5 0 20f
+cwz6 z6 0 20f
+cwz7 z7 0 20f
+cwz8 ifloor 0 20f
 
 * LOOP BREAK
 lbreak z0 zg0 1G

@@ -1,4 +1,6 @@
 import os
+import re
+import shutil
 import subprocess
 
 import pytest
@@ -34,3 +36,20 @@ def test_missing_kit_stops():
     result = make("sim", PDK_ROOT="/nonexistent/nokit")
     assert result.returncode != 0
     assert "holds no sky130A kit" in result.stderr
+
+
+def test_bad_temperature_stops_with_one_line():
+    result = make("sim", "TEMP=cold")
+    assert result.returncode != 0
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and "outside -40 to 125 C" in lines[0]
+
+
+def test_sim_from_an_empty_build_folder(tmp_path):
+    # TEMP on the command line once reached iverilog as its temporary folder on a clean build.
+    tree = tmp_path / "tree"
+    shutil.copytree(ROOT, tree, ignore=shutil.ignore_patterns("build", ".git", "__pycache__", ".pytest_cache"))
+    result = subprocess.run(["make", "-C", str(tree), "--no-print-directory", "sim", "CORNER=ss", "VDD=1.5", "TEMP=-20"],
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stderr[-2000:]
+    assert re.search(r"^decision ss_cold temp=-20(\.0)? vdd=1\.5: winner=7, time_us=[0-9.]+$", result.stdout, re.M)
