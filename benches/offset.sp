@@ -25,7 +25,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(lead) v(xfix.xdut.z3) v(xfix.xdut.z4)
-dc vlead -8 8 0.05
+
+* COARSE SWEEP, THEN A FINE ONE AROUND ITS CROSSING
+dc vlead -8 8 0.5
+meas dc coarse when v(xfix.xdut.z3)=v(xfix.xdut.z4)
+let low = coarse - 0.5
+let high = coarse + 0.5
+dc vlead $&low $&high 0.025
 let lead_pct = v(lead)
 let z3 = v(xfix.xdut.z3)
 let z4 = v(xfix.xdut.z4)

@@ -11,8 +11,8 @@ C {devices/ipin.sym} 40 -380 0 0 {name=p3 lab=VCASN}
 C {devices/iopin.sym} 40 -340 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} 40 -300 0 0 {name=p5 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -420 0 0 {name=MP1
-L=4
-W=120
+L=2
+W=240
 nf=1
 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'"
@@ -26,11 +26,11 @@ C {devices/lab_pin.sym} 320 -450 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 280 -420 0 0 {name=l2 lab=D}
 C {devices/lab_pin.sym} 320 -390 0 1 {name=l3 lab=D}
 C {devices/lab_pin.sym} 320 -420 0 1 {name=l4 lab=VDD}
-T {480 um2 for matching, W/L 30 for VSG
-under 1.25 V at 20 uA, ss_cold} 360 -500 0 0 0.2 0.2 {}
+T {480 um2 for matching, W/L 120 leaves MN0
+0.12 V at 20 uA, ss_cold} 360 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -420 0 0 {name=MP2
-L=4
-W=120
+L=2
+W=240
 nf=1
 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'"
@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 620 -450 0 1 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 580 -420 0 0 {name=l6 lab=D}
 C {devices/lab_pin.sym} 620 -390 0 1 {name=l7 lab=Z}
 C {devices/lab_pin.sym} 620 -420 0 1 {name=l8 lab=VDD}
-T {copy of MP1, L=4 for ro in R_z} 660 -500 0 0 0.2 0.2 {}
+T {copy of MP1} 660 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -220 0 0 {name=MN0
 L=1
 W=20
