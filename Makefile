@@ -6,13 +6,13 @@ TEMP ?= 27
 unexport TEMP
 
 CELLS := input_mirror wta_cell bias_tree replica_stack comparator
-NETLISTS := $(CELLS:%=build/xschem/%.spice)
+NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/wta_core.spice
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 COSIM := build/cosim/wta_decode.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cosim sim psr test check clean
+.PHONY: all netlists cosim layout lvs pex picture sim psr test check clean
 
 # ARGUMENT CHECKS
 ifneq ($(filter-out clean test,$(or $(MAKECMDGOALS),all)),)
@@ -20,7 +20,7 @@ ifneq ($(filter-out clean test,$(or $(MAKECMDGOALS),all)),)
     $(error PDK_ROOT '$(PDK_ROOT)' holds no sky130A kit)
   endif
 endif
-ifneq ($(filter sim psr,$(MAKECMDGOALS)),)
+ifneq ($(filter sim psr pex,$(MAKECMDGOALS)),)
   ifeq ($(filter $(CORNER),tt ss ff),)
     $(error unknown corner '$(CORNER)', use tt, ss or ff)
   endif
@@ -38,7 +38,7 @@ SIGNOFF_CORNER_ss := ss_cold
 SIGNOFF_CORNER_ff := ff_hot
 SIM_POINT = --corner $(SIGNOFF_CORNER_$(CORNER)) --at vdd=$(VDD) --at temp=$(TEMP)
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
@@ -47,11 +47,36 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "error: $@ has no subcircuit $*" >&2; exit 1; }
 
+# The drawn core's schematic holds its two leaf cells.
+build/xschem/wta_core.spice: build/xschem/input_mirror.spice build/xschem/wta_cell.spice spice/wta_core.spice
+	cat $^ > $@
+
 cosim: $(COSIM)
 
 $(COSIM): rtl/wta_decode.sv benches/wta_decode_cosim.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -s wta_decode_cosim -o $@ $^
+
+# LAYOUT
+PYTHON_EXE ?= python3
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/wta_core.mag
+
+build/layout/wta_core.mag: layout/wta_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/wta_core.tcl > magic.log 2>&1 || { tail -20 magic.log >&2; exit 1; }
+	@test -s build/layout/wta_core.gds || { echo "error: Magic wrote no wta_core.gds" >&2; exit 1; }
+
+lvs: netlists layout
+	signoff run signoff/wta_core.toml --only drc,lvs
+
+pex: netlists layout
+	signoff extract signoff/wta_core.toml wta_core
+	signoff sim signoff/wta.toml decision $(SIM_POINT)
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/wta_core.gds doc/wta_core.png
 
 # SIMULATION
 sim: all

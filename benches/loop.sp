@@ -2,6 +2,9 @@
 * The macro is assembled here from its leaf blocks because cell 0 needs its follower gate on a node
 * of its own. The break is DC-closed by an inductor and AC-driven through a capacitor.
 
+.include $ROOT/build/xschem/input_mirror.spice
+.include $ROOT/build/xschem/wta_cell.spice
+
 vdd vdd 0 {vdd}
 vccd vccd 0 {vccd}
 ibias 0 ibias 5u

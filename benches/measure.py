@@ -231,6 +231,15 @@ def resolve(folder):
     return figures
 
 
+def core(folder):
+    separations = []
+    for cell in range(8):
+        table = read_table(os.path.join(folder, f"core_{cell}.txt"))
+        z = [constant(table, f"z{i}") for i in range(9)]
+        separations.append((z[cell] - max(z[i] for i in range(9) if i != cell)) * 1e3)
+    return {"separation_mv": min(separations)}
+
+
 def offset(folder):
     table = read_table(os.path.join(folder, "offset.txt"))
     lead = column(table, "lead_pct")
@@ -282,6 +291,7 @@ BENCHES = {
     "offset": offset,
     "loop": loop,
     "bias": bias,
+    "core": core,
 }
 
 

@@ -23,17 +23,4 @@ XCELL6 Z6 Z6 X Y VMCG VBN VBP VDD VSS wta_cell
 XCELL7 Z7 Z7 X Y VMCG VBN VBP VDD VSS wta_cell
 XCELL8 IFLOOR IFLOOR X Y VMCG VBN VBP VDD VSS wta_cell
 
-* WIRE LOADS
-* Estimated routing capacitance until the core is drawn and extracted.
-CWX X VSS 60f
-CWY Y VSS 60f
-CWZ0 Z0 VSS 20f
-CWZ1 Z1 VSS 20f
-CWZ2 Z2 VSS 20f
-CWZ3 Z3 VSS 20f
-CWZ4 Z4 VSS 20f
-CWZ5 Z5 VSS 20f
-CWZ6 Z6 VSS 20f
-CWZ7 Z7 VSS 20f
-CWZ8 IFLOOR VSS 20f
 .ends
