@@ -149,6 +149,45 @@ def decision(folder):
     return {"winner": 7, "time_us": (max(t for t in lasts if t is not None) - start) * 1e6}
 
 
+HANDOVER_CASES = ("lead_swap", "inputs_removed", "floor_to_low_level", "level_up", "level_down")
+
+
+def handover(folder):
+    table = read_table(os.path.join(folder, "handover.txt"))
+    time = column(table, "time")
+    threshold = column(table, "vdd") / 2
+    sequence = column(table, "sequence")
+    expected = column(table, "expected")
+    starts = []
+    for number in range(1, len(HANDOVER_CASES) + 1):
+        above = np.nonzero(sequence > number - 0.5)[0]
+        if len(above) == 0 or above[0] == 0:
+            raise MeasureError(f"case {number} has no start in the record")
+        index = int(above[0]) - 1
+        starts.append(crossing_time(time, sequence, np.full_like(time, number - 0.5), index))
+    if round(float(sequence[-1])) != len(HANDOVER_CASES):
+        raise MeasureError(f"{round(float(sequence[-1]))} cases in the record, {len(HANDOVER_CASES)} expected")
+    stops = starts[1:] + [float(time[-1])]
+    for name, start, stop in zip(HANDOVER_CASES, starts, stops):
+        if stop - start < 5e-6:
+            raise MeasureError(f"{name} is held for {(stop - start) * 1e6:.3g} us, under 5 us")
+
+    figures = {}
+    for name, start, stop in zip(HANDOVER_CASES, starts, stops):
+        keep = (time >= start) & (time <= stop)
+        winner = int(round(sample(time, expected, (start + stop) / 2)))
+        finals, lasts = [], []
+        for wave in WINNER_COLUMNS:
+            final, last = settle_time(time[keep], column(table, wave)[keep], threshold[keep], start)
+            finals.append(final)
+            lasts.append(last)
+        if finals != one_hot(winner):
+            raise MeasureError(f"{name}: word {bits(finals)} at the end of its window, expected {bits(one_hot(winner))}")
+        changed = [last for last in lasts if last is not None]
+        figures[f"{name}_us"] = (max(changed) - start) * 1e6 if changed else 0.0
+    return {"time_us": max(figures.values()), **figures}
+
+
 def levels(table):
     """Headroom of a settled lone winner (cell 7 leading by 1 percent)."""
     value = {name: constant(table, name) for name in ("vdd", "x", "y", "z7", "vth", "vmcg", "vcasn", "pin7")}
@@ -276,6 +315,7 @@ def bits(values):
 
 BENCHES = {
     "decision": decision,
+    "handover": handover,
     "psr": psr,
     "function": function,
     "resolve": resolve,

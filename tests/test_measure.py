@@ -192,6 +192,51 @@ def test_resolve_fails_on_a_missing_case(tmp_path):
         measure.resolve(str(tmp_path))
 
 
+# HAND-OVER
+
+HANDOVER_WINNERS = [0, 5, 8, 2, 6, 1]
+
+
+def handover_case(tmp_path, settle_us, stuck=None, stop=34e-6):
+    time = np.linspace(0, stop, 34001)
+    starts = [4e-6 + 6e-6 * number for number in range(5)]
+    sequence = np.zeros_like(time)
+    expected = np.full_like(time, HANDOVER_WINNERS[0])
+    for number, start in enumerate(starts, start=1):
+        sequence = np.where(time >= start, number, sequence)
+        expected = np.where(time >= start, HANDOVER_WINNERS[number], expected)
+    columns = {"time": time, "vdd": 1.5, "sequence": sequence, "expected": expected}
+    for bit, name in enumerate(WINNERS):
+        high = np.full_like(time, HANDOVER_WINNERS[0] == bit, dtype=bool)
+        for number, start in enumerate(starts, start=1):
+            at = start + settle_us[number - 1] * 1e-6
+            high = np.where(time >= at, HANDOVER_WINNERS[number] == bit, high)
+            if stuck == (number, bit):
+                high = np.where(time >= start, True, high)
+        columns[name] = np.where(high, 1.5, 0.0)
+    write(str(tmp_path), "handover.txt", columns)
+
+
+def test_handover_takes_the_worst_case(tmp_path):
+    handover_case(tmp_path, [0.3, 2.5, 1.4, 0.5, 3.3])
+    figures = measure.handover(str(tmp_path))
+    assert figures["time_us"] == pytest.approx(3.3, abs=0.01)
+    assert figures["inputs_removed_us"] == pytest.approx(2.5, abs=0.01)
+    assert figures["lead_swap_us"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_handover_fails_when_an_old_winner_stays_high(tmp_path):
+    handover_case(tmp_path, [0.3, 2.5, 1.4, 0.5, 3.3], stuck=(2, 5))
+    with pytest.raises(measure.MeasureError):
+        measure.handover(str(tmp_path))
+
+
+def test_handover_fails_on_a_short_record(tmp_path):
+    handover_case(tmp_path, [0.3, 2.5, 1.4, 0.5, 1.0], stop=31e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.handover(str(tmp_path))
+
+
 # OFFSET
 
 @pytest.mark.parametrize("trade", [-1.3, 0.7])
