@@ -5,7 +5,7 @@ TEMP ?= 27
 # Icarus takes TEMP from the environment as its temporary folder.
 unexport TEMP
 
-CELLS := input_mirror wta_cell bias_tree replica_stack comparator
+CELLS := input_mirror wta_cell bias_tree replica_stack comparator y_boost
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 COSIM := build/cosim/wta_decode.vvp

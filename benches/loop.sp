@@ -12,6 +12,9 @@ cbias ibias 0 1p
 xbias ibias vbn vbp vcasn ifloor vdd 0 bias_tree
 xreplica vmcg vth vbn vbp vdd 0 replica_stack
 
+* Y BOOST
+xboost x y vmcg vbn vdd 0 y_boost
+
 * INPUT MIRRORS
 xmirror0 iin0 z0 vcasn vdd 0 input_mirror
 xmirror1 iin1 z1 vcasn vdd 0 input_mirror

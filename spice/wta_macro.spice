@@ -9,6 +9,9 @@ xcore IIN0 IIN1 IIN2 IIN3 IIN4 IIN5 IIN6 IIN7
 xbias IBIAS VBN VBP VCASN Z8 VDD VSS bias_tree
 xreplica VMCG VTH VBN VBP VDD VSS replica_stack
 
+* Y BOOST
+xboost X Y VMCG VBN VDD VSS y_boost
+
 * COMPARATORS
 xcmp0 Z0 VTH VBN WIN0 VDD VSS comparator
 xcmp1 Z1 VTH VBN WIN1 VDD VSS comparator

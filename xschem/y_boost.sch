@@ -1,0 +1,120 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} 40 -700 0 0 {name=p1 lab=X}
+C {devices/iopin.sym} 40 -660 0 0 {name=p2 lab=Y}
+C {devices/ipin.sym} 40 -620 0 0 {name=p3 lab=VMCG}
+C {devices/ipin.sym} 40 -580 0 0 {name=p4 lab=VBN}
+C {devices/iopin.sym} 40 -540 0 0 {name=p5 lab=VDD}
+C {devices/iopin.sym} 40 -500 0 0 {name=p6 lab=VSS}
+T {SENSE} 260 -640 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -500 0 0 {name=MLOAD
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'W*0.29'" pd="'2*(W+0.29)'"
+as="'W*0.29'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -530 0 1 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} 280 -500 0 0 {name=l2 lab=sense}
+C {devices/lab_pin.sym} 320 -470 0 1 {name=l3 lab=sense}
+C {devices/lab_pin.sym} 320 -500 0 1 {name=l4 lab=VDD}
+T {short, so sense stays 0.15 V
+above x at ss_cold} 360 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -250 0 0 {name=MSENSE
+L=2
+W=16
+nf=1
+mult=1
+ad="'W*0.29'" pd="'2*(W+0.29)'"
+as="'W*0.29'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -280 0 1 {name=l5 lab=sense}
+C {devices/lab_pin.sym} 280 -250 0 0 {name=l6 lab=VMCG}
+C {devices/lab_pin.sym} 320 -220 0 1 {name=l7 lab=X}
+C {devices/lab_pin.sym} 320 -250 0 1 {name=l8 lab=VSS}
+T {eight MCG wide, 0.65 uA at steady x} 360 -310 0 0 0.2 0.2 {}
+T {THRESHOLD} 560 -640 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 660 -500 0 0 {name=MCOPY
+L=0.5
+W=32
+nf=16
+mult=1
+ad="'W*0.29'" pd="'2*(W+0.29)'"
+as="'W*0.29'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 680 -530 0 1 {name=l9 lab=VDD}
+C {devices/lab_pin.sym} 640 -500 0 0 {name=l10 lab=sense}
+C {devices/lab_pin.sym} 680 -470 0 1 {name=l11 lab=drive}
+C {devices/lab_pin.sym} 680 -500 0 1 {name=l12 lab=VDD}
+T {16 MLOAD fingers, ten times MREF at steady x,
+so the boost starts 60 to 80 mV above it} 720 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 -250 0 0 {name=MREF
+L=2
+W=4
+nf=1
+mult=1
+ad="'W*0.29'" pd="'2*(W+0.29)'"
+as="'W*0.29'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 680 -280 0 1 {name=l13 lab=drive}
+C {devices/lab_pin.sym} 640 -250 0 0 {name=l14 lab=VBN}
+C {devices/lab_pin.sym} 680 -220 0 1 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 680 -250 0 1 {name=l16 lab=VSS}
+T {half a tail unit, 1 uA} 720 -310 0 0 0.2 0.2 {}
+T {OUTPUT} 1060 -640 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -500 0 0 {name=MDIODE
+L=1
+W=2
+nf=1
+mult=1
+ad="'W*0.29'" pd="'2*(W+0.29)'"
+as="'W*0.29'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 -530 0 1 {name=l17 lab=VDD}
+C {devices/lab_pin.sym} 1080 -500 0 0 {name=l18 lab=drive}
+C {devices/lab_pin.sym} 1120 -470 0 1 {name=l19 lab=drive}
+C {devices/lab_pin.sym} 1120 -500 0 1 {name=l20 lab=VDD}
+T {one finger of MOUT} 1160 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -250 0 0 {name=MOUT
+L=1
+W=8
+nf=4
+mult=1
+ad="'W*0.29'" pd="'2*(W+0.29)'"
+as="'W*0.29'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 -280 0 1 {name=l21 lab=VDD}
+C {devices/lab_pin.sym} 1080 -250 0 0 {name=l22 lab=drive}
+C {devices/lab_pin.sym} 1120 -220 0 1 {name=l23 lab=Y}
+C {devices/lab_pin.sym} 1120 -250 0 1 {name=l24 lab=VDD}
+T {four fingers, 3.5 to 4 uA into y at full boost} 1160 -310 0 0 0.2 0.2 {}
