@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 640 -500 0 0 {name=l10 lab=sense}
 C {devices/lab_pin.sym} 680 -470 0 1 {name=l11 lab=drive}
 C {devices/lab_pin.sym} 680 -500 0 1 {name=l12 lab=VDD}
 T {16 MLOAD fingers, ten times MREF at steady x,
-so the boost starts 60 to 80 mV above it} 720 -560 0 0 0.2 0.2 {}
+so the boost starts 70 to 90 mV above it} 720 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 660 -250 0 0 {name=MREF
 L=2
 W=4

@@ -56,7 +56,7 @@ At ss_cold the input cascode MN0 is in triode at 20 uA, which is written up in t
 | CLK, RST_N, START, SETTLE[9:0] | in | VCCD | logic clock (50 MHz), reset, decision request, settling count in clock cycles |
 | ONE_HOT[7:0], INDEX[2:0], VALID, NONE, MULTI | out | VCCD | latched result and flags |
 
-START clears VALID and loads SETTLE. When the count runs out the synchronised comparator word is latched into ONE_HOT, and VALID rises. NONE means that only the floor cell won. MULTI means that two or more cells read high, or that no cell did. INDEX is the winning cell, and 0 with either flag. SETTLE must cover the settling of the smallest lead the application needs, plus two clock periods. A hand-over to the floor cell (every input removed at once) is the slowest case seen so far and takes about 8 us at ss, 1.5 V, -20 C (development run of the whole macro, schematic), so the function bench uses SETTLE of 150 cycles at 10 MHz.
+START clears VALID and loads SETTLE. When the count runs out the synchronised comparator word is latched into ONE_HOT, and VALID rises. NONE means that only the floor cell won. MULTI means that two or more cells read high, or that no cell did. INDEX is the winning cell, and 0 with either flag. SETTLE must cover the settling of the smallest lead the application needs, plus two clock periods. The handover bench changes the inputs every 6 us and gives 3.33 us at ss, 1.5 V, -20 C for its slowest case, a 25% lead at 2 uA changing hands after a step down from 20 uA (schematic). The function bench keeps SETTLE of 150 cycles at 10 MHz.
 
 ## Use
 
@@ -78,7 +78,7 @@ The project needs `signoff`, the sign-off command installed on the build machine
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells: input_mirror and wta_cell (written by hand), comparator (typed out by `make_comparator_sheet.py`), bias_tree and replica_stack (typed out by `make_bias_sheets.py`) |
+| `xschem/` | leaf cells: input_mirror, wta_cell and y_boost (written by hand), comparator (typed out by `make_comparator_sheet.py`), bias_tree and replica_stack (typed out by `make_bias_sheets.py`) |
 | `spice/` | hand-written levels above: wta_core (eight mirrors and nine cells) and wta_macro |
 | `rtl/` | wta_decode, the output logic |
 | `benches/` | ngspice testbenches, their measurements (`measure.py`) and the function bench's generator |
