@@ -2,7 +2,7 @@
 .include $ROOT/build/xschem/bias_tree.spice
 .include $ROOT/build/xschem/replica_stack.spice
 
-.param leader = 0
+.param leader = 0 extra = 0
 vdd vdd 0 {vdd}
 ibias 0 ibias 5u
 rbias ibias 0 50Meg
@@ -16,7 +16,7 @@ i3 iin3 0 {10u * (1 + 0.01 * (leader == 3))}
 i4 iin4 0 {10u * (1 + 0.01 * (leader == 4))}
 i5 iin5 0 {10u * (1 + 0.01 * (leader == 5))}
 i6 iin6 0 {10u * (1 + 0.01 * (leader == 6))}
-i7 iin7 0 {10u * (1 + 0.01 * (leader == 7))}
+i7 iin7 0 {10u * (1 + 0.01 * (leader == 7)) + extra}
 rsrc0 iin0 0 5Meg
 rsrc1 iin1 0 5Meg
 rsrc2 iin2 0 5Meg
@@ -41,5 +41,13 @@ foreach leader 0 1 2 3 4 5 6 7
   op
   wrdata core_{$leader}.txt z0 z1 z2 z3 z4 z5 z6 z7 z8
 end
+
+* input pin headroom with cell 7 at 20 uA
+alterparam extra = 10u
+reset
+op
+let pin7 = v(iin7)
+let mn0_drain7 = v(xcore.xmir7.d)
+wrdata core_pin_20ua.txt pin7 mn0_drain7
 .endc
 .end

@@ -264,9 +264,6 @@ def resolve(folder):
         figures[f"wrong_{lead}"] = wrong
     figures["margin_mv"] = min(margins)
     figures.update(levels(read_table(os.path.join(folder, "resolve_1pct_7.txt"))))
-    pin = read_table(os.path.join(folder, "resolve_pin_20ua.txt"))
-    figures["pin_20ua_v"] = constant(pin, "pin7")
-    figures["mn0_vds_20ua_v"] = constant(pin, "mn0_drain7") - constant(pin, "pin7")
     return figures
 
 
@@ -276,7 +273,9 @@ def core(folder):
         table = read_table(os.path.join(folder, f"core_{cell}.txt"))
         z = [constant(table, f"z{i}") for i in range(9)]
         separations.append((z[cell] - max(z[i] for i in range(9) if i != cell)) * 1e3)
-    return {"separation_mv": min(separations)}
+    pin = read_table(os.path.join(folder, "core_pin_20ua.txt"))
+    return {"separation_mv": min(separations), "pin_20ua_v": constant(pin, "pin7"),
+            "mn0_vds_20ua_v": constant(pin, "mn0_drain7") - constant(pin, "pin7")}
 
 
 def offset(folder):

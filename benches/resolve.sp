@@ -3,7 +3,7 @@
 .include $ROOT/spice/wta_macro.spice
 .include $ROOT/benches/fixture.spice
 
-.param lead = 0.01 leader = 0 extra = 0
+.param lead = 0.01 leader = 0
 vdd vdd 0 {vdd}
 vccd vccd 0 {vccd}
 xfix iin0 iin1 iin2 iin3 iin4 iin5 iin6 iin7
@@ -17,7 +17,7 @@ i3 iin3 0 {10u * (1 + lead * (leader == 3))}
 i4 iin4 0 {10u * (1 + lead * (leader == 4))}
 i5 iin5 0 {10u * (1 + lead * (leader == 5))}
 i6 iin6 0 {10u * (1 + lead * (leader == 6))}
-i7 iin7 0 {10u * (1 + lead * (leader == 7)) + extra}
+i7 iin7 0 {10u * (1 + lead * (leader == 7))}
 
 .control
 set num_threads=1
@@ -68,13 +68,5 @@ foreach leader 0 1 2 3 4 5 6 7
   wrdata resolve_0p5pct_{$leader}.txt vdd win0 win1 win2 win3 win4 win5 win6 win7 win_floor vth x y vmcg vcasn pin7 z0 z1 z2 z3 z4 z5 z6 z7 z8
 end
 
-* input pin headroom with cell 7 at 20 uA
-alterparam lead = 0
-alterparam extra = 10u
-reset
-op
-let pin7 = v(iin7)
-let mn0_drain7 = v(xfix.xdut.xcore.xmir7.d)
-wrdata resolve_pin_20ua.txt vdd pin7 mn0_drain7
 .endc
 .end

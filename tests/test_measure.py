@@ -164,7 +164,6 @@ def resolve_case(tmp_path, wrong=(), low_margin=None):
             if low_margin == (lead, cell):
                 columns[f"z{(cell + 2) % 9}"] = [0.78]
             write(str(tmp_path), f"resolve_{lead}_{cell}.txt", columns)
-    write(str(tmp_path), "resolve_pin_20ua.txt", {"vdd": [1.8], "pin7": [0.17], "mn0_drain7": [0.27]})
 
 
 def test_resolve_counts_wrong_words(tmp_path):
@@ -174,8 +173,6 @@ def test_resolve_counts_wrong_words(tmp_path):
     assert figures["wrong_0p5pct"] == 2
     assert figures["margin_mv"] == pytest.approx(100)
     assert figures["mp2_vsd_v"] == pytest.approx(0.9)
-    assert figures["pin_20ua_v"] == pytest.approx(0.17)
-    assert figures["mn0_vds_20ua_v"] == pytest.approx(0.10)
 
 
 def test_resolve_margin_takes_the_worst_in_either_order(tmp_path):
@@ -190,6 +187,20 @@ def test_resolve_fails_on_a_missing_case(tmp_path):
     os.remove(tmp_path / "resolve_1pct_4.txt")
     with pytest.raises(measure.MeasureError):
         measure.resolve(str(tmp_path))
+
+
+# CORE
+
+def test_core_takes_the_worst_separation_and_the_pin_headroom(tmp_path):
+    for cell in range(8):
+        columns = {f"z{index}": [0.60] for index in range(9)}
+        columns[f"z{cell}"] = [0.90 if cell != 3 else 0.75]
+        write(str(tmp_path), f"core_{cell}.txt", columns)
+    write(str(tmp_path), "core_pin_20ua.txt", {"pin7": [0.17], "mn0_drain7": [0.27]})
+    figures = measure.core(str(tmp_path))
+    assert figures["separation_mv"] == pytest.approx(150)
+    assert figures["pin_20ua_v"] == pytest.approx(0.17)
+    assert figures["mn0_vds_20ua_v"] == pytest.approx(0.10)
 
 
 # HAND-OVER
