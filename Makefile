@@ -2,13 +2,13 @@ CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
 
-# Icarus takes TEMP from the environment as its temporary folder.
+# TEMP is the temperature here, but compilers and simulators such as Icarus read it as a temporary folder.
 unexport TEMP
 
 CELLS := input_mirror wta_cell bias_tree replica_stack comparator y_boost
 NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/wta_core.spice
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-COSIM := build/cosim/wta_decode.vvp
+COSIM := build/cosim/wta_decode_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -53,9 +53,13 @@ build/xschem/wta_core.spice: build/xschem/input_mirror.spice build/xschem/wta_ce
 
 cosim: $(COSIM)
 
+# vlnggen names the library after its first .v source, so the wrapper is copied under that name.
 $(COSIM): rtl/wta_decode.sv benches/wta_decode_cosim.sv
-	@mkdir -p build/cosim
-	iverilog -g2012 -s wta_decode_cosim -o $@ $^
+	@rm -rf build/cosim && mkdir -p build/cosim
+	cp benches/wta_decode_cosim.sv build/cosim/wta_decode_cosim.v
+	cd build/cosim && ngspice vlnggen -- -sv --top-module wta_decode_cosim wta_decode_cosim.v ../../rtl/wta_decode.sv \
+		> vlnggen.log 2>&1 || { tail -20 vlnggen.log >&2; exit 1; }
+	@test -s $@ || { tail -20 build/cosim/vlnggen.log >&2; echo "error: Verilator built no $@" >&2; exit 1; }
 
 # LAYOUT
 PYTHON_EXE ?= python3

@@ -89,8 +89,8 @@ def main():
         ".model adc_vccd adc_bridge in_low={vccd/2} in_high={vccd/2}",
         ".model adc_vdd adc_bridge in_low={vdd/2} in_high={vdd/2}",
         ".model dac_vccd dac_bridge out_low=0 out_high={vccd} out_undef={vccd/2} t_rise=1n t_fall=1n",
-        "* ngspice lowercases the path in sim_args, so the compiled logic is linked into the run folder.",
-        '.model wta_decode_cosim d_cosim simulation="ivlng" sim_args=["wta_decode.vvp"]',
+        "* The logic is compiled by Verilator. Icarus through ivlng can deadlock as its thread starts.",
+        '.model wta_decode_cosim d_cosim simulation="./wta_decode_cosim.so"',
     ]
 
     checks = [(FIRST_US - 0.5, code(0, 0, 0, 0, 0))]
@@ -118,7 +118,7 @@ def main():
         "set wr_vecnames",
         "save v(vccd) v(check) v(expected) " + " ".join(f"v({name})" for name in outputs.split())
         + " v(valid) v(none) v(multi)",
-        "shell ln -sf $ROOT/build/cosim/wta_decode.vvp wta_decode.vvp",
+        "shell ln -sf $ROOT/build/cosim/wta_decode_cosim.so wta_decode_cosim.so",
         f"tran 10n {stop:g}u 0 50n",
         f"let checks = time * 0 + {len(checks)}",
         f"wrdata function.txt vccd check expected checks {outputs} valid none multi",

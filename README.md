@@ -66,6 +66,10 @@ The kit is found through `$PDK_ROOT` (sky130A). The commands are:
 |---|---|
 | `make sim CORNER=ss VDD=1.5 TEMP=-20` | runs the whole macro in ngspice with cell 7 stepping from 9 to 11 uA and prints the winner and the decision time (defaults tt, 1.8 V, 27 C) |
 | `make psr CORNER=ff` | the same macro with cell 7 leading by 2% and a 100 mV, 20 MHz square on VDD, printing the false comparator transitions |
+| `make layout` | draws the core with Magic into `build/layout/` (`wta_core.mag` and `wta_core.gds`) |
+| `make lvs` | Magic's full DRC, the kit's KLayout DRC deck and LVS of the drawn core against its netlist |
+| `make pex` | extracts the drawn core (capacitance only) and reruns the decision bench on it, printing the winner and the time (same CORNER, VDD and TEMP as `make sim`) |
+| `make picture` | renders the drawn core into `doc/wta_core.png` with KLayout |
 | `make check` | the project's own tests, then `signoff run` on every configuration in `signoff/` |
 
 CORNER is tt, ss or ff (ss takes resistors and capacitors high, ff low). An unknown corner, a supply outside 1.4 to 1.98 V or a `$PDK_ROOT` without the kit stops with a one-line error.
@@ -80,6 +84,7 @@ The project needs `signoff`, the sign-off command installed on the build machine
 |---|---|
 | `xschem/` | leaf cells: input_mirror, wta_cell and y_boost (written by hand), comparator (typed out by `make_comparator_sheet.py`), bias_tree and replica_stack (typed out by `make_bias_sheets.py`) |
 | `spice/` | hand-written levels above: wta_core (eight mirrors and nine cells) and wta_macro |
+| `layout/` | `wta_core.tcl`, the Magic script that draws the core from the kit's device generators, and `picture.py` |
 | `rtl/` | wta_decode, the output logic |
 | `benches/` | ngspice testbenches, their measurements (`measure.py`) and the function bench's generator |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
