@@ -96,3 +96,106 @@ ff_hot, in the run named in the README's results table.
      - The figure fails unless the final word is cell 7 alone, the record runs 20 us past the step, and
        the reported time is the last crossing into the final state, so the word holds from then on.
      - decision bench and its measurement tests. Applied.
+
+Hand-over boost
+---------------
+
+y_boost was reviewed by simulation only, with the core's extracted netlist and the other blocks from
+their schematics. We ran the loop, handover and psr benches and scratch decks under build/ at tt,
+ss_cold and ff_hot, and the boost threshold and steady current also at the crossing corners of
+benches/crossings.toml. The loop bench and its 20 uA copy use the schematic cells. Decks that watch
+the boost current put a 0 V source in series with its output and use Gear integration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, present result
+   * - H1
+     - Checked, no failure. Loop margin with the boost in place at 2, 10 and 20 uA, and small steps
+       of the winner. The loop bench gives 89.5, 97.9 and 78.4 deg at 10 uA and 77.8, 87.5 and
+       68.2 deg at 2 uA (tt, ss_cold, ff_hot). A copy at 20 uA gives 94.9, 97.1 and 86.1 deg, and
+       with the losers 1% below 107, 114 and 100 deg. At 2 uA with the losers 1% below it gives 116,
+       127 and 111 deg. A 2% step of the winner moves x at most 3.7 mV above its replica level at 2 uA and
+       22.5 mV at 20 uA, and the boost peaks at 19 pA and 0.2 nA. The step from 2 to 20 uA fires the
+       boost once (twice at ss_cold, the second pulse 0.14 us long). x then settles with no further
+       pulse, to under 0.1 mV peak to peak over the last 2 us of each window.
+     - none
+     - None. Row R5 still reads 71 deg or more at 2 uA, where the loop bench now gives 68.2 deg at
+       ff_hot. The figure should be updated where it is quoted (R5 and the plan's Hand-over section).
+     - loop bench and scratch decks loop20.sp (ac) and ss.sp (transient, winner stepped by 2% at 2
+       and 20 uA), every corner.
+   * - H2
+     - Checked, no failure. VDD ramps from 0 to 1.5 V in 10 us at ss_cold and to 1.98 V at ff_hot,
+       once with cell 3 at 12 uA and the others at 10 uA and once with no input. The boost drives up
+       to 3.8 uA into y while the supply rises and falls under 10 nA at 9.4 us (11.7 us with no
+       input) at ss_cold and at 6.2 us (7.9 us) at ff_hot. The word is correct from 8.9 us (9.5 us
+       with no input, the floor cell) at ss_cold and from 5.7 us at ff_hot. It holds to 40 us, where
+       x sits at its replica level and the boost carries under 4 pA, so it neither latches nor holds
+       y against the bias tree.
+     - none
+     - None.
+     - scratch deck su.sp at ss_cold and ff_hot.
+   * - H3
+     - Checked, no failure. The 100 mV, 20 MHz supply square with cell 7 leading by 2%. x moves at
+       most 9.6 mV above and 9.6 mV below its replica level, far from the 69 to 89 mV threshold, and
+       the gate of the output device never goes more than 9 mV under the low supply level. The
+       series source sees peaks of 0.33 to 0.40 uA of both signs on each edge, which cancel over a
+       period. The net charge into y over any 50 ns period stays under 0.014 fC.
+     - none
+     - None.
+     - psr bench, 0 false transitions at every corner. Scratch deck pp.sp at every corner, with the
+       word at cell 7 alone throughout the square.
+   * - H4
+     - A 1% lead passes from cell 3 to cell 4 at 2 uA. The new winner's output rises within 2.0 to
+       3.8 us, but the old winner's comparator stays high for 32.5 us at ss_cold, 29.3 us at tt and
+       29.0 us at ff_hot, so the word reads MULTI all that time. x moves only 2.3 to 3.8 mV and the
+       boost carries under 10 pA, so it gives no help. The old winner's z decays slowly towards a
+       final level only 25 mV under VTH at ss_cold (44 mV at tt, 57 mV at ff_hot).
+       SETTLE at its largest (1023 cycles, 20.5 us at 50 MHz) cannot cover this case.
+     - degrades back-to-back decisions at 2 uA and SETTLE
+     - Open. The boost cannot reach this case because x hardly moves. A VTH nearer the winner's z at
+       low input levels would shorten it, as would less capacitance on z. Until then, the datasheet
+       must give the decision time for a 1% lead at 2 uA, and the handover bench should carry the case.
+     - scratch deck hx2.sp (cell 3 leading by 1% at 2 uA from an operating point, then cell 4), every
+       corner.
+   * - H5
+     - The floor cell hands over to a 1% lead at 2 uA. Every input steps from 0 to 2 uA with cell 5 at
+       2.02 uA. The seven other inputs rise above VTH with it and fall back only after 18.1 us at
+       ss_cold, 13.3 us at tt and 12.3 us at ff_hot, so the word reads MULTI for that long. The boost
+       peaks at 19 nA at ss_cold, 0.15 uA at tt and 0.4 nA at ff_hot, and takes no part. The bench's
+       floor_to_low_level case uses a 25% lead and misses this.
+     - degrades back-to-back decisions at 2 uA and SETTLE
+     - Open, with the same cause and remedies as H4. SETTLE for this case must exceed 18 us at
+       ss_cold, near its 20.5 us limit at 50 MHz.
+     - scratch deck hx.sp (eight cases held 25 us each, in sequence), every corner.
+   * - H6
+     - Checked, no failure. Further hand-overs in the same sequence, with times at tt, ss_cold and
+       ff_hot. A two-way tie at 12 uA formed from a 1% lead at 2 uA settles on MULTI in 0.53, 0.52
+       and 0.56 us. The tie broken by a 1% lead takes 3.0, 3.6 and 3.0 us. Every input removed from
+       that tie settles on the floor cell in 2.9, 3.6 and 1.7 us. A step from 2 to 20 uA with cell 0
+       leading by 1% takes 3.4, 3.6 and 3.4 us, and a 1% swap at 20 uA takes 3.9, 4.0 and 3.7 us.
+       Every case ends on the right word, but the 1% cases leave only 1 us against the 5 us aim.
+     - none
+     - None.
+     - scratch deck hx.sp, every corner. The handover bench gives 2.78, 3.42 and 2.16 us, each
+       set by level_down.
+   * - H7
+     - Checked, no failure. Steady boost current and threshold at the replica level of x. With a lone
+       winner at 2, 10 and 20 uA, x sits between 2.1 mV below and 1.2 mV above its replica level at
+       tt, ss_cold, ff_hot, ff_hot_low, ff_hot_rc_high, ss_hot_low and ff_cold_low. The boost then
+       carries 0.55 to 3.7 pA, the most at 85 C with ff devices. At -20 C the figure equals 1 pA per
+       volt across the output device, which is ngspice's gmin, so the device current is below what
+       the simulation resolves there. The threshold (10 nA into y) lies 63.2 mV (ff_cold_low) to
+       92.0 mV (ss_hot_low) above the replica level across all ten corners. At ff_cold_low (63.2 mV)
+       and ff_cold_high (66.3 mV) it falls under the design note's 69 to 88 mV, still 60 mV or more
+       above the steady x. A few pA is under 1e-5 of the summed IbCG (0.54 uA). It is common to every
+       cell, so it adds no offset and cannot move the resolve margin.
+     - none
+     - None. The design note's threshold table could add the crossing corners.
+     - scratch decks leak.sp (operating point of the macro) at seven corners and thr.sp (y_boost
+       alone, x swept, y at 0.8 V) at all ten.
