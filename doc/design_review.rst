@@ -49,7 +49,8 @@ ff_hot, in the run named in the README's results table.
      - blocks loop_phase_margin
      - IbCG of a few tens of nA a cell so that G1 stays near gm1/12, Cc of 1 pF or less.
      - loop bench at every corner, also printing the margin at 2 uA and with the losers 1% below.
-       84 to 101 deg at 10 uA, 71 deg or more at 2 uA. A series resistor with each Cc and IbCG of 60 nA were needed.
+       84 to 101 deg at 10 uA and 71 deg or more at 2 uA before y_boost, 78 to 98 deg and 68 deg or more
+       with it (H1). A series resistor with each Cc and IbCG of 60 nA were needed.
    * - R6
      - Breaking the loop at M1_0's gate leaves the loop through z_0, M2_0, x, MCG, y and Cc_0 closed.
      - blocks loop_phase_margin

@@ -21,6 +21,10 @@ The threshold is a current ratio against the MCG replica that sets VMCG, so it t
 | ss_cold | 0.283 V | +69 mV | +80 mV | 3.48 uA | 0.7 pA |
 | ff_hot | 0.259 V | +88 mV | +101 mV | 3.99 uA | 3.5 pA |
 
+The design review's sweeps of the same block over all ten corners of the crossing runs put the 10 nA point between +63.2 mV (ff, 1.5 V, -20 C, low resistors) and +92.0 mV (ss, 1.5 V, 85 C) above the replica level. The currents at the replica level at -20 C equal ngspice's gmin of 1 pA per volt across MOUT, so the device current there is below what the simulation resolves.
+
+A small lead at a low level is not helped. A 1% lead changing hands at 2 uA moves x by only a few mV, so the boost stays off and the old winner's z falls at its own 20 nA of excess current (29 to 33 us above VTH, review row H4). That case stands open in the pending list.
+
 The block draws about 1 uA more from the supply (bias bench, 50.1 to 51.1 uA at tt). MSENSE takes its 0.65 uA from the winner's follower, which lowers the winner's z by 2 to 3 mV, so the resolve margin drops by the same amount.
 
 With ngspice's default trapezoidal integration, an ammeter in series with MOUT reads up to 0.2 uA for tens of microseconds after a boost pulse, while x and y stay at their operating points. The reading vanishes with Gear integration, and the hand-over times agree within 0.01 us (development runs at ss_cold), so it is an integration artifact and not a current into y.
