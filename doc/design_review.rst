@@ -200,3 +200,72 @@ the boost current put a 0 V source in series with its output and use Gear integr
      - None. The design note's threshold table could add the crossing corners.
      - scratch decks leak.sp (operating point of the macro) at seven corners and thr.sp (y_boost
        alone, x swept, y at 0.8 V) at all ten.
+
+Core layout and hand-over
+-------------------------
+
+After the first cut had landed, the plan's sections on the core layout, the hand-over and CI were read
+against the specification and the landed netlists. The hand-over failure had been measured on the first
+cut beforehand. Each row below gives the fix as built and the run that covers it. Figures marked
+extracted come from the sign-off run named in the README, with the drawn core extracted (capacitance
+only) and the other blocks from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, present result
+   * - L1
+     - Cell 7 steps from 9 to 11 uA after a seven-way tie at ss_cold. Seven old leaders fall about
+       0.7 V and the winner rises about 0.8 V, so y must gain about 4.1 pC through the Miller
+       capacitors from 0.54 uA of summed IbCG. Decisions 6 us apart gave 3 or 4 wrong words in 30 at
+       each corner, and every input removed took about 8 us to reach the floor cell.
+     - blocks back-to-back decisions and SETTLE
+     - y_boost, a leaf block beside the core, drives up to about 4 uA into y while x sits 63 to 92 mV
+       above its replica level, and a few pA otherwise. The cell is unchanged. Reviewed in H1 to H7.
+     - handover bench and the project row handover_time (5 us) at every corner. Extracted: 2.78 us at
+       tt, 3.42 us at ss_cold and 2.16 us at ff_hot, each set by a 25% lead changing hands after a
+       step from 20 to 2 uA. Every input removed settles in 2.15, 2.62 and 1.81 us. A 1% lead at
+       2 uA is still slow (H4, H5) and stands open in the pending list.
+   * - L2
+     - Cell 0 at the fed end of VSS leads cell 7 at the far end by 1%. About 100 uA along a 450 um,
+       2 um met1 bus lifts the far sources 1.4 mV, a 1.4% offset that capacitance-only extraction
+       cannot show.
+     - blocks winner_1pct on silicon
+     - The cell row's VSS is a strap of met1 and met2, both 10 um wide, joined by one via array and
+       made a port at both ends of the core.
+     - core layout note. The largest drop between two input M1 sources, computed from the drawn
+       widths, is 33 uV with every input at 10 uA and 60 uV at 20 uA (237 uV if fed from one end).
+       winner_1pct on the extracted core: 0 wrong words at every corner.
+   * - L3
+     - No row covered decisions back to back. The decision bench starts from an operating point and
+       the function bench holds a 10 uA level in 17 us slots, so SETTLE taken from the decision time
+       alone would be wrong.
+     - blocks the datasheet's SETTLE rule
+     - The handover bench changes its inputs every 6 us, so each case starts from the state that the
+       one before left, and its figure is a row.
+     - handover bench, as in L1. The model's vectors and the datasheet's SETTLE rule come with the
+       model and stand in the pending list.
+   * - L4
+     - The 40 offset samples took 93 to 183 s each (a 321-point DC sweep of the whole macro), about 87
+       of the first cut's 102 CPU-minutes.
+     - degrades CI time
+     - The offset bench sweeps from -8% to 8% in steps of 0.5%, then 1% around the crossing in steps
+       of 0.025%, 74 points in place of 321.
+     - offset_sigma, extracted, 40 samples: 0.98% at tt. The wall time of the clean-clone CI run is in
+       the README.
+   * - L5
+     - MP1 and MP2 interdigitated with end dummies cannot come from the kit's generator, which draws
+       one device a call with its own guard ring. A dummy M1 with its gate on y would be an extra
+       device in LVS.
+     - blocks the core layout and LVS
+     - Single-finger generator calls without rings, abutted at the diffusion pitch inside one drawn
+       n-tap ring, with a tap column at the row's centre (LU.3). Every dummy has all its terminals on
+       VDD or VSS.
+     - signoff run signoff/wta_core.toml: zero DRC errors (Magic's full rules and the kit's KLayout
+       deck), LVS match of 96 devices and 25 ports, and the layout fault (the mirror row placed one
+       tile to the left) caught by LVS.
