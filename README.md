@@ -12,38 +12,41 @@ The array is Lazzaro's two-transistor cell with a common-gate stage added to eve
 
 ## Results
 
-Every locked row of the specification, from the schematic (junction areas on every device, estimated wire loads in the core), as printed by `signoff run signoff/wta.toml` in the `.ci/run` of 2026-12-24 on a fresh clone of this revision (sign-off spec check 556 s, CI 560 s on 8 cores). No figure comes from an extracted layout yet, because the core is not drawn. Rows marked pending are listed with their reasons in `signoff/pending`.
+Every locked row of the specification, as printed by `signoff run signoff/wta.toml` and `signoff run signoff/wta_core.toml` in the `.ci/run` of 2026-12-25 on a fresh clone of this revision (CI WALLTIME on 8 cores). The drawn core (eight input mirrors and nine cells) is extracted from its layout with capacitance only, and every bench simulates that netlist except loop, which the specification keeps on the schematic. The bias tree, replica stack, y_boost and comparators are not drawn yet and are simulated from their schematics with junction areas. Rows marked pending are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| function_typical: wrong words, indices or flags, whole macro with its logic | 0 | 0 | | | schematic | met |
-| function_corners: the same at every corner | 0 | 0 | 0 | 0 | schematic | met |
-| winner_1pct: wrong words of 8 cases, each cell leading by 1% at 10 uA | 0 | 0 | 0 | 0 | schematic | met |
-| offset_sigma: cell-to-cell offset at 10 uA, sigma of 40 samples | 1.5 % | 0.94 % | | | schematic | met |
-| decision_time: 9 to 11 uA step to settled comparator outputs | 5 us | 1.13 us | 1.39 us | 0.93 us | schematic | met |
-| loop_phase_margin: winner loop at 10 uA | 50 deg min | 95.0 deg | 100.7 deg | 83.9 deg | schematic | met |
-| supply_square: false transitions, 100 mV 20 MHz square, 2% lead | 0 | 0 | 0 | 0 | schematic | met |
-| bias_current: supply less twice the inputs, 1.8 V | 120 uA | 50.1 uA | | | schematic | met |
+| function_typical: wrong words, indices or flags, whole macro with its logic | 0 | 0 | | | extracted core | met |
+| function_corners: the same at every corner | 0 | 0 | 0 | 0 | extracted core | met |
+| winner_1pct: wrong words of 8 cases, each cell leading by 1% at 10 uA | 0 | 0 | 0 | 0 | extracted core | met |
+| offset_sigma: cell-to-cell offset at 10 uA, sigma of 40 samples | 1.5 % | 0.98 % | | | extracted core, its own mismatch | met |
+| decision_time: 9 to 11 uA step to settled comparator outputs | 5 us | 1.11 us | 1.42 us | 0.93 us | extracted core | met |
+| loop_phase_margin: winner loop at 10 uA | 50 deg min | 89.5 deg | 97.9 deg | 78.4 deg | schematic | met |
+| supply_square: false transitions, 100 mV 20 MHz square, 2% lead | 0 | 0 | 0 | 0 | extracted core | met |
+| bias_current: supply less twice the inputs, 1.8 V | 120 uA | 51.5 uA | | | extracted core | met |
+| handover_time (project row): input change to a settled, correct word, decisions 6 us apart | 5 us | 2.78 us | 3.42 us | 2.16 us | extracted core | met |
+| core_separation (project row, core alone): leader's z over every other z at a 1% lead | 150 mV min | 262 mV | 204 mV | 292 mV | extracted core | met |
 | model_decision_time: model against transistors | 20 % | | | | model | pending, no model yet |
 | model_winner: model winner mismatches over 20 vectors | 0 | | | | model | pending, no model yet |
 | logic_bench: logic bench and reset test failures | 0 | | | | | pending, not built yet |
 | logic_setup_slack, logic_hold_slack, logic_routed: routed logic | 0 ns, 0 ns, 0 | | | | | pending, no flow yet |
-| low_supply_1v4 (stretch): function at 1.4 V, ss, 0 C | 0 | | 0 | | schematic | met |
-| winner_0p5pct (stretch): wrong words at a 0.5% lead | 0 | 0 | | | schematic | met |
-| core_area (reported) | | | | | | no layout yet |
+| low_supply_1v4 (stretch): function at 1.4 V, ss, 0 C | 0 | | 0 | | extracted core | met |
+| winner_0p5pct (stretch): wrong words at a 0.5% lead | 0 | 0 | | | extracted core | met |
+| core_area (reported) | | 39,360 um2 | | | layout | 600 x 65.6 um |
 
-The benches print more than the rows judge. From the same run:
+The core passes Magic's full DRC and the kit's KLayout deck with no error and matches its netlist in LVS (96 devices, 25 ports). The benches print more than the rows judge. From the same runs:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| resolve margin at 1% (worst of winner over VTH and VTH over the top loser) | 139 mV | 128 mV | 154 mV |
-| phase margin at 2 uA, and with the losers 1% below | 81, 109 deg | 90, 115 deg | 71, 103 deg |
-| loop unity-gain frequency | 1.0 MHz | 1.2 MHz | 0.8 MHz |
-| settled lone winner (cell 7 by 1%): x, winner's z, VSD of MP2 | 0.28, 1.02, 0.78 V | 0.28, 1.07, 0.43 V | 0.26, 0.96, 1.02 V |
-| input pin at 10 uA | 0.25 V | 0.24 V | 0.24 V |
-| input pin, and VDS of MN0, at 20 uA | 0.22, 0.41 V | 0.21, 0.05 V | 0.20, 0.71 V |
+| resolve margin at 1% (worst of winner over VTH and VTH over the top loser) | 127 mV | 81 mV | 142 mV |
+| phase margin at 2 uA, and with the losers 1% below | 78, 108 deg | 88, 114 deg | 68, 103 deg |
+| loop unity-gain frequency | 0.79 MHz | 0.87 MHz | 0.69 MHz |
+| settled lone winner (cell 7 by 1%): x, winner's z, VSD of MP2 | 0.28, 1.02, 0.78 V | 0.28, 1.06, 0.44 V | 0.26, 0.95, 1.03 V |
+| input pin at 10 uA | 0.25 V | 0.25 V | 0.24 V |
+| input pin, and VDS of MN0, at 20 uA | 0.22, 0.52 V | 0.22, 0.13 V | 0.20, 0.82 V |
+| hand-over with every input removed, to the floor cell | 2.15 us | 2.62 us | 1.81 us |
 
-At ss_cold the input cascode MN0 is in triode at 20 uA, which is written up in the design notes.
+The short benches were also run once at seven crossings of the supply, temperature and passive ranges, and every row held there (design note on the crossing runs). A 1% lead changing hands at 2 uA is much slower than any row's case, about 30 us (design review, row H4), and stands open in the pending list.
 
 ## Pins
 
@@ -56,7 +59,7 @@ At ss_cold the input cascode MN0 is in triode at 20 uA, which is written up in t
 | CLK, RST_N, START, SETTLE[9:0] | in | VCCD | logic clock (50 MHz), reset, decision request, settling count in clock cycles |
 | ONE_HOT[7:0], INDEX[2:0], VALID, NONE, MULTI | out | VCCD | latched result and flags |
 
-START clears VALID and loads SETTLE. When the count runs out the synchronised comparator word is latched into ONE_HOT, and VALID rises. NONE means that only the floor cell won. MULTI means that two or more cells read high, or that no cell did. INDEX is the winning cell, and 0 with either flag. SETTLE must cover the settling of the smallest lead the application needs, plus two clock periods. The handover bench changes the inputs every 6 us and gives 3.33 us at ss, 1.5 V, -20 C for its slowest case, a 25% lead at 2 uA changing hands after a step down from 20 uA (schematic). The function bench keeps SETTLE of 150 cycles at 10 MHz.
+START clears VALID and loads SETTLE. When the count runs out the synchronised comparator word is latched into ONE_HOT, and VALID rises. NONE means that only the floor cell won. MULTI means that two or more cells read high, or that no cell did. INDEX is the winning cell, and 0 with either flag. SETTLE must cover the settling of the smallest lead the application needs, plus two clock periods. The handover bench changes the inputs every 6 us and gives 3.42 us at ss, 1.5 V, -20 C for its slowest case, a 25% lead at 2 uA changing hands after a step down from 20 uA (extracted core, sign-off run above). A 1% lead at 2 uA takes about 30 us, longer than the largest SETTLE at 50 MHz. The function bench keeps SETTLE of 150 cycles at 10 MHz.
 
 ## Use
 
