@@ -23,6 +23,16 @@ proc riser {net x y} {
 # cell row buses on met1, bottom edges
 set buses {VDD 18.3 X 19.3 Y 20.3 VMCG 21.3 VBN 22.3 VBP 23.3}
 
+# VSS strap of met1 and met2, and the buses, shared by the cell and dummy tiles
+proc cell_row_buses {} {
+    rect metal1 0 0 60 10
+    rect metal2 0 0 60 10
+    rect via1 0.5 0.5 59.5 9.5
+    foreach y [dict values $::buses] {
+        rect metal1 0 $y 60 [expr {$y + 0.6}]
+    }
+}
+
 # MIRROR TILE
 proc mirror_tile {} {
     set width 30.0      ;# finger width, um
@@ -146,13 +156,7 @@ proc cell_tile {} {
     cellname create cell_tile
     load cell_tile
 
-    # VSS STRAP AND BUSES
-    rect metal1 0 0 60 10
-    rect metal2 0 0 60 10
-    rect via1 0.5 0.5 59.5 9.5
-    foreach y [dict values $::buses] {
-        rect metal1 0 $y 60 [expr {$y + 0.6}]
-    }
+    cell_row_buses
 
     # DEVICES
     place M1 1.8 9.845 {rotate 90} nfet_01v8 w 7 l 7 topc 0 viagr 100
@@ -225,13 +229,7 @@ proc dummy_tile {} {
     cellname create dummy_tile
     load dummy_tile
 
-    # VSS STRAP AND BUSES
-    rect metal1 0 0 60 10
-    rect metal2 0 0 60 10
-    rect via1 0.5 0.5 59.5 9.5
-    foreach y [dict values $::buses] {
-        rect metal1 0 $y 60 [expr {$y + 0.6}]
-    }
+    cell_row_buses
 
     # DUMMY M1
     box 1.8um 9.845um 1.8um 9.845um
