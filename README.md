@@ -12,7 +12,7 @@ The array is Lazzaro's two-transistor cell with a common-gate stage added to eve
 
 ## Results
 
-Every locked row of the specification, as printed by `signoff run signoff/wta.toml` and `signoff run signoff/wta_core.toml` in the `.ci/run` of 2026-12-25 on a fresh clone of this revision (CI WALLTIME on 8 cores). The drawn core (eight input mirrors and nine cells) is extracted from its layout with capacitance only, and every bench simulates that netlist except loop, which the specification keeps on the schematic. The bias tree, replica stack, y_boost and comparators are not drawn yet and are simulated from their schematics with junction areas. Rows marked pending are listed with their reasons in `signoff/pending`.
+Every locked row of the specification, as printed by `signoff run signoff/wta.toml` and `signoff run signoff/wta_core.toml` in the `.ci/run` of 2026-12-25 on a fresh clone of this revision (sign-off spec check 546 s, CI 636 s on 8 cores). The drawn core (eight input mirrors and nine cells) is extracted from its layout with capacitance only, and every bench simulates that netlist except loop, which the specification keeps on the schematic. The bias tree, replica stack, y_boost and comparators are not drawn yet and are simulated from their schematics with junction areas. Rows marked pending are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
