@@ -81,8 +81,9 @@ ff_hot, in the run named in the README's results table.
      - The CI estimate left out resolve, the model's vectors, the fault reruns and the flow.
      - degrades CI time
      - psr kept near a minute a corner, offset by DC sweeps, wall time recorded at each landing.
-     - .ci/run prints its wall time: 560 s on 8 cores in the last clean-clone run of 2026-12-24, resolve,
-       the fault rerun and every bench at three corners included. The model and the flow are not built yet.
+     - .ci/run prints its wall time: 636 s on 8 cores in the clean-clone run of 2026-12-25, with the
+       extracted core, DRC, LVS, both fault reruns and every bench at three corners. The model and the
+       flow are not built yet.
    * - S1
      - An eight-way tie can leave all nine comparator bits low. NONE needs the floor bit and MULTI needs
        two input bits, so VALID would rise with ONE_HOT at 0 and INDEX 0, reading as class 0.
