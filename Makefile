@@ -12,7 +12,7 @@ COSIM := build/cosim/wta_decode_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cosim layout lvs pex picture sim psr test check clean
+.PHONY: all netlists cosim layout lvs pex picture datasheet sim psr test check clean
 
 # ARGUMENT CHECKS
 ifneq ($(filter-out clean test,$(or $(MAKECMDGOALS),all)),)
@@ -81,6 +81,12 @@ pex: netlists layout
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/wta_core.gds doc/wta_core.png
+
+# DATASHEET CURVES
+datasheet: all picture
+	signoff sim signoff/wta.toml offset --corner tt
+	signoff sim signoff/wta.toml loop
+	python3 doc/plots/make_plots.py
 
 # SIMULATION
 sim: all
