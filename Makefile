@@ -12,7 +12,7 @@ COSIM := build/cosim/wta_decode_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cosim layout lvs pex picture datasheet sim psr test check clean
+.PHONY: all netlists cosim layout lvs pex picture datasheet sim psr flow test check clean
 
 # ARGUMENT CHECKS
 ifneq ($(filter-out clean test,$(or $(MAKECMDGOALS),all)),)
@@ -29,6 +29,11 @@ ifneq ($(filter sim psr pex,$(MAKECMDGOALS)),)
   endif
   ifneq ($(shell python3 -c 'import sys; sys.exit(not -40 <= float(sys.argv[1]) <= 125)' '$(TEMP)' 2>/dev/null && echo ok),ok)
     $(error temperature TEMP=$(TEMP) is outside -40 to 125 C)
+  endif
+endif
+ifneq ($(filter flow check,$(MAKECMDGOALS)),)
+  ifeq ($(wildcard $(FLOW_HOME)/Makefile),)
+    $(error FLOW_HOME '$(FLOW_HOME)' holds no ORFS flow)
   endif
 endif
 
@@ -94,6 +99,10 @@ sim: all
 
 psr: all
 	signoff sim signoff/wta.toml psr $(SIM_POINT)
+
+# LOGIC FLOW
+flow:
+	signoff sim signoff/wta.toml flow
 
 # CHECKS
 test:

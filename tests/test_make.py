@@ -53,3 +53,11 @@ def test_sim_from_an_empty_build_folder(tmp_path):
                             capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stderr[-2000:]
     assert re.search(r"^decision ss_cold temp=-20(\.0)? vdd=1\.5: winner=7, time_us=[0-9.]+$", result.stdout, re.M)
+
+
+def test_missing_flow_stops_with_one_line():
+    for goal in ["flow", "check"]:
+        result = make(goal, FLOW_HOME="/nonexistent/noflow")
+        assert result.returncode != 0
+        lines = result.stderr.strip().splitlines()
+        assert len(lines) == 1 and "holds no ORFS flow" in lines[0]
