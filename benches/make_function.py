@@ -8,7 +8,8 @@ SLOT_US = 17.0
 FIRST_US = 10.0
 RESET_US = 8.0
 RAMP_US = 5.0
-SETTLE = 150
+CLOCK_NS = 20
+SETTLE = 252
 EDGE_NS = 100
 
 # (name, input currents in uA, expected ONE_HOT, INDEX, VALID, NONE, MULTI)
@@ -63,7 +64,12 @@ def main():
     lines += [f"* slot {slot}: {case[0]}" for slot, case in enumerate(CASES)]
     lines += [input_source(pin) for pin in range(8)]
 
-    lines += ["", "* CLOCK, RESET AND START", "vclk clk 0 pulse(0 {vccd} 50n 2n 2n 48n 100n)",
+    # The clock only reaches the logic, so it is made on the digital side. An analog pulse
+    # source at 50 MHz puts four breakpoints a period into the transient and takes five times longer.
+    lines += ["", "* CLOCK, RESET AND START", "vclock_control clock_control 0 0",
+              "aclock clock_control d_clk clock_source",
+              f".model clock_source d_osc(cntl_array=[-1 1] freq_array=[{1e3 / CLOCK_NS:g}e6 {1e3 / CLOCK_NS:g}e6]"
+              " duty_cycle=0.5 init_phase=180 rise_delay=1n fall_delay=1n)",
               f"vrst rst_n 0 pwl(0 0 {RESET_US}u 0 {RESET_US + 0.002:.6g}u {{vccd}})"]
     start = ["0 0"]
     for slot in range(len(CASES)):
@@ -74,9 +80,9 @@ def main():
     settle_bits = " ".join("vccd" if SETTLE >> bit & 1 else "0" for bit in range(9, -1, -1))
     lines += [
         "",
-        f"* LOGIC (SETTLE = {SETTLE} cycles of 100 ns)",
-        f"abridge_ctl [clk rst_n start {settle_bits}]",
-        "+ [d_clk d_rst_n d_start d_s9 d_s8 d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_s0] adc_vccd",
+        f"* LOGIC (SETTLE = {SETTLE} cycles of {CLOCK_NS} ns)",
+        f"abridge_ctl [rst_n start {settle_bits}]",
+        "+ [d_rst_n d_start d_s9 d_s8 d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_s0] adc_vccd",
         "abridge_win [win7 win6 win5 win4 win3 win2 win1 win0 win_floor]",
         "+ [d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0 d_wf] adc_vdd",
         "adecode [d_clk d_rst_n d_start d_s9 d_s8 d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_s0",

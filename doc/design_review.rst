@@ -62,7 +62,7 @@ ff_hot, in the run named in the README's results table.
        about 2.5 us per pF at ss_cold.
      - degrades decision_time
      - Cc of 1 pF or less. The model's old leaders fall at the summed IbCG over their Cc.
-     - decision bench at every corner. 0.93 to 1.39 us. Hand-overs 6 us apart (handover bench, with y_boost feeding y while x sits above its replica level) take 2.2 to 3.3 us, every input removed 2.5 us at ss_cold. The function bench keeps SETTLE of 150 cycles.
+     - decision bench at every corner. 0.93 to 1.39 us. Hand-overs 6 us apart (handover bench, with y_boost feeding y while x sits above its replica level) take 2.2 to 3.3 us, every input removed 2.5 us at ss_cold. The function bench clocks the logic at 50 MHz with SETTLE of 252 cycles (5 us plus two periods) and gives no error at any corner.
    * - R8
      - The settling counter held at zero while idle, so VALID rose after reset without START, SETTLE of 0
        never fired, and synchroniser flops without reset put X on ONE_HOT.

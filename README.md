@@ -59,7 +59,7 @@ The short benches were also run once at seven crossings of the supply, temperatu
 | CLK, RST_N, START, SETTLE[9:0] | in | VCCD | logic clock (50 MHz), reset, decision request, settling count in clock cycles |
 | ONE_HOT[7:0], INDEX[2:0], VALID, NONE, MULTI | out | VCCD | latched result and flags |
 
-START clears VALID and loads SETTLE. When the count runs out the synchronised comparator word is latched into ONE_HOT, and VALID rises. NONE means that only the floor cell won. MULTI means that two or more cells read high, or that no cell did. INDEX is the winning cell, and 0 with either flag. SETTLE must cover the settling of the smallest lead the application needs, plus two clock periods. The handover bench changes the inputs every 6 us and gives 3.42 us at ss, 1.5 V, -20 C for its slowest case, a 25% lead at 2 uA changing hands after a step down from 20 uA (extracted core, sign-off run above). A 1% lead at 2 uA takes about 30 us, longer than the largest SETTLE at 50 MHz. The function bench keeps SETTLE of 150 cycles at 10 MHz.
+START clears VALID and loads SETTLE. When the count runs out the synchronised comparator word is latched into ONE_HOT, and VALID rises. NONE means that only the floor cell won. MULTI means that two or more cells read high, or that no cell did. INDEX is the winning cell, and 0 with either flag. SETTLE must cover the settling of the smallest lead the application needs, plus two clock periods. The handover bench changes the inputs every 6 us and gives 3.42 us at ss, 1.5 V, -20 C for its slowest case, a 25% lead at 2 uA changing hands after a step down from 20 uA (extracted core, sign-off run above). A 1% lead at 2 uA takes about 30 us, longer than the largest SETTLE at 50 MHz. The function bench clocks the logic at 50 MHz with SETTLE of 252 cycles (5.04 us).
 
 ## Use
 
