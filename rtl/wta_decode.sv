@@ -54,10 +54,13 @@ module wta_decode (
 
     // word & (word - 1) clears the lowest set bit, so it is nonzero exactly
     // when two or more cells are high. An all-zero word (floor included)
-    // comes from an eight-way tie and must not read as class 0.
+    // comes from an eight-way tie and must not read as class 0. A cell that
+    // reads high together with the floor cell has not cleared the floor
+    // current, so it is flagged like two cells.
     assign none_next  = floor_bit && (word == 8'd0);
     assign multi_next = ((word & (word - 8'd1)) != 8'd0)
-                        || (!floor_bit && (word == 8'd0));
+                        || (!floor_bit && (word == 8'd0))
+                        || (floor_bit && (word != 8'd0));
 
     always_comb begin
         index_next = 3'd0;
