@@ -1,0 +1,557 @@
+#!/usr/bin/env python3
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BENCHES = os.path.join(ROOT, "benches")
+VECTORS = os.path.join(ROOT, "tests", "cases", "model_vectors.txt")
+MODEL_SOURCES = [os.path.join(BENCHES, "model_tb.sv"), os.path.join(ROOT, "model", "wta_model.sv")]
+
+CELLS = 9
+TIED = 7            # cells sharing the lead before the decision step
+REFERENCE = 10e-6   # level at which r_z is given
+LEVELS = ("2e-6", "10e-6", "20e-6")
+VECTOR_HOLD_NS = 300  # the model starts from its operating point, so a short hold shows that it stays
+SLOPES = ("0.02", "0.05", "0.1", "0.2", "0.5", "1", "2")
+# The transistor decks run as signoff runs its own. The block runs leave out HSPICE compatibility,
+# under which every point of a DC sweep needs gmin stepping and the sweep takes ten times as long;
+# their operating points agree within 1 uV either way.
+SIGNOFF_INIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+BLOCK_INIT = "set num_threads=1\nset ng_nomodcheck\n"
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+PARAM_ORDER = (
+    "vdd", "i_floor", "c_z", "c_c", "r_c", "c_y", "ibcg", "s_cg", "i_cg", "x_rep", "i_follower",
+    "s_follower", "z_win", "vt_m1", "beta_m1", "r_z", "r_z_exponent", "i_boost", "x_boost", "s_boost",
+    "vth", "cmp_offset", "cmp_delay_rise", "cmp_delay_fall", "cmp_charge_rise", "cmp_charge_fall",
+)
+
+
+# CROSSINGS
+
+def crossing(x, y, level, rising, start=None):
+    """First crossing of level in the given direction, after start if given."""
+    above = np.asarray(y) > level
+    changes = np.nonzero(above[1:] != above[:-1])[0]
+    for index in changes:
+        if above[index + 1] != rising:
+            continue
+        if start is not None and x[index + 1] < start:
+            continue
+        return float(x[index] + (x[index + 1] - x[index]) * (level - y[index]) / (y[index + 1] - y[index]))
+    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g}")
+
+
+def value_at(x, y, at):
+    if at < x[0] or at > x[-1]:
+        raise MeasureError(f"{at:.4g} outside the sweep {x[0]:.4g} to {x[-1]:.4g}")
+    return float(np.interp(at, x, y))
+
+
+# FITS
+
+def fit_m1(levels, currents):
+    """Square law through the lone winners: sqrt(I) = sqrt(beta / 2) (y - vt)."""
+    gates = np.array([levels[level]["y"] for level in sorted(levels, key=float)])
+    roots = np.sqrt(np.array(currents))
+    slope, offset = np.polyfit(gates, roots, 1)
+    if slope <= 0:
+        raise MeasureError("M1 current does not rise with y")
+    return {"vt_m1": float(-offset / slope), "beta_m1": float(2 * slope ** 2)}
+
+
+def fit_r_z(levels):
+    """r_z at 10 uA and its power of the level, from the 1% losers."""
+    currents, resistances = [], []
+    for level in sorted(levels, key=float):
+        point = levels[level]
+        separation = point["z7"] - point["z0"]
+        if separation <= 0:
+            raise MeasureError(f"1% loser above the winner at {level} A")
+        currents.append(float(level))
+        resistances.append(separation / (0.01 * float(level)))
+    slope, offset = np.polyfit(np.log(currents), np.log(resistances), 1)
+    return {"r_z": float(math.exp(offset + slope * math.log(REFERENCE))), "r_z_exponent": float(-slope)}
+
+
+def fit_common_gate(source, into_y):
+    """Net current into y near the replica level of x: cells ibcg (1 - exp(-(x - x_rep) / s_cg))."""
+    x_rep = measure.zero_crossing(source, into_y)
+    offset = source - x_rep
+    keep = (offset >= -0.06) & (offset <= 0.04)
+    if np.count_nonzero(keep) < 10:
+        raise MeasureError("too few points of the sweep near the replica level")
+    best = None
+    for slope in np.arange(0.015, 0.1, 0.0002):
+        shape = 1 - np.exp(-offset[keep] / slope)
+        total = float(np.dot(shape, into_y[keep]) / np.dot(shape, shape))
+        residual = float(np.sum((total * shape - into_y[keep]) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, total, slope)
+    _, total, slope = best
+    if total <= 0 or slope in (0.015, 0.1):
+        raise MeasureError("no common-gate fit near the replica level")
+    return {"x_rep": float(x_rep), "ibcg": total / CELLS, "s_cg": float(slope)}
+
+
+def fit_boost(source, into_y, common):
+    """y_boost as a logistic step in x, from what the common-gate devices leave unexplained."""
+    offset = source - common["x_rep"]
+    keep = offset >= 0
+    rest = into_y[keep] - CELLS * common["ibcg"] * (1 - np.exp(-offset[keep] / common["s_cg"]))
+    offset = offset[keep]
+    full = float(np.mean(rest[-5:]))
+    if full <= 0 or abs(rest[-10] - full) > 0.05 * full:
+        raise MeasureError("y_boost does not reach a steady current within the sweep")
+    half = crossing(offset, rest, full / 2, True)
+    quarter = crossing(offset, rest, full / 4, True)
+    three_quarters = crossing(offset, rest, 3 * full / 4, True)
+    return {"i_boost": full, "x_boost": half, "s_boost": (three_quarters - quarter) / (2 * math.log(3))}
+
+
+def fit_tails(source, into_x, common):
+    """Tail current left to the followers at the replica level, and what the common-gate devices take."""
+    follower = value_at(source, into_x, common["x_rep"])
+    tails = value_at(source, into_x, common["x_rep"] + 6 * common["s_cg"])
+    if follower <= 0 or tails <= follower:
+        raise MeasureError("tail current does not rise above the replica level")
+    return {"i_follower": follower, "i_cg": tails - follower}
+
+
+def fit_capacitances(low, high, y_moved):
+    """Capacitances from the admittances at 10 kHz, and Rc from the Cc branch at 1 MHz."""
+    frequencies = [measure.constant(table, "frequency") for table in (low, high, y_moved)]
+    if not np.allclose(frequencies, [1e4, 1e6, 1e4], rtol=1e-6):
+        raise MeasureError("admittances not at 10 kHz, 1 MHz and 10 kHz")
+    omega = 2 * math.pi * 1e4
+    coupling = -measure.constant(low, "imag(y_yz)") / omega
+    total_z = measure.constant(low, "imag(y_zz)") / omega
+    total_y = measure.constant(y_moved, "imag(y_yy)") / omega
+    branch = -(measure.constant(high, "real(y_yz)") + 1j * measure.constant(high, "imag(y_yz)"))
+    figures = {"c_c": coupling, "c_z": total_z - coupling, "c_y": total_y - CELLS * coupling,
+               "r_c": float((1 / branch).real)}
+    for name, value in figures.items():
+        if not value > 0:
+            raise MeasureError(f"{name} is not positive ({value:.4g})")
+    return figures
+
+
+def fit_delays(slopes, delays):
+    """Delay t0 + sqrt(2 Q / slope) of an integrating comparator, least squares in t0 and sqrt(2 Q)."""
+    slopes = np.asarray(slopes, dtype=float)
+    basis = np.column_stack([np.ones_like(slopes), 1 / np.sqrt(slopes)])
+    (fixed, root), *_ = np.linalg.lstsq(basis, np.asarray(delays, dtype=float), rcond=None)
+    if fixed <= 0 or root <= 0:
+        raise MeasureError(f"comparator delays give no positive fit (t0 {fixed:.3g} s, sqrt(2Q) {root:.3g})")
+    return float(fixed), float(root ** 2 / 2)
+
+
+# BLOCK RUNS
+
+def ngspice(folder, name, text, init=SIGNOFF_INIT):
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(init)
+    log = os.path.join(folder, f"{name}.log")
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        text = handle.read()
+    problems = [line for line in text.splitlines()
+                if re.match(r"\s*(error|fatal)", line, re.I) or "simulation(s) aborted" in line
+                or re.search(r"(measure|analysis|command) .*failed", line, re.I)]
+    if result.returncode != 0 or problems:
+        raise MeasureError(f"ngspice {name}: exit {result.returncode}, {problems[:3]}")
+
+
+def template(name, header, netlist, **fields):
+    with open(os.path.join(BENCHES, name)) as handle:
+        text = handle.read()
+    text = text.replace("@HEADER@", header).replace("@NETLIST@", netlist).replace("@ROOT@", ROOT)
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", value)
+    if re.search(r"@[A-Z]+@", text):
+        raise MeasureError(f"{name}: placeholder left unfilled")
+    return text
+
+
+def read_point(folder, name):
+    table = measure.read_table(os.path.join(folder, name))
+    return {key: float(values[0]) for key, values in table.items()}
+
+
+def block_parameters(folder, header, netlist):
+    ngspice(folder, "model_blocks", template("model_blocks.sp", header, netlist), BLOCK_INIT)
+    ngspice(folder, "model_comparator", template("model_comparator.sp", header, netlist), BLOCK_INIT)
+
+    levels = {level: read_point(folder, f"lone_winner_{level}.txt") for level in LEVELS}
+    tie = read_point(folder, "tie.txt")
+    nominal = levels["10e-6"]
+    params = {"vdd": float(os.environ["SIGNOFF_VDD"]), "i_floor": nominal["i_floor"],
+              "z_win": nominal["z7"], "vth": nominal["vth"]}
+    if not nominal["z0"] < nominal["vth"] < nominal["z7"]:
+        raise MeasureError("VTH does not lie between the 1% loser and the winner at 10 uA")
+    params.update(fit_m1(levels, [1.01 * float(level) for level in sorted(levels, key=float)]))
+    params.update(fit_r_z(levels))
+    params["s_follower"] = (nominal["z7"] - tie["z0"]) / math.log(TIED)
+    if params["s_follower"] <= 0:
+        raise MeasureError("tie sits above the lone winner")
+
+    sweep = measure.read_table(os.path.join(folder, "y_current.txt"))
+    source = measure.column(sweep, "v-sweep")
+    into_y = measure.column(sweep, "into_y")
+    if np.any(measure.column(sweep, "z0") > nominal["vth"]):
+        raise MeasureError("a z rose during the sweep of x, so the followers were not off")
+    common = fit_common_gate(source, into_y)
+    params.update(common)
+    params.update(fit_boost(source, into_y, common))
+    params.update(fit_tails(source, measure.column(sweep, "into_x"), common))
+
+    params.update(fit_capacitances(*(measure.read_table(os.path.join(folder, name))
+                                     for name in ("z_moved_10k.txt", "z_moved_1meg.txt", "y_moved.txt"))))
+
+    trip = measure.read_table(os.path.join(folder, "comparator_trip.txt"))
+    level = measure.zero_crossing(measure.column(trip, "v-sweep"),
+                                  measure.column(trip, "v(win)") - measure.column(trip, "half"))
+    rises, falls = [], []
+    for slope in SLOPES:
+        table = measure.read_table(os.path.join(folder, f"comparator_{slope}.txt"))
+        time = measure.column(table, "time")
+        z = measure.column(table, "v(z)")
+        output = measure.column(table, "v(win)")
+        half = float(measure.column(table, "half")[0])
+        threshold = float(measure.column(table, "vth_level")[0])
+        if slope == SLOPES[0]:
+            params["cmp_offset"] = level - threshold
+        at = threshold + params["cmp_offset"]
+        up = crossing(time, z, at, True)
+        down = crossing(time, z, at, False)
+        rises.append(crossing(time, output, half, True, start=up) - up)
+        falls.append(crossing(time, output, half, False, start=down) - down)
+    slopes = [float(slope) * 1e6 for slope in SLOPES]
+    params["cmp_delay_rise"], params["cmp_charge_rise"] = fit_delays(slopes, rises)
+    params["cmp_delay_fall"], params["cmp_charge_fall"] = fit_delays(slopes, falls)
+    return params
+
+
+def write_params(path, params, first_line):
+    missing = [name for name in PARAM_ORDER if name not in params]
+    if missing:
+        raise MeasureError(f"parameters not measured: {missing}")
+    with open(path, "w") as handle:
+        handle.write(f"# {first_line}\n")
+        for name in PARAM_ORDER:
+            handle.write(f"{name} {params[name]:.6e}\n")
+
+
+# DECISION STIMULUS
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise MeasureError(f"not a SPICE number: {text}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def decision_stimulus(path):
+    """Input currents as breakpoints, the step's midpoint and the record length of the decision deck."""
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    sources, midpoint, stop = {}, None, None
+    for line in lines:
+        match = re.fullmatch(r"i([0-7]) iin\1 0 (.+)", line.strip(), re.I)
+        if match:
+            value = match.group(2).strip()
+            wave = re.fullmatch(r"pwl\((.*)\)", value, re.I)
+            if wave:
+                numbers = [spice_number(field) for field in wave.group(1).split()]
+                if len(numbers) % 2 or len(numbers) < 4:
+                    raise MeasureError(f"odd breakpoint list in '{line}'")
+                sources[int(match.group(1))] = (numbers[0::2], numbers[1::2])
+            else:
+                sources[int(match.group(1))] = ([0.0], [spice_number(value)])
+        match = re.fullmatch(r"let t_mid = time \* 0 \+ (\S+)", line.strip())
+        if match:
+            midpoint = spice_number(match.group(1))
+        match = re.fullmatch(r"tran \S+ (\S+)( .*)?", line.strip())
+        if match:
+            stop = spice_number(match.group(1))
+    if sorted(sources) != list(range(8)) or midpoint is None or stop is None:
+        raise MeasureError(f"{path}: eight match currents, t_mid and tran not all found")
+    return sources, midpoint, stop
+
+
+def stimulus_rows(sources):
+    times = sorted({time for breakpoints, _ in sources.values() for time in breakpoints})
+    rows = []
+    for time in times:
+        rows.append([time] + [float(np.interp(time, *sources[cell])) for cell in range(8)])
+    return rows
+
+
+def transistor_decision_deck(header, netlist):
+    with open(os.path.join(BENCHES, "decision.sp")) as handle:
+        lines = handle.read().splitlines()
+    core = [line for line in lines if re.fullmatch(r"\.include \$ROOT/spice/wta_core\.spice", line.strip())]
+    if len(core) != 1:
+        raise MeasureError("decision.sp does not include the core once")
+    body = [line.replace("$ROOT", ROOT) for line in lines[1:] if line not in core]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+
+
+# MODEL RUNS
+
+def model_environment(folder):
+    scratch = os.path.join(folder, "icarus")
+    os.makedirs(scratch, exist_ok=True)
+    return dict(os.environ, TMPDIR=scratch, TMP=scratch, TEMP=scratch)
+
+
+def compile_model(folder):
+    binary = os.path.join(folder, "model_tb.vvp")
+    result = subprocess.run(["iverilog", "-g2012", "-o", binary, *MODEL_SOURCES], cwd=folder,
+                            capture_output=True, text=True, env=model_environment(folder))
+    if result.returncode != 0 or not os.path.isfile(binary):
+        raise MeasureError(f"iverilog: {result.stderr.strip()[-500:]}")
+    return binary
+
+
+def run_model(folder, binary, params, name, rows, stop_ns):
+    stimulus = os.path.join(folder, f"{name}.stimulus")
+    record = os.path.join(folder, f"{name}.record")
+    with open(stimulus, "w") as handle:
+        for time, *currents in rows:
+            handle.write(f"{time * 1e9:.6f} " + " ".join(f"{value:.6e}" for value in currents) + "\n")
+    result = subprocess.run(["vvp", "-n", binary, f"+params={params}", f"+stimulus={stimulus}",
+                             f"+record={record}", f"+stop_ns={stop_ns}"],
+                            cwd=folder, capture_output=True, text=True, env=model_environment(folder))
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise MeasureError(f"model run {name}: {(result.stdout + result.stderr).strip()[-500:]}")
+    return read_record(record, stop_ns)
+
+
+def read_record(path, stop_ns):
+    """Output changes of the model, as (time in ns, word of nine bits), ending with the stop time."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if header != ["time_ns"] + measure.WINNER_COLUMNS:
+            raise MeasureError(f"{path}: unexpected header")
+        events = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if len(fields) != 10 or not all(re.fullmatch(r"-?[0-9]+", field) for field in fields):
+                raise MeasureError(f"{path}:{number}: garbled line")
+            time, *bits = (int(field) for field in fields)
+            if any(bit not in (0, 1) for bit in bits) or (events and time <= events[-1][0]):
+                raise MeasureError(f"{path}:{number}: bad word or time")
+            events.append((time, tuple(bool(bit) for bit in bits)))
+    if not events or events[0][0] != 0:
+        raise MeasureError(f"{path}: no word at power-up")
+    if events[-1][0] > stop_ns:
+        raise MeasureError(f"{path}: change after the stop time")
+    return events, stop_ns
+
+
+def model_decision_time(record, start_ns, winner):
+    """Time from start to the last output change, with the final word that cell alone."""
+    events, stop_ns = record
+    if stop_ns - start_ns < 15000:
+        raise MeasureError("model record ends less than 15 us after the step")
+    if list(events[-1][1]) != measure.one_hot(winner):
+        raise MeasureError(f"model's final word {measure.bits(events[-1][1])} is not cell {winner} alone")
+    changes = [time for time, _ in events if time > start_ns]
+    if not changes:
+        raise MeasureError("model outputs did not change after the step")
+    return (changes[-1] - start_ns) * 1e-9
+
+
+def error_pct(model, transistors):
+    if not transistors > 0:
+        raise MeasureError("transistor decision time is not positive")
+    return abs(model - transistors) / transistors * 100
+
+
+# VECTORS
+
+def read_vectors(path):
+    vectors = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split("#")[0].split()
+            if not fields:
+                continue
+            try:
+                currents = [float(field) * 1e-6 for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number") from None
+            if len(currents) != 8:
+                raise MeasureError(f"{path}:{number}: {len(currents)} currents, 8 expected")
+            vectors.append(currents)
+    if len(vectors) != 20:
+        raise MeasureError(f"{path}: {len(vectors)} vectors, 20 expected")
+    return vectors
+
+
+def vector_control(vectors):
+    lines = []
+    for number, currents in enumerate(vectors):
+        lines += [f"alter i{cell} = {current:.6e}" for cell, current in enumerate(currents)]
+        lines += ["op", f"wrdata vector_{number}.txt vdd " + " ".join(measure.WINNER_COLUMNS)]
+    return "\n".join(lines)
+
+
+def transistor_word(table):
+    """Comparator word of a settled vector, or None where an output sits between the rails."""
+    supply = measure.constant(table, "vdd")
+    levels = [measure.constant(table, name) / supply for name in measure.WINNER_COLUMNS]
+    if any(0.1 < level < 0.9 for level in levels):
+        return None
+    return tuple(level > 0.5 for level in levels)
+
+
+def model_word(record):
+    """Word of a model run that held its power-up word throughout, else None."""
+    events, _ = record
+    return events[0][1] if len(events) == 1 else None
+
+
+def count_mismatches(transistor_words, model_words):
+    if len(transistor_words) != len(model_words) or not transistor_words:
+        raise MeasureError("vector words missing")
+    return sum(1 for ours, theirs in zip(model_words, transistor_words)
+               if ours is None or theirs is None or ours != theirs)
+
+
+# COMMAND BENCH
+
+def corner_run():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        corner = os.environ["SIGNOFF_CORNER"]
+    except KeyError as missing:
+        raise MeasureError(f"{missing} is not set; run through signoff") from None
+
+    params = block_parameters(folder, header, netlist)
+    params_path = os.path.join(folder, "params.txt")
+    write_params(params_path, params, f"Generated by benches/model.py from block runs at corner {corner}")
+
+    ngspice(folder, "decision", transistor_decision_deck(header, netlist))
+    transistors = measure.decision(folder)["time_us"] * 1e-6
+    vectors = read_vectors(VECTORS)
+    ngspice(folder, "vectors", template("model_vectors.sp", header, netlist, VECTORS=vector_control(vectors)))
+    transistor_words = [transistor_word(measure.read_table(os.path.join(folder, f"vector_{number}.txt")))
+                        for number in range(len(vectors))]
+
+    binary = compile_model(folder)
+    sources, midpoint, stop = decision_stimulus(os.path.join(BENCHES, "decision.sp"))
+    record = run_model(folder, binary, params_path, "model_decision", stimulus_rows(sources),
+                       int(round(stop * 1e9)))
+    model = model_decision_time(record, midpoint * 1e9, 7)
+    model_words = [model_word(run_model(folder, binary, params_path, f"model_vector_{number}",
+                                        [[0.0] + currents], VECTOR_HOLD_NS))
+                   for number, currents in enumerate(vectors)]
+
+    print(f"transistor_time_us = {transistors * 1e6:.6g}")
+    print(f"model_time_us = {model * 1e6:.6g}")
+    print(f"decision_error_pct = {error_pct(model, transistors):.6g}")
+    print(f"winner_mismatches = {count_mismatches(transistor_words, model_words)}")
+
+
+# DATASHEET CURVES
+
+LEADS_PCT = (0.5, 1, 2, 5, 10, 15, 20, 25)
+LEVELS_UA = (2, 3, 4, 6, 8, 10, 12, 15, 18)
+CURVE_LEVEL_UA = 10
+CURVE_LEAD_PCT = 10
+STEP_NS = 2000
+
+
+def step_rows(level, lead):
+    """Cell 7 steps from level (1 - lead) to level (1 + lead) in 10 ns, the others at level."""
+    before = [level] * 7 + [level * (1 - lead)]
+    after = [level] * 7 + [level * (1 + lead)]
+    return [[0.0] + before, [STEP_NS * 1e-9] + before, [(STEP_NS + 10) * 1e-9] + after]
+
+
+def curve_point(folder, binary, params, corner, level_ua, lead_pct):
+    name = f"{corner}_{level_ua:g}ua_{lead_pct:g}pct".replace(".", "p")
+    rows = step_rows(level_ua * 1e-6, lead_pct / 100)
+    stop_ns = STEP_NS + 20000
+    while True:
+        try:
+            record = run_model(folder, binary, params, name, rows, stop_ns)
+            time = model_decision_time(record, STEP_NS + 5, 7)
+            if stop_ns - STEP_NS - time * 1e9 >= 10000:
+                return corner, level_ua, lead_pct, time * 1e6
+        except MeasureError:
+            if stop_ns >= STEP_NS + 320000:
+                raise
+        stop_ns = STEP_NS + 4 * (stop_ns - STEP_NS)
+
+
+def curves(arguments):
+    folder = os.path.abspath(arguments.out)
+    os.makedirs(folder, exist_ok=True)
+    binary = compile_model(folder)
+    corners = []
+    for entry in arguments.params:
+        corner, _, path = entry.partition("=")
+        if not path or not os.path.isfile(path):
+            raise MeasureError(f"'{entry}' is not CORNER=PARAMS with an existing file")
+        corners.append((corner, os.path.abspath(path)))
+    tables = {"decision_vs_lead.csv": [(CURVE_LEVEL_UA, lead) for lead in LEADS_PCT],
+              "decision_vs_level.csv": [(level, CURVE_LEAD_PCT) for level in LEVELS_UA]}
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        for table, points in tables.items():
+            jobs = [pool.submit(curve_point, folder, binary, path, corner, level, lead)
+                    for corner, path in corners for level, lead in points]
+            with open(os.path.join(folder, table), "w") as handle:
+                handle.write("corner,level_ua,lead_pct,decision_time_us\n")
+                for job in jobs:
+                    corner, level, lead, time = job.result()
+                    handle.write(f"{corner},{level:g},{lead:g},{time:.4f}\n")
+            print(os.path.join(folder, table))
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="macro model against the transistors")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("corner", help="block runs, parameters and both figures at the signoff corner")
+    sweep = commands.add_parser("curves", help="decision time against lead and level from the model")
+    sweep.add_argument("--out", required=True)
+    sweep.add_argument("--jobs", type=int, default=3)
+    sweep.add_argument("params", nargs="+", help="CORNER=PARAMS_FILE")
+    arguments = parser.parse_args(argv[1:])
+    try:
+        if arguments.command == "corner":
+            corner_run()
+        else:
+            curves(arguments)
+    except MeasureError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
