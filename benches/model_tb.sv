@@ -45,7 +45,8 @@ module model_tb;
                         current[3], current[4], current[5], current[6], current[7]);
         if (count == 9) begin
           if (rows == MAX_ROWS) $fatal(1, "model_tb: more than %0d rows in %s", MAX_ROWS, stimulus_path);
-          if (rows > 0 && time_ns < row_time[rows-1]) $fatal(1, "model_tb: time runs backwards in %s", stimulus_path);
+          if (rows > 0 && time_ns < row_time[rows-1])
+            $fatal(1, "model_tb: time runs backwards in %s", stimulus_path);
           row_time[rows] = time_ns;
           for (int i = 0; i < 8; i++) row_current[rows][i] = current[i];
           rows++;

@@ -39,7 +39,8 @@ module wta_model #(
   int countdown[0:CELLS-1];    // ns left until the output follows it
   logic [CELLS-1:0] word = '0;
 
-  real current[0:CELLS-1];
+  real current[0:CELLS-1];  // through each Rc into y
+  real sink_saturated, sink_knee, sink_resistance;  // what every M1 shares at one y
   real z_stage [0:CELLS-1], vc_stage [0:CELLS-1], y_stage;
   real dz      [0:CELLS-1], dvc      [0:CELLS-1], dy;
   real dz_sum  [0:CELLS-1], dvc_sum  [0:CELLS-1], dy_sum;
@@ -144,13 +145,11 @@ module wta_model #(
     return overdrive_voltage > 0.0 ? 0.5 * beta_m1 * overdrive_voltage * overdrive_voltage : 0.0;
   endfunction
 
-  // What every M1 shares at a given y
-  real sink_saturated, sink_knee, sink_resistance;
-
   task automatic set_gate(input real gate);
     sink_saturated = m1_current(gate);
     sink_knee = gate - vt_m1 > 1e-3 ? gate - vt_m1 : 1e-3;
-    sink_resistance = r_z * $exp(-r_z_exponent * $ln((sink_saturated > 1e-9 ? sink_saturated : 1e-9) / I_REFERENCE));
+    sink_resistance = r_z * $exp(-r_z_exponent
+                                 * $ln((sink_saturated > 1e-9 ? sink_saturated : 1e-9) / I_REFERENCE));
   endtask
 
   // Current that M1 and MP2 together take from z. r_z falls with the level, and M1 leaves
@@ -171,9 +170,9 @@ module wta_model #(
     return CELLS * ibcg * $exp(-(source - x_rep) / s_cg) * saturation;
   endfunction
 
-  // x where the followers and the common-gate devices carry the tails together, for the z in z_stage. The equation is
-  // solved on the log of the current, whose slope lies between -1/s_cg and -1/s_follower, so Newton
-  // steps stay short.
+  // x where the followers and the common-gate devices carry the tails together, for the z in
+  // z_stage. The equation is solved on the log of the current, whose slope lies between -1/s_cg
+  // and -1/s_follower, so Newton steps stay short.
   function automatic real solve_x(input real start);
     real top, spread, sum, follower, common, slope, error, step, source;
     top = z_stage[0];

@@ -1,0 +1,111 @@
+# Real-number model of the macro
+
+model/wta_model.sv is a SystemVerilog model of the macro from its eight input currents to its nine comparator outputs. It has the pins of the analog part of wta_macro, so the logic bench can drive wta_decode from it, and the datasheet takes its long sweeps from it. Its parameters come from block runs at each corner, and the model bench holds it to the transistors on the decision stimulus and on 20 input vectors.
+
+## Pins
+
+| Pin | Direction | Type | Use |
+|---|---|---|---|
+| iin0 to iin7 | in | real, A | match current into each input pin |
+| win0 to win7, win_floor | out | logic | comparator outputs, the floor cell last |
+
+The parameter file is named by the plusarg `+params=PATH`. It holds one `name value` line per parameter in SI units, with `#` comments. A missing file or parameter stops the simulation with `$fatal`. The state advances in fixed steps of `STEP_NS` (1 ns), so the outputs change only at whole nanoseconds. At time 0, after the inputs of that instant have been applied, the model starts from the operating point of those inputs, so its outputs are 0 or 1 from time 0.
+
+## Equations
+
+Each of the nine cells (eight inputs and the floor cell, which takes `i_floor`) has its z, and a Cc with its series Rc to the shared y.
+
+- z: `c_z dz/dt = I_in - I_M1(z, y) - i_c`, with `i_c = (z - v_c - y) / r_c` through the Rc and `c_c dv_c/dt = i_c` across the Cc.
+- y: `c_y dy/dt = 9 ibcg - I_MCG(x, y) + I_boost(x) + sum of i_c`. When the winner's z lifts x, MCG turns off and y rises at the summed IbCG, plus the y_boost current once x sits well above its replica level.
+- M1 and MP2 together: `I_M1 = T(z) (I_s(y) + (z - z_win) / R_z)`, with the square law `I_s = beta_m1 / 2 (y - vt_m1)^2`. `R_z = r_z (I_s / 10 uA)^-r_z_exponent` is ro of M1 in parallel with ro of MP2. Below the overdrive voltage `V_ov = y - vt_m1`, M1 leaves saturation with `T = 1 - (1 - z / V_ov)^2`. z is clamped at VDD.
+- x: the followers and the common-gate devices (MCG and the sense device of y_boost) share the tails, `i_follower sum exp((z_i - x - z_win + x_rep) / s_follower) + i_cg exp(-(x - x_rep) / s_cg) = i_follower + i_cg`. This is solved at every evaluation. A lone winner settles at `z_win` with x at `x_rep`, and a tie of k cells settles `s_follower ln k` lower.
+- `I_MCG = 9 ibcg exp(-(x - x_rep) / s_cg) (1 - exp(-(y - x) / s_cg))` and `I_boost = i_boost / (1 + exp(-(x - x_rep - x_boost) / s_boost))`.
+- Comparators: each integrates `z - vth - cmp_offset` between `-cmp_charge_rise` and `+cmp_charge_fall`, decides on its sign, and its output follows the decision after `cmp_delay_rise` or `cmp_delay_fall`. A ramp of slope S across the threshold is thus delayed by `t0 + sqrt(2 Q / S)`.
+
+The nineteen states (z, v_c, y) advance by fourth-order Runge-Kutta at each 1 ns step. The fastest mode, the loop through M1, a z and MCG with MCG fully on, has a period near 50 ns, so the step stays well inside the method's stable range. The operating point at power-up is found by bisection on y, with each z solved for that y.
+
+## Parameters
+
+benches/model.py runs three decks at the corner, on `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (the extracted core, the other blocks from their schematics), and fits the parameters from them. benches/model_blocks.sp wires the blocks as wta_macro does, with x, y and every z brought out behind holding sources that are open while the macro runs free.
+
+| Parameter | Meaning | Measured from |
+|---|---|---|
+| vdd | supply | the corner |
+| i_floor | floor current | operating point, cell 7 leading by 1% at 10 uA |
+| z_win, vth | lone winner's z, comparator threshold | the same operating point |
+| vt_m1, beta_m1 | M1 square law | y of a lone winner (1% lead) at 2, 10 and 20 uA, least squares of sqrt(I) on y |
+| r_z, r_z_exponent | R_z at 10 uA and its power of the level | winner less 1% loser over 1% of the level, at 2, 10 and 20 uA |
+| s_follower | follower slope | lone winner against the seven-way tie of the decision stimulus, over ln 7 |
+| x_rep, ibcg, s_cg | replica level of x, IbCG of one cell, common-gate slope | current into a held y while x is swept with every input off (followers off): zero crossing, then a fit of `9 ibcg (1 - exp(-(x - x_rep) / s_cg))` within -60 to +40 mV of x_rep |
+| i_boost, x_boost, s_boost | y_boost | what that fit leaves above x_rep: the steady value, its half point and its 25 to 75% width |
+| i_follower, i_cg | tail current left to the followers at x_rep, and what the common-gate devices take there | current into the held x in the same sweep, at x_rep and 6 s_cg above it |
+| c_z, c_c, c_y | capacitances | every z, x and y held at the 10 uA operating point, z0 and then y moved at 10 kHz: c_c from the current into y, c_z and c_y from the driving-point currents less the Cc |
+| r_c | series resistor of Cc | the Cc branch from z0 to y at 1 MHz |
+| cmp_offset | trip point less VTH | DC sweep of one comparator with its flop load, VBN and VTH from the bias tree and replica stack (benches/model_comparator.sp) |
+| cmp_delay_*, cmp_charge_* | fixed delay and integrated overdrive of each edge | ramps across VTH at 0.02 to 2 V/us, least squares of the delay on 1/sqrt(slope) |
+
+The block decks run without ngspice's HSPICE compatibility, under which every point of the x sweep needed gmin stepping and the deck took ten times as long. Their operating points agree within 1 uV either way. The transistor decks of the comparison run as signoff runs its own, with it.
+
+Values from the runs of `make model-curves`, which runs the bench at the three corners (below):
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| i_floor | 1.066 uA | 1.010 uA | 1.095 uA |
+| c_z, c_c, c_y | 0.81, 1.02, 3.34 pF | 0.91, 1.14, 3.48 pF | 0.73, 0.91, 3.28 pF |
+| r_c | 252 kohm | 272 kohm | 229 kohm |
+| ibcg, s_cg | 73.9 nA, 37.8 mV | 72.8 nA, 34.2 mV | 73.6 nA, 42.8 mV |
+| x_rep, i_follower, i_cg | 0.276 V, 16.93 uA, 1.85 uA | 0.282 V, 16.94 uA, 1.79 uA | 0.259 V, 16.95 uA, 1.89 uA |
+| z_win, s_follower | 1.016 V, 53.1 mV | 1.063 V, 47.3 mV | 0.952 V, 59.3 mV |
+| vt_m1, beta_m1 | 0.519 V, 227 uA/V2 | 0.573 V, 290 uA/V2 | 0.460 V, 178 uA/V2 |
+| r_z, r_z_exponent | 2.56 Mohm, 0.74 | 2.02 Mohm, 0.75 | 2.72 Mohm, 0.80 |
+| i_boost, x_boost, s_boost | 3.12 uA, 96.7 mV, 15.0 mV | 2.79 uA, 86.2 mV, 13.4 mV | 3.35 uA, 107.3 mV, 17.2 mV |
+| vth, cmp_offset | 0.882 V, +0.4 mV | 0.939 V, -1.9 mV | 0.802 V, +1.3 mV |
+| cmp_delay_rise, cmp_delay_fall | 42.3, 24.9 ns | 41.0, 21.0 ns | 42.0, 31.0 ns |
+| cmp_charge_rise, cmp_charge_fall | 0.171, 0.138 mV us | 0.173, 0.120 mV us | 0.232, 0.193 mV us |
+
+model/params_tt.txt is the tt file, written by `make model` for the logic bench.
+
+## Comparison with the transistors
+
+The model bench (`signoff sim signoff/wta.toml model --corner C`, and the rows model_decision_time and model_winner in sign-off) runs two comparisons at each corner.
+
+- Decision time: the stimulus is read from benches/decision.sp (cell 7 stepping from 9 to 11 uA with a 10 ns edge at 2 us, the others at 10 uA) and run on the macro in ngspice and on the model in Icarus. Both times run from the step's midpoint to the last comparator output's last crossing, and model.decision_error_pct is the magnitude of their difference over the transistors' time.
+- Winner: the 20 vectors of tests/cases/model_vectors.txt (winners from 2 to 20 uA, leads of 1 to 25% over the runner-up, every cell winning two or three times) are settled on the macro by an operating point each, and on the model by its own operating point at power-up, held for 300 ns. model.winner_mismatches counts vectors whose nine-bit words differ, and a transistor output between 10 and 90% of VDD or a model word that changes during the hold counts as a mismatch.
+
+Results from `make model-curves` (its `signoff sim signoff/wta.toml model --corner tt,ss_cold,ff_hot`), extracted core:
+
+| Corner | Transistors | Model | model.decision_error_pct | model.winner_mismatches |
+|---|---|---|---|---|
+| tt | 1.111 us | 1.146 us | 3.1 % | 0 |
+| ss_cold | 1.422 us | 1.396 us | 1.8 % | 0 |
+| ff_hot | 0.929 us | 0.943 us | 1.5 % | 0 |
+
+The bench takes about a minute a corner on one core (each of the five ngspice runs and the 21 model runs in turn).
+
+## Datasheet curves
+
+`make model-curves` runs the bench at the three corners and then `benches/model.py curves`, which steps cell 7 from the level times (1 - lead) to the level times (1 + lead) with a 10 ns edge, the others at the level, and measures as the decision bench does. It writes `build/model/decision_vs_lead.csv` (10 uA, leads of 0.5 to 25%) and `build/model/decision_vs_level.csv` (10% lead, levels of 2 to 18 uA), each with the columns `corner, level_ua, lead_pct, decision_time_us`. A point whose record ends less than 10 us after its last change is run again with a record four times as long.
+
+CURVES
+
+We checked the curves against the transistors at tt with the decision deck's stimulus changed to each point (development runs on the extracted core).
+
+CHECKS
+
+## What the model leaves out
+
+- Mismatch. Every cell is nominal, so the model has no offset, and ties resolve by symmetry.
+- The input mirrors' own dynamics and the 5 Mohm source at each pin. The pin takes about 50 nA through that resistor, the same for every cell.
+- MP2 leaving saturation near VDD, apart from the clamp of z at VDD.
+- The supply. The model has no supply pin, so the supply square and start-up are not modelled.
+- Supply and temperature inside a corner. A point moved with `--at` needs block runs of its own.
+- The asymmetry of M1's gate-drain capacitance (about 0.1 pF more from y into z than from z into y at 10 uA), which the model takes as one Cc.
+- The foot of y_boost. Its logistic puts a few nA into y at the replica level, where the block carries pA.
+- The follower law is exponential and fitted on a seven-way tie, and the M1 law is a square law fitted from 2 to 20 uA.
+- y collapsing to x when every input is removed is only roughly followed through MCG's saturation factor, and was not compared with the transistors.
+
+## Planted fault
+
+tests/faults/floor_on_cell7.patch moves the floor current from the floor cell's z to that of cell 7 in spice/wta_macro.spice. The block runs wire the blocks themselves and do not see it, while the transistor runs use wta_macro. Cell 7 then starts the decision stimulus level with the seven leaders and steps to a 20% lead.
+
+FAULT
