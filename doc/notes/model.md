@@ -80,21 +80,55 @@ Results from `make model-curves` (its `signoff sim signoff/wta.toml model --corn
 | ss_cold | 1.422 us | 1.396 us | 1.8 % | 0 |
 | ff_hot | 0.929 us | 0.943 us | 1.5 % | 0 |
 
-The bench takes about a minute a corner on one core (each of the five ngspice runs and the 21 model runs in turn).
+The bench takes about a minute a corner on one core, for four ngspice runs and 21 model runs in turn. Icarus runs the model at about 0.5 ms a step, so the 22 us of the decision stimulus take about 10 s.
 
 ## Datasheet curves
 
 `make model-curves` runs the bench at the three corners and then `benches/model.py curves`, which steps cell 7 from the level times (1 - lead) to the level times (1 + lead) with a 10 ns edge, the others at the level, and measures as the decision bench does. It writes `build/model/decision_vs_lead.csv` (10 uA, leads of 0.5 to 25%) and `build/model/decision_vs_level.csv` (10% lead, levels of 2 to 18 uA), each with the columns `corner, level_ua, lead_pct, decision_time_us`. A point whose record ends less than 10 us after its last change is run again with a record four times as long.
 
-CURVES
+The run of `make model-curves` gave these times. At 10 uA:
 
-We checked the curves against the transistors at tt with the decision deck's stimulus changed to each point (development runs on the extracted core).
+| Lead | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0.5 % | 9.79 us | 14.32 us | 9.54 us |
+| 1 % | 5.75 us | 5.92 us | 5.57 us |
+| 2 % | 4.42 us | 4.22 us | 4.14 us |
+| 5 % | 2.30 us | 2.69 us | 1.90 us |
+| 10 % | 1.15 us | 1.40 us | 0.94 us |
+| 15 % | 0.74 us | 0.89 us | 0.59 us |
+| 20 % | 0.56 us | 0.66 us | 0.45 us |
+| 25 % | 0.45 us | 0.53 us | 0.36 us |
 
-CHECKS
+At a 10% lead:
+
+| Level | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 2 uA | 7.10 us | 8.07 us | 6.10 us |
+| 3 uA | 4.69 us | 5.37 us | 4.00 us |
+| 4 uA | 3.45 us | 3.99 us | 2.92 us |
+| 6 uA | 2.19 us | 2.56 us | 1.82 us |
+| 8 uA | 1.54 us | 1.84 us | 1.27 us |
+| 10 uA | 1.15 us | 1.40 us | 0.94 us |
+| 12 uA | 0.88 us | 1.10 us | 0.73 us |
+| 15 uA | 0.65 us | 0.80 us | 0.52 us |
+| 18 uA | 0.51 us | 0.62 us | 0.40 us |
+
+We checked the curves against the transistors with the decision deck's stimulus changed to each point (development runs on the extracted core, decks made from the bench's own decision deck at that corner).
+
+| Point | Corner | Transistors | Model | Model against transistors |
+|---|---|---|---|---|
+| 10 uA, 0.5% | tt | 10.54 us | 9.79 us | -7.1 % |
+| 10 uA, 1% | tt | 6.15 us | 5.75 us | -6.5 % |
+| 10 uA, 25% | tt | 0.472 us | 0.450 us | -4.7 % |
+| 2 uA, 10% | tt | 7.02 us | 7.10 us | +1.2 % |
+| 10 uA, 0.5% | ss_cold | 17.15 us | 14.32 us | -16.5 % |
+| 10 uA, 1% | ss_cold | 6.54 us | 5.92 us | -9.5 % |
+
+The model is fast at small leads, and most so at 0.5% at ss_cold. There the model settles the seven old leaders only 6 mV under VTH (0.933 V against 0.940 V), so the last crossing comes from a slow approach, and a few mV of error in the losers' level move it by microseconds. The other points of the curves were not compared with the transistors.
 
 ## What the model leaves out
 
-- Mismatch. Every cell is nominal, so the model has no offset, and ties resolve by symmetry.
+- Mismatch. Every cell is nominal, so the model has no offset, and an exact tie stays a tie.
 - The input mirrors' own dynamics and the 5 Mohm source at each pin. The pin takes about 50 nA through that resistor, the same for every cell.
 - MP2 leaving saturation near VDD, apart from the clamp of z at VDD.
 - The supply. The model has no supply pin, so the supply square and start-up are not modelled.
@@ -106,6 +140,6 @@ CHECKS
 
 ## Planted fault
 
-tests/faults/floor_on_cell7.patch moves the floor current from the floor cell's z to that of cell 7 in spice/wta_macro.spice. The block runs wire the blocks themselves and do not see it, while the transistor runs use wta_macro. Cell 7 then starts the decision stimulus level with the seven leaders and steps to a 20% lead.
+tests/faults/replica_outputs_swapped.patch swaps the two outputs of the replica stack in spice/wta_macro.spice, so the cells' MCG take VTH as their gate bias and the comparators take VMCG as their threshold. The winner's z rises by the difference and the threshold falls by it, so the seven old leaders of the decision stimulus start about 90 mV above the threshold in place of about 30 mV, and the transistors decide later. The block runs wire the blocks themselves and do not see the slip, while the transistor runs use wta_macro. The decision deck with the slip gave 1.70, 1.84 and 1.61 us at tt, ss_cold and ff_hot (development runs on the extracted core), against 1.15, 1.40 and 0.94 us from the model, which is 48, 32 and 71% of error against the specification's limit of 20%.
 
-FAULT
+FAULTRUN
