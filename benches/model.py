@@ -227,17 +227,15 @@ def block_parameters(folder, header, netlist):
     trip = measure.read_table(os.path.join(folder, "comparator_trip.txt"))
     level = measure.zero_crossing(measure.column(trip, "v-sweep"),
                                   measure.column(trip, "v(win)") - measure.column(trip, "half"))
+    params["cmp_offset"] = level - measure.constant(trip, "vth_level")
     rises, falls = [], []
     for slope in SLOPES:
         table = measure.read_table(os.path.join(folder, f"comparator_{slope}.txt"))
         time = measure.column(table, "time")
         z = measure.column(table, "v(z)")
         output = measure.column(table, "v(win)")
-        half = float(measure.column(table, "half")[0])
-        threshold = float(measure.column(table, "vth_level")[0])
-        if slope == SLOPES[0]:
-            params["cmp_offset"] = level - threshold
-        at = threshold + params["cmp_offset"]
+        half = measure.constant(table, "half")
+        at = measure.constant(table, "vth_level") + params["cmp_offset"]
         up = crossing(time, z, at, True)
         down = crossing(time, z, at, False)
         rises.append(crossing(time, output, half, True, start=up) - up)

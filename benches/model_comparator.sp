@@ -28,7 +28,8 @@ let sweep_from = threshold - 0.02
 let sweep_to = threshold + 0.02
 dc vz $&sweep_from $&sweep_to 0.1m
 let half = v(vdd) / 2
-wrdata comparator_trip.txt v(win) half
+let vth_level = v(vth)
+wrdata comparator_trip.txt v(win) half vth_level
 setplot op1
 
 * DELAY AT EACH SLOPE
