@@ -140,6 +140,4 @@ The model is fast at small leads, and most so at 0.5% at ss_cold. There the mode
 
 ## Planted fault
 
-tests/faults/replica_outputs_swapped.patch swaps the two outputs of the replica stack in spice/wta_macro.spice, so the cells' MCG take VTH as their gate bias and the comparators take VMCG as their threshold. The winner's z rises by the difference and the threshold falls by it, so the seven old leaders of the decision stimulus start about 90 mV above the threshold in place of about 30 mV, and the transistors decide later. The block runs wire the blocks themselves and do not see the slip, while the transistor runs use wta_macro. The decision deck with the slip gave 1.70, 1.84 and 1.61 us at tt, ss_cold and ff_hot (development runs on the extracted core), against 1.15, 1.40 and 0.94 us from the model, which is 48, 32 and 71% of error against the specification's limit of 20%.
-
-FAULTRUN
+tests/faults/replica_outputs_swapped.patch swaps the two outputs of the replica stack in spice/wta_macro.spice, so the cells' MCG take VTH as their gate bias and the comparators take VMCG as their threshold. The winner's z rises by the difference and the threshold falls by it, so the seven old leaders of the decision stimulus start about 90 mV above the threshold in place of about 30 mV, and the transistors decide later. The block runs wire the blocks themselves and do not see the slip, while the transistor runs use wta_macro. In `signoff run signoff/wta.toml --only faults` the transistors took 1.70, 1.84 and 1.61 us at tt, ss_cold and ff_hot against 1.15, 1.40 and 0.94 us from the model, so model.decision_error_pct read 32.7, 24.1 and 41.5% against the specification's limit of 20%, and model_decision_time failed at every corner.
