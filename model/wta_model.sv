@@ -40,7 +40,7 @@ module wta_model #(
   logic [CELLS-1:0] word = '0;
 
   real current[0:CELLS-1];  // through each Rc into y
-  real sink_saturated, sink_knee, sink_resistance;  // what every M1 shares at one y
+  real sink_gate, sink_saturated, sink_resistance;  // what every M1 shares at one y
   real z_stage [0:CELLS-1], vc_stage [0:CELLS-1], y_stage;
   real dz      [0:CELLS-1], dvc      [0:CELLS-1], dy;
   real dz_sum  [0:CELLS-1], dvc_sum  [0:CELLS-1], dy_sum;
@@ -146,18 +146,21 @@ module wta_model #(
   endfunction
 
   task automatic set_gate(input real gate);
+    sink_gate = gate;
     sink_saturated = m1_current(gate);
-    sink_knee = gate - vt_m1 > 1e-3 ? gate - vt_m1 : 1e-3;
     sink_resistance = r_z * $exp(-r_z_exponent
                                  * $ln((sink_saturated > 1e-9 ? sink_saturated : 1e-9) / I_REFERENCE));
   endtask
 
-  // Current that M1 and MP2 together take from z. r_z falls with the level, and M1 leaves
-  // saturation below its overdrive voltage.
+  // Current that M1 and MP2 together take from z, as the forward less the reverse square law.
+  // Below the overdrive voltage M1 leaves saturation, and a z pulled under ground through its Cc
+  // turns M1 round, so it feeds z from ground. r_z falls with the level and acts in saturation.
   function automatic real z_sink(input real drain);
-    real share;
-    share = drain >= sink_knee ? 1.0 : 1.0 - (1.0 - drain / sink_knee) * (1.0 - drain / sink_knee);
-    return share * (sink_saturated + (drain - z_win) / sink_resistance);
+    real channel, share;
+    channel = sink_saturated - m1_current(sink_gate - drain);
+    share = sink_saturated > 0.0 ? channel / sink_saturated : 0.0;
+    if (share < 0.0) share = 0.0;
+    return channel + share * (drain - z_win) / sink_resistance;
   endfunction
 
   function automatic real boost_current(input real source);

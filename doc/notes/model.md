@@ -17,7 +17,7 @@ Each of the nine cells (eight inputs and the floor cell, which takes `i_floor`) 
 
 - z: `c_z dz/dt = I_in - I_M1(z, y) - i_c`, with `i_c = (z - v_c - y) / r_c` through the Rc and `c_c dv_c/dt = i_c` across the Cc.
 - y: `c_y dy/dt = 9 ibcg - I_MCG(x, y) + I_boost(x) + sum of i_c`. When the winner's z lifts x, MCG turns off and y rises at the summed IbCG, plus the y_boost current once x sits well above its replica level.
-- M1 and MP2 together: `I_M1 = T(z) (I_s(y) + (z - z_win) / R_z)`, with the square law `I_s = beta_m1 / 2 (y - vt_m1)^2`. `R_z = r_z (I_s / 10 uA)^-r_z_exponent` is ro of M1 in parallel with ro of MP2. Below the overdrive voltage `V_ov = y - vt_m1`, M1 leaves saturation with `T = 1 - (1 - z / V_ov)^2`. z is clamped at VDD.
+- M1 and MP2 together: `I_M1 = I_s(y) - I_s(y - z) + T(z) (z - z_win) / R_z`, the forward less the reverse square law `I_s(v) = beta_m1 / 2 (v - vt_m1)^2` (zero below vt_m1), with `T = (I_s(y) - I_s(y - z)) / I_s(y)` held between 0 and 1. `R_z = r_z (I_s / 10 uA)^-r_z_exponent` is ro of M1 in parallel with ro of MP2. Below the overdrive voltage `V_ov = y - vt_m1` M1 leaves saturation, and a z pulled under ground through its Cc turns M1 round, so it feeds z from ground. z is clamped at VDD.
 - x: the followers and the common-gate devices (MCG and the sense device of y_boost) share the tails, `i_follower sum exp((z_i - x - z_win + x_rep) / s_follower) + i_cg exp(-(x - x_rep) / s_cg) = i_follower + i_cg`. This is solved at every evaluation. A lone winner settles at `z_win` with x at `x_rep`, and a tie of k cells settles `s_follower ln k` lower.
 - `I_MCG = 9 ibcg exp(-(x - x_rep) / s_cg) (1 - exp(-(y - x) / s_cg))` and `I_boost = i_boost / (1 + exp(-(x - x_rep - x_boost) / s_boost))`.
 - Comparators: each integrates `z - vth - cmp_offset` between `-cmp_charge_rise` and `+cmp_charge_fall`, decides on its sign, and its output follows the decision after `cmp_delay_rise` or `cmp_delay_fall`. A ramp of slope S across the threshold is thus delayed by `t0 + sqrt(2 Q / S)`.
@@ -126,6 +126,10 @@ We checked the curves against the transistors with the decision deck's stimulus 
 
 The model is fast at small leads, and most so at 0.5% at ss_cold. There the model settles the seven old leaders only 6 mV under VTH (0.933 V against 0.940 V), so the last crossing comes from a slow approach, and a few mV of error in the losers' level move it by microseconds. The other points of the curves were not compared with the transistors.
 
+## Every input removed
+
+The first form of the M1 law scaled the saturated current by `1 - (1 - z / V_ov)^2` and never turned M1 round. When every input was removed (logic bench, the no-input case at tt), y fell under vt_m1 and pulled the losers' z under ground through their Cc. The factor then grew negative and large, so a negative z drew still more current out of itself, z ran away within 20 ns and the solution for x stopped converging. The forward less the reverse square law is the same in and above triode, and for a z under ground it feeds z from ground, as the turned-round device does. The model now settles on the floor cell about 4 us after the inputs go (scratch testbench at tt), and the decision time and the 20 vectors are unchanged (`signoff sim signoff/wta.toml model --corner tt`: 1.146 us against 1.111 us, 3.1%, no mismatch).
+
 ## What the model leaves out
 
 - Mismatch. Every cell is nominal, so the model has no offset, and an exact tie stays a tie.
@@ -136,7 +140,7 @@ The model is fast at small leads, and most so at 0.5% at ss_cold. There the mode
 - The asymmetry of M1's gate-drain capacitance (about 0.1 pF more from y into z than from z into y at 10 uA), which the model takes as one Cc.
 - The foot of y_boost. Its logistic puts a few nA into y at the replica level, where the block carries pA.
 - The follower law is exponential and fitted on a seven-way tie, and the M1 law is a square law fitted from 2 to 20 uA.
-- y collapsing to x when every input is removed is only roughly followed through MCG's saturation factor, and was not compared with the transistors.
+- y collapsing to x when every input is removed is only roughly followed through MCG's saturation factor, and was not compared with the transistors. The losers' z dip to about -0.25 V there, where the drain junctions, which the model leaves out, would start to conduct.
 
 ## Planted fault
 
