@@ -88,7 +88,7 @@ picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/wta_core.gds doc/wta_core.png
 
 # DATASHEET CURVES
-datasheet: all picture
+datasheet: all picture model-curves
 	signoff sim signoff/wta.toml offset --corner tt
 	signoff sim signoff/wta.toml loop
 	python3 doc/plots/make_plots.py

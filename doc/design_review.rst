@@ -62,15 +62,16 @@ ff_hot, in the run named in the README's results table.
        about 2.5 us per pF at ss_cold.
      - degrades decision_time
      - Cc of 1 pF or less. The model's old leaders fall at the summed IbCG over their Cc.
-     - decision bench at every corner. 0.93 to 1.39 us. Hand-overs 6 us apart (handover bench, with y_boost feeding y while x sits above its replica level) take 2.2 to 3.3 us, every input removed 2.5 us at ss_cold. The function bench clocks the logic at 50 MHz with SETTLE of 252 cycles (5 us plus two periods) and gives no error at any corner.
+     - decision bench at every corner. 0.93 to 1.39 us. Hand-overs 6 us apart (handover bench, with y_boost feeding y while x sits above its replica level) take 2.2 to 3.3 us, every input removed 2.5 us at ss_cold. The function bench clocks the logic at 50 MHz with SETTLE of 252 cycles (5 us plus two periods) and gives no error at any corner. The model bench holds the model's old leaders to the transistors, within 3.1, 1.8 and 1.5% of their decision time at tt, ss_cold and ff_hot.
    * - R8
      - The settling counter held at zero while idle, so VALID rose after reset without START, SETTLE of 0
        never fired, and synchroniser flops without reset put X on ONE_HOT.
      - blocks logic_bench
      - BUSY set by START and cleared by one latch, SETTLE of 0 latching on the first synchronised
        sample, START while BUSY restarting with VALID low, every flop reset.
-     - function bench (VALID low after reset, before the first START). The logic bench and the reset
-       test are not built yet and stand in the pending list.
+     - function bench (VALID low after reset, before the first START). Logic bench around the model
+       (reset released without START, SETTLE of 0 and 1023, START while BUSY, reset mid-count) and the
+       Icarus reset test, which checks every output and flop for X or Z on each clock edge: 0 failures.
    * - R9
      - At 0.5% a loser sits only about 100 mV under the winner at R_z of 2 Mohm, inside the window of
        VTH plus offset.

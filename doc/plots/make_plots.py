@@ -3,6 +3,7 @@ import os
 import sys
 
 import matplotlib
+import matplotlib.ticker
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
@@ -55,9 +56,36 @@ def loop():
     save(fig, "loop_gain.png", "signoff sim signoff/wta.toml loop --corner C, schematic")
 
 
+def decision():
+    fig, (by_lead, by_level) = plt.subplots(1, 2, figsize=(6.4, 2.8), dpi=110, sharey=True)
+    for axes, name, key, label, ticks in (
+            (by_lead, "decision_vs_lead.csv", "lead_pct", "lead at 10 uA (%)", [0.5, 1, 2, 5, 10, 25]),
+            (by_level, "decision_vs_level.csv", "level_ua", "common level at a 10% lead (uA)", [2, 5, 10, 20])):
+        path = os.path.join(ROOT, "build", "model", name)
+        rows = np.genfromtxt(path, delimiter=",", names=True, dtype=None, encoding="utf-8")
+        if rows.size == 0:
+            raise SystemExit(f"decision: {path} holds no rows")
+        for corner in CORNERS:
+            picked = rows[rows["corner"] == corner]
+            if picked.size == 0:
+                raise SystemExit(f"decision: {path} has no {corner} rows")
+            picked = np.sort(picked, order=key)
+            axes.loglog(picked[key], picked["decision_time_us"], marker="o", markersize=3, label=corner)
+        axes.axhline(5, color="0.6", linewidth=0.8)
+        axes.set_xticks(ticks, [f"{tick:g}" for tick in ticks])
+        axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+        axes.set_xlabel(label)
+    by_lead.set_yticks([0.5, 1, 2, 5, 10], ["0.5", "1", "2", "5", "10"])
+    by_lead.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    by_lead.set_ylabel("decision time (us)")
+    by_lead.legend(fontsize=7)
+    save(fig, "decision_time.png", "make model-curves, model with each corner's parameters from the extracted core")
+
+
 def main():
     offset()
     loop()
+    decision()
 
 
 if __name__ == "__main__":

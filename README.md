@@ -59,7 +59,7 @@ The short benches were also run once at seven crossings of the supply, temperatu
 | CLK, RST_N, START, SETTLE[9:0] | in | VCCD | logic clock (50 MHz), reset, decision request, settling count in clock cycles |
 | ONE_HOT[7:0], INDEX[2:0], VALID, NONE, MULTI | out | VCCD | latched result and flags |
 
-START clears VALID and loads SETTLE. When the count runs out the synchronised comparator word is latched into ONE_HOT, and VALID rises. NONE means that only the floor cell won. MULTI means that two or more cells read high, or that no cell did. INDEX is the winning cell, and 0 with either flag. SETTLE must cover the settling of the smallest lead the application needs, plus two clock periods. The handover bench changes the inputs every 6 us and gives 3.42 us at ss, 1.5 V, -20 C for its slowest case, a 25% lead at 2 uA changing hands after a step down from 20 uA (extracted core, sign-off run above). A 1% lead at 2 uA takes about 30 us, longer than the largest SETTLE at 50 MHz. The function bench clocks the logic at 50 MHz with SETTLE of 252 cycles (5.04 us).
+START clears VALID and loads SETTLE. When the count runs out the synchronised comparator word is latched into ONE_HOT, and VALID rises. NONE means that only the floor cell won. MULTI means that two or more cells read high, that a cell read high together with the floor cell (too close to the floor to count as a winner), or that nothing did. INDEX is the winning cell, and 0 with either flag. SETTLE must cover the slowest hand-over the application meets, plus two clock periods. For leads of 20% or more the handover row holds it at 5 us, which is 252 cycles at 50 MHz, and the function bench uses that value. Smaller leads and lower levels need more (datasheet, "Decision time against lead and level"), and a 1% lead at 2 uA takes about 30 us, longer than the largest SETTLE at 50 MHz. The datasheet is `doc/datasheet.md`.
 
 ## Use
 
@@ -73,6 +73,10 @@ The kit is found through `$PDK_ROOT` (sky130A). The commands are:
 | `make lvs` | Magic's full DRC, the kit's KLayout DRC deck and LVS of the drawn core against its netlist |
 | `make pex` | extracts the drawn core (capacitance only) and reruns the decision bench on it, printing the winner and the time (same CORNER, VDD and TEMP as `make sim`) |
 | `make picture` | renders the drawn core into `doc/wta_core.png` with KLayout |
+| `make model` | runs the real-number model against the transistors at tt, prints model.decision_error_pct and model.winner_mismatches, and writes `model/params_tt.txt` |
+| `make model-curves` | runs the model bench at the three corners and writes the model's decision time against lead and level into `build/model/` |
+| `make flow` | takes wta_decode through the ORFS flow with sky130_fd_sc_hd into `build/flow/` and prints the two slacks and the routing violations (needs `FLOW_HOME`) |
+| `make datasheet` | reruns the offset, loop and model-curve benches and redraws the datasheet's plots in `doc/` (not part of CI) |
 | `make check` | the project's own tests, then `signoff run` on every configuration in `signoff/` |
 
 CORNER is tt, ss or ff (ss takes resistors and capacitors high, ff low). An unknown corner, a supply outside 1.4 to 1.98 V or a `$PDK_ROOT` without the kit stops with a one-line error.
@@ -89,7 +93,9 @@ The project needs `signoff`, the sign-off command installed on the build machine
 | `spice/` | hand-written levels above: wta_core (eight mirrors and nine cells) and wta_macro |
 | `layout/` | `wta_core.tcl`, the Magic script that draws the core from the kit's device generators, and `picture.py` |
 | `rtl/` | wta_decode, the output logic |
-| `benches/` | ngspice testbenches, their measurements (`measure.py`) and the function bench's generator |
+| `model/` | wta_model, the real-number model of the analog part, and its tt parameters written by `make model` |
+| `flow/` | ORFS configuration, constraints and the flow bench's script |
+| `benches/` | ngspice testbenches, their measurements (`measure.py`), the function bench's generator, and the command benches of the model (`model.py`) and the logic (`logic.py`) |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `tests/` | tests of the measurements, the make targets and the generated files, planted faults |
-| `doc/` | design review and design notes |
+| `tests/` | tests of the measurements, the make targets and the generated files, the logic bench and reset test (`tests/logic/`), the model's input vectors (`tests/cases/`), planted faults |
+| `doc/` | datasheet, design review, design notes and the plots of `make datasheet` |
