@@ -12,7 +12,7 @@ The array is Lazzaro's two-transistor cell with a common-gate stage added to eve
 
 ## Results
 
-Every locked row of the specification, as printed by `signoff run signoff/wta.toml` and `signoff run signoff/wta_core.toml` in the `.ci/run` of 2026-12-25 on a fresh clone of this revision (sign-off spec check 546 s, CI 636 s on 8 cores). The drawn core (eight input mirrors and nine cells) is extracted from its layout with capacitance only, and every bench simulates that netlist except loop, which the specification keeps on the schematic. The bias tree, replica stack, y_boost and comparators are not drawn yet and are simulated from their schematics with junction areas. Rows marked pending are listed with their reasons in `signoff/pending`.
+Every locked row of the specification, as printed by `signoff run signoff/wta.toml` and `signoff run signoff/wta_core.toml` (both SIGNOFF PASS) in the `.ci/run` of 2026-12-25 on a fresh clone of commit 7c96c6d (sign-off spec check 579 s, CI 993 s on 8 cores). The drawn core (eight input mirrors and nine cells) is extracted from its layout with capacitance only, and every bench simulates that netlist except loop, which the specification keeps on the schematic. The bias tree, replica stack, y_boost and comparators are not drawn yet and are simulated from their schematics with junction areas. The datasheet (`doc/datasheet.md`) gives the same figures with the operating conditions and the model's curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -26,10 +26,10 @@ Every locked row of the specification, as printed by `signoff run signoff/wta.to
 | bias_current: supply less twice the inputs, 1.8 V | 120 uA | 51.5 uA | | | extracted core | met |
 | handover_time (project row): input change to a settled, correct word, decisions 6 us apart | 5 us | 2.78 us | 3.42 us | 2.16 us | extracted core | met |
 | core_separation (project row, core alone): leader's z over every other z at a 1% lead | 150 mV min | 262 mV | 204 mV | 292 mV | extracted core | met |
-| model_decision_time: model against transistors | 20 % | | | | model | pending, no model yet |
-| model_winner: model winner mismatches over 20 vectors | 0 | | | | model | pending, no model yet |
-| logic_bench: logic bench and reset test failures | 0 | | | | | pending, not built yet |
-| logic_setup_slack, logic_hold_slack, logic_routed: routed logic | 0 ns, 0 ns, 0 | | | | | pending, no flow yet |
+| model_decision_time: model's decision time against the transistors' | 20 % | 3.1 % | 1.8 % | 1.5 % | model against extracted core | met |
+| model_winner: model winner mismatches over 20 vectors | 0 | 0 | 0 | 0 | model against extracted core | met |
+| logic_bench: logic bench around the model and reset test, failures | 0 | 0 | | | RTL in Icarus | met |
+| logic_setup_slack, logic_hold_slack, logic_routed: slow and fast library corners, 5% derate | 0 ns, 0 ns, 0 | 9.24 ns, 0.15 ns, 0 | | | routed logic (ORFS) | met |
 | low_supply_1v4 (stretch): function at 1.4 V, ss, 0 C | 0 | | 0 | | extracted core | met |
 | winner_0p5pct (stretch): wrong words at a 0.5% lead | 0 | 0 | | | extracted core | met |
 | core_area (reported) | | 39,360 um2 | | | layout | 600 x 65.6 um |

@@ -1,0 +1,154 @@
+# gopal-argmax datasheet
+
+gopal-argmax is an eight-input current-mode winner-take-all macro for sky130. It takes eight class-match currents of 2 to 20 uA, finds the largest, and latches it as a one-hot word and a 3-bit index, with flags for no winner and for several winners. It runs from 1.5 to 1.98 V at -20 to 85 C on standard-threshold devices, because each Lazzaro cell carries a common-gate stage that breaks the loop's stack of two gate-source drops ("Low Voltage Lazzaro's WTA with enhanced loop gain", section 3).
+
+## Function
+
+```
+ IIN0..7 --> [input mirrors] --z0..7--> [WTA array: 8 cells + floor cell] --> [9 comparators] --WIN[7:0], WIN_FLOOR--> [wta_decode] --> ONE_HOT, INDEX, VALID, NONE, MULTI
+ IBIAS ----> [bias tree] --> tails, IbCG, floor current, comparator tails, VCASN
+                   '-----> [replica stack] --> VMCG, VTH      [y_boost] --> y
+```
+
+Each match current is sunk from its pin through a common-gate NMOS (MN0) and mirrored by a PMOS pair into the input node z of its cell. The nine cells share the node x (sources of the followers M2 and of the common-gate devices MCG) and the node y (the gates of every input transistor M1). The cell with the largest current holds its z high, and every other z falls towards ground. A ninth cell, the floor cell, takes a fixed 1 uA from the bias tree, so it wins when no input is above it. Each z is compared with VTH, which the replica stack places 60 to 80 mV under the winner's z, and the nine comparator outputs go to the output logic.
+
+y carries the dominant pole, set by a 1 pF MIM Miller capacitor from y to each z. When the winner changes, y_boost drives up to 4 uA into y while x sits 70 to 100 mV above its replica level, so that the old leaders fall within a few microseconds.
+
+wta_decode synchronises the comparator word with two flops, waits SETTLE clock cycles after START, latches the word once and raises VALID. A later START restarts the count with VALID low.
+
+## Pins
+
+| Pin | Direction | Level | Use |
+|---|---|---|---|
+| VDD, VSS | supply | 1.5 to 1.98 V | analog supply and ground, also the logic's ground |
+| VCCD | supply | 1.60 to 1.95 V | logic supply |
+| IIN[7:0] | in | 0.15 V or more at 20 uA | match current sunk from the pin, 2 to 20 uA |
+| IBIAS | in | about 0.6 V | 5 uA reference current sourced into the pin |
+| CLK | in | VCCD | logic clock, 50 MHz |
+| RST_N | in | VCCD | reset, active low, clears every flop at once, released two CLK edges later |
+| START | in | VCCD | decision request, sampled on a rising CLK edge |
+| SETTLE[9:0] | in | VCCD | cycles to wait between START and the latch, loaded with START |
+| ONE_HOT[7:0] | out | VCCD | latched word, bit i for cell i |
+| INDEX[2:0] | out | VCCD | winning cell, 0 with either flag |
+| VALID | out | VCCD | the latched result is ready |
+| NONE | out | VCCD | only the floor cell is high |
+| MULTI | out | VCCD | no clear single winner (see "Output logic") |
+
+## Operating conditions
+
+| Quantity | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.5 | 1.8 | 1.98 | V |
+| VCCD | 1.60 | 1.8 | 1.95 | V |
+| Temperature | -20 | 27 | 85 | C |
+| Match current per input | 2 | 10 | 20 | uA |
+| Match source, as simulated | | 5 Mohm with 0.5 pF | | |
+| IBIAS | | 5 | | uA |
+| CLK | | | 50 | MHz |
+| SETTLE at 50 MHz, leads of 20% or more | 252 | | 1023 | cycles |
+
+The corners of every figure below are tt (1.8 V, 27 C, VCCD 1.8 V), ss_cold (ss devices, 1.5 V, -20 C, resistors and capacitors high, VCCD 1.6 V) and ff_hot (ff devices, 1.98 V, 85 C, resistors and capacitors low, VCCD 1.95 V).
+
+## Characteristics
+
+The drawn core (eight input mirrors and nine cells) is extracted from its layout with capacitance only. The bias tree, replica stack, y_boost and comparators are simulated from their schematics with junction areas. "Extracted" below means the whole macro with the extracted core. Unless noted, every figure in this section comes from the sign-off runs of `make check` in `.ci/run` on a fresh clone of commit 7c96c6d, 2026-12-25 (`signoff run signoff/wta.toml` and `signoff run signoff/wta_core.toml`, both SIGNOFF PASS).
+
+| Row | Condition | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| function_typical, function_corners | power-up, then eleven decisions with the logic at 50 MHz and SETTLE of 252; wrong words, indices or flags | 0 | 0 | 0 | 0 | extracted |
+| winner_1pct | each cell in turn leading by 1% at 10 uA, nominal devices; wrong comparator words of 8 | 0 | 0 | 0 | 0 | extracted |
+| offset_sigma | cell 3 against cell 4 at 10 uA, untrimmed, sigma of 40 fixed-seed mismatch samples | 1.5 % max | 0.98 % | | | extracted, with its own mismatch |
+| decision_time | one input stepping 9 to 11 uA, the others at 10 uA, to settled comparator outputs | 5 us max | 1.11 us | 1.42 us | 0.93 us | extracted |
+| loop_phase_margin | winner loop at 10 uA | 50 deg min | 89.5 deg | 97.9 deg | 78.4 deg | schematic |
+| supply_square | 100 mV, 20 MHz square on VDD with 1 ns edges, 2% lead; false comparator transitions | 0 | 0 | 0 | 0 | extracted |
+| bias_current | supply current less twice the summed inputs, 1.8 V | 120 uA max | 51.5 uA | | | extracted |
+| model_decision_time | model's decision time against the transistors' on the decision stimulus, error | 20 % max | 3.1 % | 1.8 % | 1.5 % | model against extracted |
+| model_winner | 20 input vectors (2 to 20 uA, leads of 1 to 25%), model winner differing from the transistors' | 0 | 0 | 0 | 0 | model against extracted |
+| logic_bench | failures of the logic bench around the model and of the reset test | 0 | 0 | | | RTL in Icarus |
+| logic_setup_slack | worst setup slack at the slow library corner (ss, 1.60 V, -40 C), 5% derate | 0 ns min | 9.24 ns | | | routed logic |
+| logic_hold_slack | worst hold slack at the fast library corner (ff, 1.95 V, -40 C), 5% derate | 0 ns min | 0.15 ns | | | routed logic |
+| logic_routed | violations after detailed routing | 0 | 0 | | | routed logic |
+| handover_time (project) | input change to a settled, correct word, worst of five hand-overs held 6 us apart | 5 us max | 2.78 us | 3.42 us | 2.16 us | extracted |
+| core_separation (project) | core alone, leader's z over every other z at a 1% lead | 150 mV min | 262 mV | 204 mV | 292 mV | extracted |
+| low_supply_1v4 (stretch) | function at 1.4 V, 0 C, ss devices | 0 | | 0 | | extracted |
+| winner_0p5pct (stretch) | each cell leading by 0.5% at 10 uA; wrong comparator words of 8 | 0 | 0 | | | extracted |
+| core_area (reported) | bounding box of the drawn core | | 39,360 um2 | | | layout |
+
+The logic rows sit at tt in the sign-off table, because the flow times the library's own slow and fast corners in one run and the logic bench runs in a Verilog simulator. The benches print more than the rows judge. From the same runs:
+
+| Figure | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| resolve margin at a 1% lead (worst of winner over VTH and VTH over the top loser) | 127 mV | 81 mV | 142 mV | extracted |
+| phase margin at 2 uA, and at 10 uA with the losers 1% below | 78, 108 deg | 88, 114 deg | 68, 103 deg | schematic |
+| loop unity-gain frequency at 10 uA | 0.79 MHz | 0.87 MHz | 0.69 MHz | schematic |
+| decision time of the model on the decision stimulus | 1.15 us | 1.40 us | 0.94 us | model |
+| hand-over with every input removed, to the floor cell | 2.15 us | 2.62 us | 1.81 us | extracted |
+
+Project rows are the project's own additions to the specification and gate CI like the others.
+
+## Decision time against lead and level
+
+The decision time falls with the lead and with the common level, because the new winner's z rises at its excess current over its capacitance and the old leaders fall at the summed IbCG over their Cc. The curves below come from the model with each corner's own parameters (`make model-curves`, parameters from block runs on the extracted core). In each point cell 7 steps from the level times (1 - lead) to the level times (1 + lead) with a 10 ns edge, the others sit at the level, and the time runs from the step's midpoint to the last comparator's last crossing, as in the decision row. Each point starts from an operating point, so a decision that follows another within a few microseconds takes longer (see "Output logic").
+
+![decision time against lead and level](decision_time.png)
+
+| Lead at 10 uA | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0.5 % | 9.79 us | 14.32 us | 9.54 us |
+| 1 % | 5.75 us | 5.92 us | 5.57 us |
+| 2 % | 4.42 us | 4.22 us | 4.14 us |
+| 5 % | 2.30 us | 2.69 us | 1.90 us |
+| 10 % | 1.15 us | 1.40 us | 0.94 us |
+| 25 % | 0.45 us | 0.53 us | 0.36 us |
+
+| Level at a 10% lead | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 2 uA | 7.10 us | 8.07 us | 6.10 us |
+| 4 uA | 3.45 us | 3.99 us | 2.92 us |
+| 10 uA | 1.15 us | 1.40 us | 0.94 us |
+| 18 uA | 0.51 us | 0.62 us | 0.40 us |
+
+The model reads fast at small leads. Six points were rerun on the transistors with the decision deck's stimulus changed to each point (development runs on the extracted core). At tt the model was within -7.1 to +1.2% of them, and at ss_cold it was 9.5% fast at a 1% lead (5.92 against 6.54 us) and 16.5% fast at 0.5% (14.3 against 17.2 us), where the old leaders settle only a few mV under VTH. The other points were not compared with the transistors, so a margin of 20% is advised on any time taken from the curves.
+
+## Output logic
+
+START is sampled on a rising CLK edge and must meet the clock's setup and hold like any synchronous input. A START in the two cycles after reset is released is lost. START clears VALID, sets BUSY and loads SETTLE into the counter. The counter runs down once a cycle, and when it reaches zero the synchronised word is latched, VALID rises and BUSY falls. SETTLE of 0 latches on the first synchronised sample. The word passes two synchroniser flops, so the latch sees the comparators as they stood two to three cycles earlier.
+
+| Comparator word | ONE_HOT | INDEX | NONE | MULTI |
+|---|---|---|---|---|
+| one cell high, floor low | that cell | its number | 0 | 0 |
+| floor cell alone | 0 | 0 | 1 | 0 |
+| two or more cells high | the cells | 0 | 0 | 1 |
+| floor cell and one or more cells high | the cells | 0 | 0 | 1 |
+| nothing high | 0 | 0 | 0 | 1 |
+
+A cell that reads high together with the floor cell carries a current too close to the floor cell's 1 uA to be told apart from it, so it is flagged MULTI rather than reported as a winner. A word with nothing high comes from an exact tie, where every z sits near nUt ln 8 below the level that a lone winner reaches and so below VTH.
+
+SETTLE must cover the slowest hand-over that the application meets, plus the two synchroniser cycles:
+
+SETTLE = ceil(t_settle / T_CLK) + 2
+
+The handover bench changes the inputs every 6 us with no operating point between them (a 25% lead at 20 uA changing hands, every input removed, a step from 20 uA down to 2 uA with the winner changing, and back). Its row holds t_settle at 5 us or less at every corner, and its slowest case is 3.42 us (a 25% lead at 2 uA changing hands right after a step down from 20 uA) at ss_cold. For leads of 20% or more this gives SETTLE of 252 cycles at 50 MHz (5.04 us), which the function bench uses at every corner. Smaller leads are slower, as the curves above show, and SETTLE must grow with them. A 1% lead changing hands at 2 uA takes 29 to 33 us (development decks on the extracted core), which is more than the largest SETTLE at 50 MHz. Such a decision needs a slower clock or two decisions in a row, and it stands open in the pending list.
+
+## Area and layout
+
+The drawn core is 600 by 65.6 um (39,360 um2, from the layout). Eight mirror tiles sit in the top row and nine cell tiles below them, each under its mirror, with the floor cell at one end and a dummy input transistor at the other. The VSS strap is 10 um wide and fed from both ends, so that the drop between any two input transistors stays under 0.1 mV at 20 uA inputs (design note on the core layout). The bias tree, replica stack, y_boost, comparators and the logic are not drawn in this release. The routed logic takes 2,465 um2 of standard cells on a 6,392 um2 block (ORFS run of `make flow`, 2026-12-25).
+
+![drawn core](wta_core.png)
+
+## Curves
+
+The offset of cell 3 against cell 4 at 10 uA, from the 40 fixed-seed mismatch samples of the offset bench (`signoff sim signoff/wta.toml offset --corner tt` in `make datasheet`, extracted core with its own mismatch). The seeds are those of the offset row, so the sigma matches the table above.
+
+![offset histogram](offset_histogram.png)
+
+The winner's loop gain and phase at 10 uA, broken at the follower M2 of cell 0 (`signoff sim signoff/wta.toml loop` in `make datasheet`, schematic, every corner).
+
+![loop gain](loop_gain.png)
+
+## Not covered
+
+- Noise is not simulated. ngspice's devices are silent in transient, and no .noise estimate has been made.
+- The resolve rows use nominal devices. With mismatch, a lead must exceed the cell-to-cell offset (sigma 0.98% at tt) to be resolved reliably.
+- The bias tree, replica stack, y_boost and comparators are simulated from their schematics, not from a layout.
+- The routed logic has had no DRC or LVS of its own beyond the router's count.
