@@ -32,19 +32,7 @@ module wta_decode_reset_tb;
     // so some resets and word changes land exactly on a clock edge.
     initial forever #10 CLK = ~CLK;
 
-    wta_decode decode (
-        .CLK       (CLK),
-        .RST_N     (RST_N),
-        .START     (START),
-        .SETTLE    (SETTLE),
-        .WIN       (WIN),
-        .WIN_FLOOR (WIN_FLOOR),
-        .ONE_HOT   (ONE_HOT),
-        .INDEX     (INDEX),
-        .VALID     (VALID),
-        .NONE      (NONE),
-        .MULTI     (MULTI)
-    );
+    wta_decode decode (.*);
 
     function automatic int pick(input int range);
         return {$random(seed)} % range;
