@@ -65,7 +65,8 @@ def main():
     lines += [input_source(pin) for pin in range(8)]
 
     # The clock only reaches the logic, so it is made on the digital side. An analog pulse
-    # source at 50 MHz puts four breakpoints a period into the transient and takes five times longer.
+    # source at 50 MHz puts four breakpoints a period into the transient, and a run took 16 minutes
+    # against 36 s with the oscillator.
     lines += ["", "* CLOCK, RESET AND START", "vclock_control clock_control 0 0",
               "aclock clock_control d_clk clock_source",
               f".model clock_source d_osc(cntl_array=[-1 1] freq_array=[{1e3 / CLOCK_NS:g}e6 {1e3 / CLOCK_NS:g}e6]"

@@ -50,14 +50,8 @@ def crossing(x, y, level, rising, start=None):
             continue
         if start is not None and x[index + 1] < start:
             continue
-        return float(x[index] + (x[index + 1] - x[index]) * (level - y[index]) / (y[index + 1] - y[index]))
+        return measure.crossing_time(x, y, np.full(len(y), level), int(index))
     raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g}")
-
-
-def value_at(x, y, at):
-    if at < x[0] or at > x[-1]:
-        raise MeasureError(f"{at:.4g} outside the sweep {x[0]:.4g} to {x[-1]:.4g}")
-    return float(np.interp(at, x, y))
 
 
 # FITS
@@ -123,8 +117,8 @@ def fit_boost(source, into_y, common):
 
 def fit_tails(source, into_x, common):
     """Tail current left to the followers at the replica level, and what the common-gate devices take."""
-    follower = value_at(source, into_x, common["x_rep"])
-    tails = value_at(source, into_x, common["x_rep"] + 6 * common["s_cg"])
+    follower = measure.sample(source, into_x, common["x_rep"])
+    tails = measure.sample(source, into_x, common["x_rep"] + 6 * common["s_cg"])
     if follower <= 0 or tails <= follower:
         raise MeasureError("tail current does not rise above the replica level")
     return {"i_follower": follower, "i_cg": tails - follower}
