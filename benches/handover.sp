@@ -1,4 +1,4 @@
-* gopal-argmax hand-over between decisions held 6 us apart
+* gopal-argmax hand-overs between decisions in sequence
 .include $ROOT/spice/wta_core.spice
 .include $ROOT/spice/wta_macro.spice
 .include $ROOT/benches/fixture.spice
@@ -9,34 +9,41 @@ xfix iin0 iin1 iin2 iin3 iin4 iin5 iin6 iin7
 + win0 win1 win2 win3 win4 win5 win6 win7 win_floor vdd vccd 0 fixture
 
 * MATCH CURRENTS
-* Each case holds 6 us, a little over the 5 us aim, so every case starts from the state that the one
-* before it left behind rather than from an operating point.
+* Each case starts from the state that the one before it left behind rather than from an operating
+* point. The first six hold 6 us, a little over their 5 us aim. The 1% lead at 2 uA is held 24 us, about
+* three time constants of z, so that the swap after it starts from a lead near its full separation, and
+* the 1% cases at 2 uA hold 14 us against their 10 us.
 * 0 to 4 us: cell 0 leads at 20 uA, the others at 16 uA
 * 4 us, lead_swap: cell 5 takes the 25% lead
 * 10 us, inputs_removed: every input drops to 0, the floor cell must win
 * 16 us, floor_to_low_level: cell 2 at 2.5 uA, the others at 2 uA
 * 22 us, level_up: cell 6 at 20 uA, the others at 16 uA
 * 28 us, level_down: cell 1 at 2.5 uA, the others at 2 uA
-i0 iin0 0 pwl(0 20u 4u 20u 4.01u 16u 10u 16u 10.01u 0 16u 0 16.01u 2u 22u 2u 22.01u 16u 28u 16u 28.01u 2u)
-i1 iin1 0 pwl(0 16u 4u 16u 4.01u 16u 10u 16u 10.01u 0 16u 0 16.01u 2u 22u 2u 22.01u 16u 28u 16u 28.01u 2.5u)
-i2 iin2 0 pwl(0 16u 4u 16u 4.01u 16u 10u 16u 10.01u 0 16u 0 16.01u 2.5u 22u 2.5u 22.01u 16u 28u 16u 28.01u 2u)
-i3 iin3 0 pwl(0 16u 4u 16u 4.01u 16u 10u 16u 10.01u 0 16u 0 16.01u 2u 22u 2u 22.01u 16u 28u 16u 28.01u 2u)
-i4 iin4 0 pwl(0 16u 4u 16u 4.01u 16u 10u 16u 10.01u 0 16u 0 16.01u 2u 22u 2u 22.01u 16u 28u 16u 28.01u 2u)
-i5 iin5 0 pwl(0 16u 4u 16u 4.01u 20u 10u 20u 10.01u 0 16u 0 16.01u 2u 22u 2u 22.01u 16u 28u 16u 28.01u 2u)
-i6 iin6 0 pwl(0 16u 4u 16u 4.01u 16u 10u 16u 10.01u 0 16u 0 16.01u 2u 22u 2u 22.01u 20u 28u 20u 28.01u 2u)
-i7 iin7 0 pwl(0 16u 4u 16u 4.01u 16u 10u 16u 10.01u 0 16u 0 16.01u 2u 22u 2u 22.01u 16u 28u 16u 28.01u 2u)
+* 34 us, low_removed: every input drops to 0 from 2 uA
+* 40 us, floor_to_1pct: cell 3 at 2.02 uA, the others at 2 uA
+* 64 us, swap_1pct: cell 4 at 2.02 uA, cell 3 back to 2 uA
+* 78 us, level_1pct: cell 6 at 10.1 uA, the others at 10 uA, held 8 us
+* 86 us, down_1pct: cell 7 at 2.02 uA, the others at 2 uA
+i0 iin0 0 pwl(0 20u 4u 20u 4.01u 16u 10u 16u 10.01u 0 16u 0 16.01u 2u 22u 2u 22.01u 16u 28u 16u 28.01u 2u 34u 2u 34.01u 0 40u 0 40.01u 2u 64u 2u 64.01u 2u 78u 2u 78.01u 10u 86u 10u 86.01u 2u)
+i1 iin1 0 pwl(0 16u 4u 16u 4.01u 16u 10u 16u 10.01u 0 16u 0 16.01u 2u 22u 2u 22.01u 16u 28u 16u 28.01u 2.5u 34u 2.5u 34.01u 0 40u 0 40.01u 2u 64u 2u 64.01u 2u 78u 2u 78.01u 10u 86u 10u 86.01u 2u)
+i2 iin2 0 pwl(0 16u 4u 16u 4.01u 16u 10u 16u 10.01u 0 16u 0 16.01u 2.5u 22u 2.5u 22.01u 16u 28u 16u 28.01u 2u 34u 2u 34.01u 0 40u 0 40.01u 2u 64u 2u 64.01u 2u 78u 2u 78.01u 10u 86u 10u 86.01u 2u)
+i3 iin3 0 pwl(0 16u 4u 16u 4.01u 16u 10u 16u 10.01u 0 16u 0 16.01u 2u 22u 2u 22.01u 16u 28u 16u 28.01u 2u 34u 2u 34.01u 0 40u 0 40.01u 2.02u 64u 2.02u 64.01u 2u 78u 2u 78.01u 10u 86u 10u 86.01u 2u)
+i4 iin4 0 pwl(0 16u 4u 16u 4.01u 16u 10u 16u 10.01u 0 16u 0 16.01u 2u 22u 2u 22.01u 16u 28u 16u 28.01u 2u 34u 2u 34.01u 0 40u 0 40.01u 2u 64u 2u 64.01u 2.02u 78u 2.02u 78.01u 10u 86u 10u 86.01u 2u)
+i5 iin5 0 pwl(0 16u 4u 16u 4.01u 20u 10u 20u 10.01u 0 16u 0 16.01u 2u 22u 2u 22.01u 16u 28u 16u 28.01u 2u 34u 2u 34.01u 0 40u 0 40.01u 2u 64u 2u 64.01u 2u 78u 2u 78.01u 10u 86u 10u 86.01u 2u)
+i6 iin6 0 pwl(0 16u 4u 16u 4.01u 16u 10u 16u 10.01u 0 16u 0 16.01u 2u 22u 2u 22.01u 20u 28u 20u 28.01u 2u 34u 2u 34.01u 0 40u 0 40.01u 2u 64u 2u 64.01u 2u 78u 2u 78.01u 10.1u 86u 10.1u 86.01u 2u)
+i7 iin7 0 pwl(0 16u 4u 16u 4.01u 16u 10u 16u 10.01u 0 16u 0 16.01u 2u 22u 2u 22.01u 16u 28u 16u 28.01u 2u 34u 2u 34.01u 0 40u 0 40.01u 2u 64u 2u 64.01u 2u 78u 2u 78.01u 10u 86u 10u 86.01u 2.02u)
 
 * CASE NUMBER AND EXPECTED WINNER
 * Both step across each input edge. The floor cell is winner 8.
-vsequence sequence 0 pwl(0 0 4u 0 4.01u 1 10u 1 10.01u 2 16u 2 16.01u 3 22u 3 22.01u 4 28u 4 28.01u 5)
-vexpected expected 0 pwl(0 0 4u 0 4.01u 5 10u 5 10.01u 8 16u 8 16.01u 2 22u 2 22.01u 6 28u 6 28.01u 1)
+vsequence sequence 0 pwl(0 0 4u 0 4.01u 1 10u 1 10.01u 2 16u 2 16.01u 3 22u 3 22.01u 4 28u 4 28.01u 5 34u 5 34.01u 6 40u 6 40.01u 7 64u 7 64.01u 8 78u 8 78.01u 9 86u 9 86.01u 10)
+vexpected expected 0 pwl(0 0 4u 0 4.01u 5 10u 5 10.01u 8 16u 8 16.01u 2 22u 2 22.01u 6 28u 6 28.01u 1 34u 1 34.01u 8 40u 8 40.01u 3 64u 3 64.01u 4 78u 4 78.01u 6 86u 6 86.01u 7)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(win0) v(win1) v(win2) v(win3) v(win4) v(win5) v(win6) v(win7) v(win_floor) v(sequence) v(expected)
-tran 2n 34u 0 10n
+tran 2n 100u 0 10n
 wrdata handover.txt vdd win0 win1 win2 win3 win4 win5 win6 win7 win_floor sequence expected
 .endc
 .end

@@ -149,7 +149,19 @@ def decision(folder):
     return {"winner": 7, "time_us": (max(t for t in lasts if t is not None) - start) * 1e6}
 
 
-HANDOVER_CASES = ("lead_swap", "inputs_removed", "floor_to_low_level", "level_up", "level_down")
+# Each case with the figure that judges it and the least time it must be held for that figure
+HANDOVER_CASES = (
+    ("lead_swap", "time_us", 5e-6),
+    ("inputs_removed", "time_us", 5e-6),
+    ("floor_to_low_level", "time_us", 5e-6),
+    ("level_up", "time_us", 5e-6),
+    ("level_down", "time_us", 5e-6),
+    ("low_removed", "time_us", 5e-6),
+    ("floor_to_1pct", "low_level_us", 12e-6),
+    ("swap_1pct", "low_level_us", 12e-6),
+    ("level_1pct", "time_us", 5e-6),
+    ("down_1pct", "low_level_us", 12e-6),
+)
 
 
 def handover(folder):
@@ -168,12 +180,12 @@ def handover(folder):
     if round(float(sequence[-1])) != len(HANDOVER_CASES):
         raise MeasureError(f"{round(float(sequence[-1]))} cases in the record, {len(HANDOVER_CASES)} expected")
     stops = starts[1:] + [float(time[-1])]
-    for name, start, stop in zip(HANDOVER_CASES, starts, stops):
-        if stop - start < 5e-6:
-            raise MeasureError(f"{name} is held for {(stop - start) * 1e6:.3g} us, under 5 us")
+    for (name, _, hold), start, stop in zip(HANDOVER_CASES, starts, stops):
+        if stop - start < hold:
+            raise MeasureError(f"{name} is held for {(stop - start) * 1e6:.3g} us, under {hold * 1e6:.3g} us")
 
-    figures = {}
-    for name, start, stop in zip(HANDOVER_CASES, starts, stops):
+    figures, worst = {}, {}
+    for (name, group, _), start, stop in zip(HANDOVER_CASES, starts, stops):
         keep = (time >= start) & (time <= stop)
         winner = int(round(sample(time, expected, (start + stop) / 2)))
         finals, lasts = [], []
@@ -185,7 +197,8 @@ def handover(folder):
             raise MeasureError(f"{name}: word {bits(finals)} at the end of its window, expected {bits(one_hot(winner))}")
         changed = [last for last in lasts if last is not None]
         figures[f"{name}_us"] = (max(changed) - start) * 1e6 if changed else 0.0
-    return {"time_us": max(figures.values()), **figures}
+        worst[group] = max(worst.get(group, 0.0), figures[f"{name}_us"])
+    return {**worst, **figures}
 
 
 def levels(table):

@@ -161,11 +161,9 @@ the boost current put a 0 V source in series with its output and use Gear integr
        final level only 25 mV under VTH at ss_cold (44 mV at tt, 57 mV at ff_hot).
        SETTLE at its largest (1023 cycles, 20.5 us at 50 MHz) cannot cover this case.
      - degrades back-to-back decisions at 2 uA and SETTLE
-     - Open. The boost cannot reach this case because x hardly moves. A VTH nearer the winner's z at
-       low input levels would shorten it, as would less capacitance on z. Until then, the datasheet
-       must give the decision time for a 1% lead at 2 uA, and the handover bench should carry the case.
-     - scratch deck hx2.sp (cell 3 leading by 1% at 2 uA from an operating point, then cell 4), every
-       corner.
+     - The boost cannot reach this case because x hardly moves. Fixed under V1 below, with less
+       capacitance on z, a shorter M1 and VTH nearer the winner's z.
+     - handover bench, case swap_1pct, and the project row handover_low_level at every corner (V1).
    * - H5
      - The floor cell hands over to a 1% lead at 2 uA. Every input steps from 0 to 2 uA with cell 5 at
        2.02 uA. The seven other inputs rise above VTH with it and fall back only after 18.1 us at
@@ -173,9 +171,8 @@ the boost current put a 0 V source in series with its output and use Gear integr
        peaks at 19 nA at ss_cold, 0.15 uA at tt and 0.4 nA at ff_hot, and takes no part. The bench's
        floor_to_low_level case uses a 25% lead and misses this.
      - degrades back-to-back decisions at 2 uA and SETTLE
-     - Open, with the same cause and remedies as H4. SETTLE for this case must exceed 18 us at
-       ss_cold, near its 20.5 us limit at 50 MHz.
-     - scratch deck hx.sp (eight cases held 25 us each, in sequence), every corner.
+     - Same cause as H4, fixed under V1 below.
+     - handover bench, case floor_to_1pct, and the project row handover_low_level at every corner (V1).
    * - H6
      - Checked, no failure. Further hand-overs in the same sequence, with times at tt, ss_cold and
        ff_hot. A two-way tie at 12 uA formed from a 1% lead at 2 uA settles on MULTI in 0.53, 0.52
@@ -271,3 +268,41 @@ only) and the other blocks from their schematics.
      - signoff run signoff/wta_core.toml: zero DRC errors (Magic's full rules and the kit's KLayout
        deck), LVS match of 96 devices and 25 ports, and the layout fault (the mirror row placed one
        tile to the left) caught by LVS.
+
+Low levels
+----------
+
+The plan's section on decisions at low levels was read against the built netlists and the design
+notes. The failure had been measured beforehand on 30 input vectors that the project did not write,
+in sequence on the extracted core. Figures marked extracted come from the sign-off run named in the
+README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, present result
+   * - V1
+     - A 1% lead changing hands at 2 uA. The new winner passes the old one only when their difference,
+       moving from -dI R_z to +dI R_z on R_z (C_z + Cc), crosses zero, and the old winner then creeps
+       in towards a level only 25 to 61 mV under VTH. The time constant was 13.9 to 16.6 us and the
+       swap took 28 to 32 us. A VTH much nearer the winner slows the floor hand-over instead, because
+       eight inputs arriving as a near-tie sit 70 to 110 mV under a lone winner.
+     - blocks the 10 us low-level hand-over row
+     - CZ from 0.5 to 0.25 pF, Cc from 1 to 0.5 pF with Rc from 250 to 400 kohm, M1 from W/L 7/7 to
+       9.8/5, and the VTH replica from W/L 10/1 to 3/1. The time constant at 2 uA is now 6.8 to 8.2 us
+       and VTH sits 49 to 62 mV under the winner at 2 uA. The depth was swept against both cases (design
+       note on decisions at low levels, with each attempt).
+     - handover bench, cases floor_to_1pct and swap_1pct held 24 and 14 us in sequence, and the project
+       row handover_low_level (10 us) at every corner. Extracted: {LOW}.
+   * - V1a
+     - The 30 input vectors above (2 to 20 uA, leads of 1.5 to 25%), in sequence with 6 us a decision,
+       gave 3 wrong words of 30 at tt, ss_cold and ff_hot, and 0, 1 and 0 with 10 us. Every miss was at
+       2 to 3 uA with a 2 to 3% lead, and one read the previous winner alone.
+     - blocks SETTLE at low levels
+     - As V1.
+     - Those vectors are not in the project and were not rerun. {SEQ}

@@ -159,52 +159,60 @@ proc cell_tile {} {
     cell_row_buses
 
     # DEVICES
-    place M1 1.8 9.845 {rotate 90} nfet_01v8 w 7 l 7 topc 0 viagr 100
-    place MTAIL 11.0 9.845 {rotate 90} nfet_01v8 w 8 l 2 botc 0 viagr 100
-    place M2 21.8 9.9 {rotate 90} nfet_01v8 w 10 l 1 topc 0 viagr 100
-    place MCG 34.0 9.9 {} nfet_01v8 w 2 l 2 botc 0 viagb 100
-    place MICG 38.5 10.6 {} pfet_01v8 w 0.42 l 8 botc 0
-    # RC has no guard ring, so that its li ends can leave from under the strap.
-    place RC 21.0 2.0 {upsidedown} res_high_po_0p35 l 6.25 nx 40 snake 1 guard 0
-    place CZ 5.3 1.5 {} cap_mim_m3_1 w 16 l 16
-    place CC 25.3 1.5 {sideways} cap_mim_m3_1 w 22 l 22
+    place M1 1.8 9.845 {rotate 90} nfet_01v8 w 9.8 l 5 topc 0 viagr 100          ;# 49 um2 to match, L sets R_z
+    place MTAIL 13.8 9.845 {rotate 90} nfet_01v8 w 8 l 2 botc 0 viagr 100
+    place M2 24.6 9.9 {rotate 90} nfet_01v8 w 10 l 1 topc 0 viagr 100
+    place MCG 36.8 9.9 {} nfet_01v8 w 2 l 2 botc 0 viagb 100
+    place MICG 41.3 10.6 {} pfet_01v8 w 0.42 l 8 botc 0
+    # RC has no guard ring, so that its li ends can leave from under the strap,
+    # Z at the tile's left edge beside M1 and ZC to the right of MICG.
+    # Segments are 6.19 um rather than 6.25, because Magic counts about 0.13 um for each
+    # of the 63 bends, and 64 segments of 6.25 um extract as 404 um.
+    place RC 1.08 2.06 {upsidedown} res_high_po_0p35 l 6.19 nx 64 snake 1 guard 0 ;# 400 kohm, zero near crossover
+    place CZ 5.3 6.2 {} cap_mim_m3_1 w 11.3 l 11.3                               ;# 0.25 pF against supply edges
+    place CC 31.7 7.9 {sideways} cap_mim_m3_1 w 15.6 l 15.6                      ;# 0.5 pF, least for loop margin
 
     # SOURCES ON VSS
     # Each finger stays under 3 um wide, because a wider one makes the whole
     # source strip wide metal and breaks met1.3b at the gate contact.
-    foreach {x0 x1} {2.75 4.7  5.2 7.1  7.6 9.585  11.475 13.8  14.3 16.6  17.1 19.3} {
+    foreach {x0 x1} {2.75 4.95  5.45 7.65  8.15 10.2  10.7 12.385  14.275 16.6  17.1 19.4  19.9 22.1} {
         rect metal1 $x0 10.0 $x1 10.3
     }
 
     # RISERS TO BUSES
-    riser Y 2.31 17.0         ;# M1 gate
-    riser X 15.5 12.705       ;# MTAIL drain
-    riser VBN 19.75 11.56
-    riser X 27.5 10.47        ;# M2 source
-    riser VDD 30.0 11.76
-    riser X 34.57 10.7        ;# MCG source
-    riser VMCG 35.715 12.65
-    riser Y 36.86 10.7        ;# MCG drain
-    riser VDD 39.07 11.285    ;# MICG source
-    riser VBP 43.2 11.815
-    riser Y 47.36 11.285      ;# MICG drain
+    riser Y 2.31 15.0         ;# M1 gate
+    riser X 18.3 12.705       ;# MTAIL drain
+    riser VBN 22.55 11.56
+    riser X 30.3 10.47        ;# M2 source
+    riser VDD 32.8 11.76
+    riser X 37.37 10.7        ;# MCG source
+    riser VMCG 38.515 12.65
+    riser Y 39.66 10.7        ;# MCG drain
+    riser VDD 41.87 11.285    ;# MICG source
+    riser VBP 46.0 11.815
+    riser Y 50.16 11.285      ;# MICG drain
 
     # MICG WELL TIE
-    rect locali 38.5 11.15 39.0 11.42
+    rect locali 41.3 11.15 41.8 11.42
 
     # Z NET
     rect metal2 2.7 11.0 3.3 25.4
-    rect metal1 2.7 17.545 3.3 17.865
-    rect via1 2.84 17.545 3.16 17.865
-    rect metal1 9.5 17.59 21.35 17.82
-    rect metal1 21.0 10.3 21.35 17.82
-    rect metal1 21.35 10.8 22.3 11.4
-    rect locali 21.0 8.25 21.35 10.65
-    rect viali 21.09 10.4 21.26 10.57
+    rect metal1 2.7 15.545 3.3 15.865
+    rect via1 2.84 15.545 3.16 15.865
+    rect metal1 12.3 15.59 24.15 15.82
+    rect metal1 23.8 10.3 24.15 15.82
+    rect metal1 24.15 10.8 25.1 11.4
     rect metal3 2.4 11.2 3.6 17.4
     rect via2 2.8 11.4 3.2 14.0
     rect via3 2.6 14.6 3.4 17.0
     rect metal4 2.4 11.5 5.8 17.2
+
+    # RC end, left of M1
+    rect locali 1.08 8.25 1.43 10.9
+    rect metal1 1.01 10.3 1.51 11.3
+    rect viali 1.17 10.45 1.34 10.62
+    rect via1 1.1 10.85 1.42 11.17
+    rect metal2 1.01 10.8 3.3 11.3
 
     # ZC NET
     rect locali 53.37 8.25 53.72 10.9
@@ -219,10 +227,10 @@ proc cell_tile {} {
 
     # MIM PLATES TO Y AND VSS
     # Via2 stays in each plate's contact margin, because capm.8 keeps it out from under the MIM.
-    rect via2 21.7 1.9 22.1 9.7
-    rect metal2 26.1 20.3 26.7 20.9
-    rect via1 26.24 20.44 26.56 20.76
-    rect via2 26.2 20.4 26.6 20.8
+    rect via2 17.0 6.6 17.4 9.7
+    rect metal2 32.5 20.3 33.1 20.9
+    rect via1 32.64 20.44 32.96 20.76
+    rect via2 32.6 20.4 33.0 20.8
 }
 
 proc dummy_tile {} {
@@ -232,11 +240,12 @@ proc dummy_tile {} {
     cell_row_buses
 
     # DUMMY M1
+    # Drawn at the cell's M1 size, so that every input M1 has a like neighbour.
     box 1.8um 9.845um 1.8um 9.845um
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8 M1 w 7 l 7 topc 0 viagr 100
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 M1 w 9.8 l 5 topc 0 viagr 100
     rotate 90
-    rect metal1 2.195 10.0 9.585 10.6
-    rect metal1 2.195 17.3 2.7 17.82
+    rect metal1 2.195 10.0 12.385 10.6
+    rect metal1 2.195 15.3 2.7 15.82
 }
 
 # TILES

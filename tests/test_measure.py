@@ -205,12 +205,12 @@ def test_core_takes_the_worst_separation_and_the_pin_headroom(tmp_path):
 
 # HAND-OVER
 
-HANDOVER_WINNERS = [0, 5, 8, 2, 6, 1]
+HANDOVER_WINNERS = [0, 5, 8, 2, 6, 1, 8, 3, 4, 6, 7]
+HANDOVER_STARTS = [4e-6, 10e-6, 16e-6, 22e-6, 28e-6, 34e-6, 40e-6, 64e-6, 78e-6, 86e-6]
 
 
-def handover_case(tmp_path, settle_us, stuck=None, stop=34e-6):
-    time = np.linspace(0, stop, 34001)
-    starts = [4e-6 + 6e-6 * number for number in range(5)]
+def handover_case(tmp_path, settle_us, stuck=None, stop=100e-6, starts=HANDOVER_STARTS):
+    time = np.linspace(0, stop, 100001)
     sequence = np.zeros_like(time)
     expected = np.full_like(time, HANDOVER_WINNERS[0])
     for number, start in enumerate(starts, start=1):
@@ -228,22 +228,42 @@ def handover_case(tmp_path, settle_us, stuck=None, stop=34e-6):
     write(str(tmp_path), "handover.txt", columns)
 
 
-def test_handover_takes_the_worst_case(tmp_path):
-    handover_case(tmp_path, [0.3, 2.5, 1.4, 0.5, 3.3])
+@pytest.mark.parametrize("low", [(6.8, 2.1, 4.0), (2.1, 4.0, 6.8), (4.0, 6.8, 2.1)])
+def test_handover_takes_the_worst_case_of_each_row(tmp_path, low):
+    handover_case(tmp_path, [0.3, 2.5, 1.4, 0.5, 3.3, 1.7, low[0], low[1], 2.0, low[2]])
     figures = measure.handover(str(tmp_path))
     assert figures["time_us"] == pytest.approx(3.3, abs=0.01)
+    assert figures["low_level_us"] == pytest.approx(6.8, abs=0.01)
     assert figures["inputs_removed_us"] == pytest.approx(2.5, abs=0.01)
     assert figures["lead_swap_us"] == pytest.approx(0.3, abs=0.01)
+    assert figures["floor_to_1pct_us"] == pytest.approx(low[0], abs=0.01)
+    assert figures["swap_1pct_us"] == pytest.approx(low[1], abs=0.01)
+    assert figures["down_1pct_us"] == pytest.approx(low[2], abs=0.01)
 
 
-def test_handover_fails_when_an_old_winner_stays_high(tmp_path):
-    handover_case(tmp_path, [0.3, 2.5, 1.4, 0.5, 3.3], stuck=(2, 5))
+def test_handover_keeps_a_slow_low_level_case_out_of_the_time_figure(tmp_path):
+    handover_case(tmp_path, [0.3, 2.5, 1.4, 0.5, 1.2, 1.7, 2.0, 9.5, 1.9, 3.0])
+    figures = measure.handover(str(tmp_path))
+    assert figures["time_us"] == pytest.approx(2.5, abs=0.01)
+    assert figures["low_level_us"] == pytest.approx(9.5, abs=0.01)
+
+
+@pytest.mark.parametrize("stuck", [(2, 5), (8, 3), (10, 6)])
+def test_handover_fails_when_an_old_winner_stays_high(tmp_path, stuck):
+    handover_case(tmp_path, [0.3, 2.5, 1.4, 0.5, 3.3, 1.7, 2.0, 6.0, 2.0, 6.0], stuck=stuck)
     with pytest.raises(measure.MeasureError):
         measure.handover(str(tmp_path))
 
 
 def test_handover_fails_on_a_short_record(tmp_path):
-    handover_case(tmp_path, [0.3, 2.5, 1.4, 0.5, 1.0], stop=31e-6)
+    handover_case(tmp_path, [0.3, 2.5, 1.4, 0.5, 1.0, 1.7, 2.0, 6.0, 2.0, 6.0], stop=96e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.handover(str(tmp_path))
+
+
+def test_handover_fails_when_a_low_level_case_is_held_too_short(tmp_path):
+    starts = HANDOVER_STARTS[:7] + [50e-6] + HANDOVER_STARTS[8:]
+    handover_case(tmp_path, [0.3, 2.5, 1.4, 0.5, 1.0, 1.7, 2.0, 6.0, 2.0, 6.0], starts=starts)
     with pytest.raises(measure.MeasureError):
         measure.handover(str(tmp_path))
 
