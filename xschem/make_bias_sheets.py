@@ -135,8 +135,8 @@ def replica_stack(path):
     fet(sheet, 'pfet', 'M35', 560, -80, 'pmos_gate', 'pmos_gate', 'VDD', 8, 4, '1 uA unit')
     sheet.device('cap', 'C2', 820, -80, {'c0': 'pmos_gate', 'c1': 'VDD'}, 'decap to VDD', w=30, l=30)
     fet(sheet, 'pfet', 'M36', 40, 160, 'VTH', 'pmos_gate', 'VDD', 8, 4, '1 uA into the M2 copy')
-    fet(sheet, 'nfet', 'M37', 300, 160, 'VTH', 'VTH', 'x_replica', 3, 1,
-        'M2 copy at L=1, W=3 puts VTH about 50 mV under the winner at 2 uA')
+    fet(sheet, 'nfet', 'M37', 300, 160, 'VTH', 'VTH', 'x_replica', 2.5, 1,
+        'M2 copy at L=1, W=2.5 puts VTH 39 to 53 mV under the winner at 2 uA')
     sheet.device('cap', 'C3', 560, 160, {'c0': 'VTH', 'c1': 'VSS'}, 'VTH decap', w=22, l=22)
     fet(sheet, 'pfet', 'M38', 820, 160, 'x_replica', 'pmos_gate', 'VDD', 8, 4, '1 uA bleed, shortens R1')
     sheet.device('res', 'R1', 1060, 160, {'P': 'x_replica', 'M': 'VSS', 'B': 'VSS'},

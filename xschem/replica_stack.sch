@@ -635,7 +635,7 @@ C {devices/lab_pin.sym} 80 160 0 1 {name=l154 sig_type=std_logic lab=VDD}
 T {1 uA into the M2 copy} 20 210 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 160 0 0 {name=M37
 L=1
-W=3
+W=2.5
 nf=1
 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'"
@@ -649,7 +649,7 @@ C {devices/lab_pin.sym} 440 130 0 1 {name=l155 sig_type=std_logic lab=VTH}
 C {devices/lab_pin.sym} 400 160 0 0 {name=l156 sig_type=std_logic lab=VTH}
 C {devices/lab_pin.sym} 440 190 0 1 {name=l157 sig_type=std_logic lab=x_replica}
 C {devices/lab_pin.sym} 440 160 0 1 {name=l158 sig_type=std_logic lab=VSS}
-T {M2 copy at L=1, W=3 puts VTH about 50 mV under the winner at 2 uA} 380 210 0 0 0.18 0.18 {}
+T {M2 copy at L=1, W=2.5 puts VTH 39 to 53 mV under the winner at 2 uA} 380 210 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 780 160 0 0 {name=C3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 780 130 0 1 {name=l159 sig_type=std_logic lab=VTH}
 C {devices/lab_pin.sym} 780 190 0 1 {name=l160 sig_type=std_logic lab=VSS}

@@ -19,14 +19,15 @@ Every locked row of the specification, as printed by `signoff run signoff/wta.to
 | function_typical: wrong words, indices or flags, whole macro with its logic | 0 | 0 | | | extracted core | met |
 | function_corners: the same at every corner | 0 | 0 | 0 | 0 | extracted core | met |
 | winner_1pct: wrong words of 8 cases, each cell leading by 1% at 10 uA | 0 | 0 | 0 | 0 | extracted core | met |
-| offset_sigma: cell-to-cell offset at 10 uA, sigma of 40 samples | 1.5 % | 0.98 % | | | extracted core, its own mismatch | met |
-| decision_time: 9 to 11 uA step to settled comparator outputs | 5 us | 1.11 us | 1.42 us | 0.93 us | extracted core | met |
-| loop_phase_margin: winner loop at 10 uA | 50 deg min | 89.5 deg | 97.9 deg | 78.4 deg | schematic | met |
+| offset_sigma: cell-to-cell offset at 10 uA, sigma of 40 samples | 1.5 % | 1.18 % | | | extracted core, its own mismatch | met |
+| decision_time: 9 to 11 uA step to settled comparator outputs | 5 us | 0.73 us | 0.83 us | 0.62 us | extracted core | met |
+| loop_phase_margin: winner loop at 10 uA | 50 deg min | 81.7 deg | 83.7 deg | 81.6 deg | schematic | met |
 | supply_square: false transitions, 100 mV 20 MHz square, 2% lead | 0 | 0 | 0 | 0 | extracted core | met |
-| bias_current: supply less twice the inputs, 1.8 V | 120 uA | 51.5 uA | | | extracted core | met |
-| handover_time (project row): input change to a settled, correct word, decisions 6 us apart | 5 us | 2.78 us | 3.42 us | 2.16 us | extracted core | met |
-| core_separation (project row, core alone): leader's z over every other z at a 1% lead | 150 mV min | 262 mV | 204 mV | 292 mV | extracted core | met |
-| model_decision_time: model's decision time against the transistors' | 20 % | 3.1 % | 1.8 % | 1.5 % | model against extracted core | met |
+| bias_current: supply less twice the inputs, 1.8 V | 120 uA | 51.7 uA | | | extracted core | met |
+| handover_time (project row): input change to a settled, correct word, seven hand-overs in sequence | 5 us | 2.38 us | 3.33 us | 2.14 us | extracted core | met |
+| handover_low_level (project row): the same for three 1% cases at 2 uA in sequence | 10 us | 7.66 us | 7.18 us | 7.67 us | extracted core | met |
+| core_separation (project row, core alone): leader's z over every other z at a 1% lead | 150 mV min | 209 mV | 167 mV | 235 mV | extracted core | met |
+| model_decision_time: model's decision time against the transistors' | 20 % | 1.6 % | 1.1 % | 1.0 % | model against extracted core | met |
 | model_winner: model winner mismatches over 20 vectors | 0 | 0 | 0 | 0 | model against extracted core | met |
 | logic_bench: logic bench around the model and reset test, failures | 0 | 0 | | | RTL in Icarus | met |
 | logic_setup_slack, logic_hold_slack, logic_routed: slow and fast library corners, 5% derate | 0 ns, 0 ns, 0 | 9.24 ns, 0.15 ns, 0 | | | routed logic (ORFS) | met |
@@ -38,13 +39,14 @@ The core passes Magic's full DRC and the kit's KLayout deck with no error and ma
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| resolve margin at 1% (worst of winner over VTH and VTH over the top loser) | 127 mV | 81 mV | 142 mV |
-| phase margin at 2 uA, and with the losers 1% below | 78, 108 deg | 88, 114 deg | 68, 103 deg |
-| loop unity-gain frequency | 0.79 MHz | 0.87 MHz | 0.69 MHz |
-| settled lone winner (cell 7 by 1%): x, winner's z, VSD of MP2 | 0.28, 1.02, 0.78 V | 0.28, 1.06, 0.44 V | 0.26, 0.95, 1.03 V |
+| resolve margin at 1% (worst of winner over VTH and VTH over the top loser) | 66 mV | 58 mV | 72 mV |
+| phase margin at 2 uA, and with the losers 1% below | 93, 122 deg | 108, 129 deg | 79, 115 deg |
+| loop unity-gain frequency | 2.31 MHz | 2.50 MHz | 1.84 MHz |
+| settled lone winner (cell 7 by 1%): x, winner's z, VSD of MP2 | 0.28, 1.01, 0.79 V | 0.28, 1.06, 0.44 V | 0.26, 0.95, 1.03 V |
 | input pin at 10 uA | 0.25 V | 0.25 V | 0.24 V |
 | input pin, and VDS of MN0, at 20 uA | 0.22, 0.52 V | 0.22, 0.13 V | 0.20, 0.82 V |
-| hand-over with every input removed, to the floor cell | 2.15 us | 2.62 us | 1.81 us |
+| hand-over with every input removed, to the floor cell | 2.38 us | 3.33 us | 2.14 us |
+| 1% lead at 2 uA: floor cell handing over, lead changing hands, step down from a 1% lead at 10 uA | 3.68, 5.46, 7.66 us | 2.29, 5.04, 7.18 us | 4.12, 5.82, 7.67 us |
 
 The short benches were also run once at seven crossings of the supply, temperature and passive ranges, and every row held there (design note on the crossing runs). A 1% lead changing hands at 2 uA is much slower than any row's case, about 30 us (design review, row H4), and stands open in the pending list.
 

@@ -10,9 +10,9 @@ gopal-argmax is an eight-input current-mode winner-take-all macro for sky130. It
                    '-----> [replica stack] --> VMCG, VTH      [y_boost] --> y
 ```
 
-Each match current is sunk from its pin through a common-gate NMOS (MN0) and mirrored by a PMOS pair into the input node z of its cell. The nine cells share the node x (sources of the followers M2 and of the common-gate devices MCG) and the node y (the gates of every input transistor M1). The cell with the largest current holds its z high, and every other z falls towards ground. A ninth cell, the floor cell, takes a fixed 1 uA from the bias tree, so it wins when no input is above it. Each z is compared with VTH, which the replica stack places 60 to 80 mV under the winner's z, and the nine comparator outputs go to the output logic.
+Each match current is sunk from its pin through a common-gate NMOS (MN0) and mirrored by a PMOS pair into the input node z of its cell. The nine cells share the node x (sources of the followers M2 and of the common-gate devices MCG) and the node y (the gates of every input transistor M1). The cell with the largest current holds its z high, and every other z falls towards ground. A ninth cell, the floor cell, takes a fixed 1 uA from the bias tree, so it wins when no input is above it. Each z is compared with VTH, which the replica stack places about 65 to 77 mV under a lone winner's z at 10 uA and 39 to 53 mV under it at 2 uA, and the nine comparator outputs go to the output logic. VTH sits that close so that a loser 1% behind at 2 uA falls under it within a few microseconds.
 
-y carries the dominant pole, set by a 1 pF MIM Miller capacitor from y to each z. When the winner changes, y_boost drives up to 4 uA into y while x sits 70 to 100 mV above its replica level, so that the old leaders fall within a few microseconds.
+y carries the dominant pole, set by a 0.5 pF MIM Miller capacitor with a 400 kohm series resistor from y to each z. Each z carries only 0.25 pF of its own to ground, so that a 1% lead at 2 uA separates on a time constant of about 7 us. When the winner changes, y_boost drives up to 4 uA into y while x sits 70 to 100 mV above its replica level, so that the old leaders fall within a few microseconds.
 
 wta_decode synchronises the comparator word with two flops, waits SETTLE clock cycles after START, latches the word once and raises VALID. A later START restarts the count with VALID low.
 
@@ -46,6 +46,7 @@ wta_decode synchronises the comparator word with two flops, waits SETTLE clock c
 | IBIAS | | 5 | | uA |
 | CLK | | | 50 | MHz |
 | SETTLE at 50 MHz, leads of 20% or more | 252 | | 1023 | cycles |
+| SETTLE at 50 MHz, a 1% lead at 2 uA | 502 | | 1023 | cycles |
 
 The corners of every figure below are tt (1.8 V, 27 C, VCCD 1.8 V), ss_cold (ss devices, 1.5 V, -20 C, resistors and capacitors high, VCCD 1.6 V) and ff_hot (ff devices, 1.98 V, 85 C, resistors and capacitors low, VCCD 1.95 V).
 
@@ -57,19 +58,20 @@ The drawn core (eight input mirrors and nine cells) is extracted from its layout
 |---|---|---|---|---|---|---|
 | function_typical, function_corners | power-up, then eleven decisions with the logic at 50 MHz and SETTLE of 252; wrong words, indices or flags | 0 | 0 | 0 | 0 | extracted |
 | winner_1pct | each cell in turn leading by 1% at 10 uA, nominal devices; wrong comparator words of 8 | 0 | 0 | 0 | 0 | extracted |
-| offset_sigma | cell 3 against cell 4 at 10 uA, untrimmed, sigma of 40 fixed-seed mismatch samples | 1.5 % max | 0.98 % | | | extracted, with its own mismatch |
-| decision_time | one input stepping 9 to 11 uA, the others at 10 uA, to settled comparator outputs | 5 us max | 1.11 us | 1.42 us | 0.93 us | extracted |
-| loop_phase_margin | winner loop at 10 uA | 50 deg min | 89.5 deg | 97.9 deg | 78.4 deg | schematic |
+| offset_sigma | cell 3 against cell 4 at 10 uA, untrimmed, sigma of 40 fixed-seed mismatch samples | 1.5 % max | 1.18 % | | | extracted, with its own mismatch |
+| decision_time | one input stepping 9 to 11 uA, the others at 10 uA, to settled comparator outputs | 5 us max | 0.73 us | 0.83 us | 0.62 us | extracted |
+| loop_phase_margin | winner loop at 10 uA | 50 deg min | 81.7 deg | 83.7 deg | 81.6 deg | schematic |
 | supply_square | 100 mV, 20 MHz square on VDD with 1 ns edges, 2% lead; false comparator transitions | 0 | 0 | 0 | 0 | extracted |
-| bias_current | supply current less twice the summed inputs, 1.8 V | 120 uA max | 51.5 uA | | | extracted |
-| model_decision_time | model's decision time against the transistors' on the decision stimulus, error | 20 % max | 3.1 % | 1.8 % | 1.5 % | model against extracted |
+| bias_current | supply current less twice the summed inputs, 1.8 V | 120 uA max | 51.7 uA | | | extracted |
+| model_decision_time | model's decision time against the transistors' on the decision stimulus, error | 20 % max | 1.6 % | 1.1 % | 1.0 % | model against extracted |
 | model_winner | 20 input vectors (2 to 20 uA, leads of 1 to 25%), model winner differing from the transistors' | 0 | 0 | 0 | 0 | model against extracted |
 | logic_bench | failures of the logic bench around the model and of the reset test | 0 | 0 | | | RTL in Icarus |
 | logic_setup_slack | worst setup slack at the slow library corner (ss, 1.60 V, -40 C), 5% derate | 0 ns min | 9.24 ns | | | routed logic |
 | logic_hold_slack | worst hold slack at the fast library corner (ff, 1.95 V, -40 C), 5% derate | 0 ns min | 0.15 ns | | | routed logic |
 | logic_routed | violations after detailed routing | 0 | 0 | | | routed logic |
-| handover_time (project) | input change to a settled, correct word, worst of five hand-overs held 6 us apart | 5 us max | 2.78 us | 3.42 us | 2.16 us | extracted |
-| core_separation (project) | core alone, leader's z over every other z at a 1% lead | 150 mV min | 262 mV | 204 mV | 292 mV | extracted |
+| handover_time (project) | input change to a settled, correct word, worst of seven hand-overs in sequence | 5 us max | 2.38 us | 3.33 us | 2.14 us | extracted |
+| handover_low_level (project) | the same, worst of three 1% cases at 2 uA in sequence | 10 us max | 7.66 us | 7.18 us | 7.67 us | extracted |
+| core_separation (project) | core alone, leader's z over every other z at a 1% lead | 150 mV min | 209 mV | 167 mV | 235 mV | extracted |
 | low_supply_1v4 (stretch) | function at 1.4 V, 0 C, ss devices | 0 | | 0 | | extracted |
 | winner_0p5pct (stretch) | each cell leading by 0.5% at 10 uA; wrong comparator words of 8 | 0 | 0 | | | extracted |
 | core_area (reported) | bounding box of the drawn core | | 39,360 um2 | | | layout |
@@ -78,11 +80,12 @@ The logic rows sit at tt in the sign-off table, because the flow times the libra
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| resolve margin at a 1% lead (worst of winner over VTH and VTH over the top loser) | 127 mV | 81 mV | 142 mV | extracted |
-| phase margin at 2 uA, and at 10 uA with the losers 1% below | 78, 108 deg | 88, 114 deg | 68, 103 deg | schematic |
-| loop unity-gain frequency at 10 uA | 0.79 MHz | 0.87 MHz | 0.69 MHz | schematic |
-| decision time of the model on the decision stimulus | 1.15 us | 1.40 us | 0.94 us | model |
-| hand-over with every input removed, to the floor cell | 2.15 us | 2.62 us | 1.81 us | extracted |
+| resolve margin at a 1% lead (worst of winner over VTH and VTH over the top loser) | 66 mV | 58 mV | 72 mV | extracted |
+| phase margin at 2 uA, and at 10 uA with the losers 1% below | 93, 122 deg | 108, 129 deg | 79, 115 deg | schematic |
+| loop unity-gain frequency at 10 uA | 2.31 MHz | 2.50 MHz | 1.84 MHz | schematic |
+| decision time of the model on the decision stimulus | 0.74 us | 0.84 us | 0.63 us | model |
+| hand-over with every input removed, to the floor cell | 2.38 us | 3.33 us | 2.14 us | extracted |
+| 1% lead at 2 uA: floor cell handing over, lead changing hands, step down from a 1% lead at 10 uA | 3.68, 5.46, 7.66 us | 2.29, 5.04, 7.18 us | 4.12, 5.82, 7.67 us | extracted |
 
 Project rows are the project's own additions to the specification and gate CI like the others.
 
@@ -128,7 +131,14 @@ SETTLE must cover the slowest hand-over that the application meets, plus the two
 
 SETTLE = ceil(t_settle / T_CLK) + 2
 
-The handover bench changes the inputs every 6 us with no operating point between them (a 25% lead at 20 uA changing hands, every input removed, a step from 20 uA down to 2 uA with the winner changing, and back). Its row holds t_settle at 5 us or less at every corner, and its slowest case is 3.42 us (a 25% lead at 2 uA changing hands right after a step down from 20 uA) at ss_cold. For leads of 20% or more this gives SETTLE of 252 cycles at 50 MHz (5.04 us), which the function bench uses at every corner. Smaller leads are slower, as the curves above show, and SETTLE must grow with them. A 1% lead changing hands at 2 uA takes 29 to 33 us (development decks on the extracted core), which is more than the largest SETTLE at 50 MHz. Such a decision needs a slower clock or two decisions in a row, and it stands open in the pending list.
+The handover bench changes the inputs in sequence with no operating point between them. Seven cases hold 6 to 8 us each (a 25% lead at 20 uA changing hands, every input removed from 20 uA and from 2 uA, a step from 20 uA down to 2 uA with the winner changing and back, and a 1% lead at 10 uA), and the handover_time row holds each of them at 5 us. Three 1% cases at 2 uA follow, each held 14 to 24 us: the floor cell handing over to a 1% lead, that lead changing hands, and a 1% lead at 10 uA stepping down to a 1% lead on another cell at 2 uA. The handover_low_level row holds them at 10 us. The slowest cases are every input removed (3.33 us at ss_cold) and the step down to a 1% lead at 2 uA (7.67 us at ff_hot, the run named above). At the crossings of the ranges the step down took up to 9.03 us, at ff, 1.98 V, 85 C with resistors and capacitors high (design note on the crossing runs).
+
+| Leads and levels the application meets | t_settle | SETTLE at 50 MHz |
+|---|---|---|
+| 20% or more, 2 to 20 uA | 5 us (handover_time) | 252 cycles |
+| 1% at 2 uA, the three cases of handover_low_level | 10 us (handover_low_level) | 502 cycles |
+
+The function bench uses 252 cycles at every corner. Our own 20 input vectors (tests/cases, 2 to 20 uA, leads of 1 to 25%) run back to back on the transistors gave no wrong word at any corner with 10 us a decision, and one at each corner with 6 us, the step from 10 uA down to a 1% lead at 2 uA (development runs on the extracted core). A lead under 1%, or a level under 2 uA, is slower than either row and needs more, as the curves above show.
 
 ## Area and layout
 
@@ -149,6 +159,6 @@ The winner's loop gain and phase at 10 uA, broken at the follower M2 of cell 0 (
 ## Not covered
 
 - Noise is not simulated. ngspice's devices are silent in transient, and no .noise estimate has been made.
-- The resolve rows use nominal devices. With mismatch, a lead must exceed the cell-to-cell offset (sigma 0.98% at tt) to be resolved reliably.
+- The resolve rows use nominal devices. With mismatch, a lead must exceed the cell-to-cell offset (sigma 1.18% at tt) to be resolved reliably.
 - The bias tree, replica stack, y_boost and comparators are simulated from their schematics, not from a layout.
 - The routed logic has had no DRC or LVS of its own beyond the router's count.

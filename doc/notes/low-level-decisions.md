@@ -1,6 +1,6 @@
 # Decisions at low levels
 
-A 1% lead changing hands at 2 uA left the old winner's comparator high for 28 to 32 us, and the floor cell handing over to a 1% lead at 2 uA left the other seven high for 12 to 18 us. Both are beyond the largest SETTLE at 50 MHz (20.5 us), so the macro latched MULTI, or worse the previous winner, as a clean result. We cut both to under 7 us by taking capacitance off z, shortening M1 and moving VTH nearer the winner's z. The handover bench now holds both cases, and the project row handover_low_level holds the worse of them at 10 us.
+A 1% lead changing hands at 2 uA left the old winner's comparator high for 28 to 32 us, and the floor cell handing over to a 1% lead at 2 uA left the other seven high for 12 to 18 us. Both are beyond the largest SETTLE at 50 MHz (20.5 us), so the macro latched MULTI, or worse the previous winner, as a clean result. We cut both to under 6 us by taking capacitance off z, shortening M1 and moving VTH nearer the winner's z. The handover bench now holds both cases and a third, a 1% lead at 10 uA stepping down to a 1% lead on another cell at 2 uA, which is the slowest of them. The project row handover_low_level holds the worst at 10 us.
 
 ## What sets the time
 
@@ -53,8 +53,11 @@ Each attempt was run as a development deck of the handover sequence (a 25% lead 
 | 5 | attempt 4 with Cc at 0.35 pF and Rc at 550 kohm | 8.7, 7.8, 9.1 us | 3.2, 2.3, 3.5 us | 6.8, 6.3, 7.1 us | loop margin with the losers 1% below falls to 33.3 deg at ss_cold |
 | 6 | attempt 4 (Rc 400 kohm) with M1 at W/L 9.8/5 | 7.6, 6.8, 8.2 us | 3.8, 2.4, 4.3 us | 5.7, 5.3, 6.1 us | G at 2 uA falls to 39.4 mV at ss_cold; offset 1.07% (40 samples); core separation 209, 168, 233 mV |
 | 7 | attempt 6 with M37 at W 3 um | 7.6, 6.8, 8.2 us | 2.1, 2.2, 3.0 us | 6.8, 6.7, 6.9 us | G at 2 uA 56, 49, 62 mV |
+| 8 | attempt 7 with M37 back at W 2.5 um, on the redrawn core | as attempt 7 | 3.7, 2.3, 4.1 us | 5.5, 5.0, 5.8 us | see below |
 
-Attempt 3 was the fastest but left the supply square too little room. Attempt 5 gave up too much loop margin. We keep attempt 7. Against attempt 4 it trades some of core_separation's margin for a tau near 7 us at every corner, and the wider replica puts G at 2 uA back near 50 mV at ss_cold.
+Attempt 3 was the fastest but left the supply square too little room. Attempt 5 gave up too much loop margin. Attempt 7 trades some of core_separation's margin for a tau near 7 us at every corner, and its wider replica put G at 2 uA back near 50 mV at ss_cold. The core was redrawn for it.
+
+The redrawn core then ran the handover bench, which by now also held a third 1% case at 2 uA: a 1% lead at 10 uA stepping down to a 1% lead on another cell at 2 uA (down_1pct). Our own 20 model vectors in sequence had shown it as the slowest 1% case. It starts from the 10 uA separation, about 210 mV, so it takes longer than the swap at one level. With attempt 7 it took 8.75, 8.45 and 8.68 us at tt, ss_cold and ff_hot (`signoff run signoff/wta.toml`, extracted), but 10.23 us at the crossing ff_hot_rc_high (ff, 1.98 V, 85 C, resistors and capacitors high), where tau and G are both largest (`signoff sim benches/crossings.toml handover`, extracted). On the redrawn core's netlist with only the replica edited, M37 at 2.5 um gave 7.66, 7.18 and 7.67 us at the corners and 9.03 us at that crossing, with CZ at 0.2 pF instead 9.77 us, and with both 8.62 us. The supply square then leaves the winner 44.7 mV or more over VTH at the corners and at ss_hot_low, ff_hot_rc_high and ff_cold_low (psr stimulus, the same development decks). We keep attempt 8, which changes only the replica stack and needs no new drawing. The floor hand-over grows to 4.6 us at the worst crossing, which is still far inside the row.
 
 The depth of VTH was chosen from both cases with attempt 4's capacitances and Rc at 400 kohm, the replica M37 at W = 1.5 to 5 um (L = 1 um, 1 uA):
 
@@ -76,6 +79,6 @@ The swap grows with G, and the floor hand-over grows once G falls under the near
 | Cc | 22 x 22 um MIM, 1 pF | 15.6 x 15.6 um, 0.5 pF | the least that keeps the loop margin with the losers 1% below |
 | Rc | 250 um, about 250 kohm | 400 um, about 400 kohm | puts the Miller zero back under the higher crossover |
 | M1 | W/L 7/7 | W/L 9.8/5 | R_z about 20% lower, same 49 um2 gate for matching |
-| M37 (VTH replica) | W/L 10/1 | W/L 3/1 | G near 50 mV at 2 uA at ss_cold |
+| M37 (VTH replica) | W/L 10/1 | W/L 2.5/1 | G of 39 to 53 mV at 2 uA, the least that holds the floor hand-over and the supply square |
 
 The comparator, y_boost, the bias tree and the mirrors are unchanged. The figures of the final design come from the sign-off run named in the README.
