@@ -3,8 +3,9 @@ Design review
 
 The plan was read against the specification by reviewers who had no part in it, and each fault below
 was shown on a concrete case. A second reading added S1 and S2. Each row names the bench or run that
-covers the case and its present result. Results are from the schematic at the corners tt, ss_cold and
-ff_hot, in the run named in the README's results table.
+covers the case and its present result. Present results are from the sign-off run named in the
+README's results table, at the corners tt, ss_cold and ff_hot, with the drawn core extracted (the loop
+bench keeps the schematic cells).
 
 .. list-table::
    :header-rows: 1
@@ -42,15 +43,17 @@ ff_hot, in the run named in the README's results table.
        cell-to-cell sigma comes to about 1.45% against 1.5%.
      - blocks offset_sigma
      - Mirror PMOS near 275 um2 each, M1 near 50 um2, design target 1.1% sigma.
-     - offset bench, 40 samples at tt. 0.94% sigma at tt. Mirror PMOS grew to 480 um2 each because 275 um2 gave 1.38% at ss_cold.
+     - offset bench, 40 samples at tt. Mirror PMOS grew to 480 um2 each because 275 um2 gave 1.38% at
+       ss_cold. 1.18% sigma at tt, extracted, after the low-level changes (V1) shortened M1.
    * - R5
      - With Cc from y to every z, the second pole over the unity-gain frequency stays under gm1/(8 G1)
        whatever Cc is. The reference's 4:1 split of the tail gives G1 above gm1 and the loop oscillates.
      - blocks loop_phase_margin
      - IbCG of a few tens of nA a cell so that G1 stays near gm1/12, Cc of 1 pF or less.
      - loop bench at every corner, also printing the margin at 2 uA and with the losers 1% below.
-       84 to 101 deg at 10 uA and 71 deg or more at 2 uA before y_boost, 78 to 98 deg and 68 deg or more
-       with it (H1). A series resistor with each Cc and IbCG of 60 nA were needed.
+       A series resistor with each Cc and IbCG of 60 nA were needed. After the low-level changes (V1):
+       81.6 to 83.7 deg at 10 uA, 79.2 deg or more at 2 uA and 115.4 deg or more with the losers 1%
+       below.
    * - R6
      - Breaking the loop at M1_0's gate leaves the loop through z_0, M2_0, x, MCG, y and Cc_0 closed.
      - blocks loop_phase_margin
@@ -62,7 +65,12 @@ ff_hot, in the run named in the README's results table.
        about 2.5 us per pF at ss_cold.
      - degrades decision_time
      - Cc of 1 pF or less. The model's old leaders fall at the summed IbCG over their Cc.
-     - decision bench at every corner. 0.93 to 1.39 us. Hand-overs 6 us apart (handover bench, with y_boost feeding y while x sits above its replica level) take 2.2 to 3.3 us, every input removed 2.5 us at ss_cold. The function bench clocks the logic at 50 MHz with SETTLE of 252 cycles (5 us plus two periods) and gives no error at any corner. The model bench holds the model's old leaders to the transistors, within 3.1, 1.8 and 1.5% of their decision time at tt, ss_cold and ff_hot.
+     - decision bench at every corner. 0.62 to 0.83 us. Hand-overs 6 to 8 us apart (handover bench,
+       with y_boost feeding y while x sits above its replica level) take 2.14 to 3.33 us, the most for
+       every input removed at ss_cold. The function bench clocks the logic at 50 MHz with SETTLE of 252
+       cycles (5 us plus two periods) and gives no error at any corner. The model bench holds the
+       model's old leaders to the transistors, within 1.62, 1.06 and 0.97% of their decision time at
+       tt, ss_cold and ff_hot.
    * - R8
      - The settling counter held at zero while idle, so VALID rose after reset without START, SETTLE of 0
        never fired, and synchroniser flops without reset put X on ONE_HOT.
@@ -128,8 +136,7 @@ the boost current put a 0 V source in series with its output and use Gear integr
        boost once (twice at ss_cold, the second pulse 0.14 us long). x then settles with no further
        pulse, to under 0.1 mV peak to peak over the last 2 us of each window.
      - none
-     - None. Row R5 still reads 71 deg or more at 2 uA, where the loop bench now gives 68.2 deg at
-       ff_hot. The figure should be updated where it is quoted (R5 and the plan's Hand-over section).
+     - None. R5 now gives the loop bench's present figures, 79.2 deg or more at 2 uA.
      - loop bench and scratch decks loop20.sp (ac) and ss.sp (transient, winner stepped by 2% at 2
        and 20 uA), every corner.
    * - H2
@@ -182,8 +189,8 @@ the boost current put a 0 V source in series with its output and use Gear integr
        Every case ends on the right word, but the 1% cases leave only 1 us against the 5 us aim.
      - none
      - None.
-     - scratch deck hx.sp, every corner. The handover bench gives 2.78, 3.42 and 2.16 us, each
-       set by level_down.
+     - scratch deck hx.sp, every corner. The handover bench now holds a 1% lead at 10 uA for 8 us
+       (level_1pct) and gives 2.38, 3.33 and 2.14 us for its 5 us cases, each set by inputs_removed.
    * - H7
      - Checked, no failure. Steady boost current and threshold at the replica level of x. With a lone
        winner at 2, 10 and 20 uA, x sits between 2.1 mV below and 1.2 mV above its replica level at
@@ -226,10 +233,9 @@ only) and the other blocks from their schematics.
      - blocks back-to-back decisions and SETTLE
      - y_boost, a leaf block beside the core, drives up to about 4 uA into y while x sits 63 to 92 mV
        above its replica level, and a few pA otherwise. The cell is unchanged. Reviewed in H1 to H7.
-     - handover bench and the project row handover_time (5 us) at every corner. Extracted: 2.78 us at
-       tt, 3.42 us at ss_cold and 2.16 us at ff_hot, each set by a 25% lead changing hands after a
-       step from 20 to 2 uA. Every input removed settles in 2.15, 2.62 and 1.81 us. A 1% lead at
-       2 uA is still slow (H4, H5) and stands open in the pending list.
+     - handover bench and the project row handover_time (5 us) at every corner. Extracted: 2.38 us at
+       tt, 3.33 us at ss_cold and 2.14 us at ff_hot, each set by every input removed settling on the
+       floor cell. A 1% lead at 2 uA has its own row, handover_low_level (V1).
    * - L2
      - Cell 0 at the fed end of VSS leads cell 7 at the far end by 1%. About 100 uA along a 450 um,
        2 um met1 bus lifts the far sources 1.4 mV, a 1.4% offset that capacitance-only extraction
@@ -239,6 +245,8 @@ only) and the other blocks from their schematics.
        made a port at both ends of the core.
      - core layout note. The largest drop between two input M1 sources, computed from the drawn
        widths, is 33 uV with every input at 10 uA and 60 uV at 20 uA (237 uV if fed from one end).
+       These figures were computed on the drawing before the low-level changes and were not
+       recomputed after the core was redrawn; the VSS strap kept its widths.
        winner_1pct on the extracted core: 0 wrong words at every corner.
    * - L3
      - No row covered decisions back to back. The decision bench starts from an operating point and
@@ -247,16 +255,17 @@ only) and the other blocks from their schematics.
      - blocks the datasheet's SETTLE rule
      - The handover bench changes its inputs every 6 us, so each case starts from the state that the
        one before left, and its figure is a row.
-     - handover bench, as in L1. The model's vectors and the datasheet's SETTLE rule come with the
-       model and stand in the pending list.
+     - handover bench, as in L1, and handover_low_level for a 1% lead at 2 uA (V1). The model bench
+       runs 20 input vectors in sequence on the model and the transistors (model_winner: 0 mismatches
+       at every corner), and the datasheet gives the SETTLE rule from both rows.
    * - L4
      - The 40 offset samples took 93 to 183 s each (a 321-point DC sweep of the whole macro), about 87
        of the first cut's 102 CPU-minutes.
      - degrades CI time
      - The offset bench sweeps from -8% to 8% in steps of 0.5%, then 1% around the crossing in steps
        of 0.025%, 74 points in place of 321.
-     - offset_sigma, extracted, 40 samples: 0.98% at tt. The wall time of the clean-clone CI run is in
-       the README.
+     - offset_sigma, extracted, 40 samples: 1.18% at tt (0.98% before the low-level changes). The wall
+       time of the clean-clone CI run is in the README.
    * - L5
      - MP1 and MP2 interdigitated with end dummies cannot come from the kit's generator, which draws
        one device a call with its own guard ring. A dummy M1 with its gate on y would be an extra
@@ -294,15 +303,26 @@ README.
        eight inputs arriving as a near-tie sit 70 to 110 mV under a lone winner.
      - blocks the 10 us low-level hand-over row
      - CZ from 0.5 to 0.25 pF, Cc from 1 to 0.5 pF with Rc from 250 to 400 kohm, M1 from W/L 7/7 to
-       9.8/5, and the VTH replica from W/L 10/1 to 3/1. The time constant at 2 uA is now 6.8 to 8.2 us
-       and VTH sits 49 to 62 mV under the winner at 2 uA. The depth was swept against both cases (design
-       note on decisions at low levels, with each attempt).
-     - handover bench, cases floor_to_1pct and swap_1pct held 24 and 14 us in sequence, and the project
-       row handover_low_level (10 us) at every corner. Extracted: {LOW}.
+       9.8/5, and the VTH replica from W/L 10/1 to 2.5/1. The time constant at 2 uA is now 6.8 to 8.2 us
+       and VTH sits about 39 to 53 mV under the winner at 2 uA (development runs on the schematic). The
+       depth was swept against both cases (design note on decisions at low levels, with each attempt).
+     - handover bench, cases floor_to_1pct, swap_1pct and down_1pct (a 1% lead at 10 uA stepping down
+       to a 1% lead on another cell at 2 uA), held 24, 14 and 14 us in sequence, and the project row
+       handover_low_level (10 us, the worst of the three) at every corner. Extracted: 7.66, 7.18 and
+       7.67 us at tt, ss_cold and ff_hot, each set by down_1pct. floor_to_1pct takes 3.68, 2.29 and
+       4.12 us and swap_1pct 5.46, 5.04 and 5.82 us. Run once at the seven crossings of
+       benches/crossings.toml, the worst was 9.03 us at ff_hot_rc_high (design note on the crossing
+       runs).
    * - V1a
      - The 30 input vectors above (2 to 20 uA, leads of 1.5 to 25%), in sequence with 6 us a decision,
        gave 3 wrong words of 30 at tt, ss_cold and ff_hot, and 0, 1 and 0 with 10 us. Every miss was at
        2 to 3 uA with a 2 to 3% lead, and one read the previous winner alone.
      - blocks SETTLE at low levels
      - As V1.
-     - Those vectors are not in the project and were not rerun. {SEQ}
+     - Those vectors are not in the project and were not rerun. The project's own 20 vectors (the
+       model bench's input vectors, 2 to 20 uA, leads of 1 to 25%), run back to back on the extracted core in development
+       runs outside the benches: 1, 1 and 1 wrong words at tt, ss_cold and ff_hot with 6 us a
+       decision, where the design before V1 gave 7, 7 and 5, and 0, 0 and 0 with 10 us, where it gave
+       2, 3 and 2. The one miss at 6 us is the step from 10 to 2 uA with the 1% lead moving to another
+       cell, the case of down_1pct, which reads the previous winner alone at 6 us and settles within
+       the 10 us of handover_low_level.

@@ -48,7 +48,7 @@ The core passes Magic's full DRC and the kit's KLayout deck with no error and ma
 | hand-over with every input removed, to the floor cell | 2.38 us | 3.33 us | 2.14 us |
 | 1% lead at 2 uA: floor cell handing over, lead changing hands, step down from a 1% lead at 10 uA | 3.68, 5.46, 7.66 us | 2.29, 5.04, 7.18 us | 4.12, 5.82, 7.67 us |
 
-The short benches were also run once at seven crossings of the supply, temperature and passive ranges, and every row held there (design note on the crossing runs). A 1% lead changing hands at 2 uA is much slower than any row's case, about 30 us (design review, row H4), and stands open in the pending list.
+The short benches were also run once at seven crossings of the supply, temperature and passive ranges, and every row held there (design note on the crossing runs). The slowest 1% case at 2 uA took 9.03 us there, at ff, 1.98 V, 85 C with high resistors and capacitors. How the 1% cases at 2 uA were brought from 28 to 32 us down to under 8 us is in the design note on decisions at low levels.
 
 ## Pins
 
@@ -61,7 +61,7 @@ The short benches were also run once at seven crossings of the supply, temperatu
 | CLK, RST_N, START, SETTLE[9:0] | in | VCCD | logic clock (50 MHz), reset, decision request, settling count in clock cycles |
 | ONE_HOT[7:0], INDEX[2:0], VALID, NONE, MULTI | out | VCCD | latched result and flags |
 
-START clears VALID and loads SETTLE. When the count runs out the synchronised comparator word is latched into ONE_HOT, and VALID rises. NONE means that only the floor cell won. MULTI means that two or more cells read high, that a cell read high together with the floor cell (too close to the floor to count as a winner), or that nothing did. INDEX is the winning cell, and 0 with either flag. SETTLE must cover the slowest hand-over the application meets, plus two clock periods. For leads of 20% or more the handover row holds it at 5 us, which is 252 cycles at 50 MHz, and the function bench uses that value. Smaller leads and lower levels need more (datasheet, "Decision time against lead and level"), and a 1% lead at 2 uA takes about 30 us, longer than the largest SETTLE at 50 MHz. The datasheet is `doc/datasheet.md`.
+START clears VALID and loads SETTLE. When the count runs out the synchronised comparator word is latched into ONE_HOT, and VALID rises. NONE means that only the floor cell won. MULTI means that two or more cells read high, that a cell read high together with the floor cell (too close to the floor to count as a winner), or that nothing did. INDEX is the winning cell, and 0 with either flag. SETTLE must cover the slowest hand-over the application meets, plus two clock periods. For leads of 20% or more the handover_time row holds it at 5 us, which is 252 cycles at 50 MHz, and the function bench uses that value. For a 1% lead at 2 uA the handover_low_level row holds it at 10 us, which is 502 cycles. Smaller leads and lower levels need more (datasheet, "Decision time against lead and level"). The datasheet is `doc/datasheet.md`.
 
 ## Use
 
@@ -78,7 +78,7 @@ The kit is found through `$PDK_ROOT` (sky130A). The commands are:
 | `make model` | runs the real-number model against the transistors at tt, prints model.decision_error_pct and model.winner_mismatches, and writes `model/params_tt.txt` |
 | `make model-curves` | runs the model bench at the three corners and writes the model's decision time against lead and level into `build/model/` |
 | `make flow` | takes wta_decode through the ORFS flow with sky130_fd_sc_hd into `build/flow/` and prints the two slacks and the routing violations (needs `FLOW_HOME`) |
-| `make datasheet` | reruns the offset, loop and model-curve benches and redraws the datasheet's plots in `doc/` (not part of CI) |
+| `make datasheet` | reruns the offset, loop and model-curve benches and redraws the datasheet's plots in `doc/` with Python's matplotlib (`pip install matplotlib`; not part of CI) |
 | `make check` | the project's own tests, then `signoff run` on every configuration in `signoff/` |
 
 CORNER is tt, ss or ff (ss takes resistors and capacitors high, ff low). An unknown corner, a supply outside 1.4 to 1.98 V or a `$PDK_ROOT` without the kit stops with a one-line error.

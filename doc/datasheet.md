@@ -10,7 +10,7 @@ gopal-argmax is an eight-input current-mode winner-take-all macro for sky130. It
                    '-----> [replica stack] --> VMCG, VTH      [y_boost] --> y
 ```
 
-Each match current is sunk from its pin through a common-gate NMOS (MN0) and mirrored by a PMOS pair into the input node z of its cell. The nine cells share the node x (sources of the followers M2 and of the common-gate devices MCG) and the node y (the gates of every input transistor M1). The cell with the largest current holds its z high, and every other z falls towards ground. A ninth cell, the floor cell, takes a fixed 1 uA from the bias tree, so it wins when no input is above it. Each z is compared with VTH, which the replica stack places about 65 to 77 mV under a lone winner's z at 10 uA and 39 to 53 mV under it at 2 uA, and the nine comparator outputs go to the output logic. VTH sits that close so that a loser 1% behind at 2 uA falls under it within a few microseconds.
+Each match current is sunk from its pin through a common-gate NMOS (MN0) and mirrored by a PMOS pair into the input node z of its cell. The nine cells share the node x (sources of the followers M2 and of the common-gate devices MCG) and the node y (the gates of every input transistor M1). The cell with the largest current holds its z high, and every other z falls towards ground. A ninth cell, the floor cell, takes a fixed 1 uA from the bias tree, so it wins when no input is above it. Each z is compared with VTH, which the replica stack places 58 to 72 mV under the winner's z at 10 uA with a 1% lead (resolve margin, extracted) and about 39 to 53 mV under a lone winner's z at 2 uA (development runs on the schematic), and the nine comparator outputs go to the output logic. VTH sits that close so that a loser 1% behind at 2 uA falls under it within a few microseconds.
 
 y carries the dominant pole, set by a 0.5 pF MIM Miller capacitor with a 400 kohm series resistor from y to each z. Each z carries only 0.25 pF of its own to ground, so that a 1% lead at 2 uA separates on a time constant of about 7 us. When the winner changes, y_boost drives up to 4 uA into y while x sits 70 to 100 mV above its replica level, so that the old leaders fall within a few microseconds.
 
@@ -91,27 +91,44 @@ Project rows are the project's own additions to the specification and gate CI li
 
 ## Decision time against lead and level
 
-The decision time falls with the lead and with the common level, because the new winner's z rises at its excess current over its capacitance and the old leaders fall at the summed IbCG over their Cc. The curves below come from the model with each corner's own parameters (`make model-curves`, parameters from block runs on the extracted core). In each point cell 7 steps from the level times (1 - lead) to the level times (1 + lead) with a 10 ns edge, the others sit at the level, and the time runs from the step's midpoint to the last comparator's last crossing, as in the decision row. Each point starts from an operating point, so a decision that follows another within a few microseconds takes longer (see "Output logic").
+The decision time falls with the lead and with the common level, because the new winner's z rises at its excess current over its capacitance and the old leaders fall at the summed IbCG over their Cc. The curves below come from the model with each corner's own parameters (`make model-curves` within `make datasheet`, run of 2026-12-25 on the present design, parameters from block runs on the extracted core). In each point cell 7 steps from the level times (1 - lead) to the level times (1 + lead) with a 10 ns edge, the others sit at the level, and the time runs from the step's midpoint to the last comparator's last crossing, as in the decision row. Each point starts from an operating point, so a decision that follows another within a few microseconds takes longer (see "Output logic").
 
 ![decision time against lead and level](decision_time.png)
 
 | Lead at 10 uA | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 0.5 % | 9.79 us | 14.32 us | 9.54 us |
-| 1 % | 5.75 us | 5.92 us | 5.57 us |
-| 2 % | 4.42 us | 4.22 us | 4.14 us |
-| 5 % | 2.30 us | 2.69 us | 1.90 us |
-| 10 % | 1.15 us | 1.40 us | 0.94 us |
-| 25 % | 0.45 us | 0.53 us | 0.36 us |
+| 0.5 % | 3.20 us | 2.87 us | 3.35 us |
+| 1 % | 2.25 us | 2.01 us | 2.28 us |
+| 2 % | 1.89 us | 1.69 us | 1.89 us |
+| 5 % | 1.32 us | 1.47 us | 1.12 us |
+| 10 % | 0.74 us | 0.84 us | 0.63 us |
+| 25 % | 0.32 us | 0.36 us | 0.27 us |
 
 | Level at a 10% lead | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 2 uA | 7.10 us | 8.07 us | 6.10 us |
-| 4 uA | 3.45 us | 3.99 us | 2.92 us |
-| 10 uA | 1.15 us | 1.40 us | 0.94 us |
-| 18 uA | 0.51 us | 0.62 us | 0.40 us |
+| 2 uA | 3.79 us | 4.19 us | 3.28 us |
+| 4 uA | 1.91 us | 2.14 us | 1.64 us |
+| 10 uA | 0.74 us | 0.84 us | 0.63 us |
+| 18 uA | 0.38 us | 0.44 us | 0.32 us |
 
-The model reads fast at small leads. Six points were rerun on the transistors with the decision deck's stimulus changed to each point (development runs on the extracted core). At tt the model was within -7.1 to +1.2% of them, and at ss_cold it was 9.5% fast at a 1% lead (5.92 against 6.54 us) and 16.5% fast at 0.5% (14.3 against 17.2 us), where the old leaders settle only a few mV under VTH. The other points were not compared with the transistors, so a margin of 20% is advised on any time taken from the curves.
+Twelve points were rerun on the transistors with the decision deck's stimulus changed to each point (development runs on the extracted core, at tt and ss_cold). The model was within -6.7 to +3.8% of them, reading fast by up to 6.7% at leads of 2% or less at ss_cold and slow by up to 3.8% at 2 uA:
+
+| Point | Corner | Transistors | Model | Model against transistors |
+|---|---|---|---|---|
+| 10 uA, 0.5% | tt | 3.25 us | 3.20 us | -1.4 % |
+| 10 uA, 1% | tt | 2.31 us | 2.25 us | -2.8 % |
+| 10 uA, 2% | tt | 1.89 us | 1.89 us | -0.3 % |
+| 10 uA, 10% | tt | 0.73 us | 0.74 us | +1.6 % |
+| 2 uA, 10% | tt | 3.65 us | 3.79 us | +3.8 % |
+| 4 uA, 10% | tt | 1.87 us | 1.91 us | +2.2 % |
+| 10 uA, 0.5% | ss_cold | 2.96 us | 2.87 us | -3.0 % |
+| 10 uA, 1% | ss_cold | 2.14 us | 2.01 us | -5.7 % |
+| 10 uA, 2% | ss_cold | 1.81 us | 1.69 us | -6.7 % |
+| 10 uA, 10% | ss_cold | 0.83 us | 0.84 us | +1.1 % |
+| 2 uA, 10% | ss_cold | 4.06 us | 4.19 us | +3.2 % |
+| 4 uA, 10% | ss_cold | 2.10 us | 2.14 us | +1.7 % |
+
+ff_hot and the other points were not compared with the transistors, so a margin of 20% is advised on any time taken from the curves.
 
 ## Output logic
 
@@ -142,7 +159,7 @@ The function bench uses 252 cycles at every corner. Our own 20 input vectors (te
 
 ## Area and layout
 
-The drawn core is 600 by 65.6 um (39,360 um2, from the layout). Eight mirror tiles sit in the top row and nine cell tiles below them, each under its mirror, with the floor cell at one end and a dummy input transistor at the other. The VSS strap is 10 um wide and fed from both ends, so that the drop between any two input transistors stays under 0.1 mV at 20 uA inputs (design note on the core layout). The bias tree, replica stack, y_boost, comparators and the logic are not drawn in this release. The routed logic takes 2,465 um2 of standard cells on a 6,392 um2 block (ORFS run of `make flow`, 2026-12-25).
+The drawn core is 600 by 65.6 um (39,360 um2, from the layout). Eight mirror tiles sit in the top row and nine cell tiles below them, each under its mirror, with the floor cell at one end and a dummy input transistor at the other. The VSS strap is 10 um wide and fed from both ends, so that the drop between any two input transistors stays under 0.1 mV at 20 uA inputs (design note on the core layout; computed with M1 at W/L 7/7 and not recomputed after the redraw, which moved every M1 source 2.8 um along the strap). The bias tree, replica stack, y_boost, comparators and the logic are not drawn in this release. The routed logic takes 2,465 um2 of standard cells on a 6,392 um2 block (ORFS run of `make flow`, 2026-12-25).
 
 ![drawn core](wta_core.png)
 

@@ -23,7 +23,7 @@ The threshold is a current ratio against the MCG replica that sets VMCG, so it t
 
 The design review's sweeps of the same block over all ten corners of the crossing runs put the 10 nA point between +63.2 mV (ff, 1.5 V, -20 C, low resistors) and +92.0 mV (ss, 1.5 V, 85 C) above the replica level. The currents at the replica level at -20 C equal ngspice's gmin of 1 pA per volt across MOUT, so the device current there is below what the simulation resolves.
 
-A small lead at a low level is not helped. A 1% lead changing hands at 2 uA moves x by only a few mV, so the boost stays off and the old winner's z falls at its own 20 nA of excess current (29 to 33 us above VTH, review row H4). That case stands open in the pending list.
+A small lead at a low level is not helped. A 1% lead changing hands at 2 uA moves x by only a few mV, so the boost stays off and the old winner's z falls at its own 20 nA of excess current (29 to 33 us above VTH, review row H4). The boost was left as it is for that case. Less capacitance on z, a shorter M1 and VTH nearer the winner brought it under 6 us, and the project row handover_low_level holds it (design note on decisions at low levels).
 
 The block draws about 1 uA more from the supply (bias bench, 50.1 to 51.1 uA at tt). MSENSE takes its 0.65 uA from the winner's follower, which lowers the winner's z by 2 to 3 mV, so the resolve margin drops by the same amount.
 

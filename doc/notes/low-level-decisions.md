@@ -59,6 +59,8 @@ Attempt 3 was the fastest but left the supply square too little room. Attempt 5 
 
 The redrawn core then ran the handover bench, which by now also held a third 1% case at 2 uA: a 1% lead at 10 uA stepping down to a 1% lead on another cell at 2 uA (down_1pct). Our own 20 model vectors in sequence had shown it as the slowest 1% case. It starts from the 10 uA separation, about 210 mV, so it takes longer than the swap at one level. With attempt 7 it took 8.75, 8.45 and 8.68 us at tt, ss_cold and ff_hot (`signoff run signoff/wta.toml`, extracted), but 10.23 us at the crossing ff_hot_rc_high (ff, 1.98 V, 85 C, resistors and capacitors high), where tau and G are both largest (`signoff sim benches/crossings.toml handover`, extracted). On the redrawn core's netlist with only the replica edited, M37 at 2.5 um gave 7.66, 7.18 and 7.67 us at the corners and 9.03 us at that crossing, with CZ at 0.2 pF instead 9.77 us, and with both 8.62 us. The supply square then leaves the winner 44.7 mV or more over VTH at the corners and at ss_hot_low, ff_hot_rc_high and ff_cold_low (psr stimulus, the same development decks). We keep attempt 8, which changes only the replica stack and needs no new drawing. The floor hand-over grows to 4.6 us at the worst crossing, which is still far inside the row.
 
+The project's own 20 input vectors (the model bench's, 2 to 20 uA, leads of 1 to 25%) were then run back to back on attempt 8 with the extracted core, outside the benches. With 6 us a decision they gave 1, 1 and 1 wrong words at tt, ss_cold and ff_hot, where the design before these changes gave 7, 7 and 5. The one miss is the step from 10 uA down to a 1% lead on another cell at 2 uA, which still reads the previous winner alone at 6 us; it is the case of down_1pct and settles within the 10 us of handover_low_level. With 10 us a decision they gave 0, 0 and 0, where the design before gave 2, 3 and 2. The 30 outside vectors that first showed the failure are not in the project and were not rerun.
+
 The depth of VTH was chosen from both cases with attempt 4's capacitances and Rc at 400 kohm, the replica M37 at W = 1.5 to 5 um (L = 1 um, 1 uA):
 
 | M37 width | G at 2 uA | Floor hand-over | Swap |

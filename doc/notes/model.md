@@ -46,7 +46,7 @@ benches/model.py runs three decks at the corner, on `$SIGNOFF_HEADER` and `$SIGN
 
 The block decks run without ngspice's HSPICE compatibility, under which every point of the x sweep needed gmin stepping and the deck took ten times as long. Their operating points agree within 1 uV either way. The transistor decks of the comparison run as signoff runs its own, with it.
 
-Values from the runs of `make model-curves`, which runs the bench at the three corners (below):
+Values from the runs of `make model-curves`, which runs the bench at the three corners (below), on the design before the low-level changes (CZ 0.5 pF, Cc 1 pF with Rc 250 kohm, M1 at W/L 7/7, the VTH replica at W/L 10/1). The present values are in the section "After the low-level changes" below.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -72,7 +72,7 @@ The model bench (`signoff sim signoff/wta.toml model --corner C`, and the rows m
 - Decision time: the stimulus is read from benches/decision.sp (cell 7 stepping from 9 to 11 uA with a 10 ns edge at 2 us, the others at 10 uA) and run on the macro in ngspice and on the model in Icarus. Both times run from the step's midpoint to the last comparator output's last crossing, and model.decision_error_pct is the magnitude of their difference over the transistors' time.
 - Winner: the 20 vectors of tests/cases/model_vectors.txt (winners from 2 to 20 uA, leads of 1 to 25% over the runner-up, every cell winning two or three times) are settled on the macro by an operating point each, and on the model by its own operating point at power-up, held for 300 ns. model.winner_mismatches counts vectors whose nine-bit words differ, and a transistor output between 10 and 90% of VDD or a model word that changes during the hold counts as a mismatch.
 
-Results from `make model-curves` (its `signoff sim signoff/wta.toml model --corner tt,ss_cold,ff_hot`), extracted core:
+Results from `make model-curves` (its `signoff sim signoff/wta.toml model --corner tt,ss_cold,ff_hot`), extracted core, on the design before the low-level changes (CZ 0.5 pF, Cc 1 pF with Rc 250 kohm, M1 at W/L 7/7, the VTH replica at W/L 10/1):
 
 | Corner | Transistors | Model | model.decision_error_pct | model.winner_mismatches |
 |---|---|---|---|---|
@@ -86,7 +86,7 @@ The bench takes about a minute a corner on one core, for four ngspice runs and 2
 
 `make model-curves` runs the bench at the three corners and then `benches/model.py curves`, which steps cell 7 from the level times (1 - lead) to the level times (1 + lead) with a 10 ns edge, the others at the level, and measures as the decision bench does. It writes `build/model/decision_vs_lead.csv` (10 uA, leads of 0.5 to 25%) and `build/model/decision_vs_level.csv` (10% lead, levels of 2 to 18 uA), each with the columns `corner, level_ua, lead_pct, decision_time_us`. A point whose record ends less than 10 us after its last change is run again with a record four times as long.
 
-The run of `make model-curves` gave these times. At 10 uA:
+The run of `make model-curves` on the design before the low-level changes (CZ 0.5 pF, Cc 1 pF with Rc 250 kohm, M1 at W/L 7/7, the VTH replica at W/L 10/1) gave these times. At 10 uA:
 
 | Lead | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -125,6 +125,35 @@ We checked the curves against the transistors with the decision deck's stimulus 
 | 10 uA, 1% | ss_cold | 6.54 us | 5.92 us | -9.5 % |
 
 The model is fast at small leads, and most so at 0.5% at ss_cold. There the model settles the seven old leaders only 6 mV under VTH (0.933 V against 0.940 V), so the last crossing comes from a slow approach, and a few mV of error in the losers' level move it by microseconds. The other points of the curves were not compared with the transistors.
+
+## After the low-level changes
+
+The cell was changed for decisions at low levels (design note on decisions at low levels): CZ 0.25 pF, Cc 0.5 pF with Rc about 400 kohm, M1 at W/L 9.8/5 and the VTH replica at W/L 2.5/1. The model's equations did not change. `make datasheet` (its `make model-curves`) was run again on 2026-12-25 on the redrawn, extracted core, with these parameters:
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| i_floor | 1.066 uA | 1.010 uA | 1.095 uA |
+| c_z, c_c, c_y | 0.55, 0.52, 3.07 pF | 0.61, 0.58, 3.18 pF | 0.50, 0.46, 3.00 pF |
+| r_c | 404 kohm | 439 kohm | 366 kohm |
+| ibcg, s_cg | 74.1 nA, 37.8 mV | 73.0 nA, 34.2 mV | 73.8 nA, 42.8 mV |
+| x_rep, i_follower, i_cg | 0.275 V, 16.92 uA, 1.86 uA | 0.281 V, 16.93 uA, 1.80 uA | 0.258 V, 16.94 uA, 1.90 uA |
+| z_win, s_follower | 1.012 V, 51.2 mV | 1.057 V, 44.9 mV | 0.947 V, 57.1 mV |
+| vt_m1, beta_m1 | 0.519 V, 439 uA/V2 | 0.571 V, 550 uA/V2 | 0.461 V, 348 uA/V2 |
+| r_z, r_z_exponent | 2.07 Mohm, 0.74 | 1.66 Mohm, 0.75 | 2.27 Mohm, 0.77 |
+| i_boost, x_boost, s_boost | 3.12 uA, 97.3 mV, 15.0 mV | 2.79 uA, 86.7 mV, 13.4 mV | 3.36 uA, 107.9 mV, 17.2 mV |
+| vth, cmp_offset | 0.946 V, +0.4 mV | 0.999 V, -2.5 mV | 0.875 V, +1.3 mV |
+| cmp_delay_rise, cmp_delay_fall | 42.6, 23.6 ns | 42.1, 19.8 ns | 42.3, 28.8 ns |
+| cmp_charge_rise, cmp_charge_fall | 0.162, 0.124 mV us | 0.161, 0.106 mV us | 0.218, 0.184 mV us |
+
+The comparisons of the same run:
+
+| Corner | Transistors | Model | model.decision_error_pct | model.winner_mismatches |
+|---|---|---|---|---|
+| tt | 0.732 us | 0.744 us | 1.6 % | 0 |
+| ss_cold | 0.834 us | 0.843 us | 1.1 % | 0 |
+| ff_hot | 0.622 us | 0.628 us | 1.0 % | 0 |
+
+The curves of that run are in the datasheet ("Decision time against lead and level"), with twelve points rerun on the transistors at tt and ss_cold (development runs on the extracted core, decks made as above). The model was within -6.7 to +3.8% of them. At 0.5% and ss_cold it now reads 3.0% fast, where it read 16.5% fast before. The losers' final levels against VTH were not recorded in these runs, so the cause of the change is not shown here.
 
 ## Every input removed
 
