@@ -90,9 +90,9 @@ bench keeps the schematic cells).
      - The CI estimate left out resolve, the model's vectors, the fault reruns and the flow.
      - degrades CI time
      - psr kept near a minute a corner, offset by DC sweeps, wall time recorded at each landing.
-     - .ci/run prints its wall time: 636 s on 8 cores in the clean-clone run of 2026-12-25, with the
-       extracted core, DRC, LVS, both fault reruns and every bench at three corners. The model and the
-       flow are not built yet.
+     - .ci/run prints its wall time: 1120 s on 8 cores in the clean-clone run of 2026-12-25 (commit
+       e5e4ba1, empty HOME), with the extracted core, DRC, LVS, every bench at three corners, the model
+       bench, the logic bench, the flow and the four planted faults.
    * - S1
      - An eight-way tie can leave all nine comparator bits low. NONE needs the floor bit and MULTI needs
        two input bits, so VALID would rise with ONE_HOT at 0 and INDEX 0, reading as class 0.

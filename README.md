@@ -12,7 +12,7 @@ The array is Lazzaro's two-transistor cell with a common-gate stage added to eve
 
 ## Results
 
-Every locked row of the specification, as printed by `signoff run signoff/wta.toml` and `signoff run signoff/wta_core.toml` (both SIGNOFF PASS) in the `.ci/run` of 2026-12-25 on a fresh clone of commit 7c96c6d (sign-off spec check 579 s, CI 993 s on 8 cores). The drawn core (eight input mirrors and nine cells) is extracted from its layout with capacitance only, and every bench simulates that netlist except loop, which the specification keeps on the schematic. The bias tree, replica stack, y_boost and comparators are not drawn yet and are simulated from their schematics with junction areas. The datasheet (`doc/datasheet.md`) gives the same figures with the operating conditions and the model's curves.
+Every locked row of the specification, as printed by `signoff run signoff/wta.toml` and `signoff run signoff/wta_core.toml` (both SIGNOFF PASS) in the `.ci/run` of 2026-12-25 on a fresh clone of commit e5e4ba1 (sign-off spec check 638 s, planted faults 395 s, CI 1120 s on 8 cores, empty HOME). The drawn core (eight input mirrors and nine cells) is extracted from its layout with capacitance only, and every bench simulates that netlist except loop, which the specification keeps on the schematic. The bias tree, replica stack, y_boost and comparators are not drawn yet and are simulated from their schematics with junction areas. The datasheet (`doc/datasheet.md`) gives the same figures with the operating conditions and the model's curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
