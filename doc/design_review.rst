@@ -99,7 +99,10 @@ bench keeps the schematic cells).
      - blocks function rows
      - MULTI is also asserted when all nine synchronised bits are zero, with INDEX 0. VTH sits near
        1/18 of the winner's M2 current density, below the eight-way tie level.
-     - function bench, slot "eight-way tie". MULTI read correctly at every corner.
+     - function bench, slot "eight-way tie". MULTI read correctly at every corner. Since V1 the replica
+       runs at about a quarter of the winner's density, so by that ratio a nominal tie sits under VTH
+       and MULTI comes from the all-zero rule (the tie level was not simulated on its own). The slot
+       still reads MULTI at every corner (function_corners 0).
    * - S2
      - The decision bench took the last comparator crossing in its record, so old leaders still high at
        the end of a short run gave a short, passing time.
