@@ -10,9 +10,9 @@ gopal-argmax is an eight-input current-mode winner-take-all macro for sky130. It
                    '-----> [replica stack] --> VMCG, VTH      [y_boost] --> y
 ```
 
-Each match current is sunk from its pin through a common-gate NMOS (MN0) and mirrored by a PMOS pair into the input node z of its cell. The nine cells share the node x (sources of the followers M2 and of the common-gate devices MCG) and the node y (the gates of every input transistor M1). The cell with the largest current holds its z high, and every other z falls towards ground. A ninth cell, the floor cell, takes a fixed 1 uA from the bias tree, so it wins when no input is above it. Each z is compared with VTH, which the replica stack places 58 to 72 mV under the winner's z at 10 uA with a 1% lead (resolve margin, extracted) and about 39 to 53 mV under a lone winner's z at 2 uA (development runs on the schematic), and the nine comparator outputs go to the output logic. VTH sits that close so that a loser 1% behind at 2 uA falls under it within a few microseconds.
+Each match current is sunk from its pin through a common-gate NMOS (MN0) and mirrored by a PMOS pair into the input node z of its cell. The nine cells share the node x (sources of the followers M2 and of the common-gate devices MCG) and the node y (the gates of every input transistor M1). The cell with the largest current holds its z high, and every other z falls towards ground. A ninth cell, the floor cell, takes a fixed 1 uA from the bias tree, so it wins when no input is above it. Each z is compared with VTH, which the replica stack places 58 to 72 mV under the winner's z at 10 uA with a 1% lead (resolve margin in the sign-off run named under "Characteristics", extracted) and about 39 to 53 mV under a lone winner's z at 2 uA (development runs on the schematic), and the nine comparator outputs go to the output logic. VTH sits that close so that a loser 1% behind at 2 uA falls under it within a few microseconds.
 
-y carries the dominant pole, set by a 0.5 pF MIM Miller capacitor with a 400 kohm series resistor from y to each z. Each z carries only 0.25 pF of its own to ground, so that a 1% lead at 2 uA separates on a time constant of about 7 us. When the winner changes, y_boost drives up to 4 uA into y while x sits 70 to 100 mV above its replica level, so that the old leaders fall within a few microseconds.
+y carries the dominant pole, set by a 0.5 pF MIM Miller capacitor with a 400 kohm series resistor from y to each z. Each z carries only 0.25 pF of its own to ground, so that a 1% lead at 2 uA separates on a time constant of about 7 us (6.8 to 8.2 us at the three corners, fitted in development runs on the extracted core; design note on decisions at low levels). When the winner changes, y_boost drives up to 4 uA into y while x sits 70 to 100 mV above its replica level (design note on the hand-over, development runs), so that the old leaders fall within a few microseconds.
 
 wta_decode synchronises the comparator word with two flops, waits SETTLE clock cycles after START, latches the word once and raises VALID. A later START restarts the count with VALID low.
 
