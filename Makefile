@@ -5,7 +5,7 @@ TEMP ?= 27
 # TEMP is the temperature here, but compilers and simulators such as Icarus read it as a temporary folder.
 unexport TEMP
 
-CELLS := input_mirror wta_cell bias_tree replica_stack comparator y_boost
+CELLS := input_mirror wta_cell bias_tree replica_stack comparator y_boost mode_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/wta_core.spice
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 COSIM := build/cosim/wta_decode_cosim.so

@@ -1,5 +1,5 @@
 .subckt fixture IIN0 IIN1 IIN2 IIN3 IIN4 IIN5 IIN6 IIN7
-+ WIN0 WIN1 WIN2 WIN3 WIN4 WIN5 WIN6 WIN7 WIN_FLOOR VDD VCCD VSS
++ WIN0 WIN1 WIN2 WIN3 WIN4 WIN5 WIN6 WIN7 WIN_FLOOR MODE VDD VCCD VSS
 
 * SOURCE IMPEDANCE OF THE MATCH ARRAY
 rsrc0 IIN0 VSS 5Meg
@@ -24,7 +24,7 @@ ibias VSS IBIAS 5u
 rbias IBIAS VSS 50Meg
 cbias IBIAS VSS 1p
 
-xdut IIN0 IIN1 IIN2 IIN3 IIN4 IIN5 IIN6 IIN7 IBIAS
+xdut IIN0 IIN1 IIN2 IIN3 IIN4 IIN5 IIN6 IIN7 IBIAS MODE
 + WIN0 WIN1 WIN2 WIN3 WIN4 WIN5 WIN6 WIN7 WIN_FLOOR VDD VSS wta_macro
 
 * ONE FLOP INPUT ON EACH COMPARATOR
@@ -39,3 +39,12 @@ xload7 VSS WIN7 VSS VSS VCCD VCCD q7 sky130_fd_sc_hd__dfxtp_1
 xload8 VSS WIN_FLOOR VSS VSS VCCD VCCD q8 sky130_fd_sc_hd__dfxtp_1
 
 .ends fixture
+
+* THE MATCH ARRAY'S OUTPUT WHERE THE LOSER-TAKE-ALL MODE RUNS
+* An nfet_01v8 sink mirrored from the bench's reference current REF, so that a losing pin can fall
+* towards VSS, as the array's own output would, and never below it. W/L 200/20 a device keeps the
+* bench's own mismatch near 0.1 percent a pin and leaves the pin 0.1 V of compliance at 25 uA.
+.subckt array_sink PIN REF VSS
+xdiode REF REF VSS VSS sky130_fd_pr__nfet_01v8 W=200 L=20 ad=58 as=58 pd=400.58 ps=400.58 nf=1
+xout PIN REF VSS VSS sky130_fd_pr__nfet_01v8 W=200 L=20 ad=58 as=58 pd=400.58 ps=400.58 nf=1
+.ends array_sink

@@ -300,15 +300,18 @@ def offset(folder):
 
 def loop(folder):
     figures = {}
-    names = {"main": "phase_margin_deg", "low_current": "pm_2ua_deg", "close_losers": "pm_1pct_deg"}
+    names = {"main": "phase_margin_deg", "low_current": "pm_2ua_deg", "close_losers": "pm_1pct_deg",
+             "lta_main": "lta_phase_margin_deg", "lta_20ua": "lta_pm_20ua_deg", "lta_2ua": "lta_pm_2ua_deg",
+             "lta_1ua": "lta_pm_1ua_deg", "lta_zero": "lta_pm_zero_deg"}
     for case, name in names.items():
         table = read_table(os.path.join(folder, f"loop_{case}.txt"))
         margin, unity = phase_margin(column(table, "frequency"), column(table, "loop_mag"),
                                      column(table, "loop_phase"))
         figures[name] = margin
-        if case == "main":
-            figures["unity_gain_khz"] = unity / 1e3
-            figures["dc_gain_db"] = 20 * math.log10(float(column(table, "loop_mag")[0]))
+        if case in ("main", "lta_main"):
+            prefix = "" if case == "main" else "lta_"
+            figures[f"{prefix}unity_gain_khz"] = unity / 1e3
+            figures[f"{prefix}dc_gain_db"] = 20 * math.log10(float(column(table, "loop_mag")[0]))
     return figures
 
 

@@ -1,13 +1,17 @@
-.subckt wta_macro IIN0 IIN1 IIN2 IIN3 IIN4 IIN5 IIN6 IIN7 IBIAS
+.subckt wta_macro IIN0 IIN1 IIN2 IIN3 IIN4 IIN5 IIN6 IIN7 IBIAS MODE
 + WIN0 WIN1 WIN2 WIN3 WIN4 WIN5 WIN6 WIN7 WIN_FLOOR VDD VSS
 
 * CORE
 xcore IIN0 IIN1 IIN2 IIN3 IIN4 IIN5 IIN6 IIN7
-+ Z0 Z1 Z2 Z3 Z4 Z5 Z6 Z7 X Y VMCG VBN VBP VCASN Z8 VDD VSS wta_core
++ Z0 Z1 Z2 Z3 Z4 Z5 Z6 Z7 X Y VMCG VBN VBP VCASN Z8 VPARK VSNK LTAH WTAH VDD VSS wta_core
 
 * BIAS AND REPLICAS
-xbias IBIAS VBN VBP VCASN Z8 VDD VSS bias_tree
-xreplica VMCG VTH VBN VBP VDD VSS replica_stack
+xbias IBIAS VBN VBP VCASN Z8 VSNK LTAH WTAH VDD VSS bias_tree
+xreplica VMCG VTH VPARK VBN VBP VDD VSS replica_stack
+
+* MODE BUFFER
+* MODE high selects the loser-take-all mode.
+xmode MODE LTAH WTAH VDD VSS mode_buffer
 
 * Y BOOST
 xboost X Y VMCG VBN VDD VSS y_boost

@@ -8,7 +8,9 @@ E {}
 C {devices/iopin.sym} 40 -460 0 0 {name=p1 lab=IIN}
 C {devices/opin.sym} 40 -420 0 0 {name=p2 lab=Z}
 C {devices/ipin.sym} 40 -380 0 0 {name=p3 lab=VCASN}
-C {devices/iopin.sym} 40 -340 0 0 {name=p4 lab=VDD}
+C {devices/ipin.sym} 40 -360 0 0 {name=p6 lab=LTAH}
+C {devices/ipin.sym} 40 -340 0 0 {name=p7 lab=WTAH}
+C {devices/iopin.sym} 40 -320 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} 40 -300 0 0 {name=p5 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -420 0 0 {name=MP1
 L=2
@@ -57,8 +59,42 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -250 0 1 {name=l9 lab=D}
+C {devices/lab_pin.sym} 320 -250 0 1 {name=l9 lab=C}
 C {devices/lab_pin.sym} 280 -220 0 0 {name=l10 lab=VCASN}
 C {devices/lab_pin.sym} 320 -190 0 1 {name=l11 lab=IIN}
 C {devices/lab_pin.sym} 320 -220 0 1 {name=l12 lab=VSS}
 T {fixed size, holds the pin near VCASN - VGS} 360 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 80 0 0 {name=MSW
+L=0.15
+W=10
+nf=1
+mult=1
+ad="'W*0.29'" pd="'2*(W+0.29)'"
+as="'W*0.29'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 50 0 1 {name=l_MSW_t lab=D}
+C {devices/lab_pin.sym} 280 80 0 0 {name=l_MSW_g lab=WTAH}
+C {devices/lab_pin.sym} 320 110 0 1 {name=l_MSW_b lab=C}
+C {devices/lab_pin.sym} 320 80 0 1 {name=l_MSW_k lab=VSS}
+T {WTA: MN0 into the diode MP1; VGS near 1.2 V at ss_cold, about 0.1 kohm, under 3 mV at 20 uA} 360 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 80 0 0 {name=MSL
+L=0.15
+W=10
+nf=1
+mult=1
+ad="'W*0.29'" pd="'2*(W+0.29)'"
+as="'W*0.29'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 50 0 1 {name=l_MSL_t lab=Z}
+C {devices/lab_pin.sym} 680 80 0 0 {name=l_MSL_g lab=LTAH}
+C {devices/lab_pin.sym} 720 110 0 1 {name=l_MSL_b lab=C}
+C {devices/lab_pin.sym} 720 80 0 1 {name=l_MSL_k lab=VSS}
+T {LTA: MN0 sinks Z itself, so the pin current reaches Z with no mirror error} 760 0 0 0 0.2 0.2 {}

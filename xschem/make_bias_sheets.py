@@ -76,7 +76,8 @@ def row(sheet, x, y, step, count, make):
 def bias_tree(path, ibcg_sink_w):
     sheet = Sheet()
     for kind, name in (('ipin', 'IBIAS'), ('opin', 'VBN'), ('opin', 'VBP'), ('opin', 'VCASN'),
-                       ('opin', 'IFLOOR'), ('iopin', 'VDD'), ('iopin', 'VSS')):
+                       ('opin', 'IFLOOR'), ('opin', 'VSNK'), ('ipin', 'LTAH'), ('ipin', 'WTAH'),
+                       ('iopin', 'VDD'), ('iopin', 'VSS')):
         sheet.pin(kind, name, -400, -1000 + 40 * len([l for l in sheet.lines if l.startswith('C {devices/')]))
 
     sheet.text('REFERENCE AND VBN', 0, -1100, 0.35)
@@ -92,8 +93,12 @@ def bias_tree(path, ibcg_sink_w):
     sheet.device('cap', 'C2', 1560, -980, {'c0': 'VBN', 'c1': 'VSS'}, 'VBN decap', w=30, l=30)
 
     sheet.text('IBCG LINE', 0, -760, 0.35)
-    fet(sheet, 'nfet', 'M5', 40, -640, 'VBP', 'VBN', 'VSS', ibcg_sink_w, 2,
-        'sets IbCG, about 7.4 nA per um of W')
+    fet(sheet, 'nfet', 'M5', 40, -640, 'VBP', 'VBN', 'VSS', ibcg_sink_w / 4, 2,
+        'sets IbCG, about 7.4 nA per um of W; alone in LTA, where a quarter of the IbCG keeps the loop margin with M1P on y')
+    fet(sheet, 'nfet', 'M61', 40, -280, 'ibcg_wta', 'VBN', 'VSS', ibcg_sink_w * 3 / 4, 2,
+        'the other three quarters of IbCG, WTA only')
+    fet(sheet, 'nfet', 'M62', 300, -280, 'VBP', 'WTAH', 'ibcg_wta', 1, 0.15,
+        'WTA: in series with the drain of M61')
     sheet.device('cap', 'C3', 40, -420, {'c0': 'VBP', 'c1': 'VDD'}, 'VBP decap to VDD', w=30, l=30)
     row(sheet, 300, -640, 230, 32,
         lambda i, x, y: fet(sheet, 'pfet', f'M{6 + i}', x, y, 'VBP', 'VBP', 'VDD', 0.42, 8,
@@ -104,20 +109,34 @@ def bias_tree(path, ibcg_sink_w):
     fet(sheet, 'pfet', 'M39', 300, 200, 'pmos_gate', 'pmos_gate', 'VDD', 8, 4, '1 uA unit, VSG under 1.2 V at ss')
     fet(sheet, 'pfet', 'M40', 560, 200, 'pmos_gate', 'pmos_gate', 'VDD', 8, 4, '1 uA unit, VSG under 1.2 V at ss')
     sheet.device('cap', 'C4', 820, 200, {'c0': 'pmos_gate', 'c1': 'VDD'}, 'decap to VDD', w=30, l=30)
-    fet(sheet, 'pfet', 'M41', 1060, 200, 'IFLOOR', 'pmos_gate', 'VDD', 8, 4, 'floor current, 1 uA')
+    fet(sheet, 'pfet', 'M41', 1060, 200, 'IFLOOR', 'floor_gate', 'VDD', 8, 4, 'floor current, 1 uA, WTA only')
     fet(sheet, 'pfet', 'M42', 40, 440, 'VCASN', 'pmos_gate', 'VDD', 8, 4, 'VCASN leg, 1 uA each')
     fet(sheet, 'pfet', 'M43', 300, 440, 'VCASN', 'pmos_gate', 'VDD', 8, 4, 'VCASN leg, 1 uA each')
     fet(sheet, 'nfet', 'M44', 560, 440, 'VCASN', 'VCASN', 'vcasn_foot', 4, 1, 'MN0 density at 10 uA')
     sheet.device('res', 'R3', 820, 440, {'P': 'vcasn_foot', 'M': 'VSS', 'B': 'VSS'},
                  '110k, 0.22 V under the MN0 copy', w=0.35, l=117)
     sheet.device('cap', 'C5', 1060, 440, {'c0': 'VCASN', 'c1': 'VSS'}, 'VCASN decap', w=30, l=30)
+
+    sheet.text('MODE SWITCHES, CEILING CELL', 0, 620, 0.35)
+    fet(sheet, 'nfet', 'M45', 40, 740, 'floor_gate', 'WTAH', 'pmos_gate', 1, 0.15,
+        'WTA: floor source on, gate line only')
+    fet(sheet, 'pfet', 'M46', 300, 740, 'floor_gate', 'WTAH', 'VDD', 1, 0.15,
+        'LTA: floor source off, its gate at VDD')
+    fet(sheet, 'nfet', 'M47', 560, 740, 'VSNK', 'LTAH', 'VBN', 2, 0.15,
+        'LTA: the 1 uA sinks and the ceiling take VBN')
+    fet(sheet, 'nfet', 'M48', 820, 740, 'VSNK', 'WTAH', 'VSS', 1, 0.15,
+        'WTA: every sink held off')
+    sheet.device('cap', 'C6', 1060, 740, {'c0': 'VSNK', 'c1': 'VSS'}, 'VSNK decap', w=22, l=22)
+    row(sheet, 40, 980, 230, 12,
+        lambda i, x, y: fet(sheet, 'nfet', f'M{49 + i}', x, y, 'IFLOOR', 'VSNK', 'VSS', 8, 2,
+                            'ceiling unit, 2 uA from VSNK; twelve sink 24 uA in LTA'))
     sheet.write(path)
 
 
 def replica_stack(path):
     sheet = Sheet()
-    for kind, name in (('opin', 'VMCG'), ('opin', 'VTH'), ('ipin', 'VBN'), ('ipin', 'VBP'),
-                       ('iopin', 'VDD'), ('iopin', 'VSS')):
+    for kind, name in (('opin', 'VMCG'), ('opin', 'VTH'), ('opin', 'VPARK'), ('ipin', 'VBN'),
+                       ('ipin', 'VBP'), ('iopin', 'VDD'), ('iopin', 'VSS')):
         sheet.pin(kind, name, -400, -1000 + 40 * len([l for l in sheet.lines if l.startswith('C {devices/')]))
 
     sheet.text('VMCG', 0, -1100, 0.35)
@@ -141,6 +160,12 @@ def replica_stack(path):
     fet(sheet, 'pfet', 'M38', 820, 160, 'x_replica', 'pmos_gate', 'VDD', 8, 4, '1 uA bleed, shortens R1')
     sheet.device('res', 'R1', 1060, 160, {'P': 'x_replica', 'M': 'VSS', 'B': 'VSS'},
                  '81k, holds x near 0.22 V', w=0.35, l=86)
+
+    sheet.text('M1P PARKING LEVEL', 0, 420, 0.35)
+    fet(sheet, 'nfet', 'M39', 40, 540, 'VPARK', 'VBN', 'VSS', 2, 2, 'quarter tail unit, 0.5 uA')
+    fet(sheet, 'pfet', 'M40', 300, 540, 'VPARK', 'VPARK', 'VDD', 18, 1,
+        'M1P copy at W/20, so VPARK is the M1P gate at 10 uA')
+    sheet.device('cap', 'C4', 560, 540, {'c0': 'VPARK', 'c1': 'VDD'}, 'VPARK decap to VDD', w=15, l=15)
     sheet.write(path)
 
 

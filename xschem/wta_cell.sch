@@ -12,8 +12,12 @@ C {devices/iopin.sym} 40 -580 0 0 {name=p4 lab=Y}
 C {devices/ipin.sym} 40 -540 0 0 {name=p5 lab=VMCG}
 C {devices/ipin.sym} 40 -500 0 0 {name=p6 lab=VBN}
 C {devices/ipin.sym} 40 -460 0 0 {name=p7 lab=VBP}
-C {devices/iopin.sym} 40 -420 0 0 {name=p8 lab=VDD}
-C {devices/iopin.sym} 40 -380 0 0 {name=p9 lab=VSS}
+C {devices/ipin.sym} 40 -440 0 0 {name=p10 lab=VPARK}
+C {devices/ipin.sym} 40 -420 0 0 {name=p11 lab=VSNK}
+C {devices/ipin.sym} 40 -400 0 0 {name=p12 lab=LTAH}
+C {devices/ipin.sym} 40 -380 0 0 {name=p13 lab=WTAH}
+C {devices/iopin.sym} 40 -360 0 0 {name=p8 lab=VDD}
+C {devices/iopin.sym} 40 -340 0 0 {name=p9 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -160 0 0 {name=M1
 L=5
 W=9.8
@@ -27,7 +31,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 -190 0 1 {name=l1 lab=Z}
-C {devices/lab_pin.sym} 280 -160 0 0 {name=l2 lab=Y}
+C {devices/lab_pin.sym} 280 -160 0 0 {name=l2 lab=G1}
 C {devices/lab_pin.sym} 320 -130 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 320 -160 0 1 {name=l4 lab=VSS}
 T {49 um2 for matching, L=5 sets R_z for
@@ -122,3 +126,140 @@ C {devices/lab_pin.sym} 1340 -450 0 1 {name=l26 lab=Z}
 C {devices/lab_pin.sym} 1340 -390 0 1 {name=l27 lab=VSS}
 T {0.25 pF, holds Z against supply edges
 that RC would otherwise pass} 1380 -480 0 0 0.2 0.2 {}
+T {LOSER-TAKE-ALL PART} 300 120 0 0 0.35 0.35 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MG1N
+L=0.15
+W=20
+nf=1
+mult=1
+ad="'W*0.29'" pd="'2*(W+0.29)'"
+as="'W*0.29'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 270 0 1 {name=l_MG1N_t lab=Y}
+C {devices/lab_pin.sym} 280 300 0 0 {name=l_MG1N_g lab=WTAH}
+C {devices/lab_pin.sym} 320 330 0 1 {name=l_MG1N_b lab=G1}
+C {devices/lab_pin.sym} 320 300 0 1 {name=l_MG1N_k lab=VSS}
+T {WTA: Y onto the M1 gate; with MG1P under 90 kohm at Y 0.8 V, ss_cold} 360 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 560 300 0 0 {name=MG1P
+L=0.15
+W=20
+nf=1
+mult=1
+ad="'W*0.29'" pd="'2*(W+0.29)'"
+as="'W*0.29'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 270 0 1 {name=l_MG1P_t lab=Y}
+C {devices/lab_pin.sym} 540 300 0 0 {name=l_MG1P_g lab=LTAH}
+C {devices/lab_pin.sym} 580 330 0 1 {name=l_MG1P_b lab=G1}
+C {devices/lab_pin.sym} 580 300 0 1 {name=l_MG1P_k lab=VDD}
+T {transmission half for Y near mid-supply at ss_cold} 620 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 300 0 0 {name=MG1OFF
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'W*0.29'" pd="'2*(W+0.29)'"
+as="'W*0.29'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 840 270 0 1 {name=l_MG1OFF_t lab=G1}
+C {devices/lab_pin.sym} 800 300 0 0 {name=l_MG1OFF_g lab=LTAH}
+C {devices/lab_pin.sym} 840 330 0 1 {name=l_MG1OFF_b lab=VSS}
+C {devices/lab_pin.sym} 840 300 0 1 {name=l_MG1OFF_k lab=VSS}
+T {LTA: holds M1 off, no current flows in a gate line} 880 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=M1P
+L=1
+W=360
+nf=1
+mult=1
+ad="'W*0.29'" pd="'2*(W+0.29)'"
+as="'W*0.29'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 570 0 1 {name=l_M1P_t lab=VDD}
+C {devices/lab_pin.sym} 280 600 0 0 {name=l_M1P_g lab=G1P}
+C {devices/lab_pin.sym} 320 630 0 1 {name=l_M1P_b lab=DP}
+C {devices/lab_pin.sym} 320 600 0 1 {name=l_M1P_k lab=VDD}
+T {360 um2 for 1.1 percent as a pair; VSG 1.09 V at 25 uA, ss_cold, keeps Y at 0.4 V} 360 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 560 600 0 0 {name=MPD
+L=0.25
+W=40
+nf=1
+mult=1
+ad="'W*0.29'" pd="'2*(W+0.29)'"
+as="'W*0.29'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 570 0 1 {name=l_MPD_t lab=DP}
+C {devices/lab_pin.sym} 540 600 0 0 {name=l_MPD_g lab=WTAH}
+C {devices/lab_pin.sym} 580 630 0 1 {name=l_MPD_b lab=Z}
+C {devices/lab_pin.sym} 580 600 0 1 {name=l_MPD_k lab=VDD}
+T {drain switch, on in LTA: L=0.25 keeps its leakage off Z in WTA at ff_hot (L=0.15 halved the WTA separation there), and W=40 leaves R_z in LTA at 2 uA near that of WTA} 620 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 600 0 0 {name=MPG
+L=0.15
+W=20
+nf=1
+mult=1
+ad="'W*0.29'" pd="'2*(W+0.29)'"
+as="'W*0.29'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 840 570 0 1 {name=l_MPG_t lab=G1P}
+C {devices/lab_pin.sym} 800 600 0 0 {name=l_MPG_g lab=LTAH}
+C {devices/lab_pin.sym} 840 630 0 1 {name=l_MPG_b lab=Y}
+C {devices/lab_pin.sym} 840 600 0 1 {name=l_MPG_k lab=VSS}
+T {LTA: Y onto the M1P gate, about 1 kohm against 3 pF} 880 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 600 0 0 {name=MPK
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'W*0.29'" pd="'2*(W+0.29)'"
+as="'W*0.29'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1100 570 0 1 {name=l_MPK_t lab=G1P}
+C {devices/lab_pin.sym} 1060 600 0 0 {name=l_MPK_g lab=WTAH}
+C {devices/lab_pin.sym} 1100 630 0 1 {name=l_MPK_b lab=VPARK}
+C {devices/lab_pin.sym} 1100 600 0 1 {name=l_MPK_k lab=VSS}
+T {WTA: parks the M1P gate at its LTA level, so a mode change moves little charge on Y} 1140 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 600 0 0 {name=MSNK
+L=4
+W=8
+nf=1
+mult=1
+ad="'W*0.29'" pd="'2*(W+0.29)'"
+as="'W*0.29'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1360 570 0 1 {name=l_MSNK_t lab=Z}
+C {devices/lab_pin.sym} 1320 600 0 0 {name=l_MSNK_g lab=VSNK}
+C {devices/lab_pin.sym} 1360 630 0 1 {name=l_MSNK_b lab=VSS}
+C {devices/lab_pin.sym} 1360 600 0 1 {name=l_MSNK_k lab=VSS}
+T {1 uA sink in LTA (VSNK at VBN, half a tail unit), 32 um2 so it adds 0.2 percent to the offset} 1400 520 0 0 0.2 0.2 {}
