@@ -42,9 +42,10 @@ xload8 VSS WIN_FLOOR VSS VSS VCCD VCCD q8 sky130_fd_sc_hd__dfxtp_1
 
 * THE MATCH ARRAY'S OUTPUT WHERE THE LOSER-TAKE-ALL MODE RUNS
 * An nfet_01v8 sink mirrored from the bench's reference current REF, so that a losing pin can fall
-* towards VSS, as the array's own output would, and never below it. W/L 200/20 a device keeps the
-* bench's own mismatch near 0.1 percent a pin and leaves the pin 0.1 V of compliance at 25 uA.
-.subckt array_sink PIN REF VSS
-xdiode REF REF VSS VSS sky130_fd_pr__nfet_01v8 W=200 L=20 ad=58 as=58 pd=400.58 ps=400.58 nf=1
-xout PIN REF VSS VSS sky130_fd_pr__nfet_01v8 W=200 L=20 ad=58 as=58 pd=400.58 ps=400.58 nf=1
+* towards VSS, as the array's own output would, and never below it. W/L 100/5 leaves the pin 0.1 V of
+* compliance at 25 uA and follows a step at 2 uA in about 70 ns; the offset bench passes w=400 l=20,
+* which keeps the bench's own mismatch near 0.1 percent a pin.
+.subckt array_sink PIN REF VSS w=100 l=5
+xdiode REF REF VSS VSS sky130_fd_pr__nfet_01v8 W={w} L={l} ad={0.29 * w} as={0.29 * w} pd={2 * (w + 0.29)} ps={2 * (w + 0.29)}
+xout PIN REF VSS VSS sky130_fd_pr__nfet_01v8 W={w} L={l} ad={0.29 * w} as={0.29 * w} pd={2 * (w + 0.29)} ps={2 * (w + 0.29)}
 .ends array_sink

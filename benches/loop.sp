@@ -21,7 +21,7 @@ vmode mode 0 {vccd * lta}
 xmode mode ltah wtah vdd 0 mode_buffer
 
 * Y BOOST
-xboost x y vmcg vbn vdd 0 y_boost
+xboost x y vmcg vbn wtah vdd 0 y_boost
 
 * INPUT MIRRORS
 xmirror0 iin0 z0 vcasn ltah wtah vdd 0 input_mirror

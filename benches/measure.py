@@ -259,23 +259,29 @@ def function(folder):
     return {"errors": errors}
 
 
+def resolve_margin(table, cell):
+    """Least of the winner's z over VTH and VTH over the highest other z, in mV."""
+    vth = constant(table, "vth")
+    z = [constant(table, f"z{i}") for i in range(9)]
+    loser = max(z[i] for i in range(9) if i != cell)
+    return min(z[cell] - vth, vth - loser) * 1e3
+
+
 def resolve(folder):
     figures = {}
-    margins = []
-    for lead in ("1pct", "0p5pct"):
+    margins = {"1pct": [], "lta_1pct": []}
+    for lead in ("1pct", "0p5pct", "lta_1pct"):
         wrong = 0
         for cell in range(8):
             table = read_table(os.path.join(folder, f"resolve_{lead}_{cell}.txt"))
             threshold = constant(table, "vdd") / 2
             outputs = word([constant(table, name) for name in WINNER_COLUMNS], threshold)
             wrong += outputs != one_hot(cell)
-            if lead == "1pct":
-                vth = constant(table, "vth")
-                z = [constant(table, f"z{i}") for i in range(9)]
-                loser = max(z[i] for i in range(9) if i != cell)
-                margins.append(min(z[cell] - vth, vth - loser) * 1e3)
+            if lead in margins:
+                margins[lead].append(resolve_margin(table, cell))
         figures[f"wrong_{lead}"] = wrong
-    figures["margin_mv"] = min(margins)
+    figures["margin_mv"] = min(margins["1pct"])
+    figures["lta_margin_mv"] = min(margins["lta_1pct"])
     figures.update(levels(read_table(os.path.join(folder, "resolve_1pct_7.txt"))))
     return figures
 
@@ -315,8 +321,9 @@ def loop(folder):
     return figures
 
 
-def bias(folder):
-    table = read_table(os.path.join(folder, "bias.txt"))
+def average_currents(path):
+    """Supply current and summed pin current, averaged over the window that the table names."""
+    table = read_table(path)
     time = column(table, "time")
     start, stop = constant(table, "t_from"), constant(table, "t_to")
     if start < time[0] or stop > time[-1] or stop - start < 9.999e-6:
@@ -330,7 +337,16 @@ def bias(folder):
     inputs = sum(average(f"i_pin{i}") for i in range(8))
     if inputs <= 0:
         raise MeasureError("summed input current is not positive")
-    return {"current_ua": (supply - 2 * inputs) * 1e6}
+    return supply, inputs
+
+
+def bias(folder):
+    # In WTA the supply carries each input twice (mirror and cell); in LTA it sources the common
+    # current into every z, and what leaves through the pins is not the macro's own consumption.
+    supply, inputs = average_currents(os.path.join(folder, "bias.txt"))
+    lta_supply, lta_inputs = average_currents(os.path.join(folder, "bias_lta.txt"))
+    return {"current_ua": (supply - 2 * inputs) * 1e6, "lta_current_ua": (lta_supply - lta_inputs) * 1e6,
+            "supply_ua": supply * 1e6, "lta_supply_ua": lta_supply * 1e6}
 
 
 def bits(values):
@@ -339,8 +355,10 @@ def bits(values):
 
 BENCHES = {
     "decision": decision,
+    "decision_lta": decision,
     "handover": handover,
     "psr": psr,
+    "psr_lta": psr,
     "function": function,
     "resolve": resolve,
     "offset": offset,

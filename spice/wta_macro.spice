@@ -14,7 +14,7 @@ xreplica VMCG VTH VPARK VBN VBP VDD VSS replica_stack
 xmode MODE LTAH WTAH VDD VSS mode_buffer
 
 * Y BOOST
-xboost X Y VMCG VBN VDD VSS y_boost
+xboost X Y VMCG VBN WTAH VDD VSS y_boost
 
 * COMPARATORS
 xcmp0 Z0 VTH VBN WIN0 VDD VSS comparator

@@ -9,7 +9,8 @@ C {devices/iopin.sym} 40 -700 0 0 {name=p1 lab=X}
 C {devices/iopin.sym} 40 -660 0 0 {name=p2 lab=Y}
 C {devices/ipin.sym} 40 -620 0 0 {name=p3 lab=VMCG}
 C {devices/ipin.sym} 40 -580 0 0 {name=p4 lab=VBN}
-C {devices/iopin.sym} 40 -540 0 0 {name=p5 lab=VDD}
+C {devices/ipin.sym} 40 -560 0 0 {name=p7 lab=WTAH}
+C {devices/iopin.sym} 40 -530 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} 40 -500 0 0 {name=p6 lab=VSS}
 T {SENSE} 260 -640 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -500 0 0 {name=MLOAD
@@ -118,3 +119,22 @@ C {devices/lab_pin.sym} 1080 -250 0 0 {name=l22 lab=drive}
 C {devices/lab_pin.sym} 1120 -220 0 1 {name=l23 lab=Y}
 C {devices/lab_pin.sym} 1120 -250 0 1 {name=l24 lab=VDD}
 T {four fingers, 3.5 to 4 uA into y at full boost} 1160 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -500 0 0 {name=MOFF
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'W*0.29'" pd="'2*(W+0.29)'"
+as="'W*0.29'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -530 0 1 {name=l25 lab=VDD}
+C {devices/lab_pin.sym} 1380 -500 0 0 {name=l26 lab=WTAH}
+C {devices/lab_pin.sym} 1420 -470 0 1 {name=l27 lab=drive}
+C {devices/lab_pin.sym} 1420 -500 0 1 {name=l28 lab=VDD}
+T {LTA: holds drive at VDD, so MOUT is off; with a quarter
+of IbCG the boost made the LTA loop ring (5.7 us decision
+at ss_cold, a false transition in the supply square)} 1460 -560 0 0 0.2 0.2 {}
