@@ -298,10 +298,15 @@ def core(folder):
 
 
 def offset(folder):
-    table = read_table(os.path.join(folder, "offset.txt"))
-    lead = column(table, "lead_pct")
-    difference = column(table, "z3") - column(table, "z4")
-    return {"pair_pct": zero_crossing(lead, difference)}
+    # In both modes lead_pct is how far cell 3 is ahead of cell 4 (larger in WTA, smaller in LTA),
+    # and the figure is the lead at which their z cross.
+    figures = {}
+    for name, figure in (("offset.txt", "pair_pct"), ("offset_lta.txt", "lta_pair_pct")):
+        table = read_table(os.path.join(folder, name))
+        lead = column(table, "lead_pct")
+        difference = column(table, "z3") - column(table, "z4")
+        figures[figure] = zero_crossing(lead, difference)
+    return figures
 
 
 def loop(folder):
