@@ -12,7 +12,7 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
 # HOST PORTS
-set host_inputs [get_ports {START SETTLE[*]}]
+set host_inputs [get_ports {START LTA SETTLE[*]}]
 set_input_delay -clock CLK -max 6.0 $host_inputs
 set_input_delay -clock CLK -min 1.0 $host_inputs
 set_output_delay -clock CLK -max 6.0 [all_outputs]

@@ -5,6 +5,7 @@ module wta_decode (
     input  logic       CLK,
     input  logic       RST_N,
     input  logic       START,
+    input  logic       LTA,
     input  logic [9:0] SETTLE,
     input  logic [7:0] WIN,
     input  logic       WIN_FLOOR,
@@ -12,7 +13,8 @@ module wta_decode (
     output logic [2:0] INDEX,
     output logic       VALID,
     output logic       NONE,
-    output logic       MULTI
+    output logic       MULTI,
+    output logic       MODE
 );
 
     // RESET SYNCHRONISER
@@ -70,6 +72,8 @@ module wta_decode (
     end
 
     // SETTLING COUNTER AND LATCH
+    // LTA is taken only with START, so the mode never changes under a count
+    // and the word latched at its end was settled in the mode MODE reports.
     logic       busy;
     logic [9:0] count;
 
@@ -82,10 +86,12 @@ module wta_decode (
             VALID   <= 1'b0;
             NONE    <= 1'b0;
             MULTI   <= 1'b0;
+            MODE    <= 1'b0;
         end else if (START) begin
             busy  <= 1'b1;
             count <= SETTLE;
             VALID <= 1'b0;
+            MODE  <= LTA;
         end else if (busy) begin
             if (count == 10'd0) begin
                 busy    <= 1'b0;

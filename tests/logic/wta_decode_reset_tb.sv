@@ -8,6 +8,7 @@ module wta_decode_reset_tb;
     logic       CLK = 1'b0;
     logic       RST_N = 1'b1;
     logic       START = 1'bx;
+    logic       LTA = 1'bx;
     logic [9:0] SETTLE = 'x;
     logic [7:0] WIN = 'x;
     logic       WIN_FLOOR = 1'bx;
@@ -16,6 +17,7 @@ module wta_decode_reset_tb;
     wire        VALID;
     wire        NONE;
     wire        MULTI;
+    wire        MODE;
 
     // SEEDS AND COUNTS
     int   seed = 20;
@@ -27,6 +29,7 @@ module wta_decode_reset_tb;
     int   resets = 0;
     int   in_count = 0;
     int   decisions = 0;
+    int   lta_decisions = 0;
 
     // Edges fall on whole multiples of 10 ns, as do the random times below,
     // so some resets and word changes land exactly on a clock edge.
@@ -55,7 +58,7 @@ module wta_decode_reset_tb;
         end
     end
 
-    // START AND SETTLE
+    // START, LTA AND SETTLE
     initial begin
         #55;
         forever begin
@@ -63,9 +66,11 @@ module wta_decode_reset_tb;
             #(pick(10));
             if (RST_N === 1'b0 && scrambled) begin
                 START = 1'bx;
+                LTA = 1'bx;
                 SETTLE = 'x;
             end else begin
                 START = pick(24) == 0;
+                LTA = pick(2) == 0;
                 case (pick(10))
                     0:       SETTLE = 10'(pick(1024));
                     1, 2, 3: SETTLE = 10'(pick(64));
@@ -92,6 +97,7 @@ module wta_decode_reset_tb;
             endcase
             if (scrambled) begin
                 START = 1'b0;
+                LTA = 1'b0;
                 SETTLE = '0;
                 {WIN_FLOOR, WIN} = '0;
             end
@@ -101,16 +107,20 @@ module wta_decode_reset_tb;
     end
 
     // CHECKS
-    always @(posedge VALID) decisions++;
+    always @(posedge VALID) begin
+        decisions++;
+        if (MODE === 1'b1) lta_decisions++;
+    end
 
     task automatic look(input logic settled);
-        if ((^{ONE_HOT, INDEX, VALID, NONE, MULTI}) === 1'bx) begin
+        if ((^{ONE_HOT, INDEX, VALID, NONE, MULTI, MODE}) === 1'bx) begin
             unknown++;
             if (unknown <= 20)
-                $display("FAIL at %0.3f us: ONE_HOT %b INDEX %b VALID %b NONE %b MULTI %b",
-                         $realtime / 1000.0, ONE_HOT, INDEX, VALID, NONE, MULTI);
+                $display("FAIL at %0.3f us: ONE_HOT %b INDEX %b VALID %b NONE %b MULTI %b MODE %b",
+                         $realtime / 1000.0, ONE_HOT, INDEX, VALID, NONE, MULTI, MODE);
         end
-        if (settled && RST_N === 1'b0 && {ONE_HOT, INDEX, VALID, NONE, MULTI} !== 14'd0) begin
+        if (settled && RST_N === 1'b0
+                && {ONE_HOT, INDEX, VALID, NONE, MULTI, MODE} !== 15'd0) begin
             uncleared++;
             if (uncleared <= 20)
                 $display("FAIL at %0.3f us: outputs set with RST_N low", $realtime / 1000.0);
@@ -138,12 +148,12 @@ module wta_decode_reset_tb;
         int failures;
         repeat (CYCLES) @(posedge CLK);
         failures = unknown + uncleared + unset;
-        if (resets < 100 || decisions < 100 || in_count < 10) begin
+        if (resets < 100 || decisions < 100 || in_count < 10 || lta_decisions < 10) begin
             $display("FAIL: too little exercised");
             failures++;
         end
-        $display("wta_decode_reset_tb: %0d failures (%0d resets, %0d of them in a count, %0d decisions)",
-                 failures, resets, in_count, decisions);
+        $display("wta_decode_reset_tb: %0d failures (%0d resets, %0d of them in a count, %0d decisions, %0d of them in LTA)",
+                 failures, resets, in_count, decisions, lta_decisions);
         $finish;
     end
 

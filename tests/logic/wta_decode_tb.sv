@@ -6,11 +6,13 @@ module wta_decode_tb;
     localparam real HOLD = 20000.0;         // ns of analog settling before START
     localparam int  DECISION = 250;         // SETTLE of an ordinary decision
     localparam int  PATIENCE = 1100;        // cycles to wait for VALID
+    localparam real CEILING = 24e-6;        // A, level of the ceiling cell in LTA
 
     // PINS
     logic       CLK = 1'b0;
     logic       RST_N = 1'b0;
     logic       START = 1'b0;
+    logic       LTA = 1'b1;                 // the mode is only taken with START
     logic [9:0] SETTLE = '0;
     wire  [7:0] WIN;
     wire        WIN_FLOOR;
@@ -20,10 +22,12 @@ module wta_decode_tb;
     wire        VALID;
     wire        NONE;
     wire        MULTI;
+    wire        MODE;
 
     real        current [0:7];              // A
     logic       overriding = 1'b0;
     logic [8:0] forced;                     // {WIN_FLOOR, WIN} while overriding
+    logic       mode = 1'b0;                // LTA of the next START, 1 for loser-take-all
     int         failures = 0;
 
     // CLOCK
@@ -49,6 +53,7 @@ module wta_decode_tb;
         .CLK       (CLK),
         .RST_N     (RST_N),
         .START     (START),
+        .LTA       (LTA),
         .SETTLE    (SETTLE),
         .WIN       (WIN),
         .WIN_FLOOR (WIN_FLOOR),
@@ -56,7 +61,8 @@ module wta_decode_tb;
         .INDEX     (INDEX),
         .VALID     (VALID),
         .NONE      (NONE),
-        .MULTI     (MULTI)
+        .MULTI     (MULTI),
+        .MODE      (MODE)
     );
 
     // FAILURES
@@ -82,6 +88,23 @@ module wta_decode_tb;
         return {sample[7:0], 3'd0, 2'b01};
     endfunction
 
+    // LOSER-TAKE-ALL WORD
+    // The model has no LTA part, so in LTA the bench forces the word: the
+    // smallest inputs read high, and the ceiling cell alone when no input is
+    // under it.
+    function automatic logic [8:0] lta_word();
+        real        smallest;
+        logic [8:0] word;
+        smallest = current[0];
+        for (int i = 1; i < 8; i++)
+            if (current[i] < smallest) smallest = current[i];
+        if (smallest >= CEILING) return 9'h100;
+        word = '0;
+        for (int i = 0; i < 8; i++)
+            if (current[i] == smallest) word[i] = 1'b1;
+        return word;
+    endfunction
+
     // SCOREBOARD
     // The decoder latches the word that it sampled two clock edges before
     // VALID rises, so the bench keeps the same history.
@@ -95,10 +118,28 @@ module wta_decode_tb;
         sampled[0] <= {WIN_FLOOR, WIN};
     end
 
-    always @(negedge CLK) begin
+    // The mode flop is followed from the pins: a START is lost in the two
+    // edges after the release of RST_N, while the synchroniser fills.
+    int   released = 0;
+    logic mode_expected = 1'b0;
+
+    always @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
-            if ({ONE_HOT, INDEX, VALID, NONE, MULTI} !== 14'd0)
-                fail($sformatf("outputs %h with RST_N low", {ONE_HOT, INDEX, VALID, NONE, MULTI}));
+            released <= 0;
+            mode_expected <= 1'b0;
+        end else begin
+            if (released < 2) released <= released + 1;
+            else if (START) mode_expected <= LTA;
+        end
+    end
+
+    always @(negedge CLK) begin
+        if (RST_N && MODE !== mode_expected)
+            fail($sformatf("MODE %b, expected %b from the last START", MODE, mode_expected));
+        if (!RST_N) begin
+            if ({ONE_HOT, INDEX, VALID, NONE, MULTI, MODE} !== 15'd0)
+                fail($sformatf("outputs %h with RST_N low",
+                               {ONE_HOT, INDEX, VALID, NONE, MULTI, MODE}));
         end else if (VALID === 1'b1 && !valid_before) begin
             if ({ONE_HOT, INDEX, NONE, MULTI} !== reference(sampled[2]))
                 fail($sformatf("latched ONE_HOT %b INDEX %0d NONE %b MULTI %b from word %b",
@@ -117,13 +158,18 @@ module wta_decode_tb;
             current[i] = (i == winner) ? level : others;
     endtask
 
+    // LTA carries mode only with START, and the other value otherwise, so
+    // that a MODE which follows LTA outside START shows.
     task automatic pulse_start(input int count);
         @(negedge CLK);
         SETTLE = 10'(count);
         START = 1'b1;
+        LTA = mode;
         @(negedge CLK);
         START = 1'b0;
+        LTA = !mode;
         if (VALID !== 1'b0) fail("VALID not cleared by START");
+        if (MODE !== mode) fail($sformatf("MODE %b after a START with LTA %b", MODE, mode));
     endtask
 
     task automatic decide(input int count, output int latency);
@@ -146,10 +192,27 @@ module wta_decode_tb;
         if (latency != count + 1)
             fail($sformatf("%s: VALID after %0d cycles, expected %0d", name, latency, count + 1));
         if ((!open_word && ONE_HOT !== one_hot) || INDEX !== index || NONE !== none
-                || MULTI !== multi)
-            fail($sformatf("%s: ONE_HOT %b INDEX %0d NONE %b MULTI %b, expected %s INDEX %0d NONE %b MULTI %b",
-                           name, ONE_HOT, INDEX, NONE, MULTI,
-                           word, index, none, multi));
+                || MULTI !== multi || MODE !== mode)
+            fail($sformatf("%s: ONE_HOT %b INDEX %0d NONE %b MULTI %b MODE %b, expected %s INDEX %0d NONE %b MULTI %b MODE %b",
+                           name, ONE_HOT, INDEX, NONE, MULTI, MODE,
+                           word, index, none, multi, mode));
+    endtask
+
+    // An LTA decision on the word that the bench forces from the currents.
+    task automatic judge_lta(input string name, input int count, input logic [7:0] one_hot,
+                             input logic [2:0] index, input logic none, input logic multi);
+        mode = 1'b1;
+        @(negedge CLK);
+        forced = lta_word();
+        overriding = 1'b1;
+        repeat (2) @(negedge CLK);
+        judge(name, count, 1'b0, one_hot, index, none, multi);
+    endtask
+
+    // smallest at 5 uA, the others 1 uA apart up to 12 uA
+    task automatic ladder(input int smallest);
+        for (int i = 0; i < 8; i++)
+            current[i] = 5e-6 + 1e-6 * ((i - smallest + 8) % 8);
     endtask
 
     task automatic hold_valid_low(input string name, input int cycles);
@@ -157,7 +220,7 @@ module wta_decode_tb;
         seen = 0;
         repeat (cycles) begin
             @(negedge CLK);
-            if ({ONE_HOT, INDEX, VALID, NONE, MULTI} !== 14'd0) seen++;
+            if ({ONE_HOT, INDEX, VALID, NONE, MULTI, MODE} !== 15'd0) seen++;
         end
         if (seen > 0) fail($sformatf("%s: outputs set in %0d of %0d cycles", name, seen, cycles));
     endtask
@@ -166,12 +229,14 @@ module wta_decode_tb;
     initial begin
         logic [12:0] expected;
 
-        // power-up, reset released without START
+        // power-up, reset released without START, with LTA high throughout
         lead(3, 10e-6, 12e-6);
         #1000.0;
         @(negedge CLK);
+        if (MODE !== 1'b0) fail($sformatf("MODE %b with RST_N low", MODE));
         RST_N = 1'b1;
         hold_valid_low("reset released without START", 2000);
+        if (MODE !== 1'b0) fail($sformatf("MODE %b after the release of RST_N", MODE));
 
         // every cell wins, 20 percent lead at 10 uA, then 25 percent at 2 uA
         for (int winner = 0; winner < 8; winner++) begin
@@ -207,11 +272,13 @@ module wta_decode_tb;
         lead(2, 10e-6, 12e-6);
         #HOLD;
         judge("cell 2 before a reset", DECISION, 1'b0, 8'h04, 3'd2, 1'b0, 1'b0);
+        mode = 1'b1;                        // so that the reset has MODE to clear
         pulse_start(1023);
+        mode = 1'b0;
         repeat (400) @(negedge CLK);
         #3.1 RST_N = 1'b0;
         #1.0;
-        if ({ONE_HOT, INDEX, VALID, NONE, MULTI} !== 14'd0)
+        if ({ONE_HOT, INDEX, VALID, NONE, MULTI, MODE} !== 15'd0)
             fail("RST_N asserted in a count left outputs set");
         repeat (5) @(negedge CLK);
         RST_N = 1'b1;
@@ -226,29 +293,73 @@ module wta_decode_tb;
         #HOLD;
         judge("eight-way tie at 10 uA", DECISION, 1'b1, 8'h00, 3'd0, 1'b0, 1'b1);
 
-        // forced comparator words
-        @(negedge CLK);
-        forced = 9'd0;
-        overriding = 1'b1;
-        repeat (3) @(negedge CLK);
-        judge("all-zero word", 0, 1'b0, 8'h00, 3'd0, 1'b0, 1'b1);
-        judge("all-zero word, SETTLE of 5", 5, 1'b0, 8'h00, 3'd0, 1'b0, 1'b1);
-        for (int winner = 0; winner < 8; winner++) begin
-            @(negedge CLK);
-            forced = {1'b1, 8'(1 << winner)};
-            repeat (2) @(negedge CLK);
-            judge($sformatf("floor cell with cell %0d", winner), 0, 1'b0, 8'(1 << winner),
-                  3'd0, 1'b0, 1'b1);
+        // LTA: every cell the smallest once, from 5 uA with the others up to 12 uA.
+        // The forced word is in place before START, so a short count does.
+        for (int loser = 0; loser < 8; loser++) begin
+            ladder(loser);
+            judge_lta($sformatf("LTA, cell %0d smallest", loser), 5, 8'(1 << loser),
+                      3'(loser), 1'b0, 1'b0);
         end
-        for (int word = 0; word < 512; word++) begin
-            @(negedge CLK);
-            forced = 9'(word);
-            repeat (2) @(negedge CLK);
-            expected = reference(9'(word));
-            judge($sformatf("word %b", 9'(word)), 0, 1'b0, expected[12:5], expected[4:2],
-                  expected[1], expected[0]);
-        end
+
+        // LTA: two smallest tie, one input just under the ceiling, none under it
+        lead(-1, 9e-6, 9e-6);
+        current[2] = 3e-6;
+        current[6] = 3e-6;
+        judge_lta("LTA, cells 2 and 6 tie smallest", 5, 8'h44, 3'd0, 1'b0, 1'b1);
+        lead(3, 30e-6, 23e-6);
+        judge_lta("LTA, cell 3 alone under the ceiling", 5, 8'h08, 3'd3, 1'b0, 1'b0);
+        lead(-1, CEILING, CEILING);
+        judge_lta("LTA, every input at the ceiling", 5, 8'h00, 3'd0, 1'b1, 1'b0);
+        for (int i = 0; i < 8; i++) current[i] = 25e-6 + 1e-6 * i;
+        judge_lta("LTA, every input over the ceiling", 5, 8'h00, 3'd0, 1'b1, 1'b0);
+
+        // mode change while BUSY: a START with the other LTA restarts the count
+        ladder(5);
+        current[2] = 16e-6;                 // largest, for the model's WTA word
+        #HOLD;
+        mode = 1'b0;
+        pulse_start(60);
+        repeat (39) @(negedge CLK);
+        if (VALID !== 1'b0) fail("VALID high 40 cycles into a WTA count of 60");
+        judge_lta("LTA START 40 cycles into a WTA count of 60", 80, 8'h20, 3'd5, 1'b0, 1'b0);
+        pulse_start(60);
+        repeat (39) @(negedge CLK);
+        if (VALID !== 1'b0) fail("VALID high 40 cycles into an LTA count of 60");
+        mode = 1'b0;
         overriding = 1'b0;
+        judge("WTA START 40 cycles into an LTA count of 60", 80, 1'b0, 8'h04, 3'd2, 1'b0, 1'b0);
+
+        // back to WTA on the model's own word, an ordinary decision
+        judge("cell 2 leads after LTA", DECISION, 1'b0, 8'h04, 3'd2, 1'b0, 1'b0);
+
+        // forced comparator words, the same decode in both modes
+        for (int lta = 0; lta < 2; lta++) begin
+            mode = 1'(lta);
+            @(negedge CLK);
+            forced = 9'd0;
+            overriding = 1'b1;
+            repeat (3) @(negedge CLK);
+            judge($sformatf("all-zero word, LTA %0d", lta), 0, 1'b0, 8'h00, 3'd0, 1'b0, 1'b1);
+            judge($sformatf("all-zero word, SETTLE of 5, LTA %0d", lta), 5, 1'b0, 8'h00, 3'd0,
+                  1'b0, 1'b1);
+            for (int winner = 0; winner < 8; winner++) begin
+                @(negedge CLK);
+                forced = {1'b1, 8'(1 << winner)};
+                repeat (2) @(negedge CLK);
+                judge($sformatf("floor or ceiling cell with cell %0d, LTA %0d", winner, lta), 0,
+                      1'b0, 8'(1 << winner), 3'd0, 1'b0, 1'b1);
+            end
+            for (int word = 0; word < 512; word++) begin
+                @(negedge CLK);
+                forced = 9'(word);
+                repeat (2) @(negedge CLK);
+                expected = reference(9'(word));
+                judge($sformatf("word %b, LTA %0d", 9'(word), lta), 0, 1'b0, expected[12:5],
+                      expected[4:2], expected[1], expected[0]);
+            end
+            overriding = 1'b0;
+        end
+        mode = 1'b0;
 
         $display("wta_decode_tb: %0d failures", failures);
         $finish;
