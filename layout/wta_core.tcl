@@ -10,20 +10,111 @@ proc place {name x y turn device args} {
     if {$turn ne ""} {eval $turn}
 }
 
-# A met2 riser from a device terminal at (x, y) up to its bus in the cell tile.
-proc riser {net x y} {
-    set top [expr {[dict get $::buses $net] + 0.3}]
-    foreach v [list $y $top] {
-        rect metal1 [expr {$x - 0.19}] [expr {$v - 0.16}] [expr {$x + 0.19}] [expr {$v + 0.16}]
-        rect via1 [expr {$x - 0.16}] [expr {$v - 0.16}] [expr {$x + 0.16}] [expr {$v + 0.16}]
-    }
-    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$top + 0.16}]
+# Places a generated device with the centre of its diffusion at (x, y). The generators
+# centre the device on the cell's origin only when it has gate contacts at both ends.
+proc put {name x y device args} {
+    set here [cellname list self]
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
+    load [instance list celldef $name]
+    select top cell
+    set cell [box values]
+    select area ndiff,pdiff,ndiffc,pdiffc,nfet,pfet
+    set diff [select bbox]
+    select clear
+    load $here
+    select cell $name
+    set unit 200.0      ;# internal units per um
+    set dx [expr {([lindex $diff 0] + [lindex $diff 2]) / 2.0 - [lindex $cell 0]}]
+    set dy [expr {([lindex $diff 1] + [lindex $diff 3]) / 2.0 - [lindex $cell 1]}]
+    move to [format %.3fum [expr {$x - $dx / $unit}]] [format %.3fum [expr {$y - $dy / $unit}]]
+    select clear
 }
 
-# cell row buses on met1, bottom edges
-set buses {VDD 18.3 X 19.3 Y 20.3 VMCG 21.3 VBN 22.3 VBP 23.3}
+# A met1 pad with a via1 at (x, y).
+proc via {x y} {
+    rect metal1 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
 
-# VSS strap of met1 and met2, and the buses, shared by the cell and dummy tiles
+# A via1 on a diffusion contact column at (x, y), narrow enough for columns 0.44 um apart.
+proc cvia {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+
+# A met2 jumper at x from y0 to y1, with a via to met1 at each end.
+proc jump {x y0 y1} {
+    via $x $y0
+    via $x $y1
+    rect metal2 [expr {$x - 0.19}] [expr {min($y0, $y1) - 0.16}] [expr {$x + 0.19}] [expr {max($y0, $y1) + 0.16}]
+}
+
+# A met2 riser from a device terminal at (x, y) up or down to its bus in the cell tile.
+proc riser {net x y} {
+    jump $x $y [expr {[dict get $::buses $net] + 0.3}]
+}
+
+# A stack of via1 and via2 from met1 to met3 at (x, y).
+proc stack {x y} {
+    via $x $y
+    rect metal2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+
+# A via2 from a met2 track to met3 at (x, y).
+proc up3 {x y} {
+    rect metal2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+
+# mcon and met1 along the li strip of a diffusion contact centred at x.
+proc strip {x y0 y1} {
+    rect mcon [expr {$x - 0.085}] [expr {$y0 + 0.1}] [expr {$x + 0.085}] [expr {$y1 - 0.1}]
+    rect metal1 [expr {$x - 0.115}] $y0 [expr {$x + 0.115}] $y1
+}
+
+# A tap ring 0.41 um wide, outer edges x0 y0 x1 y1, of nsd and nsc (n-tap) or psd and psc (p-tap).
+proc ring {tap contact x0 y0 x1 y1} {
+    foreach {layer inset} [list $tap 0 locali 0 $contact 0.12] {
+        set a [expr {0.41 - $inset}]
+        rect $layer [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y0 + $a}]
+        rect $layer [expr {$x0 + $inset}] [expr {$y1 - $a}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
+        rect $layer [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x0 + $a}] [expr {$y1 - $inset}]
+        rect $layer [expr {$x1 - $a}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
+    }
+}
+
+# Gate contacts of a multi-finger device with short fingers, which the generator puts at both
+# ends in turn: a met1 strip joins each row of pads, and a met1 column at xj joins the rows.
+# pad is how far the pads start from the diffusion (0.16 um on an nfet, 0.205 um on a pfet).
+proc gates {xj x1 yb yt pad} {
+    rect metal1 $xj [expr {$yb - 0.7}] $x1 [expr {$yb - $pad}]
+    rect metal1 $xj [expr {$yt + $pad}] $x1 [expr {$yt + $pad + 0.23}]
+    rect metal1 $xj [expr {$yb - 0.7}] [expr {$xj + 0.23}] [expr {$yt + $pad + 0.23}]
+}
+
+# The bottom gate pad of a single finger widened down, so that a via fits below the diffusion.
+proc gate_pad {x yb} {
+    rect metal1 [expr {$x - 0.19}] [expr {$yb - 0.7}] [expr {$x + 0.19}] [expr {$yb - 0.16}]
+}
+
+# CELL ROW
+# Buses on met1 over the device row, bottom edges. VDD has no bus: the M2 drain and MICG
+# source rise to the n-tap ring of the M1P well, which is part of the VDD strap.
+set buses {X 18.3 Y 19.3 VMCG 20.3 VBN 21.3 VBP 22.3 VPARK 23.3 VSNK 24.3 LTAH 25.3 WTAH 26.3}
+set cell_height 50.4
+set vdd_strap 37.4      ;# bottom of the VDD strap, which runs to the top of the cell row
+
+# M1P: 18 fingers of 20/1 between a dummy finger at each end, in one n-well with MG1P and MPD.
+# Its sources rise into the VDD strap, which covers the upper 11.6 um of the fingers.
+set m1p {x0 32.21 y0 29.0 pitch 1.29 fingers 20}
+set well {x0 22.38 y0 27.3 x1 59.32 y1 50.01}
+
+# VSS strap of met1 and met2 at the bottom, the buses, and the VDD strap of met1 and met2
+# at the top, shared by the cell and dummy tiles
 proc cell_row_buses {} {
     rect metal1 0 0 60 10
     rect metal2 0 0 60 10
@@ -31,7 +122,33 @@ proc cell_row_buses {} {
     foreach y [dict values $::buses] {
         rect metal1 0 $y 60 [expr {$y + 0.6}]
     }
+    rect metal1 0 $::vdd_strap 60 $::cell_height
+    rect metal2 0 $::vdd_strap 60 $::cell_height
+    rect via1 0.5 [expr {$::vdd_strap + 0.5}] 59.5 [expr {$::cell_height - 0.5}]
 }
+
+# The M1P well: the device, its n-tap ring and n-well. The ring's top and bottom sides carry
+# met1, the top one under the VDD strap. Returns the x of each diffusion contact column.
+proc m1p_well {} {
+    set fingers [dict get $::m1p fingers]
+    set pitch [dict get $::m1p pitch]
+    set width [expr {$fingers * $pitch + 0.29}]
+    put M1P [expr {$::m1p_x0 + $width / 2.0}] [expr {[dict get $::m1p y0] + 10.0}] \
+        pfet_01v8 w 20 l 1 nf $fingers guard 0 topc 0 botc 1 viadrn 0
+    dict with ::well {}
+    ring nsd nsc $x0 $y0 $x1 $y1
+    foreach y [list $y0 [expr {$y1 - 0.41}]] {
+        rect mcon [expr {$x0 + 0.12}] [expr {$y + 0.12}] [expr {$x1 - 0.12}] [expr {$y + 0.29}]
+        rect metal1 $x0 $y $x1 [expr {$y + 0.41}]
+    }
+    rect nwell [expr {$x0 - 0.18}] [expr {$y0 - 0.18}] [expr {$x1 + 0.18}] [expr {$y1 + 0.18}]
+    set columns {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend columns [expr {$::m1p_x0 + 0.145 + $k * $pitch}]
+    }
+    return $columns
+}
+set m1p_x0 [dict get $m1p x0]
 
 # MIRROR TILE
 proc mirror_tile {} {
@@ -106,13 +223,7 @@ proc mirror_tile {} {
     set x1 [expr {$right + 1.01}]
     set y0 2.295
     set y1 [expr {$top + 1.41}]
-    foreach {layer inset} {nsd 0 locali 0 nsc 0.12} {
-        set a [expr {0.41 - $inset}]
-        rect $layer [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y0 + $a}]
-        rect $layer [expr {$x0 + $inset}] [expr {$y1 - $a}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
-        rect $layer [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x0 + $a}] [expr {$y1 - $inset}]
-        rect $layer [expr {$x1 - $a}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
-    }
+    ring nsd nsc $x0 $y0 $x1 $y1
     rect mcon [expr {$x0 + 0.12}] [expr {$y0 + 0.12}] [expr {$x1 - 0.12}] [expr {$y0 + 0.29}]
     rect nwell [expr {$x0 - 0.18}] [expr {$y0 - 0.18}] [expr {$x1 + 0.18}] [expr {$y1 + 0.18}]
 
@@ -124,8 +235,10 @@ proc mirror_tile {} {
     box $x $y $x $y
     magic::gencell sky130::sky130_fd_pr__nfet_01v8 cascode w 20 l 1 nf 1 guard 1 topc 1 botc 0
 
-    # diode node and VCASN
-    rect metal1 [expr {$right - $pitch - 0.5}] [expr {$top + 0.6}] [expr {$gate - 0.53}] [expr {$top + 0.9}]
+    # node C, MN0's drain, and VCASN
+    rect metal1 51.0 [expr {$top + 0.6}] [expr {$gate - 0.53}] [expr {$top + 0.9}]
+    rect metal1 51.0 [expr {$top + 0.6}] 51.4 [expr {$top + 2.1}]
+    rect metal1 4.0 [expr {$top + 1.5}] 51.4 [expr {$top + 2.1}]
     rect metal1 [expr {$gate - 0.1}] [expr {$top + 1.2}] [expr {$gate + 0.1}] [expr {$top + 2.6}]
 
     # p-tap over VCASN to VSS
@@ -135,15 +248,51 @@ proc mirror_tile {} {
     rect metal2 [expr {$gate - 1.2}] [expr {$top + 1.97}] [expr {$gate - 0.8}] [expr {$top + 4.8}]
     rect via1 [expr {$gate - 1.13}] [expr {$top + 4.2}] [expr {$gate - 0.87}] [expr {$top + 4.6}]
 
+    # MODE SWITCHES
+    # MSW (WTA) joins C to the diode node D, MSL (LTA) joins C to z. Both stand in the free
+    # column left of the finger row, each in its own p-tap ring, gates up to their buses.
+    set ys 27.0         ;# diffusion centre, 10 um fingers
+    put MSL 2.0 $ys nfet_01v8 w 10 l 0.15 nf 1 guard 1 topc 1 botc 0
+    put MSW 6.5 $ys nfet_01v8 w 10 l 0.15 nf 1 guard 1 topc 1 botc 0
+    set yt [expr {$ys + 5.0}]
+    set vss [expr {$top + 4.4}]
+    foreach {x bus} [list 2.0 [expr {$top + 5.8}] 6.5 [expr {$top + 7.0}]] {
+        # gate up to LTAH or WTAH, ring top to VSS
+        rect metal1 [expr {$x - 0.19}] [expr {$yt + 0.16}] [expr {$x + 0.19}] [expr {$yt + 0.71}]
+        jump $x [expr {$yt + 0.55}] $bus
+        set tap [expr {$x - 0.715}]
+        rect mcon [expr {$tap - 0.085}] [expr {$yt + 0.7}] [expr {$tap + 0.085}] [expr {$yt + 0.87}]
+        jump $tap [expr {$yt + 0.79}] $vss
+    }
+    # z to MSL's left contact
+    rect metal1 0.5 23.0 1.895 23.4
+    via 0.7 23.2
+    rect metal2 0.5 3.9 0.9 23.4
+    # C between the two switches and up to MN0's drain
+    rect metal1 2.105 24.0 6.395 24.4
+    jump 4.2 24.2 [expr {$top + 1.8}]
+    # D from the gate strip to MSW's right contact
+    rect metal1 6.605 25.0 8.25 25.4
+    via 8.05 25.2
+    rect metal2 7.85 25.0 8.25 [expr {$top + 0.71}]
+    rect metal2 7.85 [expr {$top + 0.39}] 13.6 [expr {$top + 0.71}]
+    rect via1 13.27 [expr {$top + 0.39}] 13.53 [expr {$top + 0.71}]
+
     # BUSES
-    set height [expr {$top + 6.4}]
-    rect metal1 0 1.5 60 3.5                                 ;# VDD
+    # VDD runs down to the tile's edge, where it meets the cell row's VDD strap.
+    set height [expr {$top + 8.0}]
+    rect metal1 0 0 60 3.5                                   ;# VDD
     rect metal1 0 [expr {$top + 2.5}] 60 [expr {$top + 3.3}] ;# VCASN
     rect metal1 0 [expr {$top + 3.9}] 60 [expr {$top + 4.9}] ;# VSS
+    rect metal1 0 [expr {$top + 5.5}] 60 [expr {$top + 6.1}] ;# LTAH
+    rect metal1 0 [expr {$top + 6.7}] 60 [expr {$top + 7.3}] ;# WTAH
 
     # Z AND IIN TRACKS
-    rect metal2 2.7 0 3.3 4.96
-    rect metal2 2.7 3.9 [expr {$zlast + 0.16}] 4.96
+    # z comes up from the cell row on met3 over the VDD strap.
+    rect metal3 2.4 0 3.6 1.3
+    rect via2 2.8 0.5 3.2 1.1
+    rect metal2 2.7 0.3 3.3 4.96
+    rect metal2 0.5 3.9 [expr {$zlast + 0.16}] 4.96
     rect metal1 56.84 [expr {$top + 0.1}] 57.16 [expr {$top + 0.96}]
     rect via1 56.87 [expr {$top + 0.13}] 57.13 [expr {$top + 0.93}]
     rect metal2 56.7 [expr {$top + 0.1}] 57.3 $height
@@ -180,29 +329,31 @@ proc cell_tile {} {
     }
 
     # RISERS TO BUSES
-    riser Y 2.31 15.0         ;# M1 gate
     riser X 18.3 12.705       ;# MTAIL drain
     riser VBN 22.55 11.56
     riser X 30.3 10.47        ;# M2 source
-    riser VDD 32.8 11.76
     riser X 37.37 10.7        ;# MCG source
     riser VMCG 38.515 12.65
     riser Y 39.66 10.7        ;# MCG drain
-    riser VDD 41.87 11.285    ;# MICG source
     riser VBP 46.0 11.815
     riser Y 50.16 11.285      ;# MICG drain
+    # M2 drain and MICG source to the M1P well's ring
+    set ring [expr {[dict get $::well y0] + 0.205}]
+    jump 26.0 11.76 $ring
+    jump 41.87 11.285 $ring
 
     # MICG WELL TIE
     rect locali 41.3 11.15 41.8 11.42
 
     # Z NET
-    rect metal2 2.7 11.0 3.3 25.4
+    # z leaves the row on met3, which runs up through the VDD strap to the mirror.
+    rect metal2 2.7 11.0 3.3 16.0
     rect metal1 2.7 15.545 3.3 15.865
     rect via1 2.84 15.545 3.16 15.865
     rect metal1 12.3 15.59 24.15 15.82
     rect metal1 23.8 10.3 24.15 15.82
     rect metal1 24.15 10.8 25.1 11.4
-    rect metal3 2.4 11.2 3.6 17.4
+    rect metal3 2.4 11.2 3.6 $::cell_height
     rect via2 2.8 11.4 3.2 14.0
     rect via3 2.6 14.6 3.4 17.0
     rect metal4 2.4 11.5 5.8 17.2
@@ -228,9 +379,129 @@ proc cell_tile {} {
     # MIM PLATES TO Y AND VSS
     # Via2 stays in each plate's contact margin, because capm.8 keeps it out from under the MIM.
     rect via2 17.0 6.6 17.4 9.7
-    rect metal2 32.5 20.3 33.1 20.9
-    rect via1 32.64 20.44 32.96 20.76
-    rect via2 32.6 20.4 33.0 20.8
+    rect metal2 32.5 19.3 33.1 19.9
+    rect via1 32.64 19.44 32.96 19.76
+    rect via2 32.6 19.4 33.0 19.8
+
+    # LOSER-TAKE-ALL ROW
+    # Between the buses and the VDD strap: the n-channel switches and the sink in a p-tap ring
+    # on the left, and an n-well on the right with MG1P, MPD and M1P. The short devices' fingers
+    # span yb to yt, and met2 tracks run across them, one for each net, with a via wherever a
+    # track meets a contact column of its net.
+    set yb 31.0
+    set yt 36.0
+    set ym [expr {($yb + $yt) / 2.0}]
+    set t {G1 31.4 G1P 32.1 Y 32.8 Z 33.5 VSS 34.2 DP 34.9 VPARK 35.6}
+
+    # p-tap ring to VSS, which rises from the VSS strap at the tile's left edge
+    ring psd psc 0.3 27.3 18.6 38.0
+    rect mcon 0.42 27.5 0.59 36.8
+    rect metal1 0.3 27.4 0.71 36.9
+    jump 0.45 9.5 30.0
+    rect metal2 0.26 9.5 0.64 [expr {[dict get $t VSS] + 0.16}]
+
+    # MSNK, 1 uA sink: Z on the left, VSS on the right
+    put MSNK 6.19 33.0 nfet_01v8 w 8 l 4 nf 1 guard 0 topc 0 botc 1
+    gate_pad 6.19 29.0
+    riser VSNK 6.19 28.46
+    cvia 4.045 [dict get $t Z]
+    cvia 8.335 [dict get $t VSS]
+
+    # MG1OFF: VSS on the left, G1 on the right
+    put MG1OFF 9.465 31.5 nfet_01v8 w 1 l 0.15 nf 1 guard 0 topc 0 botc 1
+    gate_pad 9.465 $yb
+    riser LTAH 9.465 [expr {$yb - 0.54}]
+    rect metal1 9.13 $yb 9.36 [expr {[dict get $t VSS] + 0.16}]
+    cvia 9.245 [dict get $t VSS]
+    cvia 9.685 [dict get $t G1]
+
+    # MG1N and MPG: four 5 um fingers each, outer and centre columns A, the other two B
+    foreach {name x a b bus} {MG1N 11.605 G1 Y WTAH  MPG 14.605 G1P Y LTAH} {
+        put $name $x $ym nfet_01v8 w 5 l 0.15 nf 4 guard 0
+        gates [expr {$x - 1.505}] [expr {$x + 1.105}] $yb $yt 0.16
+        riser $bus $x [expr {$yb - 0.54}]
+        foreach k {-2 0 2} {cvia [expr {$x + 0.48 * $k}] [dict get $t $a]}
+        foreach k {-1 1} {cvia [expr {$x + 0.48 * $k}] [dict get $t $b]}
+    }
+
+    # MPK: G1P on the left, VPARK on the right
+    put MPK 16.865 32.0 nfet_01v8 w 2 l 0.15 nf 1 guard 0 topc 0 botc 1
+    gate_pad 16.865 $yb
+    riser WTAH 16.865 [expr {$yb - 0.54}]
+    cvia 16.645 [dict get $t G1P]
+    rect metal1 16.97 33.0 17.2 [expr {[dict get $t VPARK] + 0.16}]
+    cvia 17.085 [dict get $t VPARK]
+
+    # M1P WELL
+    set columns [m1p_well]
+    set fingers [dict get $::m1p fingers]
+    set y0 [dict get $::m1p y0]
+    set y1 [expr {$y0 + 20.0}]
+    set pad0 [expr {$y0 - 0.435}]
+    set pad1 [expr {$y0 - 0.205}]
+    set gx0 [expr {$::m1p_x0 + 0.31}]           ;# first gate pad, pads one pitch apart
+    set gx1 [expr {$gx0 + 0.96}]
+
+    # MG1P: G1 on columns A, Y on columns B
+    set x 24.495
+    put MG1P $x $ym pfet_01v8 w 5 l 0.15 nf 4 guard 0
+    gates [expr {$x - 1.545}] [expr {$x + 1.105}] $yb $yt 0.205
+    riser LTAH $x [expr {$yb - 0.54}]
+    foreach k {-2 0 2} {cvia [expr {$x + 0.48 * $k}] [dict get $t G1]}
+    foreach k {-1 1} {cvia [expr {$x + 0.48 * $k}] [dict get $t Y]}
+
+    # MPD, drain switch: eight 5 um fingers, Z on even columns, DP on odd
+    set x 28.905
+    put MPD $x $ym pfet_01v8 w 5 l 0.25 nf 8 guard 0
+    gates [expr {$x - 2.705}] [expr {$x + 2.305}] $yb $yt 0.205
+    riser WTAH $x [expr {$yb - 0.54}]
+    for {set k 0} {$k <= 8} {incr k} {
+        cvia [expr {$x + 0.54 * ($k - 4)}] [dict get $t [expr {$k % 2 ? "DP" : "Z"}]]
+    }
+
+    # M1P: odd columns are sources, with met1 from the generator, even columns get met1 here:
+    # the two outer ones to VDD over their full length, the drains (DP) below the strap.
+    # The end fingers are dummies, gate tied to their outer column.
+    for {set k 0} {$k <= $fingers} {incr k 2} {
+        set x [lindex $columns $k]
+        if {$k == 0 || $k == $fingers} {
+            strip $x $y0 $y1
+            rect metal1 [expr {$x - 0.115}] $pad0 [expr {$x + 0.115}] $y0
+        } else {
+            strip $x $y0 [expr {$::vdd_strap - 0.4}]
+            cvia $x [dict get $t DP]
+        }
+    }
+    set xl [lindex $columns 0]
+    set xr [lindex $columns end]
+    rect metal1 [expr {$xl - 0.115}] $pad0 $gx1 $pad1
+    rect metal1 [expr {$gx0 + ($fingers - 1) * 1.29}] $pad0 [expr {$xr + 0.115}] $pad1
+    # G1P joins the other pads below the row and rises left of it to its track
+    set g0 [expr {$gx0 + 1.29}]
+    set g1 [expr {$gx1 + ($fingers - 2) * 1.29}]
+    rect metal1 $g0 27.95 $g1 $pad1
+    rect metal1 31.5 27.95 $g0 28.4
+    via 31.7 28.175
+    rect metal2 31.51 28.015 31.89 [expr {[dict get $t G1P] + 0.16}]
+
+    # TRACKS
+    foreach {net x0 x1} [list \
+            G1 2.12 25.645  G1P 13.455 31.89  Y 10.935 25.165  Z 2.7 31.255 \
+            VSS 0.26 9.435  DP 27.095 [expr {[lindex $columns end-2] + 0.19}]  VPARK 16.895 18.4] {
+        set y [dict get $t $net]
+        rect metal2 $x0 [expr {$y - 0.16}] $x1 [expr {$y + 0.16}]
+    }
+    # G1 rises from the M1 gate, left of z's met3
+    via 2.31 15.0
+    rect metal2 2.12 14.84 2.5 [expr {[dict get $t G1] + 0.16}]
+    # z's met3 meets the Z track; Y and VPARK drop to their buses on met3
+    up3 3.0 [dict get $t Z]
+    up3 20.0 [dict get $t Y]
+    stack 20.0 [expr {[dict get $::buses Y] + 0.3}]
+    rect metal3 19.7 [expr {[dict get $::buses Y] + 0.3}] 20.3 [dict get $t Y]
+    up3 18.1 [dict get $t VPARK]
+    stack 18.1 [expr {[dict get $::buses VPARK] + 0.3}]
+    rect metal3 17.8 [expr {[dict get $::buses VPARK] + 0.3}] 18.4 [dict get $t VPARK]
 }
 
 proc dummy_tile {} {
@@ -246,6 +517,18 @@ proc dummy_tile {} {
     rotate 90
     rect metal1 2.195 10.0 12.385 10.6
     rect metal1 2.195 15.3 2.7 15.82
+
+    # DUMMY M1P
+    # The cell's M1P well with every terminal on VDD: all contact columns rise into the
+    # strap and all gate pads join the ring.
+    set columns [m1p_well]
+    set y0 [dict get $::m1p y0]
+    for {set k 0} {$k <= [dict get $::m1p fingers]} {incr k 2} {
+        strip [lindex $columns $k] $y0 [expr {$y0 + 20.0}]
+    }
+    set gx0 [expr {$::m1p_x0 + 0.31}]
+    rect metal1 $gx0 [dict get $::well y0] \
+        [expr {$gx0 + ([dict get $::m1p fingers] - 1) * 1.29 + 0.96}] [expr {$y0 - 0.205}]
 }
 
 # TILES
@@ -257,8 +540,8 @@ dummy_tile
 # CORE
 # Cell row: dummy M1, cells 0 to 7, floor cell. Each mirror sits on its cell, so z runs straight up.
 set pitch 60.0
-set rise 25.4       ;# cell tile height
-set top 65.6        ;# mirror tile top
+set rise $cell_height   ;# cell tile height
+set top [expr {$rise + 41.8}]   ;# mirror tile top
 cellname create wta_core
 load wta_core
 box 0 0 0 0
@@ -273,19 +556,19 @@ for {set i 0} {$i < 9} {incr i} {
     }
 }
 
-# mirror row buses over the end columns
-foreach {y0 y1} {26.9 28.9  61.7 62.5  63.1 64.1} {
-    rect metal1 0 $y0 $pitch $y1
-    rect metal1 [expr {9 * $pitch}] $y0 [expr {10 * $pitch}] $y1
+# mirror row buses over the end columns: VDD, VCASN, VSS, LTAH, WTAH
+foreach {y0 y1} {0 3.5  36.3 37.1  37.7 38.7  39.3 39.9  40.5 41.1} {
+    rect metal1 0 [expr {$rise + $y0}] $pitch [expr {$rise + $y1}]
+    rect metal1 [expr {9 * $pitch}] [expr {$rise + $y0}] [expr {10 * $pitch}] [expr {$rise + $y1}]
 }
 
-# supplies joined at both ends
-foreach {vss vdd} {20.0 40.0  595.0 597.0} {
-    rect metal2 $vss 5.0 [expr {$vss + 1.0}] 64.1
-    rect via1 [expr {$vss + 0.1}] 63.3 [expr {$vss + 0.9}] 63.9
-    rect metal2 $vdd 18.3 [expr {$vdd + 1.0}] 28.9
-    rect via1 [expr {$vdd + 0.1}] 18.44 [expr {$vdd + 0.9}] 18.76
-    rect via1 [expr {$vdd + 0.1}] 27.1 [expr {$vdd + 0.9}] 28.7
+# VSS joined at both ends, and LTAH and WTAH at the left, on met3 across the VDD strap
+foreach {x y0 y1} [list 14.0 8.0 [expr {$rise + 38.2}]  597.0 8.0 [expr {$rise + 38.2}] \
+        16.0 [expr {[dict get $buses LTAH] + 0.3}] [expr {$rise + 39.6}] \
+        18.0 [expr {[dict get $buses WTAH] + 0.3}] [expr {$rise + 40.8}]] {
+    if {$y0 == 8.0} {up3 $x $y0} else {stack $x $y0}
+    stack $x $y1
+    rect metal3 [expr {$x - 0.5}] $y0 [expr {$x + 0.5}] $y1
 }
 
 # PORTS
@@ -294,25 +577,32 @@ for {set i 0} {$i < 8} {incr i} {
     lappend ports IIN$i metal2 [expr {($i + 1) * $pitch + 57.0}] [expr {$top - 0.3}]
 }
 for {set i 0} {$i < 8} {incr i} {
-    lappend ports Z$i metal2 [expr {($i + 1) * $pitch + 3.0}] [expr {$rise - 0.3}]
+    lappend ports Z$i metal3 [expr {($i + 1) * $pitch + 3.0}] [expr {$rise - 0.3}]
 }
 foreach net {X Y VMCG VBN VBP} {
     lappend ports $net metal1 0.3 [expr {[dict get $buses $net] + 0.3}]
 }
-lappend ports VCASN metal1 0.3 62.1 IFLOOR metal2 [expr {9 * $pitch + 3.0}] [expr {$rise - 0.3}]
-lappend ports VDD metal1 0.3 18.6 VSS metal1 0.3 5.0
+lappend ports VCASN metal1 0.3 [expr {$rise + 36.7}] IFLOOR metal3 [expr {9 * $pitch + 3.0}] [expr {$rise - 0.3}]
+foreach net {VPARK VSNK LTAH WTAH} {
+    lappend ports $net metal1 0.3 [expr {[dict get $buses $net] + 0.3}]
+}
+set vdd_y [expr {($vdd_strap + $rise) / 2.0}]
+lappend ports VDD metal1 0.3 $vdd_y VSS metal1 0.3 5.0
 set index 1
 foreach {name layer x y} $ports {
     rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     label $name c $layer
     port make $index
+    dict set number $name $index
     incr index
 }
 
-# VSS is fed from both ends, so it is a port at the far end too.
-rect metal1 599.55 4.85 599.85 5.15
-label VSS c metal1
-port make [expr {$index - 1}]
+# VDD and VSS are fed from both ends, so they are ports at the far end too.
+foreach {name y} [list VDD $vdd_y VSS 5.0] {
+    rect metal1 599.55 [expr {$y - 0.15}] 599.85 [expr {$y + 0.15}]
+    label $name c metal1
+    port make [dict get $number $name]
+}
 
 writeall force
 gds write wta_core.gds
