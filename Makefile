@@ -1,6 +1,7 @@
 CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
+MODE ?= wta
 
 # TEMP is the temperature here, but compilers and simulators such as Icarus read it as a temporary folder.
 unexport TEMP
@@ -30,6 +31,9 @@ ifneq ($(filter sim psr pex,$(MAKECMDGOALS)),)
   ifneq ($(shell python3 -c 'import sys; sys.exit(not -40 <= float(sys.argv[1]) <= 125)' '$(TEMP)' 2>/dev/null && echo ok),ok)
     $(error temperature TEMP=$(TEMP) is outside -40 to 125 C)
   endif
+  ifeq ($(filter $(MODE),wta lta),)
+    $(error unknown mode '$(MODE)', use wta or lta)
+  endif
 endif
 ifneq ($(filter flow check,$(MAKECMDGOALS)),)
   ifeq ($(wildcard $(FLOW_HOME)/Makefile),)
@@ -42,6 +46,11 @@ SIGNOFF_CORNER_tt := tt
 SIGNOFF_CORNER_ss := ss_cold
 SIGNOFF_CORNER_ff := ff_hot
 SIM_POINT = --corner $(SIGNOFF_CORNER_$(CORNER)) --at vdd=$(VDD) --at temp=$(TEMP)
+
+# MODE picks the winner-take-all benches or their loser-take-all twins
+BENCH_SUFFIX_wta :=
+BENCH_SUFFIX_lta := _lta
+SUFFIX = $(BENCH_SUFFIX_$(MODE))
 
 all: netlists cosim layout
 
@@ -82,7 +91,7 @@ lvs: netlists layout
 
 pex: netlists layout
 	signoff extract signoff/wta_core.toml wta_core
-	signoff sim signoff/wta.toml decision $(SIM_POINT)
+	signoff sim signoff/wta.toml decision$(SUFFIX) $(SIM_POINT)
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/wta_core.gds doc/wta_core.png
@@ -95,10 +104,10 @@ datasheet: all picture model-curves
 
 # SIMULATION
 sim: all
-	signoff sim signoff/wta.toml decision $(SIM_POINT)
+	signoff sim signoff/wta.toml decision$(SUFFIX) $(SIM_POINT)
 
 psr: all
-	signoff sim signoff/wta.toml psr $(SIM_POINT)
+	signoff sim signoff/wta.toml psr$(SUFFIX) $(SIM_POINT)
 
 # MODEL
 MODEL_RUNS := build/signoff/model_corners/spec/model

@@ -1,6 +1,7 @@
 * gopal-argmax drawn core alone, each cell leading by 1% at 10 uA
 .include $ROOT/build/xschem/bias_tree.spice
 .include $ROOT/build/xschem/replica_stack.spice
+.include $ROOT/build/xschem/mode_buffer.spice
 
 .param leader = 0 extra = 0
 vdd vdd 0 {vdd}
@@ -27,9 +28,12 @@ rsrc6 iin6 0 5Meg
 rsrc7 iin7 0 5Meg
 
 xcore iin0 iin1 iin2 iin3 iin4 iin5 iin6 iin7 z0 z1 z2 z3 z4 z5 z6 z7
-+ x y vmcg vbn vbp vcasn z8 vdd 0 wta_core
-xbias ibias vbn vbp vcasn z8 vdd 0 bias_tree
-xreplica vmcg vth vbn vbp vdd 0 replica_stack
++ x y vmcg vbn vbp vcasn z8 vpark vsnk ltah wtah vdd 0 wta_core
+xbias ibias vbn vbp vcasn z8 vsnk ltah wtah vdd 0 bias_tree
+xreplica vmcg vth vpark vbn vbp vdd 0 replica_stack
+* winner-take-all mode
+vmode mode 0 0
+xmode mode ltah wtah vdd 0 mode_buffer
 
 .control
 set num_threads=1
@@ -47,7 +51,7 @@ alterparam extra = 10u
 reset
 op
 let pin7 = v(iin7)
-let mn0_drain7 = v(xcore.xmir7.d)
+let mn0_drain7 = v(xcore.xmir7.c)
 wrdata core_pin_20ua.txt pin7 mn0_drain7
 .endc
 .end

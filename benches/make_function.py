@@ -4,6 +4,7 @@
 import os
 
 ONE_HOT_OPEN = 1 << 14
+MODE_SHIFT = 15
 SLOT_US = 17.0
 FIRST_US = 10.0
 RESET_US = 8.0
@@ -12,22 +13,32 @@ CLOCK_NS = 20
 SETTLE = 252
 EDGE_NS = 100
 
-# (name, input currents in uA, expected ONE_HOT, INDEX, VALID, NONE, MULTI)
+# (name, input currents in uA, LTA, expected ONE_HOT, INDEX, VALID, NONE, MULTI). MODE is expected to
+# equal LTA. In the loser-take-all slots the smallest input wins, and the ceiling cell (the floor cell
+# in the winner-take-all mode) sinks 24 uA, so NONE means that no input is under 24 uA.
 CASES = []
 for cell in range(8):
     currents = [10.0] * 8
     currents[cell] = 12.0
-    CASES.append((f"cell {cell} leads by 20 percent", currents, 1 << cell, cell, 1, 0, 0))
-CASES.append(("cells 2 and 5 tie at 12 uA", [10, 10, 12, 10, 10, 12, 10, 10], 0x24, 0, 1, 0, 1))
-CASES.append(("no input", [0.0] * 8, 0x00, 0, 1, 1, 0))
+    CASES.append((f"cell {cell} leads by 20 percent", currents, 0, 1 << cell, cell, 1, 0, 0))
+CASES.append(("cells 2 and 5 tie at 12 uA", [10, 10, 12, 10, 10, 12, 10, 10], 0, 0x24, 0, 1, 0, 1))
+CASES.append(("no input", [0.0] * 8, 0, 0x00, 0, 1, 1, 0))
 # An exact tie keeps whichever cells led before it for far longer than a slot, because nothing
 # pulls equal cells apart. ONE_HOT is therefore left open and only INDEX and the flags are judged.
-CASES.append(("eight-way tie at 10 uA", [10.0] * 8, None, 0, 1, 0, 1))
+CASES.append(("eight-way tie at 10 uA", [10.0] * 8, 0, None, 0, 1, 0, 1))
+CASES.append(("LTA from WTA, cell 3 smallest by 20 percent", [12, 12, 12, 10, 12, 12, 12, 12], 1, 0x08, 3, 1, 0, 0))
+CASES.append(("LTA, cell 6 smallest by 20 percent", [12, 12, 12, 12, 12, 12, 10, 12], 1, 0x40, 6, 1, 0, 0))
+CASES.append(("LTA, cells 1 and 4 tie at 10 uA", [12, 10, 12, 12, 10, 12, 12, 12], 1, 0x12, 0, 1, 0, 1))
+CASES.append(("LTA, input 5 at zero", [10, 10, 10, 10, 10, 0, 10, 10], 1, 0x20, 5, 1, 0, 0))
+CASES.append(("LTA, every input at 26 uA, over the ceiling", [26.0] * 8, 1, 0x00, 0, 1, 1, 0))
+# With every input at zero the eight cells tie on their 1 uA sinks, an exact tie as above.
+CASES.append(("LTA, every input at zero", [0.0] * 8, 1, None, 0, 1, 0, 1))
+CASES.append(("WTA from LTA, cell 7 leads by 20 percent", [10, 10, 10, 10, 10, 10, 10, 12], 0, 0x80, 7, 1, 0, 0))
 
 
-def code(one_hot, index, valid, none, multi):
+def code(lta, one_hot, index, valid, none, multi):
     word = ONE_HOT_OPEN if one_hot is None else one_hot
-    return word | index << 8 | (valid | none << 1 | multi << 2) << 11
+    return word | index << 8 | (valid | none << 1 | multi << 2) << 11 | lta << MODE_SHIFT
 
 
 def pwl(points):
@@ -35,14 +46,26 @@ def pwl(points):
     return f"pwl({text})"
 
 
-def input_source(pin):
-    points = [(0.0, CASES[0][1][pin] * 1e-6)]
+def steps(values):
+    """A pwl of one value a slot, each stepping at the slot's start."""
+    points = [(0.0, values[0])]
     for slot in range(1, len(CASES)):
         start = FIRST_US + SLOT_US * slot
-        points.append((start, CASES[slot - 1][1][pin] * 1e-6))
-        points.append((start + EDGE_NS / 1000, CASES[slot][1][pin] * 1e-6))
-    text = " ".join(f"{t:.6g}u {v:.6g}" for t, v in points)
-    return f"i{pin} iin{pin} 0 pwl({text})"
+        points.append((start, values[slot - 1]))
+        points.append((start + EDGE_NS / 1000, values[slot]))
+    return pwl(points)
+
+
+def input_source(pin):
+    # an ideal sink in the winner-take-all slots
+    return f"i{pin} iin{pin} 0 " + steps([0.0 if lta else currents[pin] * 1e-6
+                                          for _, currents, lta, *_ in CASES])
+
+
+def reference_source(pin):
+    # the array's nfet_01v8 output in the loser-take-all slots, mirrored from this reference
+    return f"iref{pin} 0 ref{pin} " + steps([currents[pin] * 1e-6 if lta else 0.0
+                                             for _, currents, lta, *_ in CASES])
 
 
 def main():
@@ -57,12 +80,14 @@ def main():
         f"vdd vdd 0 pwl(0 0 {RAMP_US}u {{vdd}})",
         f"vccd vccd 0 pwl(0 0 {RAMP_US}u {{vccd}})",
         "xfix iin0 iin1 iin2 iin3 iin4 iin5 iin6 iin7",
-        "+ win0 win1 win2 win3 win4 win5 win6 win7 win_floor vdd vccd 0 fixture",
+        "+ win0 win1 win2 win3 win4 win5 win6 win7 win_floor mode vdd vccd 0 fixture",
         "",
         "* MATCH CURRENTS",
     ]
     lines += [f"* slot {slot}: {case[0]}" for slot, case in enumerate(CASES)]
     lines += [input_source(pin) for pin in range(8)]
+    lines += [f"xsink{pin} iin{pin} ref{pin} 0 array_sink" for pin in range(8)]
+    lines += [reference_source(pin) for pin in range(8)]
 
     # The clock only reaches the logic, so it is made on the digital side. An analog pulse
     # source at 50 MHz puts four breakpoints a period into the transient, and a run took 16 minutes
@@ -77,22 +102,31 @@ def main():
         begin = FIRST_US + SLOT_US * slot + 0.2
         start.append(f"{begin:.6g}u 0 {begin + 0.002:.6g}u {{vccd}} {begin + 0.1:.6g}u {{vccd}} {begin + 0.102:.6g}u 0")
     lines.append("vstart start 0 pwl(" + "\n+ ".join(start) + ")")
+    # LTA is taken with START, so it steps with the inputs, 0.2 us before it
+    lta = [(0.0, 0)]
+    for slot in range(1, len(CASES)):
+        begin = FIRST_US + SLOT_US * slot
+        if CASES[slot][2] != CASES[slot - 1][2]:
+            lta += [(begin, CASES[slot - 1][2]), (begin + 0.002, CASES[slot][2])]
+    lines.append("vlta lta 0 pwl(" + " ".join(f"{t:.6g}u {{vccd}}" if v else f"{t:.6g}u 0"
+                                               for t, v in lta) + ")")
 
     settle_bits = " ".join("vccd" if SETTLE >> bit & 1 else "0" for bit in range(9, -1, -1))
     lines += [
         "",
         f"* LOGIC (SETTLE = {SETTLE} cycles of {CLOCK_NS} ns)",
-        f"abridge_ctl [rst_n start {settle_bits}]",
-        "+ [d_rst_n d_start d_s9 d_s8 d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_s0] adc_vccd",
+        f"abridge_ctl [rst_n start lta {settle_bits}]",
+        "+ [d_rst_n d_start d_lta d_s9 d_s8 d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_s0] adc_vccd",
         "abridge_win [win7 win6 win5 win4 win3 win2 win1 win0 win_floor]",
         "+ [d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0 d_wf] adc_vdd",
-        "adecode [d_clk d_rst_n d_start d_s9 d_s8 d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_s0",
+        "adecode [d_clk d_rst_n d_start d_lta d_s9 d_s8 d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_s0",
         "+ d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0 d_wf]",
-        "+ [d_oh7 d_oh6 d_oh5 d_oh4 d_oh3 d_oh2 d_oh1 d_oh0 d_i2 d_i1 d_i0 d_valid d_none d_multi]",
+        "+ [d_oh7 d_oh6 d_oh5 d_oh4 d_oh3 d_oh2 d_oh1 d_oh0 d_i2 d_i1 d_i0 d_valid d_none d_multi d_mode]",
         "+ wta_decode_cosim",
-        "abridge_out [d_oh7 d_oh6 d_oh5 d_oh4 d_oh3 d_oh2 d_oh1 d_oh0 d_i2 d_i1 d_i0 d_valid d_none d_multi]",
+        "* MODE leaves the logic at VCCD level and drives the macro's MODE pin.",
+        "abridge_out [d_oh7 d_oh6 d_oh5 d_oh4 d_oh3 d_oh2 d_oh1 d_oh0 d_i2 d_i1 d_i0 d_valid d_none d_multi d_mode]",
         "+ [one_hot7 one_hot6 one_hot5 one_hot4 one_hot3 one_hot2 one_hot1 one_hot0",
-        "+ index2 index1 index0 valid none multi] dac_vccd",
+        "+ index2 index1 index0 valid none multi mode] dac_vccd",
         ".model adc_vccd adc_bridge in_low={vccd/2} in_high={vccd/2}",
         ".model adc_vdd adc_bridge in_low={vdd/2} in_high={vdd/2}",
         ".model dac_vccd dac_bridge out_low=0 out_high={vccd} out_undef={vccd/2} t_rise=1n t_fall=1n",
@@ -100,7 +134,7 @@ def main():
         '.model wta_decode_cosim d_cosim simulation="./wta_decode_cosim.so"',
     ]
 
-    checks = [(FIRST_US - 0.5, code(0, 0, 0, 0, 0))]
+    checks = [(FIRST_US - 0.5, code(0, 0, 0, 0, 0, 0))]
     for slot, case in enumerate(CASES):
         checks.append((FIRST_US + SLOT_US * (slot + 1) - 0.5, code(*case[2:])))
     mark = ["0 0"]
@@ -109,7 +143,8 @@ def main():
     lines += [
         "",
         "* CHECK MARKS AND EXPECTED WORDS",
-        "* expected = ONE_HOT + 256 INDEX + 2048 (VALID + 2 NONE + 4 MULTI), read at each rising mark",
+        "* expected = ONE_HOT + 256 INDEX + 2048 (VALID + 2 NONE + 4 MULTI) + 32768 MODE, read at each",
+        "* rising mark",
         "* 16384 in place of ONE_HOT leaves the word open",
         "vmark check 0 pwl(" + "\n+ ".join(mark) + ")",
         "vexpected expected 0 pwl(" + "\n+ ".join(staircase(checks)) + ")",
@@ -124,11 +159,11 @@ def main():
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(vccd) v(check) v(expected) " + " ".join(f"v({name})" for name in outputs.split())
-        + " v(valid) v(none) v(multi)",
+        + " v(valid) v(none) v(multi) v(mode) v(lta)",
         "shell ln -sf $ROOT/build/cosim/wta_decode_cosim.so wta_decode_cosim.so",
         f"tran 10n {stop:g}u 0 50n",
         f"let checks = time * 0 + {len(checks)}",
-        f"wrdata function.txt vccd check expected checks {outputs} valid none multi",
+        f"wrdata function.txt vccd check expected checks {outputs} valid none multi mode",
         ".endc",
         ".end",
     ]

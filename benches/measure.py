@@ -161,6 +161,12 @@ HANDOVER_CASES = (
     ("swap_1pct", "low_level_us", 12e-6),
     ("level_1pct", "time_us", 5e-6),
     ("down_1pct", "low_level_us", 12e-6),
+    ("mode_to_lta", "lta_time_us", 5e-6),
+    ("lta_lead_swap", "lta_time_us", 5e-6),
+    ("lta_ceiling", "lta_time_us", 5e-6),
+    ("lta_ceiling_to_1pct", "lta_low_level_us", 12e-6),
+    ("lta_swap_1pct", "lta_low_level_us", 12e-6),
+    ("mode_to_wta", "lta_time_us", 5e-6),
 )
 
 
@@ -232,6 +238,7 @@ def psr(folder):
 
 FUNCTION_BITS = [f"one_hot{i}" for i in range(8)] + [f"index{i}" for i in range(3)]
 ONE_HOT_OPEN = 1 << 14  # expected-word flag: the case leaves ONE_HOT open, flags and index are still judged
+MODE_SHIFT = 15  # expected MODE, the logic's mode output to the macro
 
 
 def function(folder):
@@ -248,7 +255,7 @@ def function(folder):
         at = float(time[mark])
         code = int(round(sample(time, column(table, "expected"), at)))
         got = {name: sample(time, column(table, name), at) > sample(time, threshold, at)
-               for name in FUNCTION_BITS + ["valid", "none", "multi"]}
+               for name in FUNCTION_BITS + ["valid", "none", "multi", "mode"]}
         one_hot_got = sum(got[f"one_hot{i}"] << i for i in range(8))
         index_got = sum(got[f"index{i}"] << i for i in range(3))
         flags_got = got["valid"] | got["none"] << 1 | got["multi"] << 2
@@ -256,6 +263,7 @@ def function(folder):
             errors += one_hot_got != code & 0xFF
         errors += index_got != (code >> 8) & 0x7
         errors += flags_got != (code >> 11) & 0x7
+        errors += got["mode"] != (code >> MODE_SHIFT) & 1
     return {"errors": errors}
 
 

@@ -12,11 +12,14 @@ rbias ibias 0 50Meg
 cbias ibias 0 1p
 
 xcore iin0 iin1 iin2 iin3 iin4 iin5 iin6 iin7 z0 z1 z2 z3 z4 z5 z6 z7
-+ x y vmcg vbn vbp vcasn z8 vdd 0 wta_core
-xbias ibias vbn vbp vcasn floor vdd 0 bias_tree
++ x y vmcg vbn vbp vcasn z8 vpark vsnk ltah wtah vdd 0 wta_core
+xbias ibias vbn vbp vcasn floor vsnk ltah wtah vdd 0 bias_tree
 vfloor floor z8 0
-xreplica vmcg vth vbn vbp vdd 0 replica_stack
-xboost x y vmcg vbn vdd 0 y_boost
+xreplica vmcg vth vpark vbn vbp vdd 0 replica_stack
+xboost x y vmcg vbn wtah vdd 0 y_boost
+* winner-take-all mode
+vmode mode 0 0
+xmode mode ltah wtah vdd 0 mode_buffer
 
 * COMPARATORS WITH ONE FLOP INPUT EACH
 xcmp0 z0 vth vbn win0 vdd 0 comparator

@@ -7,9 +7,12 @@ vccd vccd 0 {vccd}
 ibias 0 ibias 5u
 rbias ibias 0 50Meg
 cbias ibias 0 1p
-xbias ibias vbn vbp vcasn floor vdd 0 bias_tree
+xbias ibias vbn vbp vcasn floor vsnk ltah wtah vdd 0 bias_tree
 vfloor floor 0 0.1
-xreplica vmcg vth vbn vbp vdd 0 replica_stack
+xreplica vmcg vth vpark vbn vbp vdd 0 replica_stack
+* winner-take-all mode
+vmode mode 0 0
+xmode mode ltah wtah vdd 0 mode_buffer
 xcmp z vth vbn win vdd 0 comparator
 xload 0 win 0 0 vccd vccd q sky130_fd_sc_hd__dfxtp_1
 

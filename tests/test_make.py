@@ -20,6 +20,9 @@ def make(*arguments, **environment):
     (["sim", "VDD=2.5"], "outside 1.4 to 1.98 V"),
     (["sim", "VDD=1.3"], "outside 1.4 to 1.98 V"),
     (["psr", "CORNER=ff", "VDD=fast"], "outside 1.4 to 1.98 V"),
+    (["sim", "MODE=nokit"], "unknown mode 'nokit'"),
+    (["psr", "MODE=LTA"], "unknown mode 'LTA'"),
+    (["pex", "MODE="], "unknown mode ''"),
 ])
 def test_bad_arguments_stop_with_one_line(arguments, message):
     result = make(*arguments)
@@ -53,6 +56,15 @@ def test_sim_from_an_empty_build_folder(tmp_path):
                             capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stderr[-2000:]
     assert re.search(r"^decision ss_cold temp=-20(\.0)? vdd=1\.5: winner=7, time_us=[0-9.]+$", result.stdout, re.M)
+
+
+def test_mode_picks_the_loser_take_all_bench():
+    for goal, bench in (("sim", "decision_lta"), ("psr", "psr_lta"), ("pex", "decision_lta")):
+        result = make("-n", goal, "MODE=lta")
+        assert result.returncode == 0, result.stderr
+        assert re.search(rf"^signoff sim signoff/wta\.toml {bench} --corner tt ", result.stdout, re.M)
+    result = make("-n", "sim")
+    assert re.search(r"^signoff sim signoff/wta\.toml decision --corner tt ", result.stdout, re.M)
 
 
 def test_missing_flow_stops_with_one_line():

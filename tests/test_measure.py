@@ -121,8 +121,9 @@ def test_psr_counts_a_wrong_start(tmp_path):
 # FUNCTION
 
 def function_case(tmp_path, flip=None, open_word=False):
+    # the first check is a winner-take-all word, the second a loser-take-all one (MODE high)
     time = np.linspace(0, 4e-6, 4001)
-    second = 0x1000 | (measure.ONE_HOT_OPEN if open_word else 0)
+    second = 0x1000 | (measure.ONE_HOT_OPEN if open_word else 0) | 1 << measure.MODE_SHIFT
     expected = np.where(time < 2e-6, 0x800 | 0x100 * 3 | 0x08, second)
     columns = {"time": time, "vccd": 1.8, "checks": 2, "expected": expected}
     columns["check"] = np.where(((time > 1.5e-6) & (time < 1.6e-6)) | ((time > 3.5e-6) & (time < 3.6e-6)), 1.0, 0.0)
@@ -133,6 +134,7 @@ def function_case(tmp_path, flip=None, open_word=False):
     columns["valid"] = np.where(time < 2e-6, 1.8, 0.0)
     columns["none"] = np.where(time < 2e-6, 0.0, 1.8)
     columns["multi"] = np.zeros_like(time)
+    columns["mode"] = np.where(time < 2e-6, 0.0, 1.8)
     if flip:
         columns[flip] = np.where(time > 3e-6, 1.8 - columns[flip], columns[flip])
     write(str(tmp_path), "function.txt", columns)
@@ -143,7 +145,7 @@ def test_function_clean(tmp_path):
     assert measure.function(str(tmp_path))["errors"] == 0
 
 
-@pytest.mark.parametrize("flip", ["one_hot5", "index2", "multi", "none"])
+@pytest.mark.parametrize("flip", ["one_hot5", "index2", "multi", "none", "mode"])
 def test_function_counts_each_wrong_field(tmp_path, flip):
     function_case(tmp_path, flip)
     assert measure.function(str(tmp_path))["errors"] == 1
@@ -152,7 +154,7 @@ def test_function_counts_each_wrong_field(tmp_path, flip):
 # RESOLVE
 
 def resolve_case(tmp_path, wrong=(), low_margin=None):
-    for lead in ("1pct", "0p5pct"):
+    for lead in ("1pct", "0p5pct", "lta_1pct"):
         for cell in range(8):
             columns = {"vdd": [1.8], "vth": [0.80], "x": [0.2], "y": [0.7], "vmcg": [0.7],
                        "vcasn": [0.9], "pin7": [0.25]}
@@ -167,10 +169,11 @@ def resolve_case(tmp_path, wrong=(), low_margin=None):
 
 
 def test_resolve_counts_wrong_words(tmp_path):
-    resolve_case(tmp_path, wrong=[("1pct", 2), ("0p5pct", 5), ("0p5pct", 6)])
+    resolve_case(tmp_path, wrong=[("1pct", 2), ("0p5pct", 5), ("0p5pct", 6), ("lta_1pct", 0)])
     figures = measure.resolve(str(tmp_path))
     assert figures["wrong_1pct"] == 1
     assert figures["wrong_0p5pct"] == 2
+    assert figures["wrong_lta_1pct"] == 1
     assert figures["margin_mv"] == pytest.approx(100)
     assert figures["mp2_vsd_v"] == pytest.approx(0.9)
 
@@ -180,6 +183,10 @@ def test_resolve_margin_takes_the_worst_in_either_order(tmp_path):
     assert measure.resolve(str(tmp_path))["margin_mv"] == pytest.approx(20)
     resolve_case(tmp_path, low_margin=("1pct", 7))
     assert measure.resolve(str(tmp_path))["margin_mv"] == pytest.approx(20)
+    resolve_case(tmp_path, low_margin=("lta_1pct", 3))
+    figures = measure.resolve(str(tmp_path))
+    assert figures["lta_margin_mv"] == pytest.approx(20)
+    assert figures["margin_mv"] == pytest.approx(100)
 
 
 def test_resolve_fails_on_a_missing_case(tmp_path):
@@ -205,12 +212,17 @@ def test_core_takes_the_worst_separation_and_the_pin_headroom(tmp_path):
 
 # HAND-OVER
 
-HANDOVER_WINNERS = [0, 5, 8, 2, 6, 1, 8, 3, 4, 6, 7]
-HANDOVER_STARTS = [4e-6, 10e-6, 16e-6, 22e-6, 28e-6, 34e-6, 40e-6, 64e-6, 78e-6, 86e-6]
+HANDOVER_WINNERS = [0, 5, 8, 2, 6, 1, 8, 3, 4, 6, 7, 3, 6, 8, 5, 2, 0]
+HANDOVER_STARTS = [4e-6, 10e-6, 16e-6, 22e-6, 28e-6, 34e-6, 40e-6, 64e-6, 78e-6, 86e-6,
+                   100e-6, 106e-6, 112e-6, 118e-6, 142e-6, 156e-6]
+# settling times of the six cases from the change into loser-take-all on
+LTA_SETTLE = [1.7, 1.2, 2.4, 6.4, 9.0, 1.3]
 
 
-def handover_case(tmp_path, settle_us, stuck=None, stop=100e-6, starts=HANDOVER_STARTS):
-    time = np.linspace(0, stop, 100001)
+def handover_case(tmp_path, settle_us, stuck=None, stop=162e-6, starts=HANDOVER_STARTS):
+    if len(settle_us) == 10:
+        settle_us = list(settle_us) + LTA_SETTLE
+    time = np.linspace(0, stop, 162001)
     sequence = np.zeros_like(time)
     expected = np.full_like(time, HANDOVER_WINNERS[0])
     for number, start in enumerate(starts, start=1):
@@ -239,6 +251,19 @@ def test_handover_takes_the_worst_case_of_each_row(tmp_path, low):
     assert figures["floor_to_1pct_us"] == pytest.approx(low[0], abs=0.01)
     assert figures["swap_1pct_us"] == pytest.approx(low[1], abs=0.01)
     assert figures["down_1pct_us"] == pytest.approx(low[2], abs=0.01)
+    assert figures["lta_time_us"] == pytest.approx(2.4, abs=0.01)
+    assert figures["lta_low_level_us"] == pytest.approx(9.0, abs=0.01)
+    assert figures["mode_to_lta_us"] == pytest.approx(1.7, abs=0.01)
+    assert figures["mode_to_wta_us"] == pytest.approx(1.3, abs=0.01)
+
+
+def test_handover_keeps_the_modes_apart(tmp_path):
+    # a slow mode change counts in the LTA figure, not in the WTA one
+    handover_case(tmp_path, [0.3, 2.5, 1.4, 0.5, 1.2, 1.7, 2.0, 6.0, 1.9, 3.0, 4.6, 1.2, 2.4, 6.4, 9.0, 1.3])
+    figures = measure.handover(str(tmp_path))
+    assert figures["time_us"] == pytest.approx(2.5, abs=0.01)
+    assert figures["lta_time_us"] == pytest.approx(4.6, abs=0.01)
+    assert figures["low_level_us"] == pytest.approx(6.0, abs=0.01)
 
 
 def test_handover_keeps_a_slow_low_level_case_out_of_the_time_figure(tmp_path):
@@ -248,7 +273,7 @@ def test_handover_keeps_a_slow_low_level_case_out_of_the_time_figure(tmp_path):
     assert figures["low_level_us"] == pytest.approx(9.5, abs=0.01)
 
 
-@pytest.mark.parametrize("stuck", [(2, 5), (8, 3), (10, 6)])
+@pytest.mark.parametrize("stuck", [(2, 5), (8, 3), (10, 6), (11, 0), (13, 6), (16, 2)])
 def test_handover_fails_when_an_old_winner_stays_high(tmp_path, stuck):
     handover_case(tmp_path, [0.3, 2.5, 1.4, 0.5, 3.3, 1.7, 2.0, 6.0, 2.0, 6.0], stuck=stuck)
     with pytest.raises(measure.MeasureError):
@@ -256,7 +281,7 @@ def test_handover_fails_when_an_old_winner_stays_high(tmp_path, stuck):
 
 
 def test_handover_fails_on_a_short_record(tmp_path):
-    handover_case(tmp_path, [0.3, 2.5, 1.4, 0.5, 1.0, 1.7, 2.0, 6.0, 2.0, 6.0], stop=96e-6)
+    handover_case(tmp_path, [0.3, 2.5, 1.4, 0.5, 1.0, 1.7, 2.0, 6.0, 2.0, 6.0], stop=158e-6)
     with pytest.raises(measure.MeasureError):
         measure.handover(str(tmp_path))
 
@@ -274,12 +299,18 @@ def test_handover_fails_when_a_low_level_case_is_held_too_short(tmp_path):
 def test_offset_finds_the_trade_point(tmp_path, trade):
     lead = np.linspace(-8, 8, 321)
     write(str(tmp_path), "offset.txt", {"lead_pct": lead, "z3": 0.5 + 0.05 * np.tanh(lead - trade), "z4": 0.5})
-    assert measure.offset(str(tmp_path))["pair_pct"] == pytest.approx(trade, abs=0.01)
+    write(str(tmp_path), "offset_lta.txt", {"lead_pct": lead, "z3": 0.5 + 0.05 * np.tanh(lead + 2 * trade), "z4": 0.5})
+    figures = measure.offset(str(tmp_path))
+    assert figures["pair_pct"] == pytest.approx(trade, abs=0.01)
+    assert figures["lta_pair_pct"] == pytest.approx(-2 * trade, abs=0.01)
 
 
-def test_offset_fails_without_a_crossing(tmp_path):
+@pytest.mark.parametrize("flat", ["offset.txt", "offset_lta.txt"])
+def test_offset_fails_without_a_crossing(tmp_path, flat):
     lead = np.linspace(-8, 8, 321)
-    write(str(tmp_path), "offset.txt", {"lead_pct": lead, "z3": 0.6, "z4": 0.5})
+    for name in ("offset.txt", "offset_lta.txt"):
+        z3 = 0.6 if name == flat else 0.5 + 0.05 * np.tanh(lead)
+        write(str(tmp_path), name, {"lead_pct": lead, "z3": z3, "z4": 0.5})
     with pytest.raises(measure.MeasureError):
         measure.offset(str(tmp_path))
 
@@ -298,7 +329,11 @@ def test_loop_two_pole_margin(tmp_path):
     loop_case(tmp_path, "main", 1e4 * np.sqrt(2), 1e2, 1e6)
     loop_case(tmp_path, "low_current", 1e4, 1e2, 1e7)
     loop_case(tmp_path, "close_losers", 1e4, 1e2, 1e5)
+    loop_case(tmp_path, "lta_main", 1e4, 1e2, 1e7)
+    for name in ("lta_20ua", "lta_2ua", "lta_1ua", "lta_zero"):
+        loop_case(tmp_path, name, 1e4, 1e2, 1e7)
     figures = measure.loop(str(tmp_path))
+    assert figures["lta_phase_margin_deg"] > 80
     assert figures["phase_margin_deg"] == pytest.approx(45, abs=1)
     assert figures["unity_gain_khz"] == pytest.approx(1e3, rel=0.05)
     assert figures["pm_2ua_deg"] > 80
@@ -306,7 +341,7 @@ def test_loop_two_pole_margin(tmp_path):
 
 
 def test_loop_fails_without_unity_gain(tmp_path):
-    for name in ("main", "low_current", "close_losers"):
+    for name in ("main", "low_current", "close_losers", "lta_main", "lta_20ua", "lta_2ua", "lta_1ua", "lta_zero"):
         loop_case(tmp_path, name, 0.5, 1e2, 1e6)
     with pytest.raises(measure.MeasureError):
         measure.loop(str(tmp_path))
@@ -320,7 +355,13 @@ def test_bias_subtracts_twice_the_inputs(tmp_path):
     for pin in range(8):
         columns[f"i_pin{pin}"] = 11e-6 if pin == 0 else 10e-6
     write(str(tmp_path), "bias.txt", columns)
-    assert measure.bias(str(tmp_path))["current_ua"] == pytest.approx(50, abs=0.01)
+    columns = dict(columns, i_vdd=-(81e-6 + 60e-6))
+    write(str(tmp_path), "bias_lta.txt", columns)
+    figures = measure.bias(str(tmp_path))
+    assert figures["current_ua"] == pytest.approx(50, abs=0.01)
+    assert figures["lta_current_ua"] == pytest.approx(60, abs=0.01)
+    assert figures["supply_ua"] == pytest.approx(212, abs=0.01)
+    assert figures["lta_supply_ua"] == pytest.approx(141, abs=0.01)
 
 
 def test_bias_fails_on_a_short_window(tmp_path):

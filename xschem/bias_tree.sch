@@ -939,7 +939,7 @@ C {devices/lab_pin.sym} 80 950 0 1 {name=l232 sig_type=std_logic lab=IFLOOR}
 C {devices/lab_pin.sym} 40 980 0 0 {name=l233 sig_type=std_logic lab=VSNK}
 C {devices/lab_pin.sym} 80 1010 0 1 {name=l234 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 80 980 0 1 {name=l235 sig_type=std_logic lab=VSS}
-T {ceiling unit, 2 uA from VSNK; twelve sink 24 uA in LTA} 20 1030 0 0 0.18 0.18 {}
+T {ceiling unit, about 2.15 uA at the ceiling z; eleven hold the ceiling near 24 uA in LTA} 20 1030 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 380 980 0 0 {name=M50
 L=2
 W=8
@@ -956,7 +956,7 @@ C {devices/lab_pin.sym} 400 950 0 1 {name=l236 sig_type=std_logic lab=IFLOOR}
 C {devices/lab_pin.sym} 360 980 0 0 {name=l237 sig_type=std_logic lab=VSNK}
 C {devices/lab_pin.sym} 400 1010 0 1 {name=l238 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 400 980 0 1 {name=l239 sig_type=std_logic lab=VSS}
-T {ceiling unit, 2 uA from VSNK; twelve sink 24 uA in LTA} 340 1030 0 0 0.18 0.18 {}
+T {ceiling unit, about 2.15 uA at the ceiling z; eleven hold the ceiling near 24 uA in LTA} 340 1030 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 980 0 0 {name=M51
 L=2
 W=8
@@ -973,7 +973,7 @@ C {devices/lab_pin.sym} 720 950 0 1 {name=l240 sig_type=std_logic lab=IFLOOR}
 C {devices/lab_pin.sym} 680 980 0 0 {name=l241 sig_type=std_logic lab=VSNK}
 C {devices/lab_pin.sym} 720 1010 0 1 {name=l242 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 980 0 1 {name=l243 sig_type=std_logic lab=VSS}
-T {ceiling unit, 2 uA from VSNK; twelve sink 24 uA in LTA} 660 1030 0 0 0.18 0.18 {}
+T {ceiling unit, about 2.15 uA at the ceiling z; eleven hold the ceiling near 24 uA in LTA} 660 1030 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 980 0 0 {name=M52
 L=2
 W=8
@@ -990,7 +990,7 @@ C {devices/lab_pin.sym} 1040 950 0 1 {name=l244 sig_type=std_logic lab=IFLOOR}
 C {devices/lab_pin.sym} 1000 980 0 0 {name=l245 sig_type=std_logic lab=VSNK}
 C {devices/lab_pin.sym} 1040 1010 0 1 {name=l246 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1040 980 0 1 {name=l247 sig_type=std_logic lab=VSS}
-T {ceiling unit, 2 uA from VSNK; twelve sink 24 uA in LTA} 980 1030 0 0 0.18 0.18 {}
+T {ceiling unit, about 2.15 uA at the ceiling z; eleven hold the ceiling near 24 uA in LTA} 980 1030 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 980 0 0 {name=M53
 L=2
 W=8
@@ -1007,7 +1007,7 @@ C {devices/lab_pin.sym} 1360 950 0 1 {name=l248 sig_type=std_logic lab=IFLOOR}
 C {devices/lab_pin.sym} 1320 980 0 0 {name=l249 sig_type=std_logic lab=VSNK}
 C {devices/lab_pin.sym} 1360 1010 0 1 {name=l250 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1360 980 0 1 {name=l251 sig_type=std_logic lab=VSS}
-T {ceiling unit, 2 uA from VSNK; twelve sink 24 uA in LTA} 1300 1030 0 0 0.18 0.18 {}
+T {ceiling unit, about 2.15 uA at the ceiling z; eleven hold the ceiling near 24 uA in LTA} 1300 1030 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1670 980 0 0 {name=M54
 L=2
 W=8
@@ -1024,7 +1024,7 @@ C {devices/lab_pin.sym} 1690 950 0 1 {name=l252 sig_type=std_logic lab=IFLOOR}
 C {devices/lab_pin.sym} 1650 980 0 0 {name=l253 sig_type=std_logic lab=VSNK}
 C {devices/lab_pin.sym} 1690 1010 0 1 {name=l254 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1690 980 0 1 {name=l255 sig_type=std_logic lab=VSS}
-T {ceiling unit, 2 uA from VSNK; twelve sink 24 uA in LTA} 1630 1030 0 0 0.18 0.18 {}
+T {ceiling unit, about 2.15 uA at the ceiling z; eleven hold the ceiling near 24 uA in LTA} 1630 1030 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1990 980 0 0 {name=M55
 L=2
 W=8
@@ -1041,7 +1041,7 @@ C {devices/lab_pin.sym} 2010 950 0 1 {name=l256 sig_type=std_logic lab=IFLOOR}
 C {devices/lab_pin.sym} 1970 980 0 0 {name=l257 sig_type=std_logic lab=VSNK}
 C {devices/lab_pin.sym} 2010 1010 0 1 {name=l258 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2010 980 0 1 {name=l259 sig_type=std_logic lab=VSS}
-T {ceiling unit, 2 uA from VSNK; twelve sink 24 uA in LTA} 1950 1030 0 0 0.18 0.18 {}
+T {ceiling unit, about 2.15 uA at the ceiling z; eleven hold the ceiling near 24 uA in LTA} 1950 1030 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2310 980 0 0 {name=M56
 L=2
 W=8
@@ -1058,7 +1058,7 @@ C {devices/lab_pin.sym} 2330 950 0 1 {name=l260 sig_type=std_logic lab=IFLOOR}
 C {devices/lab_pin.sym} 2290 980 0 0 {name=l261 sig_type=std_logic lab=VSNK}
 C {devices/lab_pin.sym} 2330 1010 0 1 {name=l262 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2330 980 0 1 {name=l263 sig_type=std_logic lab=VSS}
-T {ceiling unit, 2 uA from VSNK; twelve sink 24 uA in LTA} 2270 1030 0 0 0.18 0.18 {}
+T {ceiling unit, about 2.15 uA at the ceiling z; eleven hold the ceiling near 24 uA in LTA} 2270 1030 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 1150 0 0 {name=M57
 L=2
 W=8
@@ -1075,7 +1075,7 @@ C {devices/lab_pin.sym} 80 1120 0 1 {name=l264 sig_type=std_logic lab=IFLOOR}
 C {devices/lab_pin.sym} 40 1150 0 0 {name=l265 sig_type=std_logic lab=VSNK}
 C {devices/lab_pin.sym} 80 1180 0 1 {name=l266 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 80 1150 0 1 {name=l267 sig_type=std_logic lab=VSS}
-T {ceiling unit, 2 uA from VSNK; twelve sink 24 uA in LTA} 20 1200 0 0 0.18 0.18 {}
+T {ceiling unit, about 2.15 uA at the ceiling z; eleven hold the ceiling near 24 uA in LTA} 20 1200 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 380 1150 0 0 {name=M58
 L=2
 W=8
@@ -1092,7 +1092,7 @@ C {devices/lab_pin.sym} 400 1120 0 1 {name=l268 sig_type=std_logic lab=IFLOOR}
 C {devices/lab_pin.sym} 360 1150 0 0 {name=l269 sig_type=std_logic lab=VSNK}
 C {devices/lab_pin.sym} 400 1180 0 1 {name=l270 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 400 1150 0 1 {name=l271 sig_type=std_logic lab=VSS}
-T {ceiling unit, 2 uA from VSNK; twelve sink 24 uA in LTA} 340 1200 0 0 0.18 0.18 {}
+T {ceiling unit, about 2.15 uA at the ceiling z; eleven hold the ceiling near 24 uA in LTA} 340 1200 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 1150 0 0 {name=M59
 L=2
 W=8
@@ -1109,22 +1109,5 @@ C {devices/lab_pin.sym} 720 1120 0 1 {name=l272 sig_type=std_logic lab=IFLOOR}
 C {devices/lab_pin.sym} 680 1150 0 0 {name=l273 sig_type=std_logic lab=VSNK}
 C {devices/lab_pin.sym} 720 1180 0 1 {name=l274 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 1150 0 1 {name=l275 sig_type=std_logic lab=VSS}
-T {ceiling unit, 2 uA from VSNK; twelve sink 24 uA in LTA} 660 1200 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 1150 0 0 {name=M60
-L=2
-W=8
-nf=1
-mult=1
-ad="'W*0.29'" pd="'2*(W+0.29)'"
-as="'W*0.29'" ps="'2*(W+0.29)'"
-nrd="'0.29/W'" nrs="'0.29/W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1040 1120 0 1 {name=l276 sig_type=std_logic lab=IFLOOR}
-C {devices/lab_pin.sym} 1000 1150 0 0 {name=l277 sig_type=std_logic lab=VSNK}
-C {devices/lab_pin.sym} 1040 1180 0 1 {name=l278 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1040 1150 0 1 {name=l279 sig_type=std_logic lab=VSS}
-T {ceiling unit, 2 uA from VSNK; twelve sink 24 uA in LTA} 980 1200 0 0 0.18 0.18 {}
+T {ceiling unit, about 2.15 uA at the ceiling z; eleven hold the ceiling near 24 uA in LTA} 660 1200 0 0 0.18 0.18 {}
 T {Generated by make_bias_sheets.py, edit that script} 0 -400 0 0 0.3 0.3 {}

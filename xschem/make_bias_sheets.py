@@ -127,9 +127,11 @@ def bias_tree(path, ibcg_sink_w):
     fet(sheet, 'nfet', 'M48', 820, 740, 'VSNK', 'WTAH', 'VSS', 1, 0.15,
         'WTA: every sink held off')
     sheet.device('cap', 'C6', 1060, 740, {'c0': 'VSNK', 'c1': 'VSS'}, 'VSNK decap', w=22, l=22)
-    row(sheet, 40, 980, 230, 12,
+    # Twelve units were drawn first and held the ceiling at 25.7 to 26.1 uA of pin current, the
+    # units running at the ceiling cell's z rather than at the VDS of the reference.
+    row(sheet, 40, 980, 230, 11,
         lambda i, x, y: fet(sheet, 'nfet', f'M{49 + i}', x, y, 'IFLOOR', 'VSNK', 'VSS', 8, 2,
-                            'ceiling unit, 2 uA from VSNK; twelve sink 24 uA in LTA'))
+                            'ceiling unit, about 2.15 uA at the ceiling z; eleven hold the ceiling near 24 uA in LTA'))
     sheet.write(path)
 
 
@@ -162,9 +164,10 @@ def replica_stack(path):
                  '81k, holds x near 0.22 V', w=0.35, l=86)
 
     sheet.text('M1P PARKING LEVEL', 0, 420, 0.35)
-    fet(sheet, 'nfet', 'M39', 40, 540, 'VPARK', 'VBN', 'VSS', 2, 2, 'quarter tail unit, 0.5 uA')
+    fet(sheet, 'nfet', 'M39', 40, 540, 'VPARK', 'VBN', 'VSS', 1, 20,
+        'about 30 nA (a tail unit at W/8 and ten times L), so M1P parks near 0.6 uA, under every input')
     fet(sheet, 'pfet', 'M40', 300, 540, 'VPARK', 'VPARK', 'VDD', 18, 1,
-        'M1P copy at W/20, so VPARK is the M1P gate at 10 uA')
+        'M1P copy at W/20; parked low, a mode change starts with z falling, which the loop corrects fast')
     sheet.device('cap', 'C4', 560, 540, {'c0': 'VPARK', 'c1': 'VDD'}, 'VPARK decap to VDD', w=15, l=15)
     sheet.write(path)
 

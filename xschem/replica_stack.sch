@@ -684,8 +684,8 @@ C {devices/lab_pin.sym} 1460 160 0 0 {name=l168 sig_type=std_logic lab=VSS}
 T {81k, holds x near 0.22 V} 1440 210 0 0 0.18 0.18 {}
 T {M1P PARKING LEVEL} 0 420 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 540 0 0 {name=M39
-L=2
-W=2
+L=20
+W=1
 nf=1
 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'"
@@ -699,7 +699,7 @@ C {devices/lab_pin.sym} 80 510 0 1 {name=l169 sig_type=std_logic lab=VPARK}
 C {devices/lab_pin.sym} 40 540 0 0 {name=l170 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 80 570 0 1 {name=l171 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 80 540 0 1 {name=l172 sig_type=std_logic lab=VSS}
-T {quarter tail unit, 0.5 uA} 20 590 0 0 0.18 0.18 {}
+T {about 30 nA (a tail unit at W/8 and ten times L), so M1P parks near 0.6 uA, under every input} 20 590 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 540 0 0 {name=M40
 L=1
 W=18
@@ -716,7 +716,7 @@ C {devices/lab_pin.sym} 440 570 0 1 {name=l173 sig_type=std_logic lab=VPARK}
 C {devices/lab_pin.sym} 400 540 0 0 {name=l174 sig_type=std_logic lab=VPARK}
 C {devices/lab_pin.sym} 440 510 0 1 {name=l175 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 440 540 0 1 {name=l176 sig_type=std_logic lab=VDD}
-T {M1P copy at W/20, so VPARK is the M1P gate at 10 uA} 380 590 0 0 0.18 0.18 {}
+T {M1P copy at W/20; parked low, a mode change starts with z falling, which the loop corrects fast} 380 590 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 780 540 0 0 {name=C4 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 780 510 0 1 {name=l177 sig_type=std_logic lab=VPARK}
 C {devices/lab_pin.sym} 780 570 0 1 {name=l178 sig_type=std_logic lab=VDD}

@@ -68,8 +68,8 @@ C {devices/lab_pin.sym} 680 -500 0 1 {name=l12 lab=VDD}
 T {16 MLOAD fingers, ten times MREF at steady x,
 so the boost starts 70 to 90 mV above it} 720 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 660 -250 0 0 {name=MREF
-L=2
-W=4
+L=4
+W=2
 nf=1
 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'"
@@ -83,7 +83,9 @@ C {devices/lab_pin.sym} 680 -280 0 1 {name=l13 lab=drive}
 C {devices/lab_pin.sym} 640 -250 0 0 {name=l14 lab=VBN}
 C {devices/lab_pin.sym} 680 -220 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 680 -250 0 1 {name=l16 lab=VSS}
-T {half a tail unit, 1 uA} 720 -310 0 0 0.2 0.2 {}
+T {a quarter of the 1 uA reference, the whole of it in LTA,
+where IbCG and so MSENSE are a quarter too: the same ratio,
+the same threshold} 720 -330 0 0 0.2 0.2 {}
 T {OUTPUT} 1060 -640 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -500 0 0 {name=MDIODE
 L=1
@@ -104,8 +106,8 @@ C {devices/lab_pin.sym} 1120 -500 0 1 {name=l20 lab=VDD}
 T {one finger of MOUT} 1160 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -250 0 0 {name=MOUT
 L=1
-W=8
-nf=4
+W=2
+nf=1
 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'"
 as="'W*0.29'" ps="'2*(W+0.29)'"
@@ -118,10 +120,45 @@ C {devices/lab_pin.sym} 1120 -280 0 1 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 1080 -250 0 0 {name=l22 lab=drive}
 C {devices/lab_pin.sym} 1120 -220 0 1 {name=l23 lab=Y}
 C {devices/lab_pin.sym} 1120 -250 0 1 {name=l24 lab=VDD}
-T {four fingers, 3.5 to 4 uA into y at full boost} 1160 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -500 0 0 {name=MOFF
+T {one finger, alone in LTA: a quarter of a quarter reference, about
+0.25 uA into y; two fingers made the LTA loop ring} 1160 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 -80 0 0 {name=MREFB
+L=4
+W=6
+nf=1
+mult=1
+ad="'W*0.29'" pd="'2*(W+0.29)'"
+as="'W*0.29'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 680 -110 0 1 {name=l30 lab=ref_wta}
+C {devices/lab_pin.sym} 640 -80 0 0 {name=l31 lab=VBN}
+C {devices/lab_pin.sym} 680 -50 0 1 {name=l32 lab=VSS}
+C {devices/lab_pin.sym} 680 -80 0 1 {name=l33 lab=VSS}
+T {the other three quarters of the reference, WTA only} 720 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -80 0 0 {name=MSWR
 L=0.15
-W=1
+W=2
+nf=1
+mult=1
+ad="'W*0.29'" pd="'2*(W+0.29)'"
+as="'W*0.29'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -110 0 1 {name=l34 lab=drive}
+C {devices/lab_pin.sym} 880 -80 0 0 {name=l35 lab=WTAH}
+C {devices/lab_pin.sym} 920 -50 0 1 {name=l36 lab=ref_wta}
+C {devices/lab_pin.sym} 920 -80 0 1 {name=l37 lab=VSS}
+T {WTA: in series with the drain of MREFB} 960 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -80 0 0 {name=MOUTB
+L=1
+W=6
 nf=1
 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'"
@@ -131,10 +168,26 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 -530 0 1 {name=l25 lab=VDD}
-C {devices/lab_pin.sym} 1380 -500 0 0 {name=l26 lab=WTAH}
-C {devices/lab_pin.sym} 1420 -470 0 1 {name=l27 lab=drive}
-C {devices/lab_pin.sym} 1420 -500 0 1 {name=l28 lab=VDD}
-T {LTA: holds drive at VDD, so MOUT is off; with a quarter
-of IbCG the boost made the LTA loop ring (5.7 us decision
-at ss_cold, a false transition in the supply square)} 1460 -560 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1120 -110 0 1 {name=l38 lab=VDD}
+C {devices/lab_pin.sym} 1080 -80 0 0 {name=l39 lab=drive}
+C {devices/lab_pin.sym} 1120 -50 0 1 {name=l40 lab=out_wta}
+C {devices/lab_pin.sym} 1120 -80 0 1 {name=l41 lab=VDD}
+T {three times MOUT in one device, WTA only: 3.5 to 4 uA into y at full boost with MOUT
+(W=6 in three fingers falls in a model bin that ngspice refuses)} 1160 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -80 0 0 {name=MSWB
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'W*0.29'" pd="'2*(W+0.29)'"
+as="'W*0.29'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -110 0 1 {name=l42 lab=out_wta}
+C {devices/lab_pin.sym} 1380 -80 0 0 {name=l43 lab=WTAH}
+C {devices/lab_pin.sym} 1420 -50 0 1 {name=l44 lab=Y}
+C {devices/lab_pin.sym} 1420 -80 0 1 {name=l45 lab=VSS}
+T {WTA: in series with the drain of MOUTB} 1460 -140 0 0 0.2 0.2 {}

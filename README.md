@@ -1,13 +1,16 @@
 # gopal-argmax
 
-gopal-argmax is an eight-input current-mode winner-take-all macro for the sky130 process. It finds the largest of eight class-match currents and reports it as a one-hot word and a 3-bit index, with flags for no winner and for several winners. It is meant for an always-on pattern classifier, fed by an analog template-match array and read by a digital core.
+gopal-argmax is an eight-input current-mode winner-take-all macro for the sky130 process. It finds the largest of eight class-match currents and reports it as a one-hot word and a 3-bit index, with flags for no winner and for several winners. A loser-take-all mode, chosen by the logic's LTA input with each START, reports the smallest input instead, for minimum-distance classification, where the template array gives a distance current per class and the nearest class has the smallest. It is meant for an always-on pattern classifier, fed by an analog template-match array and read by a digital core.
 
 The array is Lazzaro's two-transistor cell with a common-gate stage added to every cell (MCG, biased at VMCG with its own current IbCG), after "Low Voltage Lazzaro's WTA with enhanced loop gain" (Molinar-Solis et al., section 3). The extra stage breaks the stack of two gate-source drops in the loop, so the macro runs from 1.5 V on standard-threshold devices, and it multiplies the loop gain by the stage's gm ro. A ninth floor cell, fed a fixed 1 uA, wins when no input is above it.
 
+In the loser-take-all mode (LTA) each cell's input is sunk from its z (the cascode's drain is switched from the input mirror's diode to z), and every z is sourced one common current through a PMOS M1P per cell with its gate on y, so only the smallest input can hold its z up. The follower, the common-gate stage, VTH and the comparators are those of the winner-take-all mode (WTA), so the winner is always the highest z. Every z gets a 1 uA sink in LTA, and the floor cell becomes a ceiling cell that sinks about 24 uA, so NONE then means that no input is under the ceiling. The design note on the loser-take-all mode gives the failures met on the way and their fixes.
+
 ```
- IIN0..7 --> [input mirrors] --z0..7--> [WTA array: 8 cells + floor cell] --> [9 comparators] --WIN[7:0], WIN_FLOOR--> [wta_decode] --> ONE_HOT, INDEX, VALID, NONE, MULTI
- IBIAS ----> [bias tree] --> tails, IbCG, floor current, comparator tails, VCASN
-                   '-----> [replica stack] --> VMCG, VTH
+ IIN0..7 --> [input mirrors] --z0..7--> [array: 8 cells + floor/ceiling cell] --> [9 comparators] --WIN[7:0], WIN_FLOOR--> [wta_decode] --> ONE_HOT, INDEX, VALID, NONE, MULTI
+ IBIAS ----> [bias tree] --> tails, IbCG, floor or ceiling current, 1 uA sinks, comparator tails, VCASN
+                   '-----> [replica stack] --> VMCG, VTH, VPARK
+ LTA, with START --> [wta_decode: mode flop] --MODE--> [mode buffer on VDD] --> WTAH, LTAH to every mode switch
 ```
 
 ## Results
@@ -56,12 +59,13 @@ The short benches were also run once at seven crossings of the supply, temperatu
 |---|---|---|---|
 | VDD, VSS | supply | 1.5 to 1.98 V | analog supply and ground, also the logic's ground |
 | VCCD | supply | 1.60 to 1.95 V | logic supply |
-| IIN[7:0] | in | pin at 0.15 V or more at 20 uA | match current sunk by the template array, 2 to 20 uA, 10 uA nominal |
+| IIN[7:0] | in | pin at 0.15 V or more at 20 uA | match current sunk by the template array, 2 to 20 uA, 10 uA nominal. In LTA a losing pin follows its z towards VSS, so the array's output leaves saturation while its class loses |
 | IBIAS | in | about 0.6 V | 5 uA reference current sourced into the pin |
-| CLK, RST_N, START, SETTLE[9:0] | in | VCCD | logic clock (50 MHz), reset, decision request, settling count in clock cycles |
+| CLK, RST_N, START, LTA, SETTLE[9:0] | in | VCCD | logic clock (50 MHz), reset, decision request, mode of the decision (high for loser-take-all, taken with START), settling count in clock cycles |
 | ONE_HOT[7:0], INDEX[2:0], VALID, NONE, MULTI | out | VCCD | latched result and flags |
+| MODE | out of the logic, in to the analog macro | VCCD | the mode flop, 0 under reset; the macro's mode buffer on VDD drives every mode switch from it |
 
-START clears VALID and loads SETTLE. When the count runs out the synchronised comparator word is latched into ONE_HOT, and VALID rises. NONE means that only the floor cell won. MULTI means that two or more cells read high, that a cell read high together with the floor cell (too close to the floor to count as a winner), or that nothing did. INDEX is the winning cell, and 0 with either flag. SETTLE must cover the slowest hand-over the application meets, plus two clock periods. For leads of 20% or more the handover_time row holds it at 5 us, which is 252 cycles at 50 MHz, and the function bench uses that value. For a 1% lead at 2 uA the handover_low_level row holds it at 10 us, which is 502 cycles. Smaller leads and lower levels need more (datasheet, "Decision time against lead and level"). The datasheet is `doc/datasheet.md`.
+START clears VALID and loads SETTLE. When the count runs out the synchronised comparator word is latched into ONE_HOT, and VALID rises. NONE means that only the floor cell won (in LTA, the ceiling cell: no input under the ceiling). A START whose LTA differs from MODE changes the mode and restarts the count, so SETTLE must also cover a mode change. MULTI means that two or more cells read high, that a cell read high together with the floor cell (too close to the floor to count as a winner), or that nothing did. INDEX is the winning cell, and 0 with either flag. SETTLE must cover the slowest hand-over the application meets, plus two clock periods. For leads of 20% or more the handover_time row holds it at 5 us, which is 252 cycles at 50 MHz, and the function bench uses that value. For a 1% lead at 2 uA the handover_low_level row holds it at 10 us, which is 502 cycles. Smaller leads and lower levels need more (datasheet, "Decision time against lead and level"). The datasheet is `doc/datasheet.md`.
 
 ## Use
 
@@ -70,7 +74,8 @@ The kit is found through `$PDK_ROOT` (sky130A). The commands are:
 | Command | What it does |
 |---|---|
 | `make sim CORNER=ss VDD=1.5 TEMP=-20` | runs the whole macro in ngspice with cell 7 stepping from 9 to 11 uA and prints the winner and the decision time (defaults tt, 1.8 V, 27 C) |
-| `make psr CORNER=ff` | the same macro with cell 7 leading by 2% and a 100 mV, 20 MHz square on VDD, printing the false comparator transitions |
+| `make sim MODE=lta` | the same in the loser-take-all mode, cell 7 stepping from 11 to 9 uA with the others at 10 uA and each pin sunk by an nfet_01v8 mirror |
+| `make psr CORNER=ff` | the same macro with cell 7 leading by 2% and a 100 mV, 20 MHz square on VDD, printing the false comparator transitions (`MODE=lta`: cell 7 2% under the others) |
 | `make layout` | draws the core with Magic into `build/layout/` (`wta_core.mag` and `wta_core.gds`) |
 | `make lvs` | Magic's full DRC, the kit's KLayout DRC deck and LVS of the drawn core against its netlist |
 | `make pex` | extracts the drawn core (capacitance only) and reruns the decision bench on it, printing the winner and the time (same CORNER, VDD and TEMP as `make sim`) |
@@ -81,7 +86,7 @@ The kit is found through `$PDK_ROOT` (sky130A). The commands are:
 | `make datasheet` | reruns the offset, loop and model-curve benches and redraws the datasheet's plots in `doc/` with Python's matplotlib (`pip install matplotlib`; not part of CI) |
 | `make check` | the project's own tests, then `signoff run` on every configuration in `signoff/` |
 
-CORNER is tt, ss or ff (ss takes resistors and capacitors high, ff low). An unknown corner, a supply outside 1.4 to 1.98 V or a `$PDK_ROOT` without the kit stops with a one-line error.
+CORNER is tt, ss or ff (ss takes resistors and capacitors high, ff low). MODE is wta (the default) or lta, for `make sim`, `make psr` and `make pex`. An unknown corner or mode, a supply outside 1.4 to 1.98 V or a `$PDK_ROOT` without the kit stops with a one-line error.
 
 ## Sign-off
 
@@ -91,7 +96,7 @@ The project needs `signoff`, the sign-off command installed on the build machine
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells: input_mirror, wta_cell and y_boost (written by hand), comparator (typed out by `make_comparator_sheet.py`), bias_tree and replica_stack (typed out by `make_bias_sheets.py`) |
+| `xschem/` | leaf cells: input_mirror, wta_cell, y_boost and mode_buffer (written by hand), comparator (typed out by `make_comparator_sheet.py`), bias_tree and replica_stack (typed out by `make_bias_sheets.py`) |
 | `spice/` | hand-written levels above: wta_core (eight mirrors and nine cells) and wta_macro |
 | `layout/` | `wta_core.tcl`, the Magic script that draws the core from the kit's device generators, and `picture.py` |
 | `rtl/` | wta_decode, the output logic |
