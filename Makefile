@@ -98,8 +98,8 @@ picture: layout
 
 # DATASHEET CURVES
 datasheet: all picture model-curves
-	signoff sim signoff/wta.toml offset --corner tt
-	signoff sim signoff/wta.toml loop
+	signoff sim signoff/wta.toml offset --corner tt -j 4
+	signoff sim signoff/wta.toml loop --corner tt,ss_cold,ff_hot -j 3
 	python3 doc/plots/make_plots.py
 
 # SIMULATION

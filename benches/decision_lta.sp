@@ -30,6 +30,7 @@ iref7 0 ref7 pwl(0 11u 2u 11u 2.01u 9u)
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(win0) v(win1) v(win2) v(win3) v(win4) v(win5) v(win6) v(win7) v(win_floor)

@@ -69,6 +69,7 @@ vexpected expected 0 pwl(0 0 4u 0 4.01u 5 10u 5 10.01u 8 16u 8 16.01u 2 22u 2 22
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(win0) v(win1) v(win2) v(win3) v(win4) v(win5) v(win6) v(win7) v(win_floor) v(sequence) v(expected)

@@ -156,6 +156,7 @@ def main():
         "",
         ".control",
         "set num_threads=1",
+        "option klu",
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(vccd) v(check) v(expected) " + " ".join(f"v({name})" for name in outputs.split())

@@ -33,6 +33,7 @@ iref7 0 ref7 9.8u
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(win0) v(win1) v(win2) v(win3) v(win4) v(win5) v(win6) v(win7) v(win_floor)

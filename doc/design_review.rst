@@ -329,3 +329,83 @@ README.
        2, 3 and 2. The one miss at 6 us is the step from 10 to 2 uA with the 1% lead moving to another
        cell, the case of down_1pct, which reads the previous winner alone at 6 us and settles within
        the 10 us of handover_low_level.
+
+Loser-take-all mode
+-------------------
+
+The third reading took the plan's loser-take-all section against the specification and the winner-take-all
+netlists, before any of it was built (V2 to V5). Rows M1 to M4 are faults that the benches found while the
+mode was being built. Each row gives the fix as built and the run that covers it. Figures marked extracted
+come from the sign-off run named in the README, with the drawn core extracted (capacitance only) and the
+other blocks from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, present result
+   * - V2
+     - In LTA the nine M1P sources feed from the cell row's VDD bus. As planned, 0.6 um of met1 over
+       600 um (125 ohm) leaves the middle cells 0.78 mV low at 10 uA, a 2% offset that
+       capacitance-only extraction cannot show.
+     - blocks the LTA 1% row on silicon
+     - VDD runs as a strap of met1 and met2, 13 um each, over the top of the cell row and is a port at
+       both ends of the core, as VSS is.
+     - Design note on the core layout: a resistive-line solution from the drawn widths gives 25 uV
+       between input cells at 10 uA (0.06% at gm/I 25) and 44 uV at 20 uA. Extraction cannot show it,
+       so no bench covers it; @@V2@@
+   * - V3
+     - In WTA an M1P switched off at its gate keeps its drain on z, and its junction and gate-drain
+       capacitance couple the supply square onto z. A gate parked at VDD also pulls its charge out of y
+       at each mode change.
+     - blocks supply_square on silicon; degrades the mode change
+     - M1P's mode switch MPD sits in its drain. In WTA its gate is parked at VPARK, which the replica
+       stack now sets near 0.6 uA of M1P current (M4 below).
+     - psr bench in both modes at every corner: @@V3@@
+   * - V4
+     - A mirrored sink in LTA has five offset terms, 1.47% at the planned sizes.
+     - blocks the LTA offset row
+     - The cascode MN0's drain is switched from MP1 to z in LTA, so only the M1P pair (360 um2 a device)
+       remains.
+     - offset bench, both modes on one draw per sample, 40 samples at tt, and the project row
+       lta_offset_sigma (1.5%): @@V4@@
+   * - V5
+     - With one input at zero the winner's M1P carries only its pin's leakage, where the loop has no
+       damping.
+     - blocks the LTA function rows whenever an input is at zero
+     - A 1 uA sink on every z in LTA (MSNK, 8/4 on VSNK).
+     - loop bench in LTA at 10, 20, 2 and 1 uA and with one input at zero, and the function slot
+       "LTA, input 5 at zero": @@V5@@
+   * - M1
+     - MPD, M1P's drain switch, at L = 0.15 um leaked enough in WTA to halve the separation of a 1% lead
+       at ff_hot; at L = 0.5 um it cascoded M1P in LTA and raised R_z.
+     - blocks winner_1pct at ff_hot
+     - MPD at W/L 40/0.25.
+     - resolve bench in both modes at every corner: @@M1@@
+   * - M2
+     - With y_boost as in WTA, the LTA decision bench rang (three toggles of comparator 7, up to
+       5.7 us at ss_cold). Held off in LTA instead, a change into LTA and a step down in level left every
+       comparator high for 10 to 25 us, because y then rose only at the LTA quarter of IbCG against the
+       losers' Cc.
+     - blocks the LTA decision and hand-over rows
+     - M1P parked low (M4), and in LTA a quarter of y_boost's reference (the same threshold ratio as in
+       WTA) driving one of MOUT's four fingers, about 0.25 uA. Two fingers rang again (design note on
+       the loser-take-all mode, with each attempt).
+     - decision_lta bench and the rows lta_decision_time and lta_handover_time at every corner: @@M2@@
+   * - M3
+     - Twelve ceiling units of 8/2 held the ceiling at 25.7 to 26.1 uA of pin current, not 24 uA, so an
+       input at 25 uA could still win.
+     - blocks the function row's ceiling case
+     - Eleven units.
+     - function bench, slot "LTA, every input at 26 uA", and the handover case lta_ceiling: @@M3@@
+   * - M4
+     - At a change into LTA the M1P gates, parked at the 10 uA level, took y's lower WTA level by charge
+       sharing and the common current doubled for a hundred nanoseconds, so every z rose to the rail.
+     - blocks the mode change
+     - VPARK set by M39 at W/L 1/20, so M1P parks near 0.6 uA, under every input. The common current
+       then starts low and the loop pulls y down, its fast direction.
+     - handover bench, cases mode_to_lta and mode_to_wta, in the row lta_handover_time: @@M4@@

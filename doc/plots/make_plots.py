@@ -31,28 +31,35 @@ def offset():
     samples = sorted(glob.glob(os.path.join(RUNS, "wta.sim.offset", "spec", "offset", "tt_sample_*")))
     if len(samples) != 40:
         raise SystemExit(f"offset: expected 40 sample folders, found {len(samples)}")
-    values = [measure.offset(folder)["pair_pct"] for folder in samples]
+    figures = [measure.offset(folder) for folder in samples]
+    wta = [entry["pair_pct"] for entry in figures]
+    lta = [entry["lta_pair_pct"] for entry in figures]
     fig, axes = figure()
-    axes.hist(values, bins=np.arange(-4, 4.01, 0.5), color="0.5", edgecolor="black")
+    bins = np.arange(-4, 4.01, 0.5)
+    axes.hist([wta, lta], bins=bins, color=["0.5", "0.85"], edgecolor="black",
+              label=[f"WTA, sigma {np.std(wta, ddof=1):.2f} %", f"LTA, sigma {np.std(lta, ddof=1):.2f} %"])
     axes.set_xlabel("cell 3 to cell 4 offset at 10 uA (%)")
     axes.set_ylabel("samples")
-    axes.set_title(f"sigma {np.std(values, ddof=1):.2f} %, 40 samples, tt", fontsize=9)
+    axes.legend(fontsize=7)
+    axes.set_title("40 samples at tt, both modes on each draw", fontsize=9)
     save(fig, "offset_histogram.png", "signoff sim signoff/wta.toml offset --corner tt, extracted core")
 
 
 def loop():
     fig, (gain, phase) = plt.subplots(2, 1, figsize=(5.0, 4.0), dpi=110, sharex=True)
-    for corner in CORNERS:
-        table = measure.read_table(os.path.join(RUNS, "wta.sim.loop", "spec", "loop", corner, "loop_main.txt"))
-        frequency = measure.column(table, "frequency")
-        gain.semilogx(frequency, 20 * np.log10(measure.column(table, "loop_mag")), label=corner)
-        phase.semilogx(frequency, measure.column(table, "loop_phase"), label=corner)
+    for mode, style in (("main", "-"), ("lta_main", "--")):
+        for color, corner in zip(("C0", "C1", "C2"), CORNERS):
+            table = measure.read_table(os.path.join(RUNS, "wta.sim.loop", "spec", "loop", corner, f"loop_{mode}.txt"))
+            frequency = measure.column(table, "frequency")
+            label = f"{corner}, {'WTA' if mode == 'main' else 'LTA'}"
+            gain.semilogx(frequency, 20 * np.log10(measure.column(table, "loop_mag")), style, color=color, label=label)
+            phase.semilogx(frequency, measure.column(table, "loop_phase"), style, color=color, label=label)
     gain.axhline(0, color="0.6", linewidth=0.8)
     gain.set_ylabel("loop gain (dB)")
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
     gain.legend(fontsize=7)
-    gain.set_title("winner loop at 10 uA, broken at M2 of cell 0", fontsize=9)
+    gain.set_title("winner loop at 10 uA, broken at M2 of cell 0, both modes", fontsize=9)
     save(fig, "loop_gain.png", "signoff sim signoff/wta.toml loop --corner C, schematic")
 
 

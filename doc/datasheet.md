@@ -1,6 +1,6 @@
 # gopal-argmax datasheet
 
-gopal-argmax is an eight-input current-mode winner-take-all macro for sky130. It takes eight class-match currents of 2 to 20 uA, finds the largest, and latches it as a one-hot word and a 3-bit index, with flags for no winner and for several winners. It runs from 1.5 to 1.98 V at -20 to 85 C on standard-threshold devices, because each Lazzaro cell carries a common-gate stage that breaks the loop's stack of two gate-source drops ("Low Voltage Lazzaro's WTA with enhanced loop gain", section 3).
+gopal-argmax is an eight-input current-mode winner-take-all macro for sky130. It takes eight class-match currents of 2 to 20 uA, finds the largest, and latches it as a one-hot word and a 3-bit index, with flags for no winner and for several winners. In its loser-take-all mode, chosen with each START, it finds the smallest instead. It runs from 1.5 to 1.98 V at -20 to 85 C on standard-threshold devices, because each Lazzaro cell carries a common-gate stage that breaks the loop's stack of two gate-source drops ("Low Voltage Lazzaro's WTA with enhanced loop gain", section 3).
 
 ## Function
 
@@ -27,12 +27,14 @@ wta_decode synchronises the comparator word with two flops, waits SETTLE clock c
 | CLK | in | VCCD | logic clock, 50 MHz |
 | RST_N | in | VCCD | reset, active low, clears every flop at once, released two CLK edges later |
 | START | in | VCCD | decision request, sampled on a rising CLK edge |
+| LTA | in | VCCD | mode of the decision, high for loser-take-all, taken only with START |
 | SETTLE[9:0] | in | VCCD | cycles to wait between START and the latch, loaded with START |
 | ONE_HOT[7:0] | out | VCCD | latched word, bit i for cell i |
 | INDEX[2:0] | out | VCCD | winning cell, 0 with either flag |
 | VALID | out | VCCD | the latched result is ready |
 | NONE | out | VCCD | only the floor cell is high |
 | MULTI | out | VCCD | no clear single winner (see "Output logic") |
+| MODE | out | VCCD | the mode flop, 0 under reset, wired to the analog macro's MODE pin |
 
 ## Operating conditions
 
@@ -130,6 +132,20 @@ Twelve points were rerun on the transistors with the decision deck's stimulus ch
 
 ff_hot and the other points were not compared with the transistors, so a margin of 20% is advised on any time taken from the curves.
 
+## Loser-take-all mode
+
+With MODE high the macro reports the smallest input. Each pin's current is sunk from its own z (the cascode MN0's drain is switched from the diode MP1 to z), every z is sourced one common current through a PMOS M1P per cell (360/1 um, gate on y), and every z has a 1 uA sink, so only the smallest input holds its z up. The follower, the common-gate stage, VTH and the comparators are those of the winner-take-all mode, so the output logic and its flags read the same. The floor cell becomes a ceiling cell that sinks about 24 uA from its z: NONE then means that no input is under the ceiling. With every input at zero the eight cells tie on their 1 uA sinks, and the word reads MULTI with no bit set (function bench).
+
+A losing pin follows its z towards VSS, so the array's output device leaves saturation while its class loses, and its current drops to what M1P gives. The benches model the array's output as an nfet_01v8 (W/L 100/5) mirrored from a reference current, with 0.5 pF and 5 Mohm on the pin. That mirror gives about 3% less than its reference at the winner's pin voltage (24.3 uA for 25 uA at tt), which the figures below include.
+
+A START whose LTA differs from MODE changes the mode and restarts the count. In WTA the M1P gates are parked near their level at 0.6 uA, so a change into LTA starts with every z falling and settles in the fast direction of the loop. The handover bench holds both changes.
+
+@@LTA_TABLE@@
+
+The LTA hand-over rows hold the worst of their cases: lta_handover_time the change into LTA, a 25% lead changing hands at 10 uA, every input at 26 uA (the ceiling cell must win) and the change back to WTA, each held 6 us; lta_handover_low_level a 1% lead at 2 uA taking over from the ceiling cell (held 24 us) and then changing hands (held 14 us). A SETTLE of 252 cycles covers the first group and 502 cycles the second@@LTA_SETTLE_NOTE@@.
+
+The 1% cases at 2 uA are slower in LTA than in WTA, because z carries M1P's drain through its switch in that mode. The model and its SETTLE rule cover the winner-take-all mode only in this release.
+
 ## Output logic
 
 START is sampled on a rising CLK edge and must meet the clock's setup and hold like any synchronous input. A START in the two cycles after reset is released is lost. START clears VALID, sets BUSY and loads SETTLE into the counter. The counter runs down once a cycle, and when it reaches zero the synchronised word is latched, VALID rises and BUSY falls. SETTLE of 0 latches on the first synchronised sample. The word passes two synchroniser flops, so the latch sees the comparators as they stood two to three cycles earlier.
@@ -176,6 +192,7 @@ The winner's loop gain and phase at 10 uA, broken at the follower M2 of cell 0 (
 ## Not covered
 
 - Noise is not simulated. ngspice's devices are silent in transient, and no .noise estimate has been made.
+- The model has no loser-take-all mode yet, so the model rows and the decision-time curves cover the winner-take-all mode only.
 - The resolve rows use nominal devices. With mismatch, a lead must exceed the cell-to-cell offset (sigma 1.18% at tt) to be resolved reliably.
 - The bias tree, replica stack, y_boost and comparators are simulated from their schematics, not from a layout.
 - The routed logic has had no DRC or LVS of its own beyond the router's count.
