@@ -54,4 +54,6 @@ Where LTA runs, the benches sink each pin through an nfet_01v8 (W/L 100/5) mirro
 
 ## Offset
 
-The offset bench runs both modes on one mismatch draw per sample. Each mode is found by bisection on operating points, ten halvings of ±8%, about 32 CPU seconds a sample for both modes. Forty samples at tt on the schematic gave a sigma of 1.21% in WTA and 0.88% in LTA (`signoff sim signoff/wta.toml offset --corner tt --schematic --samples 40`), against the 1.1% aim of the LTA pair and the 1.5% of the rows. Four samples had given 1.58% in LTA, which is what four samples can scatter to.
+The offset bench runs both modes on one mismatch draw per sample. Each mode is found by bisection on operating points over -8 to 8%, and the crossing is interpolated between the two ends of the last bracket. On the extracted core a sample first took 153 s alone (ten halvings a mode, and a second reading of the netlist for the change of mode, about 30 s each time with its mismatch), and the spec check of the fresh-clone CI took 1361 s, too much of its 30 minutes. The mode is now a node rather than a parameter, so the netlist is read once, KLU solves each point, and six halvings leave a bracket of 0.25%, within which z3 - z4 is near linear: 74 s a sample, and the crossing moved by under 0.0003% in both modes on that sample (development runs of one sample's deck).
+
+Forty samples at tt on the schematic gave a sigma of 1.21% in WTA and 0.88% in LTA (`signoff sim signoff/wta.toml offset --corner tt --schematic --samples 40`), against the 1.1% aim of the LTA pair and the 1.5% of the rows. Four samples had given 1.58% in LTA, which is what four samples can scatter to.
