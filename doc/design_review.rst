@@ -37,23 +37,24 @@ bench keeps the schematic cells).
      - Budgets redone from one-device runs. Wide PMOS in weak or moderate inversion, x near 0.2 V, pins
        at 0.15 V or more, comparator load at VSG of 1.2 V or less.
      - resolve bench prints x, y, the winner's z, the VSD of MP2, and the pin voltage at 10 and 20 uA
-       with the VDS of MN0, at each corner. At ss_cold a settled lone winner has x at 0.28 V, z at 1.07 V, 0.43 V across MP2 and the pin at 0.24 V. With one input at 20 uA the pin sits at 0.21 V but MN0 keeps only 50 mV, so it is in triode there (design note, left for the corner work).
+       with the VDS of MN0, at each corner. At ss_cold a settled lone winner has x at 0.27 V, z at 1.05 V, 0.45 V across MP2 and the pin at 0.25 V. With one input at 20 uA the pin sits at 0.22 V and MN0 keeps only 0.12 V (design note on the input cascode at 20 uA and 1.5 V).
    * - R4
      - The plan's PMOS mismatch constant was low (5 against 5.86 mV um). With 40 um2 mirrors the
        cell-to-cell sigma comes to about 1.45% against 1.5%.
      - blocks offset_sigma
      - Mirror PMOS near 275 um2 each, M1 near 50 um2, design target 1.1% sigma.
      - offset bench, 40 samples at tt. Mirror PMOS grew to 480 um2 each because 275 um2 gave 1.38% at
-       ss_cold. 1.18% sigma at tt, extracted, after the low-level changes (V1) shortened M1.
+       ss_cold. 1.17% sigma at tt, extracted, after the low-level changes (V1) shortened M1 and with the
+       loser-take-all mode's switches in place.
    * - R5
      - With Cc from y to every z, the second pole over the unity-gain frequency stays under gm1/(8 G1)
        whatever Cc is. The reference's 4:1 split of the tail gives G1 above gm1 and the loop oscillates.
      - blocks loop_phase_margin
      - IbCG of a few tens of nA a cell so that G1 stays near gm1/12, Cc of 1 pF or less.
      - loop bench at every corner, also printing the margin at 2 uA and with the losers 1% below.
-       A series resistor with each Cc and IbCG of 60 nA were needed. After the low-level changes (V1):
-       81.6 to 83.7 deg at 10 uA, 79.2 deg or more at 2 uA and 115.4 deg or more with the losers 1%
-       below.
+       A series resistor with each Cc and IbCG of 60 nA were needed. With the low-level changes (V1)
+       and the loser-take-all mode in place: 77.7 to 84.6 deg at 10 uA, 75.4 deg or more at 2 uA and
+       114.1 deg or more with the losers 1% below.
    * - R6
      - Breaking the loop at M1_0's gate leaves the loop through z_0, M2_0, x, MCG, y and Cc_0 closed.
      - blocks loop_phase_margin
@@ -65,11 +66,11 @@ bench keeps the schematic cells).
        about 2.5 us per pF at ss_cold.
      - degrades decision_time
      - Cc of 1 pF or less. The model's old leaders fall at the summed IbCG over their Cc.
-     - decision bench at every corner. 0.62 to 0.83 us. Hand-overs 6 to 8 us apart (handover bench,
-       with y_boost feeding y while x sits above its replica level) take 2.14 to 3.33 us, the most for
+     - decision bench at every corner. 0.65 to 0.90 us. Hand-overs 6 to 8 us apart (handover bench,
+       with y_boost feeding y while x sits above its replica level) take 2.39 to 3.49 us, the most for
        every input removed at ss_cold. The function bench clocks the logic at 50 MHz with SETTLE of 252
        cycles (5 us plus two periods) and gives no error at any corner. The model bench holds the
-       model's old leaders to the transistors, within 1.62, 1.06 and 0.97% of their decision time at
+       model's old leaders to the transistors, within 0.83, 0.80 and 1.20% of their decision time at
        tt, ss_cold and ff_hot.
    * - R8
      - The settling counter held at zero while idle, so VALID rose after reset without START, SETTLE of 0
@@ -90,9 +91,10 @@ bench keeps the schematic cells).
      - The CI estimate left out resolve, the model's vectors, the fault reruns and the flow.
      - degrades CI time
      - psr kept near a minute a corner, offset by DC sweeps, wall time recorded at each landing.
-     - .ci/run prints its wall time: 1120 s on 8 cores in the clean-clone run of 2026-12-25 (commit
-       e5e4ba1, empty HOME), with the extracted core, DRC, LVS, every bench at three corners, the model
-       bench, the logic bench, the flow and the four planted faults.
+     - .ci/run prints its wall time: 1376 s on 8 cores in the clean-clone run of 2026-12-25 (commit
+       04b96d0, empty HOME), with the extracted core, DRC, LVS, every bench at three corners in both
+       modes, the model bench, the logic bench, the flow and the five planted faults (four of the macro
+       and the layout fault of the core).
    * - S1
      - An eight-way tie can leave all nine comparator bits low. NONE needs the floor bit and MULTI needs
        two input bits, so VALID would rise with ONE_HOT at 0 and INDEX 0, reading as class 0.
@@ -139,7 +141,7 @@ the boost current put a 0 V source in series with its output and use Gear integr
        boost once (twice at ss_cold, the second pulse 0.14 us long). x then settles with no further
        pulse, to under 0.1 mV peak to peak over the last 2 us of each window.
      - none
-     - None. R5 now gives the loop bench's present figures, 79.2 deg or more at 2 uA.
+     - None. R5 now gives the loop bench's present figures, 75.4 deg or more at 2 uA.
      - loop bench and scratch decks loop20.sp (ac) and ss.sp (transient, winner stepped by 2% at 2
        and 20 uA), every corner.
    * - H2
@@ -193,7 +195,7 @@ the boost current put a 0 V source in series with its output and use Gear integr
      - none
      - None.
      - scratch deck hx.sp, every corner. The handover bench now holds a 1% lead at 10 uA for 8 us
-       (level_1pct) and gives 2.38, 3.33 and 2.14 us for its 5 us cases, each set by inputs_removed.
+       (level_1pct) and gives 2.59, 3.49 and 2.39 us for its 5 us cases, each set by inputs_removed.
    * - H7
      - Checked, no failure. Steady boost current and threshold at the replica level of x. With a lone
        winner at 2, 10 and 20 uA, x sits between 2.1 mV below and 1.2 mV above its replica level at
@@ -236,8 +238,8 @@ only) and the other blocks from their schematics.
      - blocks back-to-back decisions and SETTLE
      - y_boost, a leaf block beside the core, drives up to about 4 uA into y while x sits 63 to 92 mV
        above its replica level, and a few pA otherwise. The cell is unchanged. Reviewed in H1 to H7.
-     - handover bench and the project row handover_time (5 us) at every corner. Extracted: 2.38 us at
-       tt, 3.33 us at ss_cold and 2.14 us at ff_hot, each set by every input removed settling on the
+     - handover bench and the project row handover_time (5 us) at every corner. Extracted: 2.59 us at
+       tt, 3.49 us at ss_cold and 2.39 us at ff_hot, each set by every input removed settling on the
        floor cell. A 1% lead at 2 uA has its own row, handover_low_level (V1).
    * - L2
      - Cell 0 at the fed end of VSS leads cell 7 at the far end by 1%. About 100 uA along a 450 um,
@@ -266,8 +268,11 @@ only) and the other blocks from their schematics.
        of the first cut's 102 CPU-minutes.
      - degrades CI time
      - The offset bench sweeps from -8% to 8% in steps of 0.5%, then 1% around the crossing in steps
-       of 0.025%, 74 points in place of 321.
-     - offset_sigma, extracted, 40 samples: 1.18% at tt (0.98% before the low-level changes). The wall
+       of 0.025%, 74 points in place of 321. Since the loser-take-all mode each sample runs both modes
+       by bisection on operating points, six halvings a mode with the crossing interpolated in the last
+       bracket (design note on the loser-take-all mode).
+     - offset_sigma, extracted, 40 samples: 1.17% at tt (0.98% before the low-level changes), and
+       lta_offset_sigma 0.76% on the same draws. The wall
        time of the clean-clone CI run is in the README.
    * - L5
      - MP1 and MP2 interdigitated with end dummies cannot come from the kit's generator, which draws
@@ -278,7 +283,7 @@ only) and the other blocks from their schematics.
        n-tap ring, with a tap column at the row's centre (LU.3). Every dummy has all its terminals on
        VDD or VSS.
      - signoff run signoff/wta_core.toml: zero DRC errors (Magic's full rules and the kit's KLayout
-       deck), LVS match of 96 devices and 25 ports, and the layout fault (the mirror row placed one
+       deck), LVS match of 184 devices and 29 ports (the core redrawn for the loser-take-all mode), and the layout fault (the mirror row placed one
        tile to the left) caught by LVS.
 
 Low levels
@@ -311,11 +316,11 @@ README.
        depth was swept against both cases (design note on decisions at low levels, with each attempt).
      - handover bench, cases floor_to_1pct, swap_1pct and down_1pct (a 1% lead at 10 uA stepping down
        to a 1% lead on another cell at 2 uA), held 24, 14 and 14 us in sequence, and the project row
-       handover_low_level (10 us, the worst of the three) at every corner. Extracted: 7.66, 7.18 and
-       7.67 us at tt, ss_cold and ff_hot, each set by down_1pct. floor_to_1pct takes 3.68, 2.29 and
-       4.12 us and swap_1pct 5.46, 5.04 and 5.82 us. Run once at the seven crossings of
-       benches/crossings.toml, the worst was 9.03 us at ff_hot_rc_high (design note on the crossing
-       runs).
+       handover_low_level (10 us, the worst of the three) at every corner. Extracted: 8.01, 7.51 and
+       8.03 us at tt, ss_cold and ff_hot, each set by down_1pct. floor_to_1pct takes 3.77, 2.38 and
+       4.31 us and swap_1pct 5.67, 5.27 and 6.06 us. Run once at the seven crossings of
+       benches/crossings.toml before the loser-take-all mode, the worst was 9.03 us at ff_hot_rc_high
+       (design note on the crossing runs).
    * - V1a
      - The 30 input vectors above (2 to 20 uA, leads of 1.5 to 25%), in sequence with 6 us a decision,
        gave 3 wrong words of 30 at tt, ss_cold and ff_hot, and 0, 1 and 0 with 10 us. Every miss was at
@@ -357,7 +362,9 @@ other blocks from their schematics.
        both ends of the core, as VSS is.
      - Design note on the core layout: a resistive-line solution from the drawn widths gives 25 uV
        between input cells at 10 uA (0.06% at gm/I 25) and 44 uV at 20 uA. Extraction cannot show it,
-       so no bench covers it; @@V2@@
+       so no bench covers it; the strap as drawn passes DRC and LVS (184 devices,
+       29 ports) in ``signoff run signoff/wta_core.toml``, and lta_offset_sigma, which does not see the
+       drop, is 0.76% at tt.
    * - V3
      - In WTA an M1P switched off at its gate keeps its drain on z, and its junction and gate-drain
        capacitance couple the supply square onto z. A gate parked at VDD also pulls its charge out of y
@@ -365,27 +372,32 @@ other blocks from their schematics.
      - blocks supply_square on silicon; degrades the mode change
      - M1P's mode switch MPD sits in its drain. In WTA its gate is parked at VPARK, which the replica
        stack now sets near 0.6 uA of M1P current (M4 below).
-     - psr bench in both modes at every corner: @@V3@@
+     - psr bench in both modes at every corner: 0 false transitions in both modes at tt, ss_cold
+       and ff_hot (supply_square and lta_supply_square), extracted.
    * - V4
      - A mirrored sink in LTA has five offset terms, 1.47% at the planned sizes.
      - blocks the LTA offset row
      - The cascode MN0's drain is switched from MP1 to z in LTA, so only the M1P pair (360 um2 a device)
        remains.
      - offset bench, both modes on one draw per sample, 40 samples at tt, and the project row
-       lta_offset_sigma (1.5%): @@V4@@
+       lta_offset_sigma (1.5%): 0.76% at tt, extracted, on the same 40 draws that give 1.17% in WTA.
    * - V5
      - With one input at zero the winner's M1P carries only its pin's leakage, where the loop has no
        damping.
      - blocks the LTA function rows whenever an input is at zero
      - A 1 uA sink on every z in LTA (MSNK, 8/4 on VSNK).
      - loop bench in LTA at 10, 20, 2 and 1 uA and with one input at zero, and the function slot
-       "LTA, input 5 at zero": @@V5@@
+       "LTA, input 5 at zero": phase margin 75.7, 84.2 and 67.2 deg at 10 uA and 66 deg or more at 20, 2 and 1 uA
+       (tt, ss_cold, ff_hot, schematic). With the winner's input at zero the margin is 33, 39 and
+       28 deg: damped, but thin, and judged by no row. The function slot reads cell 5 at every corner
+       and at 1.4 V (function_corners and low_supply_1v4 0).
    * - M1
      - MPD, M1P's drain switch, at L = 0.15 um leaked enough in WTA to halve the separation of a 1% lead
        at ff_hot; at L = 0.5 um it cascoded M1P in LTA and raised R_z.
      - blocks winner_1pct at ff_hot
      - MPD at W/L 40/0.25.
-     - resolve bench in both modes at every corner: @@M1@@
+     - resolve bench in both modes at every corner: winner_1pct and lta_winner_1pct 0 wrong words at every corner, extracted,
+       with resolve margins of 66, 59 and 73 mV in WTA and 76, 66 and 89 mV in LTA.
    * - M2
      - With y_boost as in WTA, the LTA decision bench rang (three toggles of comparator 7, up to
        5.7 us at ss_cold). Held off in LTA instead, a change into LTA and a step down in level left every
@@ -395,17 +407,21 @@ other blocks from their schematics.
      - M1P parked low (M4), and in LTA a quarter of y_boost's reference (the same threshold ratio as in
        WTA) driving one of MOUT's four fingers, about 0.25 uA. Two fingers rang again (design note on
        the loser-take-all mode, with each attempt).
-     - decision_lta bench and the rows lta_decision_time and lta_handover_time at every corner: @@M2@@
+     - decision_lta bench and the rows lta_decision_time and lta_handover_time at every corner: 1.08, 1.19 and 0.95 us for lta_decision_time and 1.72, 2.40 and 3.96 us for
+       lta_handover_time at tt, ss_cold and ff_hot, extracted.
    * - M3
      - Twelve ceiling units of 8/2 held the ceiling at 25.7 to 26.1 uA of pin current, not 24 uA, so an
        input at 25 uA could still win.
      - blocks the function row's ceiling case
      - Eleven units.
-     - function bench, slot "LTA, every input at 26 uA", and the handover case lta_ceiling: @@M3@@
+     - function bench, slot "LTA, every input at 26 uA", and the handover case lta_ceiling: NONE read at every corner and at 1.4 V (function errors 0), and lta_ceiling
+       settles in 1.72, 2.40 and 1.59 us, extracted.
    * - M4
      - At a change into LTA the M1P gates, parked at the 10 uA level, took y's lower WTA level by charge
        sharing and the common current doubled for a hundred nanoseconds, so every z rose to the rail.
      - blocks the mode change
      - VPARK set by M39 at W/L 1/20, so M1P parks near 0.6 uA, under every input. The common current
        then starts low and the loop pulls y down, its fast direction.
-     - handover bench, cases mode_to_lta and mode_to_wta, in the row lta_handover_time: @@M4@@
+     - handover bench, cases mode_to_lta and mode_to_wta, in the row lta_handover_time: mode_to_lta 1.69, 1.11 and 3.96 us and mode_to_wta 1.54,
+       1.16 and 0.22 us at tt, ss_cold and ff_hot, extracted; mode_to_lta at ff_hot is the worst case of
+       lta_handover_time.

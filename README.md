@@ -15,43 +15,60 @@ In the loser-take-all mode (LTA) each cell's input is sunk from its z (the casco
 
 ## Results
 
-Every locked row of the specification, as printed by `signoff run signoff/wta.toml` and `signoff run signoff/wta_core.toml` (both SIGNOFF PASS) in the `.ci/run` of 2026-12-25 on a fresh clone of commit e5e4ba1 (sign-off spec check 638 s, planted faults 395 s, CI 1120 s on 8 cores, empty HOME). The drawn core (eight input mirrors and nine cells) is extracted from its layout with capacitance only, and every bench simulates that netlist except loop, which the specification keeps on the schematic. The bias tree, replica stack, y_boost and comparators are not drawn yet and are simulated from their schematics with junction areas. The datasheet (`doc/datasheet.md`) gives the same figures with the operating conditions and the model's curves.
+Every locked row of the specification and every project row, as printed by `signoff run signoff/wta.toml` and `signoff run signoff/wta_core.toml` (both SIGNOFF PASS) in the `.ci/run` of 2026-12-25 on a fresh clone of commit 04b96d0 (sign-off spec check 798 s, planted faults 421 s, CI 1376 s on 8 cores, empty HOME). The drawn core (eight input mirrors and nine cells) is extracted from its layout with capacitance only, and every bench simulates that netlist except loop, which the specification keeps on the schematic. The bias tree, replica stack, mode buffer, y_boost and comparators are not drawn yet and are simulated from their schematics with junction areas. Rows named lta_ are the loser-take-all mode's, and are project rows. The datasheet (`doc/datasheet.md`) gives the same figures with the operating conditions and the model's curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| function_typical: wrong words, indices or flags, whole macro with its logic | 0 | 0 | | | extracted core | met |
+| function_typical: wrong words, indices or flags, whole macro with its logic, both modes | 0 | 0 | | | extracted core | met |
 | function_corners: the same at every corner | 0 | 0 | 0 | 0 | extracted core | met |
 | winner_1pct: wrong words of 8 cases, each cell leading by 1% at 10 uA | 0 | 0 | 0 | 0 | extracted core | met |
-| offset_sigma: cell-to-cell offset at 10 uA, sigma of 40 samples | 1.5 % | 1.18 % | | | extracted core, its own mismatch | met |
-| decision_time: 9 to 11 uA step to settled comparator outputs | 5 us | 0.73 us | 0.83 us | 0.62 us | extracted core | met |
-| loop_phase_margin: winner loop at 10 uA | 50 deg min | 81.7 deg | 83.7 deg | 81.6 deg | schematic | met |
+| offset_sigma: cell-to-cell offset at 10 uA, sigma of 40 samples | 1.5 % | 1.17 % | | | extracted core, its own mismatch | met |
+| decision_time: 9 to 11 uA step to settled comparator outputs | 5 us | 0.77 us | 0.90 us | 0.65 us | extracted core | met |
+| loop_phase_margin: winner loop at 10 uA | 50 deg min | 79.7 deg | 84.6 deg | 77.7 deg | schematic | met |
 | supply_square: false transitions, 100 mV 20 MHz square, 2% lead | 0 | 0 | 0 | 0 | extracted core | met |
 | bias_current: supply less twice the inputs, 1.8 V | 120 uA | 51.7 uA | | | extracted core | met |
-| handover_time (project row): input change to a settled, correct word, seven hand-overs in sequence | 5 us | 2.38 us | 3.33 us | 2.14 us | extracted core | met |
-| handover_low_level (project row): the same for three 1% cases at 2 uA in sequence | 10 us | 7.66 us | 7.18 us | 7.67 us | extracted core | met |
-| core_separation (project row, core alone): leader's z over every other z at a 1% lead | 150 mV min | 209 mV | 167 mV | 235 mV | extracted core | met |
-| model_decision_time: model's decision time against the transistors' | 20 % | 1.6 % | 1.1 % | 1.0 % | model against extracted core | met |
+| handover_time (project row): input change to a settled, correct word, seven hand-overs in sequence | 5 us | 2.59 us | 3.49 us | 2.39 us | extracted core | met |
+| handover_low_level (project row): the same for three 1% cases at 2 uA in sequence | 10 us | 8.01 us | 7.51 us | 8.03 us | extracted core | met |
+| lta_winner_1pct: wrong words of 8 cases, each cell 1% under the others at 10 uA | 0 | 0 | 0 | 0 | extracted core | met |
+| lta_offset_sigma: the same pair's offset in LTA, on the same 40 draws | 1.5 % | 0.76 % | | | extracted core, its own mismatch | met |
+| lta_decision_time: 11 to 9 uA step to settled comparator outputs | 5 us | 1.08 us | 1.19 us | 0.95 us | extracted core | met |
+| lta_loop_phase_margin: loop at 10 uA in LTA | 50 deg min | 75.7 deg | 84.2 deg | 67.2 deg | schematic | met |
+| lta_supply_square: false transitions, the smallest input 2% under the others | 0 | 0 | 0 | 0 | extracted core | met |
+| lta_bias_current: supply less the summed pin current in LTA, 1.8 V | 120 uA | 65.8 uA | | | extracted core | met |
+| lta_handover_time: mode change each way, a 25% lead changing hands, the ceiling | 5 us | 1.72 us | 2.40 us | 3.96 us | extracted core | met |
+| lta_handover_low_level: a 1% lead at 2 uA from the ceiling cell, then changing hands | 10 us | 9.77 us | 8.96 us | 9.93 us | extracted core | met |
+| core_separation (project row, core alone): leader's z over every other z at a 1% lead | 150 mV min | 209 mV | 169 mV | 235 mV | extracted core | met |
+| model_decision_time: model's decision time against the transistors' | 20 % | 0.8 % | 0.8 % | 1.2 % | model against extracted core | met |
 | model_winner: model winner mismatches over 20 vectors | 0 | 0 | 0 | 0 | model against extracted core | met |
 | logic_bench: logic bench around the model and reset test, failures | 0 | 0 | | | RTL in Icarus | met |
-| logic_setup_slack, logic_hold_slack, logic_routed: slow and fast library corners, 5% derate | 0 ns, 0 ns, 0 | 9.24 ns, 0.15 ns, 0 | | | routed logic (ORFS) | met |
-| low_supply_1v4 (stretch): function at 1.4 V, ss, 0 C | 0 | | 0 | | extracted core | met |
+| logic_setup_slack, logic_hold_slack, logic_routed: slow and fast library corners, 5% derate | 0 ns, 0 ns, 0 | 9.24 ns, 0.086 ns, 0 | | | routed logic (ORFS) | met |
+| low_supply_1v4 (stretch): function at 1.4 V, ss, 0 C, both modes | 0 | | 0 | | extracted core | met |
 | winner_0p5pct (stretch): wrong words at a 0.5% lead | 0 | 0 | | | extracted core | met |
-| core_area (reported) | | 39,360 um2 | | | layout | 600 x 65.6 um |
+| core_area (reported) | | 55,320 um2 | | | layout | 600 x 92.2 um |
 
-The core passes Magic's full DRC and the kit's KLayout deck with no error and matches its netlist in LVS (96 devices, 25 ports). The benches print more than the rows judge. From the same runs:
+signoff's notes call the two stretch rows "met on the schematic"; the decks of those runs include the extracted core (their cells.spice, read in the run folders). The model's rows cover the winner-take-all mode only, and its LTA rows (lta_model_decision_time, lta_model_winner) stand in `signoff/pending` until the model has that mode. Each planted fault was caught in the same runs: the Miller capacitor on VDD by loop_phase_margin (21 deg at ff_hot), a short loop in the index logic by logic_bench (10 failures), the replica's outputs swapped by model_decision_time (49% at ff_hot), M1P's gate switches swapped by lta_winner_1pct (8 wrong words at every corner), and the core's mirror row shifted one tile by LVS.
+
+The core passes Magic's full DRC and the kit's KLayout deck with no error and matches its netlist in LVS (184 devices, 29 ports). The benches print more than the rows judge. From the same runs:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| resolve margin at 1% (worst of winner over VTH and VTH over the top loser) | 66 mV | 58 mV | 72 mV |
-| phase margin at 2 uA, and with the losers 1% below | 93, 122 deg | 108, 129 deg | 79, 115 deg |
-| loop unity-gain frequency | 2.31 MHz | 2.50 MHz | 1.84 MHz |
-| settled lone winner (cell 7 by 1%): x, winner's z, VSD of MP2 | 0.28, 1.01, 0.79 V | 0.28, 1.06, 0.44 V | 0.26, 0.95, 1.03 V |
+| resolve margin at 1% (worst of winner over VTH and VTH over the top loser), WTA and LTA | 66, 76 mV | 59, 66 mV | 73, 89 mV |
+| phase margin at 2 uA, and with the losers 1% below | 89, 120 deg | 103, 127 deg | 75, 114 deg |
+| loop unity-gain frequency, WTA and LTA | 1.96 MHz, 575 kHz | 2.21 MHz, 573 kHz | 1.62 MHz, 550 kHz |
+| LTA phase margin at 20, 2 and 1 uA | 86, 74, 83 deg | 94, 81, 87 deg | 77, 66, 78 deg |
+| LTA phase margin with the winner's input at zero, the others at 2 uA | 33 deg | 39 deg | 28 deg |
+| settled lone winner (cell 7 by 1%): x, winner's z, VSD of MP2 | 0.27, 1.00, 0.80 V | 0.27, 1.05, 0.45 V | 0.25, 0.94, 1.04 V |
 | input pin at 10 uA | 0.25 V | 0.25 V | 0.24 V |
-| input pin, and VDS of MN0, at 20 uA | 0.22, 0.52 V | 0.22, 0.13 V | 0.20, 0.82 V |
-| hand-over with every input removed, to the floor cell | 2.38 us | 3.33 us | 2.14 us |
-| 1% lead at 2 uA: floor cell handing over, lead changing hands, step down from a 1% lead at 10 uA | 3.68, 5.46, 7.66 us | 2.29, 5.04, 7.18 us | 4.12, 5.82, 7.67 us |
+| input pin, and VDS of MN0, at 20 uA | 0.22, 0.51 V | 0.22, 0.12 V | 0.20, 0.82 V |
+| hand-over with every input removed, to the floor cell | 2.59 us | 3.49 us | 2.39 us |
+| 1% lead at 2 uA: floor cell handing over, lead changing hands, step down from a 1% lead at 10 uA | 3.77, 5.67, 8.01 us | 2.38, 5.27, 7.51 us | 4.31, 6.06, 8.03 us |
+| LTA: change into LTA, 25% lead changing hands, ceiling, change back to WTA | 1.69, 1.16, 1.72, 1.54 us | 1.11, 0.70, 2.40, 1.16 us | 3.96, 2.23, 1.59, 0.22 us |
+| LTA, 1% lead at 2 uA: from the ceiling cell, changing hands | 6.40, 9.77 us | 6.86, 8.96 us | 3.18, 9.93 us |
+| supply current, 1.8 V: WTA with cell 0 at 11 uA, LTA with cell 0 at 9 uA, the others at 10 uA | 213.7, 137.6 uA | | |
 
-The short benches were also run once at seven crossings of the supply, temperature and passive ranges, and every row held there (design note on the crossing runs). The slowest 1% case at 2 uA took 9.03 us there, at ff, 1.98 V, 85 C with high resistors and capacitors. How the 1% cases at 2 uA were brought from 28 to 32 us down to under 8 us is in the design note on decisions at low levels.
+The LTA loop with the winner's input at zero has 28 to 39 deg of phase margin: its M1P then carries the 1 uA sink alone. No row judges it; the function bench's slot with input 5 at zero reads right at every corner and at 1.4 V. The LTA hand-over of a 1% lead at 2 uA took 9.93 us at ff_hot, under its 10 us row by 0.07 us, and the crossings of the ranges have not been run in LTA.
+
+The short benches were also run once at seven crossings of the supply, temperature and passive ranges in the winner-take-all mode, before the loser-take-all mode was built, and every row held there (design note on the crossing runs). The slowest 1% case at 2 uA took 9.03 us there, at ff, 1.98 V, 85 C with high resistors and capacitors. How the 1% cases at 2 uA were brought from 28 to 32 us down to under 8 us is in the design note on decisions at low levels.
 
 ## Pins
 
@@ -65,7 +82,7 @@ The short benches were also run once at seven crossings of the supply, temperatu
 | ONE_HOT[7:0], INDEX[2:0], VALID, NONE, MULTI | out | VCCD | latched result and flags |
 | MODE | out of the logic, in to the analog macro | VCCD | the mode flop, 0 under reset; the macro's mode buffer on VDD drives every mode switch from it |
 
-START clears VALID and loads SETTLE. When the count runs out the synchronised comparator word is latched into ONE_HOT, and VALID rises. NONE means that only the floor cell won (in LTA, the ceiling cell: no input under the ceiling). A START whose LTA differs from MODE changes the mode and restarts the count, so SETTLE must also cover a mode change. MULTI means that two or more cells read high, that a cell read high together with the floor cell (too close to the floor to count as a winner), or that nothing did. INDEX is the winning cell, and 0 with either flag. SETTLE must cover the slowest hand-over the application meets, plus two clock periods. For leads of 20% or more the handover_time row holds it at 5 us, which is 252 cycles at 50 MHz, and the function bench uses that value. For a 1% lead at 2 uA the handover_low_level row holds it at 10 us, which is 502 cycles. Smaller leads and lower levels need more (datasheet, "Decision time against lead and level"). The datasheet is `doc/datasheet.md`.
+START clears VALID and loads SETTLE. When the count runs out the synchronised comparator word is latched into ONE_HOT, and VALID rises. NONE means that only the floor cell won (in LTA, the ceiling cell: no input under the ceiling). A START whose LTA differs from MODE changes the mode and restarts the count, so SETTLE must also cover a mode change. MULTI means that two or more cells read high, that a cell read high together with the floor cell (too close to the floor to count as a winner), or that nothing did. INDEX is the winning cell, and 0 with either flag. SETTLE must cover the slowest hand-over the application meets, plus two clock periods. For leads of 20% or more the handover_time row holds it at 5 us, which is 252 cycles at 50 MHz, and the function bench uses that value. For a 1% lead at 2 uA the handover_low_level row holds it at 10 us, which is 502 cycles. In LTA the rows lta_handover_time and lta_handover_low_level hold the same 5 and 10 us, which also cover a change of mode; the second has 0.07 us to spare at ff_hot, and the crossings of the ranges have not been run in LTA. Smaller leads and lower levels need more (datasheet, "Decision time against lead and level"). The datasheet is `doc/datasheet.md`.
 
 ## Use
 

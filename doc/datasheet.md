@@ -5,16 +5,17 @@ gopal-argmax is an eight-input current-mode winner-take-all macro for sky130. It
 ## Function
 
 ```
- IIN0..7 --> [input mirrors] --z0..7--> [WTA array: 8 cells + floor cell] --> [9 comparators] --WIN[7:0], WIN_FLOOR--> [wta_decode] --> ONE_HOT, INDEX, VALID, NONE, MULTI
- IBIAS ----> [bias tree] --> tails, IbCG, floor current, comparator tails, VCASN
-                   '-----> [replica stack] --> VMCG, VTH      [y_boost] --> y
+ IIN0..7 --> [input mirrors] --z0..7--> [array: 8 cells + floor/ceiling cell] --> [9 comparators] --WIN[7:0], WIN_FLOOR--> [wta_decode] --> ONE_HOT, INDEX, VALID, NONE, MULTI
+ IBIAS ----> [bias tree] --> tails, IbCG, floor or ceiling current, 1 uA sinks, comparator tails, VCASN
+                   '-----> [replica stack] --> VMCG, VTH, VPARK      [y_boost] --> y
+ LTA, with START --> [wta_decode: mode flop] --MODE--> [mode buffer on VDD] --> WTAH, LTAH to every mode switch
 ```
 
-Each match current is sunk from its pin through a common-gate NMOS (MN0) and mirrored by a PMOS pair into the input node z of its cell. The nine cells share the node x (sources of the followers M2 and of the common-gate devices MCG) and the node y (the gates of every input transistor M1). The cell with the largest current holds its z high, and every other z falls towards ground. A ninth cell, the floor cell, takes a fixed 1 uA from the bias tree, so it wins when no input is above it. Each z is compared with VTH, which the replica stack places 58 to 72 mV under the winner's z at 10 uA with a 1% lead (resolve margin in the sign-off run named under "Characteristics", extracted) and about 39 to 53 mV under a lone winner's z at 2 uA (development runs on the schematic), and the nine comparator outputs go to the output logic. VTH sits that close so that a loser 1% behind at 2 uA falls under it within a few microseconds.
+Each match current is sunk from its pin through a common-gate NMOS (MN0) and mirrored by a PMOS pair into the input node z of its cell. The nine cells share the node x (sources of the followers M2 and of the common-gate devices MCG) and the node y (the gates of every input transistor M1). The cell with the largest current holds its z high, and every other z falls towards ground. A ninth cell, the floor cell, takes a fixed 1 uA from the bias tree, so it wins when no input is above it. Each z is compared with VTH, which the replica stack places 59 to 73 mV under the winner's z at 10 uA with a 1% lead (resolve margin in the sign-off run named under "Characteristics", extracted) and about 39 to 53 mV under a lone winner's z at 2 uA (development runs on the schematic), and the nine comparator outputs go to the output logic. VTH sits that close so that a loser 1% behind at 2 uA falls under it within a few microseconds.
 
 y carries the dominant pole, set by a 0.5 pF MIM Miller capacitor with a 400 kohm series resistor from y to each z. Each z carries only 0.25 pF of its own to ground, so that a 1% lead at 2 uA separates on a time constant of about 7 us (6.8 to 8.2 us at the three corners, fitted in development runs on the extracted core; design note on decisions at low levels). When the winner changes, y_boost drives up to 4 uA into y while x sits 70 to 100 mV above its replica level (design note on the hand-over, development runs), so that the old leaders fall within a few microseconds.
 
-wta_decode synchronises the comparator word with two flops, waits SETTLE clock cycles after START, latches the word once and raises VALID. A later START restarts the count with VALID low.
+wta_decode synchronises the comparator word with two flops, waits SETTLE clock cycles after START, latches the word once and raises VALID. A later START restarts the count with VALID low. The mode flop takes LTA with each START and drives MODE; the loser-take-all mode is described under "Loser-take-all mode" below.
 
 ## Pins
 
@@ -22,7 +23,7 @@ wta_decode synchronises the comparator word with two flops, waits SETTLE clock c
 |---|---|---|---|
 | VDD, VSS | supply | 1.5 to 1.98 V | analog supply and ground, also the logic's ground |
 | VCCD | supply | 1.60 to 1.95 V | logic supply |
-| IIN[7:0] | in | 0.15 V or more at 20 uA | match current sunk from the pin, 2 to 20 uA |
+| IIN[7:0] | in | 0.15 V or more at 20 uA | match current sunk from the pin, 2 to 20 uA. In LTA a losing pin follows its z towards VSS, so the array's output leaves saturation while its class loses |
 | IBIAS | in | about 0.6 V | 5 uA reference current sourced into the pin |
 | CLK | in | VCCD | logic clock, 50 MHz |
 | RST_N | in | VCCD | reset, active low, clears every flop at once, released two CLK edges later |
@@ -32,7 +33,7 @@ wta_decode synchronises the comparator word with two flops, waits SETTLE clock c
 | ONE_HOT[7:0] | out | VCCD | latched word, bit i for cell i |
 | INDEX[2:0] | out | VCCD | winning cell, 0 with either flag |
 | VALID | out | VCCD | the latched result is ready |
-| NONE | out | VCCD | only the floor cell is high |
+| NONE | out | VCCD | only the floor cell is high (in LTA the ceiling cell: no input under the ceiling) |
 | MULTI | out | VCCD | no clear single winner (see "Output logic") |
 | MODE | out | VCCD | the mode flop, 0 under reset, wired to the analog macro's MODE pin |
 
@@ -48,87 +49,87 @@ wta_decode synchronises the comparator word with two flops, waits SETTLE clock c
 | IBIAS | | 5 | | uA |
 | CLK | | | 50 | MHz |
 | SETTLE at 50 MHz, leads of 20% or more | 252 | | 1023 | cycles |
-| SETTLE at 50 MHz, a 1% lead at 2 uA | 502 | | 1023 | cycles |
+| SETTLE at 50 MHz, a 1% lead at 2 uA, either mode | 502 | | 1023 | cycles |
 
 The corners of every figure below are tt (1.8 V, 27 C, VCCD 1.8 V), ss_cold (ss devices, 1.5 V, -20 C, resistors and capacitors high, VCCD 1.6 V) and ff_hot (ff devices, 1.98 V, 85 C, resistors and capacitors low, VCCD 1.95 V).
 
 ## Characteristics
 
-The drawn core (eight input mirrors and nine cells) is extracted from its layout with capacitance only. The bias tree, replica stack, y_boost and comparators are simulated from their schematics with junction areas. "Extracted" below means the whole macro with the extracted core. Unless noted, every figure in this section comes from the sign-off runs of `make check` in `.ci/run` on a fresh clone of commit e5e4ba1, 2026-12-25 (`signoff run signoff/wta.toml` and `signoff run signoff/wta_core.toml`, both SIGNOFF PASS).
+The drawn core (eight input mirrors and nine cells) is extracted from its layout with capacitance only. The bias tree, replica stack, mode buffer, y_boost and comparators are simulated from their schematics with junction areas. "Extracted" below means the whole macro with the extracted core. Unless noted, every figure in this section and under "Loser-take-all mode" comes from the sign-off runs of `make check` in `.ci/run` on a fresh clone of commit 04b96d0, 2026-12-25 (`signoff run signoff/wta.toml` and `signoff run signoff/wta_core.toml`, both SIGNOFF PASS).
 
 | Row | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| function_typical, function_corners | power-up, then eleven decisions with the logic at 50 MHz and SETTLE of 252; wrong words, indices or flags | 0 | 0 | 0 | 0 | extracted |
+| function_typical, function_corners | power-up, then eighteen decisions, twelve in WTA and six in LTA with a mode change each way, with the logic at 50 MHz and SETTLE of 252; wrong words, indices or flags | 0 | 0 | 0 | 0 | extracted |
 | winner_1pct | each cell in turn leading by 1% at 10 uA, nominal devices; wrong comparator words of 8 | 0 | 0 | 0 | 0 | extracted |
-| offset_sigma | cell 3 against cell 4 at 10 uA, untrimmed, sigma of 40 fixed-seed mismatch samples | 1.5 % max | 1.18 % | | | extracted, with its own mismatch |
-| decision_time | one input stepping 9 to 11 uA, the others at 10 uA, to settled comparator outputs | 5 us max | 0.73 us | 0.83 us | 0.62 us | extracted |
-| loop_phase_margin | winner loop at 10 uA | 50 deg min | 81.7 deg | 83.7 deg | 81.6 deg | schematic |
+| offset_sigma | cell 3 against cell 4 at 10 uA, untrimmed, sigma of 40 fixed-seed mismatch samples | 1.5 % max | 1.17 % | | | extracted, with its own mismatch |
+| decision_time | one input stepping 9 to 11 uA, the others at 10 uA, to settled comparator outputs | 5 us max | 0.77 us | 0.90 us | 0.65 us | extracted |
+| loop_phase_margin | winner loop at 10 uA | 50 deg min | 79.7 deg | 84.6 deg | 77.7 deg | schematic |
 | supply_square | 100 mV, 20 MHz square on VDD with 1 ns edges, 2% lead; false comparator transitions | 0 | 0 | 0 | 0 | extracted |
 | bias_current | supply current less twice the summed inputs, 1.8 V | 120 uA max | 51.7 uA | | | extracted |
-| model_decision_time | model's decision time against the transistors' on the decision stimulus, error | 20 % max | 1.6 % | 1.1 % | 1.0 % | model against extracted |
+| model_decision_time | model's decision time against the transistors' on the decision stimulus, error | 20 % max | 0.8 % | 0.8 % | 1.2 % | model against extracted |
 | model_winner | 20 input vectors (2 to 20 uA, leads of 1 to 25%), model winner differing from the transistors' | 0 | 0 | 0 | 0 | model against extracted |
 | logic_bench | failures of the logic bench around the model and of the reset test | 0 | 0 | | | RTL in Icarus |
 | logic_setup_slack | worst setup slack at the slow library corner (ss, 1.60 V, -40 C), 5% derate | 0 ns min | 9.24 ns | | | routed logic |
-| logic_hold_slack | worst hold slack at the fast library corner (ff, 1.95 V, -40 C), 5% derate | 0 ns min | 0.15 ns | | | routed logic |
+| logic_hold_slack | worst hold slack at the fast library corner (ff, 1.95 V, -40 C), 5% derate | 0 ns min | 0.086 ns | | | routed logic |
 | logic_routed | violations after detailed routing | 0 | 0 | | | routed logic |
-| handover_time (project) | input change to a settled, correct word, worst of seven hand-overs in sequence | 5 us max | 2.38 us | 3.33 us | 2.14 us | extracted |
-| handover_low_level (project) | the same, worst of three 1% cases at 2 uA in sequence | 10 us max | 7.66 us | 7.18 us | 7.67 us | extracted |
-| core_separation (project) | core alone, leader's z over every other z at a 1% lead | 150 mV min | 209 mV | 167 mV | 235 mV | extracted |
-| low_supply_1v4 (stretch) | function at 1.4 V, 0 C, ss devices | 0 | | 0 | | extracted |
+| handover_time (project) | input change to a settled, correct word, worst of seven hand-overs in sequence | 5 us max | 2.59 us | 3.49 us | 2.39 us | extracted |
+| handover_low_level (project) | the same, worst of three 1% cases at 2 uA in sequence | 10 us max | 8.01 us | 7.51 us | 8.03 us | extracted |
+| core_separation (project) | core alone, leader's z over every other z at a 1% lead | 150 mV min | 209 mV | 169 mV | 235 mV | extracted |
+| low_supply_1v4 (stretch) | function at 1.4 V, 0 C, ss devices, both modes | 0 | | 0 | | extracted |
 | winner_0p5pct (stretch) | each cell leading by 0.5% at 10 uA; wrong comparator words of 8 | 0 | 0 | | | extracted |
-| core_area (reported) | bounding box of the drawn core | | 39,360 um2 | | | layout |
+| core_area (reported) | bounding box of the drawn core | | 55,320 um2 | | | layout |
 
 The logic rows sit at tt in the sign-off table, because the flow times the library's own slow and fast corners in one run and the logic bench runs in a Verilog simulator. The benches print more than the rows judge. From the same runs:
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| resolve margin at a 1% lead (worst of winner over VTH and VTH over the top loser) | 66 mV | 58 mV | 72 mV | extracted |
-| phase margin at 2 uA, and at 10 uA with the losers 1% below | 93, 122 deg | 108, 129 deg | 79, 115 deg | schematic |
-| loop unity-gain frequency at 10 uA | 2.31 MHz | 2.50 MHz | 1.84 MHz | schematic |
-| decision time of the model on the decision stimulus | 0.74 us | 0.84 us | 0.63 us | model |
-| hand-over with every input removed, to the floor cell | 2.38 us | 3.33 us | 2.14 us | extracted |
-| 1% lead at 2 uA: floor cell handing over, lead changing hands, step down from a 1% lead at 10 uA | 3.68, 5.46, 7.66 us | 2.29, 5.04, 7.18 us | 4.12, 5.82, 7.67 us | extracted |
+| resolve margin at a 1% lead (worst of winner over VTH and VTH over the top loser) | 66 mV | 59 mV | 73 mV | extracted |
+| phase margin at 2 uA, and at 10 uA with the losers 1% below | 89, 120 deg | 103, 127 deg | 75, 114 deg | schematic |
+| loop unity-gain frequency at 10 uA | 1.96 MHz | 2.21 MHz | 1.62 MHz | schematic |
+| decision time of the model on the decision stimulus | 0.78 us | 0.90 us | 0.66 us | model |
+| hand-over with every input removed, to the floor cell | 2.59 us | 3.49 us | 2.39 us | extracted |
+| 1% lead at 2 uA: floor cell handing over, lead changing hands, step down from a 1% lead at 10 uA | 3.77, 5.67, 8.01 us | 2.38, 5.27, 7.51 us | 4.31, 6.06, 8.03 us | extracted |
 
 Project rows are the project's own additions to the specification and gate CI like the others.
 
 ## Decision time against lead and level
 
-The decision time falls with the lead and with the common level, because the new winner's z rises at its excess current over its capacitance and the old leaders fall at the summed IbCG over their Cc. The curves below come from the model with each corner's own parameters (`make model-curves` within `make datasheet`, run of 2026-12-25 on the present design, parameters from block runs on the extracted core). In each point cell 7 steps from the level times (1 - lead) to the level times (1 + lead) with a 10 ns edge, the others sit at the level, and the time runs from the step's midpoint to the last comparator's last crossing, as in the decision row. Each point starts from an operating point, so a decision that follows another within a few microseconds takes longer (see "Output logic").
+The decision time falls with the lead and with the common level, because the new winner's z rises at its excess current over its capacitance and the old leaders fall at the summed IbCG over their Cc. The curves below come from the model with each corner's own parameters (`make model-curves` within `make datasheet`, run of 2026-12-25 on a clone of commit 04b96d0, parameters from block runs on the extracted core). In each point cell 7 steps from the level times (1 - lead) to the level times (1 + lead) with a 10 ns edge, the others sit at the level, and the time runs from the step's midpoint to the last comparator's last crossing, as in the decision row. Each point starts from an operating point, so a decision that follows another within a few microseconds takes longer (see "Output logic"). The curves are for the winner-take-all mode only.
 
 ![decision time against lead and level](decision_time.png)
 
 | Lead at 10 uA | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 0.5 % | 3.20 us | 2.87 us | 3.35 us |
-| 1 % | 2.25 us | 2.01 us | 2.28 us |
-| 2 % | 1.89 us | 1.69 us | 1.89 us |
-| 5 % | 1.32 us | 1.47 us | 1.12 us |
-| 10 % | 0.74 us | 0.84 us | 0.63 us |
-| 25 % | 0.32 us | 0.36 us | 0.27 us |
+| 0.5 % | 3.39 us | 3.06 us | 3.54 us |
+| 1 % | 2.36 us | 2.15 us | 2.40 us |
+| 2 % | 1.98 us | 1.81 us | 1.99 us |
+| 5 % | 1.38 us | 1.55 us | 1.18 us |
+| 10 % | 0.78 us | 0.90 us | 0.66 us |
+| 25 % | 0.33 us | 0.38 us | 0.29 us |
 
 | Level at a 10% lead | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 2 uA | 3.79 us | 4.19 us | 3.28 us |
-| 4 uA | 1.91 us | 2.14 us | 1.64 us |
-| 10 uA | 0.74 us | 0.84 us | 0.63 us |
-| 18 uA | 0.38 us | 0.44 us | 0.32 us |
+| 2 uA | 3.95 us | 4.44 us | 3.44 us |
+| 4 uA | 2.00 us | 2.27 us | 1.72 us |
+| 10 uA | 0.78 us | 0.90 us | 0.66 us |
+| 18 uA | 0.40 us | 0.47 us | 0.34 us |
 
-Twelve points were rerun on the transistors with the decision deck's stimulus changed to each point (development runs on the extracted core, at tt and ss_cold). The model was within -6.7 to +3.8% of them, reading fast by up to 6.7% at leads of 2% or less at ss_cold and slow by up to 3.8% at 2 uA:
+Twelve points were rerun on the transistors, each with the decision bench's deck changed to that point's stimulus (development runs of `signoff sim` on a scratch configuration, on the extracted core of commit 04b96d0, at tt and ss_cold). The model was within -6.2 to +5.1% of them, reading fast by up to 6.2% at leads of 2% or less at ss_cold and slow by up to 5.1% at 2 uA:
 
 | Point | Corner | Transistors | Model | Model against transistors |
 |---|---|---|---|---|
-| 10 uA, 0.5% | tt | 3.25 us | 3.20 us | -1.4 % |
-| 10 uA, 1% | tt | 2.31 us | 2.25 us | -2.8 % |
-| 10 uA, 2% | tt | 1.89 us | 1.89 us | -0.3 % |
-| 10 uA, 10% | tt | 0.73 us | 0.74 us | +1.6 % |
-| 2 uA, 10% | tt | 3.65 us | 3.79 us | +3.8 % |
-| 4 uA, 10% | tt | 1.87 us | 1.91 us | +2.2 % |
-| 10 uA, 0.5% | ss_cold | 2.96 us | 2.87 us | -3.0 % |
-| 10 uA, 1% | ss_cold | 2.14 us | 2.01 us | -5.7 % |
-| 10 uA, 2% | ss_cold | 1.81 us | 1.69 us | -6.7 % |
-| 10 uA, 10% | ss_cold | 0.83 us | 0.84 us | +1.1 % |
-| 2 uA, 10% | ss_cold | 4.06 us | 4.19 us | +3.2 % |
-| 4 uA, 10% | ss_cold | 2.10 us | 2.14 us | +1.7 % |
+| 10 uA, 0.5% | tt | 3.38 us | 3.39 us | +0.2 % |
+| 10 uA, 1% | tt | 2.41 us | 2.36 us | -2.0 % |
+| 10 uA, 2% | tt | 1.98 us | 1.98 us | +0.1 % |
+| 10 uA, 10% | tt | 0.77 us | 0.78 us | +0.8 % |
+| 2 uA, 10% | tt | 3.80 us | 3.95 us | +3.8 % |
+| 4 uA, 10% | tt | 1.95 us | 2.00 us | +2.3 % |
+| 10 uA, 0.5% | ss_cold | 3.13 us | 3.06 us | -2.3 % |
+| 10 uA, 1% | ss_cold | 2.27 us | 2.15 us | -5.3 % |
+| 10 uA, 2% | ss_cold | 1.93 us | 1.81 us | -6.2 % |
+| 10 uA, 10% | ss_cold | 0.90 us | 0.90 us | -0.8 % |
+| 2 uA, 10% | ss_cold | 4.22 us | 4.44 us | +5.1 % |
+| 4 uA, 10% | ss_cold | 2.19 us | 2.27 us | +3.4 % |
 
 ff_hot and the other points were not compared with the transistors, so a margin of 20% is advised on any time taken from the curves.
 
@@ -140,9 +141,33 @@ A losing pin follows its z towards VSS, so the array's output device leaves satu
 
 A START whose LTA differs from MODE changes the mode and restarts the count. In WTA the M1P gates are parked near their level at 0.6 uA, so a change into LTA starts with every z falling and settles in the fast direction of the loop. The handover bench holds both changes.
 
-@@LTA_TABLE@@
+The loser-take-all rows are project rows, judged in the same sign-off run as those under "Characteristics" (commit 04b96d0, extracted core unless noted):
 
-The LTA hand-over rows hold the worst of their cases: lta_handover_time the change into LTA, a 25% lead changing hands at 10 uA, every input at 26 uA (the ceiling cell must win) and the change back to WTA, each held 6 us; lta_handover_low_level a 1% lead at 2 uA taking over from the ceiling cell (held 24 us) and then changing hands (held 14 us). A SETTLE of 252 cycles covers the first group and 502 cycles the second@@LTA_SETTLE_NOTE@@.
+| Row | Condition | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| function_typical, function_corners | the six LTA decisions of the function bench: a change into LTA, a 20% smallest input, a tie (MULTI), one input at zero, every input at 26 uA (NONE), every input at zero (MULTI), then the change back | 0 | 0 | 0 | 0 | extracted |
+| lta_winner_1pct | each cell in turn 1% under the others at 10 uA, nominal devices; wrong comparator words of 8 | 0 | 0 | 0 | 0 | extracted |
+| lta_offset_sigma | cell 3 against cell 4 at 10 uA, on the same 40 mismatch draws as offset_sigma | 1.5 % max | 0.76 % | | | extracted, with its own mismatch |
+| lta_decision_time | one input stepping 11 to 9 uA, the others at 10 uA, to settled comparator outputs | 5 us max | 1.08 us | 1.19 us | 0.95 us | extracted |
+| lta_loop_phase_margin | loop at 10 uA, the others 10% above | 50 deg min | 75.7 deg | 84.2 deg | 67.2 deg | schematic |
+| lta_supply_square | 100 mV, 20 MHz square on VDD, the smallest input 2% under the others; false comparator transitions | 0 | 0 | 0 | 0 | extracted |
+| lta_bias_current | supply current less the summed pin current, 1.8 V | 120 uA max | 65.8 uA | | | extracted |
+| lta_handover_time | worst of the change into LTA, a 25% smallest input changing hands, every input at 26 uA, and the change back to WTA | 5 us max | 1.72 us | 2.40 us | 3.96 us | extracted |
+| lta_handover_low_level | worst of a 1% smallest input at 2 uA taking over from the ceiling cell, and changing hands | 10 us max | 9.77 us | 8.96 us | 9.93 us | extracted |
+
+| Figure | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| resolve margin at a 1% lead in LTA | 76 mV | 66 mV | 89 mV | extracted |
+| loop unity-gain frequency at 10 uA in LTA | 575 kHz | 573 kHz | 550 kHz | schematic |
+| phase margin in LTA at 20, 2 and 1 uA | 86, 74, 83 deg | 94, 81, 87 deg | 77, 66, 78 deg | schematic |
+| phase margin in LTA with the winner's input at zero, the others at 2 uA | 33 deg | 39 deg | 28 deg | schematic |
+| change into LTA, 25% lead changing hands, ceiling, change back to WTA | 1.69, 1.16, 1.72, 1.54 us | 1.11, 0.70, 2.40, 1.16 us | 3.96, 2.23, 1.59, 0.22 us | extracted |
+| 1% lead at 2 uA: from the ceiling cell, changing hands | 6.40, 9.77 us | 6.86, 8.96 us | 3.18, 9.93 us | extracted |
+| supply current at 1.8 V, cell 0 at 9 uA and the others at 10 uA (WTA: cell 0 at 11 uA) | 137.6 uA (WTA 213.7 uA) | | | extracted |
+
+With the winner's input at zero, its M1P carries only the 1 uA sink, and the loop's phase margin falls to 28 to 39 deg. No row judges it; the function bench's slot with input 5 at zero reads the right word at every corner and at 1.4 V.
+
+The LTA hand-over rows hold the worst of their cases: lta_handover_time the change into LTA, a 25% lead changing hands at 10 uA, every input at 26 uA (the ceiling cell must win) and the change back to WTA, each held 6 us; lta_handover_low_level a 1% lead at 2 uA taking over from the ceiling cell (held 24 us) and then changing hands (held 14 us). A SETTLE of 252 cycles covers the first group and 502 cycles the second. The second has little to spare: 9.93 us at ff_hot against the 10 us of the row. The crossings of the ranges have not been run in LTA, and in WTA they added 1.4 us to the slowest case at 2 uA over its ff_hot figure of the same revision (design note on the crossing runs), so at a 1% lead at 2 uA in LTA allow more than 502 cycles.
 
 The 1% cases at 2 uA are slower in LTA than in WTA, because z carries M1P's drain through its switch in that mode. The model and its SETTLE rule cover the winner-take-all mode only in this release.
 
@@ -164,28 +189,28 @@ SETTLE must cover the slowest hand-over that the application meets, plus the two
 
 SETTLE = ceil(t_settle / T_CLK) + 2
 
-The handover bench changes the inputs in sequence with no operating point between them. Seven cases hold 6 to 8 us each (a 25% lead at 20 uA changing hands, every input removed from 20 uA and from 2 uA, a step from 20 uA down to 2 uA with the winner changing and back, and a 1% lead at 10 uA), and the handover_time row holds each of them at 5 us. Three 1% cases at 2 uA follow, each held 14 to 24 us: the floor cell handing over to a 1% lead, that lead changing hands, and a 1% lead at 10 uA stepping down to a 1% lead on another cell at 2 uA. The handover_low_level row holds them at 10 us. The slowest cases are every input removed (3.33 us at ss_cold) and the step down to a 1% lead at 2 uA (7.67 us at ff_hot, the run named above). At the crossings of the ranges the step down took up to 9.03 us, at ff, 1.98 V, 85 C with resistors and capacitors high (design note on the crossing runs).
+The handover bench changes the inputs in sequence with no operating point between them. Seven cases hold 6 to 8 us each (a 25% lead at 20 uA changing hands, every input removed from 20 uA and from 2 uA, a step from 20 uA down to 2 uA with the winner changing and back, and a 1% lead at 10 uA), and the handover_time row holds each of them at 5 us. Three 1% cases at 2 uA follow, each held 14 to 24 us: the floor cell handing over to a 1% lead, that lead changing hands, and a 1% lead at 10 uA stepping down to a 1% lead on another cell at 2 uA. The handover_low_level row holds them at 10 us. The slowest cases are every input removed (3.49 us at ss_cold) and the step down to a 1% lead at 2 uA (8.03 us at ff_hot, the run named above). At the crossings of the ranges the step down took up to 9.03 us, at ff, 1.98 V, 85 C with resistors and capacitors high (design note on the crossing runs; runs made before the loser-take-all mode was built).
 
 | Leads and levels the application meets | t_settle | SETTLE at 50 MHz |
 |---|---|---|
 | 20% or more, 2 to 20 uA | 5 us (handover_time) | 252 cycles |
 | 1% at 2 uA, the three cases of handover_low_level | 10 us (handover_low_level) | 502 cycles |
 
-The function bench uses 252 cycles at every corner. Our own 20 input vectors (tests/cases, 2 to 20 uA, leads of 1 to 25%) run back to back on the transistors gave no wrong word at any corner with 10 us a decision, and one at each corner with 6 us, the step from 10 uA down to a 1% lead at 2 uA (development runs on the extracted core). A lead under 1%, or a level under 2 uA, is slower than either row and needs more, as the curves above show.
+The function bench uses 252 cycles at every corner. Our own 20 input vectors (tests/cases, 2 to 20 uA, leads of 1 to 25%) run back to back on the transistors gave no wrong word at any corner with 10 us a decision, and one at each corner with 6 us, the step from 10 uA down to a 1% lead at 2 uA (development runs on the extracted core before the loser-take-all mode was built; not rerun since). A lead under 1%, or a level under 2 uA, is slower than either row and needs more, as the curves above show.
 
 ## Area and layout
 
-The drawn core is 600 by 65.6 um (39,360 um2, from the layout). Eight mirror tiles sit in the top row and nine cell tiles below them, each under its mirror, with the floor cell at one end and a dummy input transistor at the other. The VSS strap is 10 um wide and fed from both ends, so that the drop between any two input transistors stays under 0.1 mV at 20 uA inputs (design note on the core layout; computed with M1 at W/L 7/7 and not recomputed after the redraw, which moved every M1 source 2.8 um along the strap). The bias tree, replica stack, y_boost, comparators and the logic are not drawn in this release. The routed logic takes 2,465 um2 of standard cells on a 6,392 um2 block (ORFS run of `make flow`, 2026-12-25).
+The drawn core is 600 by 92.2 um (55,320 um2, from the layout; the sign-off run of `signoff/wta_core.toml` named under "Characteristics" matched 184 devices and 29 ports in LVS). Eight mirror tiles sit in the top row and nine cell tiles below them, each under its mirror, with the floor cell at one end and a dummy tile at the other. Each cell tile holds M1P in its own n-well with its switches and its 1 uA sink, and each mirror tile the two switches of MN0's drain. The VSS strap runs along the bottom of the cell row and the VDD strap along its top, each met1 and met2 (10 and 13 um wide), and each is a port at both ends of the core and must be fed from both. Solved as resistive lines (design note on the core layout), they keep the drop between any two input transistors under 0.1 mV at 20 uA inputs in WTA (computed before the redraw for the loser-take-all mode and not recomputed), and between any two M1P sources at 25 uV with a 10 uA winner and 44 uV with a 20 uA winner in LTA. The bias tree, replica stack, mode buffer, y_boost, comparators and the logic are not drawn in this release. The routed logic, with its mode flop, takes 2,496 um2 of standard cells on a die of 80.2 by 80.2 um (6,426 um2), with 0 routing violations (the flow row of the sign-off run named under "Characteristics"; figures read from its ORFS logs and final DEF).
 
 ![drawn core](wta_core.png)
 
 ## Curves
 
-The offset of cell 3 against cell 4 at 10 uA, from the 40 fixed-seed mismatch samples of the offset bench (`signoff sim signoff/wta.toml offset --corner tt` in `make datasheet`, extracted core with its own mismatch). The seeds are those of the offset row, so the sigma matches the table above.
+The offset of cell 3 against cell 4 at 10 uA in both modes, from the 40 fixed-seed mismatch samples of the offset bench, each sample running both modes on one draw (`signoff sim signoff/wta.toml offset --corner tt` in `make datasheet`, run on a clone of commit 04b96d0, extracted core with its own mismatch). The seeds are those of the offset rows, so the sigmas match the tables above.
 
 ![offset histogram](offset_histogram.png)
 
-The winner's loop gain and phase at 10 uA, broken at the follower M2 of cell 0 (`signoff sim signoff/wta.toml loop` in `make datasheet`, schematic, every corner).
+The winner's loop gain and phase at 10 uA in both modes, broken at the follower M2 of cell 0 (`signoff sim signoff/wta.toml loop` in `make datasheet`, same clone, schematic, every corner).
 
 ![loop gain](loop_gain.png)
 
@@ -193,6 +218,7 @@ The winner's loop gain and phase at 10 uA, broken at the follower M2 of cell 0 (
 
 - Noise is not simulated. ngspice's devices are silent in transient, and no .noise estimate has been made.
 - The model has no loser-take-all mode yet, so the model rows and the decision-time curves cover the winner-take-all mode only.
-- The resolve rows use nominal devices. With mismatch, a lead must exceed the cell-to-cell offset (sigma 1.18% at tt) to be resolved reliably.
-- The bias tree, replica stack, y_boost and comparators are simulated from their schematics, not from a layout.
+- The resolve rows use nominal devices. With mismatch, a lead must exceed the cell-to-cell offset (sigma 1.17% in WTA and 0.76% in LTA at tt) to be resolved reliably.
+- The crossings of the supply, temperature and passive ranges have not been run in the loser-take-all mode.
+- The bias tree, replica stack, mode buffer, y_boost and comparators are simulated from their schematics, not from a layout.
 - The routed logic has had no DRC or LVS of its own beyond the router's count.

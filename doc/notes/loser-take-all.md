@@ -57,3 +57,10 @@ Where LTA runs, the benches sink each pin through an nfet_01v8 (W/L 100/5) mirro
 The offset bench runs both modes on one mismatch draw per sample. Each mode is found by bisection on operating points over -8 to 8%, and the crossing is interpolated between the two ends of the last bracket. On the extracted core a sample first took 153 s alone (ten halvings a mode, and a second reading of the netlist for the change of mode, about 30 s each time with its mismatch), and the spec check of the fresh-clone CI took 1361 s, too much of its 30 minutes. The mode is now a node rather than a parameter, so the netlist is read once, KLU solves each point, and six halvings leave a bracket of 0.25%, within which z3 - z4 is near linear: 74 s a sample, and the crossing moved by under 0.0003% in both modes on that sample (development runs of one sample's deck).
 
 Forty samples at tt on the schematic gave a sigma of 1.21% in WTA and 0.88% in LTA (`signoff sim signoff/wta.toml offset --corner tt --schematic --samples 40`), against the 1.1% aim of the LTA pair and the 1.5% of the rows. Four samples had given 1.58% in LTA, which is what four samples can scatter to.
+
+## Where the mode stands
+
+Every LTA row passed in the fresh-clone CI run of commit 04b96d0 (figures in the README's results table and the datasheet). Two figures are thin and no row judges them:
+
+- With the winner's input at zero and the others at 2 uA, the loop bench gives 33, 39 and 28 deg of phase margin at tt, ss_cold and ff_hot (schematic), against 78 deg or more with the winner at 1 uA and the others at 1.1 uA. The winner's M1P then carries only its 1 uA sink (review row V5). The function slot with input 5 at zero reads right at every corner and at 1.4 V. A larger sink might raise the margin, at the cost of supply current in LTA; it was not tried.
+- lta_handover_low_level is 9.93 us at ff_hot against its 10 us, set by a 1% lead at 2 uA changing hands. The crossings of the ranges have not been run in LTA, and in WTA they added 1.4 us to the slowest low-level case, so the datasheet advises more than 502 cycles of SETTLE for that case in LTA.

@@ -155,6 +155,35 @@ The comparisons of the same run:
 
 The curves of that run are in the datasheet ("Decision time against lead and level"), with twelve points rerun on the transistors at tt and ss_cold (development runs on the extracted core, decks made as above). The model was within -6.7 to +3.8% of them. At 0.5% and ss_cold it now reads 3.0% fast, where it read 16.5% fast before. The losers' final levels against VTH were not recorded in these runs, so the cause of the change is not shown here.
 
+## After the loser-take-all mode
+
+The loser-take-all mode added switches, M1P's parked gate line and the sinks to every cell, and split y_boost (design note on the loser-take-all mode). The model has no LTA mode yet and its equations did not change; its WTA parameters were taken again by the model bench in the fresh-clone CI run of commit 04b96d0 (`signoff run signoff/wta.toml`, extracted core), and `model/params_tt.txt` holds that run's tt set:
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| i_floor | 1.066 uA | 1.010 uA | 1.090 uA |
+| c_z, c_c, c_y | 0.60, 0.52, 3.93 pF | 0.69, 0.58, 3.93 pF | 0.55, 0.46, 3.90 pF |
+| r_c | 401 kohm | 434 kohm | 362 kohm |
+| ibcg, s_cg | 68.1 nA, 37.4 mV | 65.5 nA, 33.8 mV | 70.2 nA, 42.6 mV |
+| x_rep, i_follower, i_cg | 0.269 V, 16.99 uA, 1.77 uA | 0.272 V, 17.02 uA, 1.68 uA | 0.254 V, 16.98 uA, 1.84 uA |
+| z_win, s_follower | 1.004 V, 51.2 mV | 1.047 V, 45.0 mV | 0.942 V, 57.1 mV |
+| vt_m1, beta_m1 | 0.519 V, 439 uA/V2 | 0.571 V, 550 uA/V2 | 0.461 V, 348 uA/V2 |
+| r_z, r_z_exponent | 2.07 Mohm, 0.74 | 1.67 Mohm, 0.75 | 2.26 Mohm, 0.77 |
+| i_boost, x_boost, s_boost | 3.92 uA, 86.0 mV, 15.5 mV | 1.71 uA, 63.1 mV, 11.3 mV | 3.88 uA, 98.9 mV, 17.5 mV |
+| vth, cmp_offset | 0.938 V, +0.4 mV | 0.988 V, -2.3 mV | 0.870 V, +1.3 mV |
+| cmp_delay_rise, cmp_delay_fall | 42.6, 23.7 ns | 41.9, 20.0 ns | 42.3, 29.0 ns |
+| cmp_charge_rise, cmp_charge_fall | 0.163, 0.126 mV us | 0.163, 0.109 mV us | 0.218, 0.184 mV us |
+
+Against the run above, c_y grew by 0.86 pF and c_z by about 0.05 pF, and ibcg fell by 5 to 10%. The boost's full current rose at tt and ff_hot and fell from 2.79 to 1.71 uA at ss_cold; in WTA its output now passes through MOUTB and its n-channel drain switch MSWB besides MOUT, and the cause of the fall at ss_cold was not examined further. The comparisons of the same run:
+
+| Corner | Transistors | Model | model.decision_error_pct | model.winner_mismatches |
+|---|---|---|---|---|
+| tt | 0.772 us | 0.778 us | 0.8 % | 0 |
+| ss_cold | 0.904 us | 0.897 us | 0.8 % | 0 |
+| ff_hot | 0.652 us | 0.660 us | 1.2 % | 0 |
+
+`make datasheet` was run on a clone of the same commit, and its curves and twelve points rerun on the transistors are in the datasheet ("Decision time against lead and level"). The twelve points were run with `signoff sim` on a scratch configuration whose decks are the decision bench's with the stimulus changed; the model was within -6.2 to +5.1% of them, slow by 5.1% at 2 uA and ss_cold and fast by 6.2% at a 2% lead and ss_cold.
+
 ## Every input removed
 
 The first form of the M1 law scaled the saturated current by `1 - (1 - z / V_ov)^2` and never turned M1 round. When every input was removed (logic bench, the no-input case at tt), y fell under vt_m1 and pulled the losers' z under ground through their Cc. The factor then grew negative and large, so a negative z drew still more current out of itself, z ran away within 20 ns and the solution for x stopped converging. The forward less the reverse square law is the same in and above triode, and for a z under ground it feeds z from ground, as the turned-round device does. The model now settles on the floor cell about 4 us after the inputs go (scratch testbench at tt), and the decision time and the 20 vectors are unchanged (`signoff sim signoff/wta.toml model --corner tt`: 1.146 us against 1.111 us, 3.1%, no mismatch).
