@@ -149,18 +149,20 @@ def decision(folder):
     return {"winner": 7, "time_us": (max(t for t in lasts if t is not None) - start) * 1e6}
 
 
-# Each case with the figure that judges it and the least time it must be held for that figure
+# Each case with its mode's figure and the least time it must be held for that figure
+# (case, group, shortest hold). The rows handover_time and handover_low_level hold the worst of
+# both modes; each mode's own worst is printed beside them.
 HANDOVER_CASES = (
-    ("lead_swap", "time_us", 5e-6),
-    ("inputs_removed", "time_us", 5e-6),
-    ("floor_to_low_level", "time_us", 5e-6),
-    ("level_up", "time_us", 5e-6),
-    ("level_down", "time_us", 5e-6),
-    ("low_removed", "time_us", 5e-6),
-    ("floor_to_1pct", "low_level_us", 12e-6),
-    ("swap_1pct", "low_level_us", 12e-6),
-    ("level_1pct", "time_us", 5e-6),
-    ("down_1pct", "low_level_us", 12e-6),
+    ("lead_swap", "wta_time_us", 5e-6),
+    ("inputs_removed", "wta_time_us", 5e-6),
+    ("floor_to_low_level", "wta_time_us", 5e-6),
+    ("level_up", "wta_time_us", 5e-6),
+    ("level_down", "wta_time_us", 5e-6),
+    ("low_removed", "wta_time_us", 5e-6),
+    ("floor_to_1pct", "wta_low_level_us", 12e-6),
+    ("swap_1pct", "wta_low_level_us", 12e-6),
+    ("level_1pct", "wta_time_us", 5e-6),
+    ("down_1pct", "wta_low_level_us", 12e-6),
     ("mode_to_lta", "lta_time_us", 5e-6),
     ("lta_lead_swap", "lta_time_us", 5e-6),
     ("lta_ceiling", "lta_time_us", 5e-6),
@@ -204,7 +206,9 @@ def handover(folder):
         changed = [last for last in lasts if last is not None]
         figures[f"{name}_us"] = (max(changed) - start) * 1e6 if changed else 0.0
         worst[group] = max(worst.get(group, 0.0), figures[f"{name}_us"])
-    return {**worst, **figures}
+    rows = {"time_us": max(worst["wta_time_us"], worst["lta_time_us"]),
+            "low_level_us": max(worst["wta_low_level_us"], worst["lta_low_level_us"])}
+    return {**rows, **worst, **figures}
 
 
 def levels(table):

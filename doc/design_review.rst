@@ -239,8 +239,8 @@ only) and the other blocks from their schematics.
      - y_boost, a leaf block beside the core, drives up to about 4 uA into y while x sits 63 to 92 mV
        above its replica level, and a few pA otherwise. The cell is unchanged. Reviewed in H1 to H7.
      - handover bench and the project row handover_time (5 us) at every corner. Extracted: 2.59 us at
-       tt, 3.49 us at ss_cold and 2.39 us at ff_hot, each set by every input removed settling on the
-       floor cell. A 1% lead at 2 uA has its own row, handover_low_level (V1).
+       tt and 3.49 us at ss_cold, set by every input removed settling on the floor cell, and 3.96 us at
+       ff_hot, set by the change into the loser-take-all mode (2.39 us for every input removed). A 1% lead at 2 uA has its own row, handover_low_level (V1).
    * - L2
      - Cell 0 at the fed end of VSS leads cell 7 at the far end by 1%. About 100 uA along a 450 um,
        2 um met1 bus lifts the far sources 1.4 mV, a 1.4% offset that capacitance-only extraction
@@ -316,8 +316,9 @@ README.
        depth was swept against both cases (design note on decisions at low levels, with each attempt).
      - handover bench, cases floor_to_1pct, swap_1pct and down_1pct (a 1% lead at 10 uA stepping down
        to a 1% lead on another cell at 2 uA), held 24, 14 and 14 us in sequence, and the project row
-       handover_low_level (10 us, the worst of the three) at every corner. Extracted: 8.01, 7.51 and
-       8.03 us at tt, ss_cold and ff_hot, each set by down_1pct. floor_to_1pct takes 3.77, 2.38 and
+       handover_low_level (10 us, the worst of the three and, since the loser-take-all mode, of its two
+       LTA cases) at every corner. Extracted, WTA cases: 8.01, 7.51 and 8.03 us at tt, ss_cold and
+       ff_hot, each set by down_1pct; the row's figure is now the LTA swap, 9.77, 8.96 and 9.93 us. floor_to_1pct takes 3.77, 2.38 and
        4.31 us and swap_1pct 5.67, 5.27 and 6.06 us. Run once at the seven crossings of
        benches/crossings.toml before the loser-take-all mode, the worst was 9.03 us at ff_hot_rc_high
        (design note on the crossing runs).
@@ -407,8 +408,8 @@ other blocks from their schematics.
      - M1P parked low (M4), and in LTA a quarter of y_boost's reference (the same threshold ratio as in
        WTA) driving one of MOUT's four fingers, about 0.25 uA. Two fingers rang again (design note on
        the loser-take-all mode, with each attempt).
-     - decision_lta bench and the rows lta_decision_time and lta_handover_time at every corner: 1.08, 1.19 and 0.95 us for lta_decision_time and 1.72, 2.40 and 3.96 us for
-       lta_handover_time at tt, ss_cold and ff_hot, extracted.
+     - decision_lta bench and the rows lta_decision_time and handover_time at every corner: 1.08, 1.19 and 0.95 us for lta_decision_time and 1.72, 2.40 and 3.96 us for
+       the LTA cases of handover_time at tt, ss_cold and ff_hot, extracted.
    * - M3
      - Twelve ceiling units of 8/2 held the ceiling at 25.7 to 26.1 uA of pin current, not 24 uA, so an
        input at 25 uA could still win.
@@ -422,6 +423,6 @@ other blocks from their schematics.
      - blocks the mode change
      - VPARK set by M39 at W/L 1/20, so M1P parks near 0.6 uA, under every input. The common current
        then starts low and the loop pulls y down, its fast direction.
-     - handover bench, cases mode_to_lta and mode_to_wta, in the row lta_handover_time: mode_to_lta 1.69, 1.11 and 3.96 us and mode_to_wta 1.54,
+     - handover bench, cases mode_to_lta and mode_to_wta, in the row handover_time: mode_to_lta 1.69, 1.11 and 3.96 us and mode_to_wta 1.54,
        1.16 and 0.22 us at tt, ss_cold and ff_hot, extracted; mode_to_lta at ff_hot is the worst case of
-       lta_handover_time.
+       handover_time there.

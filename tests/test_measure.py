@@ -245,7 +245,10 @@ def test_handover_takes_the_worst_case_of_each_row(tmp_path, low):
     handover_case(tmp_path, [0.3, 2.5, 1.4, 0.5, 3.3, 1.7, low[0], low[1], 2.0, low[2]])
     figures = measure.handover(str(tmp_path))
     assert figures["time_us"] == pytest.approx(3.3, abs=0.01)
-    assert figures["low_level_us"] == pytest.approx(6.8, abs=0.01)
+    assert figures["wta_time_us"] == pytest.approx(3.3, abs=0.01)
+    assert figures["wta_low_level_us"] == pytest.approx(6.8, abs=0.01)
+    # the LTA swap at 2 uA (9.0 us) is the worst low-level case of both modes
+    assert figures["low_level_us"] == pytest.approx(9.0, abs=0.01)
     assert figures["inputs_removed_us"] == pytest.approx(2.5, abs=0.01)
     assert figures["lead_swap_us"] == pytest.approx(0.3, abs=0.01)
     assert figures["floor_to_1pct_us"] == pytest.approx(low[0], abs=0.01)
@@ -257,13 +260,23 @@ def test_handover_takes_the_worst_case_of_each_row(tmp_path, low):
     assert figures["mode_to_wta_us"] == pytest.approx(1.3, abs=0.01)
 
 
-def test_handover_keeps_the_modes_apart(tmp_path):
-    # a slow mode change counts in the LTA figure, not in the WTA one
-    handover_case(tmp_path, [0.3, 2.5, 1.4, 0.5, 1.2, 1.7, 2.0, 6.0, 1.9, 3.0, 4.6, 1.2, 2.4, 6.4, 9.0, 1.3])
+def test_handover_rows_hold_both_modes(tmp_path):
+    # a slow mode change sets the row's figure and the LTA figure, not the WTA one
+    handover_case(tmp_path, [0.3, 2.5, 1.4, 0.5, 1.2, 1.7, 2.0, 6.0, 1.9, 3.0, 4.6, 1.2, 2.4, 6.4, 5.0, 1.3])
     figures = measure.handover(str(tmp_path))
-    assert figures["time_us"] == pytest.approx(2.5, abs=0.01)
+    assert figures["time_us"] == pytest.approx(4.6, abs=0.01)
+    assert figures["wta_time_us"] == pytest.approx(2.5, abs=0.01)
     assert figures["lta_time_us"] == pytest.approx(4.6, abs=0.01)
-    assert figures["low_level_us"] == pytest.approx(6.0, abs=0.01)
+    assert figures["low_level_us"] == pytest.approx(6.4, abs=0.01)
+    assert figures["wta_low_level_us"] == pytest.approx(6.0, abs=0.01)
+    assert figures["lta_low_level_us"] == pytest.approx(6.4, abs=0.01)
+
+
+def test_handover_rows_take_a_slow_wta_case_over_the_lta_ones(tmp_path):
+    handover_case(tmp_path, [0.3, 4.2, 1.4, 0.5, 1.2, 1.7, 2.0, 9.6, 1.9, 3.0, 1.7, 1.2, 2.4, 6.4, 5.0, 1.3])
+    figures = measure.handover(str(tmp_path))
+    assert figures["time_us"] == pytest.approx(4.2, abs=0.01)
+    assert figures["low_level_us"] == pytest.approx(9.6, abs=0.01)
 
 
 def test_handover_keeps_a_slow_low_level_case_out_of_the_time_figure(tmp_path):

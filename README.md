@@ -27,16 +27,14 @@ Every locked row of the specification and every project row, as printed by `sign
 | loop_phase_margin: winner loop at 10 uA | 50 deg min | 79.7 deg | 84.6 deg | 77.7 deg | schematic | met |
 | supply_square: false transitions, 100 mV 20 MHz square, 2% lead | 0 | 0 | 0 | 0 | extracted core | met |
 | bias_current: supply less twice the inputs, 1.8 V | 120 uA | 51.7 uA | | | extracted core | met |
-| handover_time (project row): input change to a settled, correct word, seven hand-overs in sequence | 5 us | 2.59 us | 3.49 us | 2.39 us | extracted core | met |
-| handover_low_level (project row): the same for three 1% cases at 2 uA in sequence | 10 us | 8.01 us | 7.51 us | 8.03 us | extracted core | met |
+| handover_time (project row): input or mode change to a settled, correct word, seven WTA hand-overs, then a change into LTA, a 25% smallest input changing hands, every input over the ceiling and the change back, in sequence | 5 us | 2.59 us | 3.49 us | 3.96 us | extracted core | met |
+| handover_low_level (project row): the same for three WTA 1% cases at 2 uA and two LTA 1% cases at 2 uA in the same sequence | 10 us | 9.77 us | 8.96 us | 9.93 us | extracted core | met |
 | lta_winner_1pct: wrong words of 8 cases, each cell 1% under the others at 10 uA | 0 | 0 | 0 | 0 | extracted core | met |
 | lta_offset_sigma: the same pair's offset in LTA, on the same 40 draws | 1.5 % | 0.76 % | | | extracted core, its own mismatch | met |
 | lta_decision_time: 11 to 9 uA step to settled comparator outputs | 5 us | 1.08 us | 1.19 us | 0.95 us | extracted core | met |
 | lta_loop_phase_margin: loop at 10 uA in LTA | 50 deg min | 75.7 deg | 84.2 deg | 67.2 deg | schematic | met |
 | lta_supply_square: false transitions, the smallest input 2% under the others | 0 | 0 | 0 | 0 | extracted core | met |
 | lta_bias_current: supply less the summed pin current in LTA, 1.8 V | 120 uA | 65.8 uA | | | extracted core | met |
-| lta_handover_time: mode change each way, a 25% lead changing hands, the ceiling | 5 us | 1.72 us | 2.40 us | 3.96 us | extracted core | met |
-| lta_handover_low_level: a 1% lead at 2 uA from the ceiling cell, then changing hands | 10 us | 9.77 us | 8.96 us | 9.93 us | extracted core | met |
 | core_separation (project row, core alone): leader's z over every other z at a 1% lead | 150 mV min | 209 mV | 169 mV | 235 mV | extracted core | met |
 | model_decision_time: model's decision time against the transistors' | 20 % | 0.8 % | 0.8 % | 1.2 % | model against extracted core | met |
 | model_winner: model winner mismatches over 20 vectors | 0 | 0 | 0 | 0 | model against extracted core | met |
@@ -60,13 +58,13 @@ The core passes Magic's full DRC and the kit's KLayout deck with no error and ma
 | settled lone winner (cell 7 by 1%): x, winner's z, VSD of MP2 | 0.27, 1.00, 0.80 V | 0.27, 1.05, 0.45 V | 0.25, 0.94, 1.04 V |
 | input pin at 10 uA | 0.25 V | 0.25 V | 0.24 V |
 | input pin, and VDS of MN0, at 20 uA | 0.22, 0.51 V | 0.22, 0.12 V | 0.20, 0.82 V |
-| hand-over with every input removed, to the floor cell | 2.59 us | 3.49 us | 2.39 us |
-| 1% lead at 2 uA: floor cell handing over, lead changing hands, step down from a 1% lead at 10 uA | 3.77, 5.67, 8.01 us | 2.38, 5.27, 7.51 us | 4.31, 6.06, 8.03 us |
+| WTA hand-over with every input removed, to the floor cell (worst WTA case of handover_time) | 2.59 us | 3.49 us | 2.39 us |
+| WTA, 1% lead at 2 uA: floor cell handing over, lead changing hands, step down from a 1% lead at 10 uA | 3.77, 5.67, 8.01 us | 2.38, 5.27, 7.51 us | 4.31, 6.06, 8.03 us |
 | LTA: change into LTA, 25% lead changing hands, ceiling, change back to WTA | 1.69, 1.16, 1.72, 1.54 us | 1.11, 0.70, 2.40, 1.16 us | 3.96, 2.23, 1.59, 0.22 us |
 | LTA, 1% lead at 2 uA: from the ceiling cell, changing hands | 6.40, 9.77 us | 6.86, 8.96 us | 3.18, 9.93 us |
 | supply current, 1.8 V: WTA with cell 0 at 11 uA, LTA with cell 0 at 9 uA, the others at 10 uA | 213.7, 137.6 uA | | |
 
-The LTA loop with the winner's input at zero has 28 to 39 deg of phase margin: its M1P then carries the 1 uA sink alone. No row judges it; the function bench's slot with input 5 at zero reads right at every corner and at 1.4 V. The LTA hand-over of a 1% lead at 2 uA took 9.93 us at ff_hot, under its 10 us row by 0.07 us, and the crossings of the ranges have not been run in LTA.
+The LTA loop with the winner's input at zero has 28 to 39 deg of phase margin: its M1P then carries the 1 uA sink alone. No row judges it; the function bench's slot with input 5 at zero reads right at every corner and at 1.4 V. handover_low_level is now set by the LTA swap of a 1% smallest input at 2 uA, 9.93 us at ff_hot against the row's 10 us, and the crossings of the ranges have not been run in LTA.
 
 The short benches were also run once at seven crossings of the supply, temperature and passive ranges in the winner-take-all mode, before the loser-take-all mode was built, and every row held there (design note on the crossing runs). The slowest 1% case at 2 uA took 9.03 us there, at ff, 1.98 V, 85 C with high resistors and capacitors. How the 1% cases at 2 uA were brought from 28 to 32 us down to under 8 us is in the design note on decisions at low levels.
 
@@ -82,7 +80,7 @@ The short benches were also run once at seven crossings of the supply, temperatu
 | ONE_HOT[7:0], INDEX[2:0], VALID, NONE, MULTI | out | VCCD | latched result and flags |
 | MODE | out of the logic, in to the analog macro | VCCD | the mode flop, 0 under reset; the macro's mode buffer on VDD drives every mode switch from it |
 
-START clears VALID and loads SETTLE. When the count runs out the synchronised comparator word is latched into ONE_HOT, and VALID rises. NONE means that only the floor cell won (in LTA, the ceiling cell: no input under the ceiling). A START whose LTA differs from MODE changes the mode and restarts the count, so SETTLE must also cover a mode change. MULTI means that two or more cells read high, that a cell read high together with the floor cell (too close to the floor to count as a winner), or that nothing did. INDEX is the winning cell, and 0 with either flag. SETTLE must cover the slowest hand-over the application meets, plus two clock periods. For leads of 20% or more the handover_time row holds it at 5 us, which is 252 cycles at 50 MHz, and the function bench uses that value. For a 1% lead at 2 uA the handover_low_level row holds it at 10 us, which is 502 cycles. In LTA the rows lta_handover_time and lta_handover_low_level hold the same 5 and 10 us, which also cover a change of mode; the second has 0.07 us to spare at ff_hot, and the crossings of the ranges have not been run in LTA. Smaller leads and lower levels need more (datasheet, "Decision time against lead and level"). The datasheet is `doc/datasheet.md`.
+START clears VALID and loads SETTLE. When the count runs out the synchronised comparator word is latched into ONE_HOT, and VALID rises. NONE means that only the floor cell won (in LTA, the ceiling cell: no input under the ceiling). A START whose LTA differs from MODE changes the mode and restarts the count, so SETTLE must also cover a mode change. MULTI means that two or more cells read high, that a cell read high together with the floor cell (too close to the floor to count as a winner), or that nothing did. INDEX is the winning cell, and 0 with either flag. SETTLE must cover the slowest hand-over the application meets, plus two clock periods. For leads of 20% or more the handover_time row holds it at 5 us, which is 252 cycles at 50 MHz, and the function bench uses that value. For a 1% lead at 2 uA the handover_low_level row holds it at 10 us, which is 502 cycles. Both rows also hold the LTA cases, and handover_time the change of mode each way; handover_low_level has 0.07 us to spare at ff_hot, set by an LTA case, and the crossings of the ranges have not been run in LTA. Smaller leads and lower levels need more (datasheet, "Decision time against lead and level"). The datasheet is `doc/datasheet.md`.
 
 ## Use
 

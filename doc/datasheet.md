@@ -72,8 +72,8 @@ The drawn core (eight input mirrors and nine cells) is extracted from its layout
 | logic_setup_slack | worst setup slack at the slow library corner (ss, 1.60 V, -40 C), 5% derate | 0 ns min | 9.24 ns | | | routed logic |
 | logic_hold_slack | worst hold slack at the fast library corner (ff, 1.95 V, -40 C), 5% derate | 0 ns min | 0.086 ns | | | routed logic |
 | logic_routed | violations after detailed routing | 0 | 0 | | | routed logic |
-| handover_time (project) | input change to a settled, correct word, worst of seven hand-overs in sequence | 5 us max | 2.59 us | 3.49 us | 2.39 us | extracted |
-| handover_low_level (project) | the same, worst of three 1% cases at 2 uA in sequence | 10 us max | 8.01 us | 7.51 us | 8.03 us | extracted |
+| handover_time (project) | input or mode change to a settled, correct word, worst of seven WTA hand-overs and four LTA cases with the mode changes, in sequence | 5 us max | 2.59 us | 3.49 us | 3.96 us | extracted |
+| handover_low_level (project) | the same, worst of three WTA and two LTA 1% cases at 2 uA in the same sequence | 10 us max | 9.77 us | 8.96 us | 9.93 us | extracted |
 | core_separation (project) | core alone, leader's z over every other z at a 1% lead | 150 mV min | 209 mV | 169 mV | 235 mV | extracted |
 | low_supply_1v4 (stretch) | function at 1.4 V, 0 C, ss devices, both modes | 0 | | 0 | | extracted |
 | winner_0p5pct (stretch) | each cell leading by 0.5% at 10 uA; wrong comparator words of 8 | 0 | 0 | | | extracted |
@@ -87,7 +87,7 @@ The logic rows sit at tt in the sign-off table, because the flow times the libra
 | phase margin at 2 uA, and at 10 uA with the losers 1% below | 89, 120 deg | 103, 127 deg | 75, 114 deg | schematic |
 | loop unity-gain frequency at 10 uA | 1.96 MHz | 2.21 MHz | 1.62 MHz | schematic |
 | decision time of the model on the decision stimulus | 0.78 us | 0.90 us | 0.66 us | model |
-| hand-over with every input removed, to the floor cell | 2.59 us | 3.49 us | 2.39 us | extracted |
+| WTA hand-over with every input removed, to the floor cell (worst WTA case of handover_time) | 2.59 us | 3.49 us | 2.39 us | extracted |
 | 1% lead at 2 uA: floor cell handing over, lead changing hands, step down from a 1% lead at 10 uA | 3.77, 5.67, 8.01 us | 2.38, 5.27, 7.51 us | 4.31, 6.06, 8.03 us | extracted |
 
 Project rows are the project's own additions to the specification and gate CI like the others.
@@ -152,8 +152,8 @@ The loser-take-all rows are project rows, judged in the same sign-off run as tho
 | lta_loop_phase_margin | loop at 10 uA, the others 10% above | 50 deg min | 75.7 deg | 84.2 deg | 67.2 deg | schematic |
 | lta_supply_square | 100 mV, 20 MHz square on VDD, the smallest input 2% under the others; false comparator transitions | 0 | 0 | 0 | 0 | extracted |
 | lta_bias_current | supply current less the summed pin current, 1.8 V | 120 uA max | 65.8 uA | | | extracted |
-| lta_handover_time | worst of the change into LTA, a 25% smallest input changing hands, every input at 26 uA, and the change back to WTA | 5 us max | 1.72 us | 2.40 us | 3.96 us | extracted |
-| lta_handover_low_level | worst of a 1% smallest input at 2 uA taking over from the ceiling cell, and changing hands | 10 us max | 9.77 us | 8.96 us | 9.93 us | extracted |
+| handover_time, LTA cases | worst of the change into LTA, a 25% smallest input changing hands, every input at 26 uA, and the change back to WTA | 5 us max | 1.72 us | 2.40 us | 3.96 us | extracted |
+| handover_low_level, LTA cases | worst of a 1% smallest input at 2 uA taking over from the ceiling cell, and changing hands | 10 us max | 9.77 us | 8.96 us | 9.93 us | extracted |
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
@@ -167,7 +167,7 @@ The loser-take-all rows are project rows, judged in the same sign-off run as tho
 
 With the winner's input at zero, its M1P carries only the 1 uA sink, and the loop's phase margin falls to 28 to 39 deg. No row judges it; the function bench's slot with input 5 at zero reads the right word at every corner and at 1.4 V.
 
-The LTA hand-over rows hold the worst of their cases: lta_handover_time the change into LTA, a 25% lead changing hands at 10 uA, every input at 26 uA (the ceiling cell must win) and the change back to WTA, each held 6 us; lta_handover_low_level a 1% lead at 2 uA taking over from the ceiling cell (held 24 us) and then changing hands (held 14 us). A SETTLE of 252 cycles covers the first group and 502 cycles the second. The second has little to spare: 9.93 us at ff_hot against the 10 us of the row. The crossings of the ranges have not been run in LTA, and in WTA they added 1.4 us to the slowest case at 2 uA over its ff_hot figure of the same revision (design note on the crossing runs), so at a 1% lead at 2 uA in LTA allow more than 502 cycles.
+The hand-over rows hold the LTA cases in the same sequence as the WTA ones (the bench prints each mode's worst as well): handover_time the change into LTA, a 25% lead changing hands at 10 uA, every input at 26 uA (the ceiling cell must win) and the change back to WTA, each held 6 us; handover_low_level a 1% lead at 2 uA taking over from the ceiling cell (held 24 us) and then changing hands (held 14 us). A SETTLE of 252 cycles covers the first group and 502 cycles the second, in LTA as in WTA. The second has little to spare: 9.93 us at ff_hot against the 10 us of the row. The crossings of the ranges have not been run in LTA, and in WTA they added 1.4 us to the slowest case at 2 uA over its ff_hot figure of the same revision (design note on the crossing runs), so at a 1% lead at 2 uA in LTA allow more than 502 cycles.
 
 The 1% cases at 2 uA are slower in LTA than in WTA, because z carries M1P's drain through its switch in that mode. The model and its SETTLE rule cover the winner-take-all mode only in this release.
 
@@ -189,12 +189,12 @@ SETTLE must cover the slowest hand-over that the application meets, plus the two
 
 SETTLE = ceil(t_settle / T_CLK) + 2
 
-The handover bench changes the inputs in sequence with no operating point between them. Seven cases hold 6 to 8 us each (a 25% lead at 20 uA changing hands, every input removed from 20 uA and from 2 uA, a step from 20 uA down to 2 uA with the winner changing and back, and a 1% lead at 10 uA), and the handover_time row holds each of them at 5 us. Three 1% cases at 2 uA follow, each held 14 to 24 us: the floor cell handing over to a 1% lead, that lead changing hands, and a 1% lead at 10 uA stepping down to a 1% lead on another cell at 2 uA. The handover_low_level row holds them at 10 us. The slowest cases are every input removed (3.49 us at ss_cold) and the step down to a 1% lead at 2 uA (8.03 us at ff_hot, the run named above). At the crossings of the ranges the step down took up to 9.03 us, at ff, 1.98 V, 85 C with resistors and capacitors high (design note on the crossing runs; runs made before the loser-take-all mode was built).
+The handover bench changes the inputs in sequence with no operating point between them. Seven cases hold 6 to 8 us each (a 25% lead at 20 uA changing hands, every input removed from 20 uA and from 2 uA, a step from 20 uA down to 2 uA with the winner changing and back, and a 1% lead at 10 uA), and the handover_time row holds each of them at 5 us, with the LTA cases that follow them ("Loser-take-all mode"). Three 1% cases at 2 uA follow, each held 14 to 24 us: the floor cell handing over to a 1% lead, that lead changing hands, and a 1% lead at 10 uA stepping down to a 1% lead on another cell at 2 uA. The handover_low_level row holds them at 10 us, with the two LTA cases at 2 uA. In WTA the slowest cases are every input removed (3.49 us at ss_cold) and the step down to a 1% lead at 2 uA (8.03 us at ff_hot, the run named above). At the crossings of the ranges the step down took up to 9.03 us, at ff, 1.98 V, 85 C with resistors and capacitors high (design note on the crossing runs; runs made before the loser-take-all mode was built).
 
 | Leads and levels the application meets | t_settle | SETTLE at 50 MHz |
 |---|---|---|
 | 20% or more, 2 to 20 uA | 5 us (handover_time) | 252 cycles |
-| 1% at 2 uA, the three cases of handover_low_level | 10 us (handover_low_level) | 502 cycles |
+| 1% at 2 uA, the cases of handover_low_level | 10 us (handover_low_level) | 502 cycles |
 
 The function bench uses 252 cycles at every corner. Our own 20 input vectors (tests/cases, 2 to 20 uA, leads of 1 to 25%) run back to back on the transistors gave no wrong word at any corner with 10 us a decision, and one at each corner with 6 us, the step from 10 uA down to a 1% lead at 2 uA (development runs on the extracted core before the loser-take-all mode was built; not rerun since). A lead under 1%, or a level under 2 uA, is slower than either row and needs more, as the curves above show.
 

@@ -42,7 +42,7 @@ We keep attempt 3:
 - M1P is parked near 0.6 uA, under every input: replica_stack's M39 at W/L 1/20 puts VPARK at 1.017 V at tt, 9 mV under the 1.026 V of the ideal 25 nA of the attempts (development operating point on the extracted core). After the change the common current starts below the inputs, so the z fall and x falls, and MCG pulls y down to the right level, which is the fast direction of the loop.
 - In LTA the boost keeps its threshold, because MREF is split and only its quarter runs in LTA, and it drives one MOUT finger, about 0.25 uA into y. That is enough to lift y in a step down in level, and too little to ring. MREFB and MOUTB, the other three quarters, have their switches in series with their drains. MOUTB is one 6/1 device: drawn as three fingers of W = 6 in all, it fell in a pfet model bin whose parameters ngspice refuses (a fatal parameter check that the bench logs did not show), found by an operating point of the bench's own netlist.
 
-The handover bench now holds the mode change each way and three LTA hand-overs, and the project rows lta_handover_time and lta_handover_low_level judge them.
+The handover bench now holds the mode change each way and three LTA hand-overs, and the project rows handover_time and handover_low_level judge them with the WTA cases.
 
 ### The ceiling sat 7% high
 
@@ -63,4 +63,4 @@ Forty samples at tt on the schematic gave a sigma of 1.21% in WTA and 0.88% in L
 Every LTA row passed in the fresh-clone CI run of commit 04b96d0 (figures in the README's results table and the datasheet). Two figures are thin and no row judges them:
 
 - With the winner's input at zero and the others at 2 uA, the loop bench gives 33, 39 and 28 deg of phase margin at tt, ss_cold and ff_hot (schematic), against 78 deg or more with the winner at 1 uA and the others at 1.1 uA. The winner's M1P then carries only its 1 uA sink (review row V5). The function slot with input 5 at zero reads right at every corner and at 1.4 V. A larger sink might raise the margin, at the cost of supply current in LTA; it was not tried.
-- lta_handover_low_level is 9.93 us at ff_hot against its 10 us, set by a 1% lead at 2 uA changing hands. The crossings of the ranges have not been run in LTA, and in WTA they added 1.4 us to the slowest low-level case, so the datasheet advises more than 502 cycles of SETTLE for that case in LTA.
+- handover_low_level is 9.93 us at ff_hot against its 10 us, set by the LTA case of a 1% smallest input at 2 uA changing hands (lta_low_level_us in the bench's figures). The crossings of the ranges have not been run in LTA, and in WTA they added 1.4 us to the slowest low-level case, so the datasheet advises more than 502 cycles of SETTLE for that case in LTA.
