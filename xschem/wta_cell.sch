@@ -245,7 +245,7 @@ C {devices/lab_pin.sym} 1100 570 0 1 {name=l_MPK_t lab=G1P}
 C {devices/lab_pin.sym} 1060 600 0 0 {name=l_MPK_g lab=WTAH}
 C {devices/lab_pin.sym} 1100 630 0 1 {name=l_MPK_b lab=VPARK}
 C {devices/lab_pin.sym} 1100 600 0 1 {name=l_MPK_k lab=VSS}
-T {WTA: parks the M1P gate at its LTA level, so a mode change moves little charge on Y} 1140 520 0 0 0.2 0.2 {}
+T {WTA: parks the M1P gate at VPARK, near 0.6 uA of M1P current and under every input, so a change into LTA starts with the common current low} 1140 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 600 0 0 {name=MSNK
 L=4
 W=8

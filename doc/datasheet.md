@@ -137,7 +137,7 @@ ff_hot and the other points were not compared with the transistors, so a margin 
 
 With MODE high the macro reports the smallest input. Each pin's current is sunk from its own z (the cascode MN0's drain is switched from the diode MP1 to z), every z is sourced one common current through a PMOS M1P per cell (360/1 um, gate on y), and every z has a 1 uA sink, so only the smallest input holds its z up. The follower, the common-gate stage, VTH and the comparators are those of the winner-take-all mode, so the output logic and its flags read the same. The floor cell becomes a ceiling cell that sinks about 24 uA from its z: NONE then means that no input is under the ceiling. With every input at zero the eight cells tie on their 1 uA sinks, and the word reads MULTI with no bit set (function bench).
 
-A losing pin follows its z towards VSS, so the array's output device leaves saturation while its class loses, and its current drops to what M1P gives. The benches model the array's output as an nfet_01v8 (W/L 100/5) mirrored from a reference current, with 0.5 pF and 5 Mohm on the pin. That mirror gives about 3% less than its reference at the winner's pin voltage (24.3 uA for 25 uA at tt), which the figures below include.
+A losing pin follows its z towards VSS, so the array's output device leaves saturation while its class loses, and its current drops to what M1P gives. The benches model the array's output as an nfet_01v8 (W/L 100/5) mirrored from a reference current, with 0.5 pF and 5 Mohm on the pin. That mirror gives 2.5 to 3% less than its reference at a pin voltage of 0.20 to 0.25 V (24.2 to 24.4 uA for 25 uA, and 9.75 uA for 10 uA at 0.25 V; development operating points of the sink alone at tt), which the figures below include.
 
 A START whose LTA differs from MODE changes the mode and restarts the count. In WTA the M1P gates are parked near their level at 0.6 uA, so a change into LTA starts with every z falling and settles in the fast direction of the loop. The handover bench holds both changes.
 

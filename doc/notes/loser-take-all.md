@@ -50,7 +50,7 @@ Twelve ceiling units of 8/2 on VSNK were meant to sink 24 uA from the ceiling ce
 
 ## The array's output in the benches
 
-Where LTA runs, the benches sink each pin through an nfet_01v8 (W/L 100/5) mirrored from a reference current, with 0.5 pF and 5 Mohm on the pin, so that a losing pin falls towards VSS and never under it. The mirror's output runs at the pin's 0.2 V against its diode's 0.6 V, so it gives about 3% less than its reference: 24.3 uA for 25 uA at tt. The function and handover benches use these sinks only in their LTA cases, because a change from ideal sources to the sinks would start each sink from an uncharged gate. The mode-change attempts above used the sinks in both modes.
+Where LTA runs, the benches sink each pin through an nfet_01v8 (W/L 100/5) mirrored from a reference current, with 0.5 pF and 5 Mohm on the pin, so that a losing pin falls towards VSS and never under it. The mirror's output runs at the pin's 0.2 to 0.25 V against its diode's 0.57 to 0.62 V, so it gives 2.5 to 3% less than its reference: 24.2 uA for 25 uA with the pin at 0.20 V, 24.4 uA at 0.25 V, and 9.75 uA for 10 uA at 0.25 V (development operating points of the sink alone at tt). The function and handover benches use these sinks only in their LTA cases, because a change from ideal sources to the sinks would start each sink from an uncharged gate. The mode-change attempts above used the sinks in both modes.
 
 ## Offset
 
