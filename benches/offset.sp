@@ -51,53 +51,37 @@ set wr_singlescale
 set wr_vecnames
 save v(lead) v(xfix.xdut.z3) v(xfix.xdut.z4)
 
-* SEARCH BY OPERATING POINTS
+* SEARCH BY OPERATING POINTS, EACH MODE ON THE SAME MISMATCH DRAW
 * z3 - z4 rises with the lead in both modes and is near linear within a few tenths of a percent of
 * its crossing. Six halvings of -8 to 8 percent leave a bracket of 0.25 percent, whose two ends are
 * written, and the crossing is interpolated between them; a crossing outside -8 to 8 leaves none.
 * Ten halvings moved the crossing by under 0.0003 percent in both modes (one sample, extracted core).
-set lo = -8
-set hi = 8
-repeat 6
-  let mid = ($lo + $hi) / 2
-  set mid = "$&mid"
-  alter vlead dc = $mid
-  op
-  let difference = v(xfix.xdut.z3) - v(xfix.xdut.z4)
-  if difference > 0
-    set hi = "$mid"
+foreach ltamode 0 1
+  alter vctl dc = $ltamode
+  set lo = -8
+  set hi = 8
+  repeat 6
+    let mid = ($lo + $hi) / 2
+    set mid = "$&mid"
+    alter vlead dc = $mid
+    op
+    let difference = v(xfix.xdut.z3) - v(xfix.xdut.z4)
+    if difference > 0
+      set hi = "$mid"
+    else
+      set lo = "$mid"
+    end
+  end
+  let step = $hi - $lo
+  dc vlead $lo $hi $&step
+  let lead_pct = v(lead)
+  let z3 = v(xfix.xdut.z3)
+  let z4 = v(xfix.xdut.z4)
+  if $ltamode = 0
+    wrdata offset.txt lead_pct z3 z4
   else
-    set lo = "$mid"
+    wrdata offset_lta.txt lead_pct z3 z4
   end
 end
-let step = $hi - $lo
-dc vlead $lo $hi $&step
-let lead_pct = v(lead)
-let z3 = v(xfix.xdut.z3)
-let z4 = v(xfix.xdut.z4)
-wrdata offset.txt lead_pct z3 z4
-
-* LOSER-TAKE-ALL, SAME MISMATCH DRAW
-alter vctl dc = 1
-set lo = -8
-set hi = 8
-repeat 6
-  let mid = ($lo + $hi) / 2
-  set mid = "$&mid"
-  alter vlead dc = $mid
-  op
-  let difference = v(xfix.xdut.z3) - v(xfix.xdut.z4)
-  if difference > 0
-    set hi = "$mid"
-  else
-    set lo = "$mid"
-  end
-end
-let step = $hi - $lo
-dc vlead $lo $hi $&step
-let lead_pct = v(lead)
-let z3 = v(xfix.xdut.z3)
-let z4 = v(xfix.xdut.z4)
-wrdata offset_lta.txt lead_pct z3 z4
 .endc
 .end

@@ -260,23 +260,20 @@ def test_handover_takes_the_worst_case_of_each_row(tmp_path, low):
     assert figures["mode_to_wta_us"] == pytest.approx(1.3, abs=0.01)
 
 
-def test_handover_rows_hold_both_modes(tmp_path):
+# Each row takes the worse of the two modes, and each mode keeps its own worst: settling times of the
+# ten WTA and six LTA cases, then the expected (WTA, LTA, row) figures of the 5 us and low-level groups.
+@pytest.mark.parametrize("wta, lta, time, low_level", [
     # a slow mode change sets the row's figure and the LTA figure, not the WTA one
-    handover_case(tmp_path, [0.3, 2.5, 1.4, 0.5, 1.2, 1.7, 2.0, 6.0, 1.9, 3.0, 4.6, 1.2, 2.4, 6.4, 5.0, 1.3])
+    ([0.3, 2.5, 1.4, 0.5, 1.2, 1.7, 2.0, 6.0, 1.9, 3.0], [4.6, 1.2, 2.4, 6.4, 5.0, 1.3], (2.5, 4.6, 4.6), (6.0, 6.4, 6.4)),
+    # slow WTA cases set the rows over quicker LTA ones
+    ([0.3, 4.2, 1.4, 0.5, 1.2, 1.7, 2.0, 9.6, 1.9, 3.0], [1.7, 1.2, 2.4, 6.4, 5.0, 1.3], (4.2, 2.4, 4.2), (9.6, 6.4, 9.6)),
+])
+def test_handover_rows_hold_both_modes(tmp_path, wta, lta, time, low_level):
+    handover_case(tmp_path, wta + lta)
     figures = measure.handover(str(tmp_path))
-    assert figures["time_us"] == pytest.approx(4.6, abs=0.01)
-    assert figures["wta_time_us"] == pytest.approx(2.5, abs=0.01)
-    assert figures["lta_time_us"] == pytest.approx(4.6, abs=0.01)
-    assert figures["low_level_us"] == pytest.approx(6.4, abs=0.01)
-    assert figures["wta_low_level_us"] == pytest.approx(6.0, abs=0.01)
-    assert figures["lta_low_level_us"] == pytest.approx(6.4, abs=0.01)
-
-
-def test_handover_rows_take_a_slow_wta_case_over_the_lta_ones(tmp_path):
-    handover_case(tmp_path, [0.3, 4.2, 1.4, 0.5, 1.2, 1.7, 2.0, 9.6, 1.9, 3.0, 1.7, 1.2, 2.4, 6.4, 5.0, 1.3])
-    figures = measure.handover(str(tmp_path))
-    assert figures["time_us"] == pytest.approx(4.2, abs=0.01)
-    assert figures["low_level_us"] == pytest.approx(9.6, abs=0.01)
+    for group, expected in (("time_us", time), ("low_level_us", low_level)):
+        found = (figures[f"wta_{group}"], figures[f"lta_{group}"], figures[group])
+        assert found == pytest.approx(expected, abs=0.01)
 
 
 def test_handover_keeps_a_slow_low_level_case_out_of_the_time_figure(tmp_path):
