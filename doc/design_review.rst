@@ -91,8 +91,8 @@ bench keeps the schematic cells).
      - The CI estimate left out resolve, the model's vectors, the fault reruns and the flow.
      - degrades CI time
      - psr kept near a minute a corner, offset by DC sweeps, wall time recorded at each landing.
-     - .ci/run prints its wall time: 1322 s on 8 cores in the clean-clone run of 2026-12-25 (commit
-       5b3e594, empty HOME), with the extracted core, DRC, LVS, every bench at three corners in both
+     - .ci/run prints its wall time: 1286 s on 8 cores in the clean-clone run of 2026-12-25 (commit
+       3188f81, empty HOME), with the extracted core, DRC, LVS, every bench at three corners in both
        modes, the model bench, the logic bench, the flow and the five planted faults (four of the macro
        and the layout fault of the core).
    * - S1

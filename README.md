@@ -15,7 +15,7 @@ In the loser-take-all mode (LTA) each cell's input is sunk from its z (the casco
 
 ## Results
 
-Every locked row of the specification and every project row, as printed by `signoff run signoff/wta.toml` and `signoff run signoff/wta_core.toml` (both SIGNOFF PASS) in the `.ci/run` of 2026-12-25 on a fresh clone of commit 5b3e594 (sign-off spec check 776 s, planted faults 417 s, CI 1322 s on 8 cores, empty HOME). The drawn core (eight input mirrors and nine cells) is extracted from its layout with capacitance only, and every bench simulates that netlist except loop, which the specification keeps on the schematic. The bias tree, replica stack, mode buffer, y_boost and comparators are not drawn yet and are simulated from their schematics with junction areas. Rows named lta_ are the loser-take-all mode's, and are project rows. The datasheet (`doc/datasheet.md`) gives the same figures with the operating conditions and the model's curves.
+Every locked row of the specification and every project row, as printed by `signoff run signoff/wta.toml` and `signoff run signoff/wta_core.toml` (both SIGNOFF PASS) in the `.ci/run` of 2026-12-25 on a fresh clone of commit 3188f81 (sign-off spec check 711 s, planted faults 408 s, CI 1286 s on 8 cores, empty HOME). The drawn core (eight input mirrors and nine cells) is extracted from its layout with capacitance only, and every bench simulates that netlist except loop, which the specification keeps on the schematic. The bias tree, replica stack, mode buffer, y_boost and comparators are not drawn yet and are simulated from their schematics with junction areas. Rows named lta_ are the loser-take-all mode's, and are project rows. The datasheet (`doc/datasheet.md`) gives the same figures with the operating conditions and the model's curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|

@@ -55,7 +55,7 @@ The corners of every figure below are tt (1.8 V, 27 C, VCCD 1.8 V), ss_cold (ss 
 
 ## Characteristics
 
-The drawn core (eight input mirrors and nine cells) is extracted from its layout with capacitance only. The bias tree, replica stack, mode buffer, y_boost and comparators are simulated from their schematics with junction areas. "Extracted" below means the whole macro with the extracted core. Unless noted, every figure in this section and under "Loser-take-all mode" comes from the sign-off runs of `make check` in `.ci/run` on a fresh clone of commit 5b3e594, 2026-12-25 (`signoff run signoff/wta.toml` and `signoff run signoff/wta_core.toml`, both SIGNOFF PASS). The curves, the plots and the twelve transistor points further down were made on commit 04b96d0, whose circuits, decks and model are those of 5b3e594; the commits between changed the documents and how the handover measurement groups its cases into rows.
+The drawn core (eight input mirrors and nine cells) is extracted from its layout with capacitance only. The bias tree, replica stack, mode buffer, y_boost and comparators are simulated from their schematics with junction areas. "Extracted" below means the whole macro with the extracted core. Unless noted, every figure in this section and under "Loser-take-all mode" comes from the sign-off runs of `make check` in `.ci/run` on a fresh clone of commit 3188f81, 2026-12-25 (`signoff run signoff/wta.toml` and `signoff run signoff/wta_core.toml`, both SIGNOFF PASS). The curves, the plots and the twelve transistor points further down were made on commit 04b96d0, whose circuits and model are those of 3188f81; the commits between changed the documents, how the handover measurement groups its cases into rows, and the offset deck's form (one search loop over both modes, which gave the same figures).
 
 | Row | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
@@ -141,7 +141,7 @@ A losing pin follows its z towards VSS, so the array's output device leaves satu
 
 A START whose LTA differs from MODE changes the mode and restarts the count. In WTA the M1P gates are parked near their level at 0.6 uA, so a change into LTA starts with every z falling and settles in the fast direction of the loop. The handover bench holds both changes.
 
-The loser-take-all rows are project rows, judged in the same sign-off run as those under "Characteristics" (commit 5b3e594, extracted core unless noted):
+The loser-take-all rows are project rows, judged in the same sign-off run as those under "Characteristics" (commit 3188f81, extracted core unless noted):
 
 | Row | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
