@@ -9,7 +9,7 @@ vccd vccd 0 {vccd}
 .param lta = 0
 vmode mode 0 {vccd * lta}
 xfix pin0 pin1 pin2 pin3 pin4 pin5 pin6 pin7
-+ win0 win1 win2 win3 win4 win5 win6 win7 win_floor mode vdd vccd 0 fixture
++ win0 win1 win2 win3 win4 win5 win6 win7 win_floor mode 0 vdd vccd 0 fixture
 
 * MATCH CURRENTS
 * Each pin current is read through its own zero-volt source, so the 5 Mohm source leakage counts as input.

@@ -33,7 +33,7 @@ xbias ibias vbn vbp vcasn z8 vsnk ltah wtah vdd 0 bias_tree
 xreplica vmcg vth vpark vbn vbp vdd 0 replica_stack
 * winner-take-all mode
 vmode mode 0 0
-xmode mode ltah wtah vdd 0 mode_buffer
+xmode mode ltah wtah 0 clrl vdd 0 mode_buffer
 
 .control
 set num_threads=1

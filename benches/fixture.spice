@@ -1,5 +1,5 @@
 .subckt fixture IIN0 IIN1 IIN2 IIN3 IIN4 IIN5 IIN6 IIN7
-+ WIN0 WIN1 WIN2 WIN3 WIN4 WIN5 WIN6 WIN7 WIN_FLOOR MODE VDD VCCD VSS
++ WIN0 WIN1 WIN2 WIN3 WIN4 WIN5 WIN6 WIN7 WIN_FLOOR MODE CLEAR VDD VCCD VSS
 
 * SOURCE IMPEDANCE OF THE MATCH ARRAY
 rsrc0 IIN0 VSS 5Meg
@@ -24,7 +24,7 @@ ibias VSS IBIAS 5u
 rbias IBIAS VSS 50Meg
 cbias IBIAS VSS 1p
 
-xdut IIN0 IIN1 IIN2 IIN3 IIN4 IIN5 IIN6 IIN7 IBIAS MODE
+xdut IIN0 IIN1 IIN2 IIN3 IIN4 IIN5 IIN6 IIN7 IBIAS MODE CLEAR
 + WIN0 WIN1 WIN2 WIN3 WIN4 WIN5 WIN6 WIN7 WIN_FLOOR VDD VSS wta_macro
 
 * ONE FLOP INPUT ON EACH COMPARATOR

@@ -18,10 +18,10 @@ xreplica vmcg vth vpark vbn vbp vdd 0 replica_stack
 * MODE BUFFER
 .param lta = 0
 vmode mode 0 {vccd * lta}
-xmode mode ltah wtah vdd 0 mode_buffer
+xmode mode ltah wtah 0 clrl vdd 0 mode_buffer
 
 * Y BOOST
-xboost x y vmcg vbn wtah vdd 0 y_boost
+xboost x y vmcg vbn wtah clrl vdd 0 y_boost
 
 * INPUT MIRRORS
 xmirror0 iin0 z0 vcasn ltah wtah vdd 0 input_mirror

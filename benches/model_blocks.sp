@@ -16,10 +16,10 @@ xcore iin0 iin1 iin2 iin3 iin4 iin5 iin6 iin7 z0 z1 z2 z3 z4 z5 z6 z7
 xbias ibias vbn vbp vcasn floor vsnk ltah wtah vdd 0 bias_tree
 vfloor floor z8 0
 xreplica vmcg vth vpark vbn vbp vdd 0 replica_stack
-xboost x y vmcg vbn wtah vdd 0 y_boost
+xboost x y vmcg vbn wtah clrl vdd 0 y_boost
 * winner-take-all mode
 vmode mode 0 0
-xmode mode ltah wtah vdd 0 mode_buffer
+xmode mode ltah wtah 0 clrl vdd 0 mode_buffer
 
 * COMPARATORS WITH ONE FLOP INPUT EACH
 xcmp0 z0 vth vbn win0 vdd 0 comparator

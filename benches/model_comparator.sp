@@ -12,7 +12,7 @@ vfloor floor 0 0.1
 xreplica vmcg vth vpark vbn vbp vdd 0 replica_stack
 * winner-take-all mode
 vmode mode 0 0
-xmode mode ltah wtah vdd 0 mode_buffer
+xmode mode ltah wtah 0 clrl vdd 0 mode_buffer
 xcmp z vth vbn win vdd 0 comparator
 xload 0 win 0 0 vccd vccd q sky130_fd_sc_hd__dfxtp_1
 

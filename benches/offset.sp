@@ -11,7 +11,7 @@ vccd vccd 0 {vccd}
 vctl ltactl 0 0
 bmode mode 0 v = {vccd} * v(ltactl)
 xfix iin0 iin1 iin2 iin3 iin4 iin5 iin6 iin7
-+ win0 win1 win2 win3 win4 win5 win6 win7 win_floor mode vdd vccd 0 fixture
++ win0 win1 win2 win3 win4 win5 win6 win7 win_floor mode 0 vdd vccd 0 fixture
 
 * MATCH CURRENTS
 * The lead of cell 3 over cell 4 in percent is the voltage of node lead, split evenly about 10 uA.

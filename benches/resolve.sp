@@ -10,7 +10,7 @@ vdd vdd 0 {vdd}
 vccd vccd 0 {vccd}
 vmode mode 0 {vccd * lta}
 xfix iin0 iin1 iin2 iin3 iin4 iin5 iin6 iin7
-+ win0 win1 win2 win3 win4 win5 win6 win7 win_floor mode vdd vccd 0 fixture
++ win0 win1 win2 win3 win4 win5 win6 win7 win_floor mode 0 vdd vccd 0 fixture
 
 * MATCH CURRENTS
 i0 iin0 0 {(1 - lta) * 10u * (1 + lead * (leader == 0))}

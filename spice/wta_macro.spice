@@ -1,4 +1,4 @@
-.subckt wta_macro IIN0 IIN1 IIN2 IIN3 IIN4 IIN5 IIN6 IIN7 IBIAS MODE
+.subckt wta_macro IIN0 IIN1 IIN2 IIN3 IIN4 IIN5 IIN6 IIN7 IBIAS MODE CLEAR
 + WIN0 WIN1 WIN2 WIN3 WIN4 WIN5 WIN6 WIN7 WIN_FLOOR VDD VSS
 
 * CORE
@@ -11,10 +11,11 @@ xreplica VMCG VTH VPARK VBN VBP VDD VSS replica_stack
 
 * MODE BUFFER
 * MODE high selects the loser-take-all mode.
-xmode MODE LTAH WTAH VDD VSS mode_buffer
+xmode MODE LTAH WTAH CLEAR CLRL VDD VSS mode_buffer
 
-* Y BOOST
-xboost X Y VMCG VBN WTAH VDD VSS y_boost
+* Y BOOST AND CLEAR
+* CLEAR high lifts y to VDD, so every z falls together.
+xboost X Y VMCG VBN WTAH CLRL VDD VSS y_boost
 
 * COMPARATORS
 xcmp0 Z0 VTH VBN WIN0 VDD VSS comparator

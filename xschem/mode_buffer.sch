@@ -8,6 +8,8 @@ E {}
 C {devices/ipin.sym} 40 -460 0 0 {name=p1 lab=MODE}
 C {devices/opin.sym} 40 -420 0 0 {name=p2 lab=LTAH}
 C {devices/opin.sym} 40 -380 0 0 {name=p3 lab=WTAH}
+C {devices/ipin.sym} 40 -620 0 0 {name=p6 lab=CLEAR}
+C {devices/opin.sym} 40 -580 0 0 {name=p7 lab=CLRL}
 C {devices/iopin.sym} 40 -340 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} 40 -300 0 0 {name=p5 lab=VSS}
 T {MODE comes from the logic at VCCD; both inverters run on VDD, so each switch gate is fully on or off} 40 -560 0 0 0.25 0.25 {}
@@ -79,3 +81,38 @@ C {devices/lab_pin.sym} 680 -220 0 0 {name=l14 lab=WTAH}
 C {devices/lab_pin.sym} 720 -190 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 720 -220 0 1 {name=l16 lab=VSS}
 T {half of MP2 for a mid-supply trip} 760 -160 0 0 0.2 0.2 {}
+T {CLEAR} 1060 -560 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -420 0 0 {name=MP3
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'W*0.29'" pd="'2*(W+0.29)'"
+as="'W*0.29'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 -450 0 1 {name=l17 lab=VDD}
+C {devices/lab_pin.sym} 1080 -420 0 0 {name=l18 lab=CLEAR}
+C {devices/lab_pin.sym} 1120 -390 0 1 {name=l19 lab=CLRL}
+C {devices/lab_pin.sym} 1120 -420 0 1 {name=l20 lab=VDD}
+T {as MP1: CLEAR also arrives at VCCD} 1160 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -220 0 0 {name=MN3
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'W*0.29'" pd="'2*(W+0.29)'"
+as="'W*0.29'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 -250 0 1 {name=l21 lab=CLRL}
+C {devices/lab_pin.sym} 1080 -220 0 0 {name=l22 lab=CLEAR}
+C {devices/lab_pin.sym} 1120 -190 0 1 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 1120 -220 0 1 {name=l24 lab=VSS}
+T {as MN1; CLRL only drives the gate of y_boost's MCLR} 1160 -160 0 0 0.2 0.2 {}

@@ -10,6 +10,7 @@ C {devices/iopin.sym} 40 -660 0 0 {name=p2 lab=Y}
 C {devices/ipin.sym} 40 -620 0 0 {name=p3 lab=VMCG}
 C {devices/ipin.sym} 40 -580 0 0 {name=p4 lab=VBN}
 C {devices/ipin.sym} 40 -560 0 0 {name=p7 lab=WTAH}
+C {devices/ipin.sym} 40 -545 0 0 {name=p8 lab=CLRL}
 C {devices/iopin.sym} 40 -530 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} 40 -500 0 0 {name=p6 lab=VSS}
 T {SENSE} 260 -640 0 0 0.35 0.35 {}
@@ -191,3 +192,22 @@ C {devices/lab_pin.sym} 1380 -80 0 0 {name=l43 lab=WTAH}
 C {devices/lab_pin.sym} 1420 -50 0 1 {name=l44 lab=Y}
 C {devices/lab_pin.sym} 1420 -80 0 1 {name=l45 lab=VSS}
 T {WTA: in series with the drain of MOUTB} 1460 -140 0 0 0.2 0.2 {}
+T {CLEAR} 1700 -640 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1740 -500 0 0 {name=MCLR
+L=0.5
+W=4
+nf=1
+mult=1
+ad="'W*0.29'" pd="'2*(W+0.29)'"
+as="'W*0.29'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1760 -530 0 1 {name=l46 lab=VDD}
+C {devices/lab_pin.sym} 1720 -500 0 0 {name=l47 lab=CLRL}
+C {devices/lab_pin.sym} 1760 -470 0 1 {name=l48 lab=Y}
+C {devices/lab_pin.sym} 1760 -500 0 1 {name=l49 lab=VDD}
+T {switch from VDD onto y while CLRL is low, sized to outrun the tails' summed current
+through MCG many times over; L=0.5 keeps its leakage into y at ff_hot well under IbCG} 1800 -580 0 0 0.2 0.2 {}
