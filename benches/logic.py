@@ -8,7 +8,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PARAMS = "model/params_tt.txt"
 COMPILE_SECONDS = 120
-RUN_SECONDS = 600
+RUN_SECONDS = 1500
 SHOWN_FAILURES = 10
 
 # name, sources, files read at run time, plusargs

@@ -3,7 +3,7 @@
 
 module wta_decode_cosim (
     input  logic [22:0] IN,   // CLK RST_N START LTA SETTLE[9:0] WIN[7:0] WIN_FLOOR
-    output logic [14:0] OUT   // ONE_HOT[7:0] INDEX[2:0] VALID NONE MULTI MODE
+    output logic [15:0] OUT   // ONE_HOT[7:0] INDEX[2:0] VALID NONE MULTI MODE CLEAR
 );
 
     // The first node of each bracketed list in the deck is the vector's MSB.
@@ -15,12 +15,13 @@ module wta_decode_cosim (
         .SETTLE    (IN[18:9]),
         .WIN       (IN[8:1]),
         .WIN_FLOOR (IN[0]),
-        .ONE_HOT   (OUT[14:7]),
-        .INDEX     (OUT[6:4]),
-        .VALID     (OUT[3]),
-        .NONE      (OUT[2]),
-        .MULTI     (OUT[1]),
-        .MODE      (OUT[0])
+        .ONE_HOT   (OUT[15:8]),
+        .INDEX     (OUT[7:5]),
+        .VALID     (OUT[4]),
+        .NONE      (OUT[3]),
+        .MULTI     (OUT[2]),
+        .MODE      (OUT[1]),
+        .CLEAR     (OUT[0])
     );
 
 endmodule

@@ -1,7 +1,9 @@
-// Latches the synchronised comparator word once the settling count has run out.
+// Pulses CLEAR at START, then latches the synchronised comparator word after the settling count.
 `timescale 1ns / 1ps
 
-module wta_decode (
+module wta_decode #(
+    parameter int CLEAR_CYCLES = 30                 // clock cycles of CLEAR after each START
+) (
     input  logic       CLK,
     input  logic       RST_N,
     input  logic       START,
@@ -14,7 +16,8 @@ module wta_decode (
     output logic       VALID,
     output logic       NONE,
     output logic       MULTI,
-    output logic       MODE
+    output logic       MODE,
+    output logic       CLEAR
 );
 
     // RESET SYNCHRONISER
@@ -71,27 +74,40 @@ module wta_decode (
         if (none_next || multi_next) index_next = 3'd0;
     end
 
-    // SETTLING COUNTER AND LATCH
+    // CLEAR PHASE, SETTLING COUNTER AND LATCH
     // LTA is taken only with START, so the mode never changes under a count
     // and the word latched at its end was settled in the mode MODE reports.
-    logic       busy;
-    logic [9:0] count;
+    // The settling count is held while CLEAR is high and runs from its fall,
+    // when the cells are let go.
+    localparam int CLEAR_BITS = CLEAR_CYCLES > 1 ? $clog2(CLEAR_CYCLES) : 1;
+    localparam logic [CLEAR_BITS-1:0] CLEAR_LAST = CLEAR_BITS'(CLEAR_CYCLES - 1);
+
+    logic                  busy;
+    logic [9:0]            count;
+    logic [CLEAR_BITS-1:0] clear_count;     // CLEAR cycles left after this one
 
     always_ff @(posedge CLK or negedge reset_n) begin
         if (!reset_n) begin
-            busy    <= 1'b0;
-            count   <= '0;
-            ONE_HOT <= '0;
-            INDEX   <= '0;
-            VALID   <= 1'b0;
-            NONE    <= 1'b0;
-            MULTI   <= 1'b0;
-            MODE    <= 1'b0;
+            busy        <= 1'b0;
+            count       <= '0;
+            clear_count <= '0;
+            CLEAR       <= 1'b0;
+            ONE_HOT     <= '0;
+            INDEX       <= '0;
+            VALID       <= 1'b0;
+            NONE        <= 1'b0;
+            MULTI       <= 1'b0;
+            MODE        <= 1'b0;
         end else if (START) begin
-            busy  <= 1'b1;
-            count <= SETTLE;
-            VALID <= 1'b0;
-            MODE  <= LTA;
+            busy        <= 1'b1;
+            count       <= SETTLE;
+            clear_count <= CLEAR_LAST;
+            CLEAR       <= CLEAR_CYCLES > 0;  // no clear phase for 0
+            VALID       <= 1'b0;
+            MODE        <= LTA;
+        end else if (CLEAR) begin
+            if (clear_count == '0) CLEAR <= 1'b0;
+            else                   clear_count <= clear_count - 1'b1;
         end else if (busy) begin
             if (count == 10'd0) begin
                 busy    <= 1'b0;

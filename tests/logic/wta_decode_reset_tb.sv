@@ -18,6 +18,7 @@ module wta_decode_reset_tb;
     wire        NONE;
     wire        MULTI;
     wire        MODE;
+    wire        CLEAR;
 
     // SEEDS AND COUNTS
     int   seed = 20;
@@ -27,6 +28,7 @@ module wta_decode_reset_tb;
     int   uncleared = 0;
     int   unset = 0;
     int   resets = 0;
+    int   in_clear = 0;
     int   in_count = 0;
     int   decisions = 0;
     int   lta_decisions = 0;
@@ -88,7 +90,8 @@ module wta_decode_reset_tb;
             RST_N = 1'b0;
             armed = 1'b1;
             resets++;
-            if (decode.busy === 1'b1) in_count++;
+            if (CLEAR === 1'b1) in_clear++;
+            else if (decode.busy === 1'b1) in_count++;
             scrambled = pick(4) == 0;
             case (pick(3))
                 0:       #(1 + pick(19));
@@ -113,22 +116,22 @@ module wta_decode_reset_tb;
     end
 
     task automatic look(input logic settled);
-        if ((^{ONE_HOT, INDEX, VALID, NONE, MULTI, MODE}) === 1'bx) begin
+        if ((^{ONE_HOT, INDEX, VALID, NONE, MULTI, MODE, CLEAR}) === 1'bx) begin
             unknown++;
             if (unknown <= 20)
-                $display("FAIL at %0.3f us: ONE_HOT %b INDEX %b VALID %b NONE %b MULTI %b MODE %b",
-                         $realtime / 1000.0, ONE_HOT, INDEX, VALID, NONE, MULTI, MODE);
+                $display("FAIL at %0.3f us: ONE_HOT %b INDEX %b VALID %b NONE %b MULTI %b MODE %b CLEAR %b",
+                         $realtime / 1000.0, ONE_HOT, INDEX, VALID, NONE, MULTI, MODE, CLEAR);
         end
         if (settled && RST_N === 1'b0
-                && {ONE_HOT, INDEX, VALID, NONE, MULTI, MODE} !== 15'd0) begin
+                && {ONE_HOT, INDEX, VALID, NONE, MULTI, MODE, CLEAR} !== 16'd0) begin
             uncleared++;
             if (uncleared <= 20)
                 $display("FAIL at %0.3f us: outputs set with RST_N low", $realtime / 1000.0);
         end
-        // Icarus takes an unknown BUSY as false, so a flop left out of the reset
-        // need not show on the outputs. The flops are looked at as well.
+        // Icarus takes an unknown BUSY or CLEAR as false, so a flop left out of the
+        // reset need not show on the outputs. The flops are looked at as well.
         if (settled && (^{decode.reset_pipe, decode.win_meta, decode.win_sync, decode.busy,
-                          decode.count}) === 1'bx) begin
+                          decode.count, decode.clear_count}) === 1'bx) begin
             unset++;
             if (unset <= 20)
                 $display("FAIL at %0.3f us: a flop of wta_decode is unknown", $realtime / 1000.0);
@@ -148,12 +151,13 @@ module wta_decode_reset_tb;
         int failures;
         repeat (CYCLES) @(posedge CLK);
         failures = unknown + uncleared + unset;
-        if (resets < 100 || decisions < 100 || in_count < 10 || lta_decisions < 10) begin
+        if (resets < 100 || decisions < 100 || in_clear < 10 || in_count < 10
+                || lta_decisions < 10) begin
             $display("FAIL: too little exercised");
             failures++;
         end
-        $display("wta_decode_reset_tb: %0d failures (%0d resets, %0d of them in a count, %0d decisions, %0d of them in LTA)",
-                 failures, resets, in_count, decisions, lta_decisions);
+        $display("wta_decode_reset_tb: %0d failures (%0d resets, %0d of them in CLEAR, %0d in a count, %0d decisions, %0d of them in LTA)",
+                 failures, resets, in_clear, in_count, decisions, lta_decisions);
         $finish;
     end
 

@@ -5,7 +5,7 @@ module wta_decode_tb;
     localparam real HALF_PERIOD = 10.0;     // 50 MHz
     localparam real HOLD = 20000.0;         // ns of analog settling before START
     localparam int  DECISION = 250;         // SETTLE of an ordinary decision
-    localparam int  PATIENCE = 1100;        // cycles to wait for VALID
+    localparam int  PATIENCE = 1100;        // cycles to wait for VALID after CLEAR
     localparam real CEILING = 24e-6;        // A, level of the ceiling cell in LTA
 
     // PINS
@@ -23,6 +23,7 @@ module wta_decode_tb;
     wire        NONE;
     wire        MULTI;
     wire        MODE;
+    wire        CLEAR;
 
     real        current [0:7];              // A
     logic       overriding = 1'b0;
@@ -62,8 +63,13 @@ module wta_decode_tb;
         .VALID     (VALID),
         .NONE      (NONE),
         .MULTI     (MULTI),
-        .MODE      (MODE)
+        .MODE      (MODE),
+        .CLEAR     (CLEAR)
     );
+
+    // The length of CLEAR is read from the decoder, so the bench follows the
+    // value chosen in the RTL. Icarus takes no hierarchical name in a localparam.
+    int clear_cycles = decode.CLEAR_CYCLES;
 
     // FAILURES
     task automatic fail(input string what);
@@ -118,28 +124,42 @@ module wta_decode_tb;
         sampled[0] <= {WIN_FLOOR, WIN};
     end
 
-    // The mode flop is followed from the pins: a START is lost in the two
-    // edges after the release of RST_N, while the synchroniser fills.
+    // The mode flop and CLEAR are followed from the pins: a START is lost in
+    // the two edges after the release of RST_N, while the synchroniser fills.
     int   released = 0;
     logic mode_expected = 1'b0;
+    int   clear_left = 0;                   // CLEAR cycles still due
+    logic mode_before = 1'b0;
 
     always @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             released <= 0;
             mode_expected <= 1'b0;
+            clear_left <= 0;
         end else begin
             if (released < 2) released <= released + 1;
-            else if (START) mode_expected <= LTA;
+            if (released == 2 && START) begin
+                mode_expected <= LTA;
+                clear_left <= clear_cycles;
+            end else if (clear_left > 0) begin
+                clear_left <= clear_left - 1;
+            end
         end
     end
 
     always @(negedge CLK) begin
         if (RST_N && MODE !== mode_expected)
             fail($sformatf("MODE %b, expected %b from the last START", MODE, mode_expected));
+        if (RST_N && CLEAR !== (clear_left > 0))
+            fail($sformatf("CLEAR %b with %0d of its %0d cycles due", CLEAR, clear_left,
+                           clear_cycles));
+        if (RST_N && MODE !== mode_before && clear_left != clear_cycles)
+            fail($sformatf("MODE changed to %b away from the rise or restart of CLEAR", MODE));
+        mode_before <= MODE;
         if (!RST_N) begin
-            if ({ONE_HOT, INDEX, VALID, NONE, MULTI, MODE} !== 15'd0)
+            if ({ONE_HOT, INDEX, VALID, NONE, MULTI, MODE, CLEAR} !== 16'd0)
                 fail($sformatf("outputs %h with RST_N low",
-                               {ONE_HOT, INDEX, VALID, NONE, MULTI, MODE}));
+                               {ONE_HOT, INDEX, VALID, NONE, MULTI, MODE, CLEAR}));
         end else if (VALID === 1'b1 && !valid_before) begin
             if ({ONE_HOT, INDEX, NONE, MULTI} !== reference(sampled[2]))
                 fail($sformatf("latched ONE_HOT %b INDEX %0d NONE %b MULTI %b from word %b",
@@ -169,13 +189,17 @@ module wta_decode_tb;
         START = 1'b0;
         LTA = !mode;
         if (VALID !== 1'b0) fail("VALID not cleared by START");
+        if (CLEAR !== (clear_cycles > 0)) fail($sformatf("CLEAR %b after a START", CLEAR));
         if (MODE !== mode) fail($sformatf("MODE %b after a START with LTA %b", MODE, mode));
     endtask
 
-    task automatic decide(input int count, output int latency);
+    // Counts the cycles from START to VALID, and those of them with CLEAR high.
+    task automatic decide(input int count, output int latency, output int cleared);
         pulse_start(count);
         latency = 0;
-        while (VALID !== 1'b1 && latency < PATIENCE) begin
+        cleared = 0;
+        while (VALID !== 1'b1 && latency < clear_cycles + PATIENCE) begin
+            if (CLEAR === 1'b1) cleared++;
             @(negedge CLK);
             latency++;
         end
@@ -185,12 +209,17 @@ module wta_decode_tb;
                          input logic [7:0] one_hot, input logic [2:0] index,
                          input logic none, input logic multi);
         int    latency;
+        int    cleared;
         string word;
         word = $sformatf("%b", one_hot);
         if (open_word) word = "any";
-        decide(count, latency);
-        if (latency != count + 1)
-            fail($sformatf("%s: VALID after %0d cycles, expected %0d", name, latency, count + 1));
+        decide(count, latency, cleared);
+        if (cleared != clear_cycles)
+            fail($sformatf("%s: CLEAR high for %0d cycles, expected %0d", name, cleared,
+                           clear_cycles));
+        if (latency != clear_cycles + count + 1)
+            fail($sformatf("%s: VALID after %0d cycles, expected %0d", name, latency,
+                           clear_cycles + count + 1));
         if ((!open_word && ONE_HOT !== one_hot) || INDEX !== index || NONE !== none
                 || MULTI !== multi || MODE !== mode)
             fail($sformatf("%s: ONE_HOT %b INDEX %0d NONE %b MULTI %b MODE %b, expected %s INDEX %0d NONE %b MULTI %b MODE %b",
@@ -220,7 +249,7 @@ module wta_decode_tb;
         seen = 0;
         repeat (cycles) begin
             @(negedge CLK);
-            if ({ONE_HOT, INDEX, VALID, NONE, MULTI, MODE} !== 15'd0) seen++;
+            if ({ONE_HOT, INDEX, VALID, NONE, MULTI, MODE, CLEAR} !== 16'd0) seen++;
         end
         if (seen > 0) fail($sformatf("%s: outputs set in %0d of %0d cycles", name, seen, cycles));
     endtask
@@ -264,9 +293,18 @@ module wta_decode_tb;
         lead(4, 10e-6, 12e-6);
         #HOLD;
         pulse_start(300);
-        repeat (199) @(negedge CLK);
+        repeat (clear_cycles + 199) @(negedge CLK);
         if (VALID !== 1'b0) fail("VALID high 200 cycles into a count of 300");
         judge("START 200 cycles into a count of 300", 400, 1'b0, 8'h10, 3'd4, 1'b0, 1'b0);
+
+        // START halfway through CLEAR, with a shorter count that must replace the first
+        lead(5, 10e-6, 12e-6);
+        #HOLD;
+        pulse_start(300);
+        repeat (clear_cycles / 2) @(negedge CLK);
+        if (CLEAR !== 1'b1 || VALID !== 1'b0)
+            fail($sformatf("CLEAR %b VALID %b halfway through the clear phase", CLEAR, VALID));
+        judge("START halfway through CLEAR", 5, 1'b0, 8'h20, 3'd5, 1'b0, 1'b0);
 
         // reset in the middle of a count
         lead(2, 10e-6, 12e-6);
@@ -282,8 +320,24 @@ module wta_decode_tb;
             fail("RST_N asserted in a count left outputs set");
         repeat (5) @(negedge CLK);
         RST_N = 1'b1;
-        hold_valid_low("count abandoned by the reset", PATIENCE);
+        hold_valid_low("count abandoned by the reset", clear_cycles + PATIENCE);
         judge("first decision after the reset", 10, 1'b0, 8'h04, 3'd2, 1'b0, 1'b0);
+
+        // reset in the clear phase, with outputs and MODE set from before
+        judge("cell 2 before a reset in CLEAR", DECISION, 1'b0, 8'h04, 3'd2, 1'b0, 1'b0);
+        mode = 1'b1;
+        pulse_start(DECISION);
+        mode = 1'b0;
+        repeat (clear_cycles / 2) @(negedge CLK);
+        if (CLEAR !== 1'b1) fail("CLEAR low halfway through the clear phase");
+        #3.1 RST_N = 1'b0;
+        #1.0;
+        if ({ONE_HOT, INDEX, VALID, NONE, MULTI, MODE, CLEAR} !== 16'd0)
+            fail("RST_N asserted in the clear phase left outputs set");
+        repeat (5) @(negedge CLK);
+        RST_N = 1'b1;
+        hold_valid_low("clear phase abandoned by the reset", clear_cycles + PATIENCE);
+        judge("first decision after a reset in CLEAR", 10, 1'b0, 8'h04, 3'd2, 1'b0, 1'b0);
 
         // floor cell alone, then the eight-way tie
         lead(-1, 0.0, 0.0);
@@ -319,15 +373,25 @@ module wta_decode_tb;
         #HOLD;
         mode = 1'b0;
         pulse_start(60);
-        repeat (39) @(negedge CLK);
+        repeat (clear_cycles + 39) @(negedge CLK);
         if (VALID !== 1'b0) fail("VALID high 40 cycles into a WTA count of 60");
         judge_lta("LTA START 40 cycles into a WTA count of 60", 80, 8'h20, 3'd5, 1'b0, 1'b0);
         pulse_start(60);
-        repeat (39) @(negedge CLK);
+        repeat (clear_cycles + 39) @(negedge CLK);
         if (VALID !== 1'b0) fail("VALID high 40 cycles into an LTA count of 60");
         mode = 1'b0;
         overriding = 1'b0;
         judge("WTA START 40 cycles into an LTA count of 60", 80, 1'b0, 8'h04, 3'd2, 1'b0, 1'b0);
+
+        // mode change while CLEAR is high, each way
+        pulse_start(60);
+        repeat (clear_cycles / 2) @(negedge CLK);
+        judge_lta("LTA START halfway through a WTA clear phase", 5, 8'h20, 3'd5, 1'b0, 1'b0);
+        pulse_start(60);
+        repeat (clear_cycles / 2) @(negedge CLK);
+        mode = 1'b0;
+        overriding = 1'b0;
+        judge("WTA START halfway through an LTA clear phase", 5, 1'b0, 8'h04, 3'd2, 1'b0, 1'b0);
 
         // back to WTA on the model's own word, an ordinary decision
         judge("cell 2 leads after LTA", DECISION, 1'b0, 8'h04, 3'd2, 1'b0, 1'b0);
