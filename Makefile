@@ -13,7 +13,7 @@ COSIM := build/cosim/wta_decode_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cosim layout lvs pex picture datasheet sim psr model model-curves flow test check clean
+.PHONY: all netlists cosim layout lvs pex picture datasheet sim psr start model model-curves flow test check clean
 
 # ARGUMENT CHECKS
 ifneq ($(filter-out clean test,$(or $(MAKECMDGOALS),all)),)
@@ -21,7 +21,7 @@ ifneq ($(filter-out clean test,$(or $(MAKECMDGOALS),all)),)
     $(error PDK_ROOT '$(PDK_ROOT)' holds no sky130A kit)
   endif
 endif
-ifneq ($(filter sim psr pex,$(MAKECMDGOALS)),)
+ifneq ($(filter sim psr start pex,$(MAKECMDGOALS)),)
   ifeq ($(filter $(CORNER),tt ss ff),)
     $(error unknown corner '$(CORNER)', use tt, ss or ff)
   endif
@@ -108,6 +108,9 @@ sim: all
 
 psr: all
 	signoff sim signoff/wta.toml psr$(SUFFIX) $(SIM_POINT)
+
+start: all
+	signoff sim signoff/wta.toml start $(SIM_POINT)
 
 # MODEL
 MODEL_RUNS := build/signoff/model_corners/spec/model

@@ -36,6 +36,47 @@ CASES.append(("LTA, every input at zero", [0.0] * 8, 1, None, 0, 1, 0, 1))
 CASES.append(("WTA from LTA, cell 7 leads by 20 percent", [10, 10, 10, 10, 10, 10, 10, 12], 0, 0x80, 7, 1, 0, 0))
 
 
+# wta_decode's outputs in the order of its cosim vector, each with the deck node it is bridged to
+OUTPUTS = ([(f"d_oh{bit}", f"one_hot{bit}") for bit in range(7, -1, -1)]
+           + [(f"d_i{bit}", f"index{bit}") for bit in range(2, -1, -1)]
+           + [("d_valid", "valid"), ("d_none", "none"), ("d_multi", "multi"), ("d_mode", "mode"),
+              ("d_clear", "clear")])
+
+
+def clock_lines(reset_us):
+    # The clock only reaches the logic, so it is made on the digital side. An analog pulse
+    # source at 50 MHz puts four breakpoints a period into the transient, and a run took 16 minutes
+    # against 36 s with the oscillator.
+    return ["vclock_control clock_control 0 0",
+            "aclock clock_control d_clk clock_source",
+            f".model clock_source d_osc(cntl_array=[-1 1] freq_array=[{1e3 / CLOCK_NS:g}e6 {1e3 / CLOCK_NS:g}e6]"
+            " duty_cycle=0.5 init_phase=180 rise_delay=1n fall_delay=1n)",
+            f"vrst rst_n 0 pwl(0 0 {reset_us}u 0 {reset_us + 0.002:.6g}u {{vccd}})"]
+
+
+def logic_lines(settle, bridged):
+    """wta_decode in d_cosim with its bridges; bridged lists the (digital, deck) outputs brought out."""
+    settle_bits = " ".join("vccd" if settle >> bit & 1 else "0" for bit in range(9, -1, -1))
+    return [
+        f"abridge_ctl [rst_n start lta {settle_bits}]",
+        "+ [d_rst_n d_start d_lta d_s9 d_s8 d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_s0] adc_vccd",
+        "abridge_win [win7 win6 win5 win4 win3 win2 win1 win0 win_floor]",
+        "+ [d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0 d_wf] adc_vdd",
+        "adecode [d_clk d_rst_n d_start d_lta d_s9 d_s8 d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_s0",
+        "+ d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0 d_wf]",
+        "+ [" + " ".join(digital for digital, _ in OUTPUTS) + "]",
+        "+ wta_decode_cosim",
+        "* MODE and CLEAR leave the logic at VCCD level and drive the macro's pins of those names.",
+        "abridge_out [" + " ".join(digital for digital, _ in bridged) + "]",
+        "+ [" + " ".join(node for _, node in bridged) + "] dac_vccd",
+        ".model adc_vccd adc_bridge in_low={vccd/2} in_high={vccd/2}",
+        ".model adc_vdd adc_bridge in_low={vdd/2} in_high={vdd/2}",
+        ".model dac_vccd dac_bridge out_low=0 out_high={vccd} out_undef={vccd/2} t_rise=1n t_fall=1n",
+        "* The logic is compiled by Verilator. Icarus through ivlng can deadlock as its thread starts.",
+        '.model wta_decode_cosim d_cosim simulation="./wta_decode_cosim.so"',
+    ]
+
+
 def code(lta, one_hot, index, valid, none, multi):
     word = ONE_HOT_OPEN if one_hot is None else one_hot
     return word | index << 8 | (valid | none << 1 | multi << 2) << 11 | lta << MODE_SHIFT
@@ -80,7 +121,7 @@ def main():
         f"vdd vdd 0 pwl(0 0 {RAMP_US}u {{vdd}})",
         f"vccd vccd 0 pwl(0 0 {RAMP_US}u {{vccd}})",
         "xfix iin0 iin1 iin2 iin3 iin4 iin5 iin6 iin7",
-        "+ win0 win1 win2 win3 win4 win5 win6 win7 win_floor mode vdd vccd 0 fixture",
+        "+ win0 win1 win2 win3 win4 win5 win6 win7 win_floor mode clear vdd vccd 0 fixture",
         "",
         "* MATCH CURRENTS",
     ]
@@ -89,14 +130,7 @@ def main():
     lines += [f"xsink{pin} iin{pin} ref{pin} 0 array_sink" for pin in range(8)]
     lines += [reference_source(pin) for pin in range(8)]
 
-    # The clock only reaches the logic, so it is made on the digital side. An analog pulse
-    # source at 50 MHz puts four breakpoints a period into the transient, and a run took 16 minutes
-    # against 36 s with the oscillator.
-    lines += ["", "* CLOCK, RESET AND START", "vclock_control clock_control 0 0",
-              "aclock clock_control d_clk clock_source",
-              f".model clock_source d_osc(cntl_array=[-1 1] freq_array=[{1e3 / CLOCK_NS:g}e6 {1e3 / CLOCK_NS:g}e6]"
-              " duty_cycle=0.5 init_phase=180 rise_delay=1n fall_delay=1n)",
-              f"vrst rst_n 0 pwl(0 0 {RESET_US}u 0 {RESET_US + 0.002:.6g}u {{vccd}})"]
+    lines += ["", "* CLOCK, RESET AND START"] + clock_lines(RESET_US)
     start = ["0 0"]
     for slot in range(len(CASES)):
         begin = FIRST_US + SLOT_US * slot + 0.2
@@ -111,28 +145,7 @@ def main():
     lines.append("vlta lta 0 pwl(" + " ".join(f"{t:.6g}u {{vccd}}" if v else f"{t:.6g}u 0"
                                                for t, v in lta) + ")")
 
-    settle_bits = " ".join("vccd" if SETTLE >> bit & 1 else "0" for bit in range(9, -1, -1))
-    lines += [
-        "",
-        f"* LOGIC (SETTLE = {SETTLE} cycles of {CLOCK_NS} ns)",
-        f"abridge_ctl [rst_n start lta {settle_bits}]",
-        "+ [d_rst_n d_start d_lta d_s9 d_s8 d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_s0] adc_vccd",
-        "abridge_win [win7 win6 win5 win4 win3 win2 win1 win0 win_floor]",
-        "+ [d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0 d_wf] adc_vdd",
-        "adecode [d_clk d_rst_n d_start d_lta d_s9 d_s8 d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_s0",
-        "+ d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0 d_wf]",
-        "+ [d_oh7 d_oh6 d_oh5 d_oh4 d_oh3 d_oh2 d_oh1 d_oh0 d_i2 d_i1 d_i0 d_valid d_none d_multi d_mode]",
-        "+ wta_decode_cosim",
-        "* MODE leaves the logic at VCCD level and drives the macro's MODE pin.",
-        "abridge_out [d_oh7 d_oh6 d_oh5 d_oh4 d_oh3 d_oh2 d_oh1 d_oh0 d_i2 d_i1 d_i0 d_valid d_none d_multi d_mode]",
-        "+ [one_hot7 one_hot6 one_hot5 one_hot4 one_hot3 one_hot2 one_hot1 one_hot0",
-        "+ index2 index1 index0 valid none multi mode] dac_vccd",
-        ".model adc_vccd adc_bridge in_low={vccd/2} in_high={vccd/2}",
-        ".model adc_vdd adc_bridge in_low={vdd/2} in_high={vdd/2}",
-        ".model dac_vccd dac_bridge out_low=0 out_high={vccd} out_undef={vccd/2} t_rise=1n t_fall=1n",
-        "* The logic is compiled by Verilator. Icarus through ivlng can deadlock as its thread starts.",
-        '.model wta_decode_cosim d_cosim simulation="./wta_decode_cosim.so"',
-    ]
+    lines += ["", f"* LOGIC (SETTLE = {SETTLE} cycles of {CLOCK_NS} ns)"] + logic_lines(SETTLE, OUTPUTS)
 
     checks = [(FIRST_US - 0.5, code(0, 0, 0, 0, 0, 0))]
     for slot, case in enumerate(CASES):

@@ -81,6 +81,16 @@ def count_crossings(time, wave, threshold, start, stop):
     return int(np.count_nonzero(state[1:] != state[:-1]))
 
 
+def mean_over(time, wave, start, stop):
+    """Time average of a wave from start to stop."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"span {start} to {stop} outside the record")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, wave)
+    return float(np.trapezoid(values, points) / (stop - start))
+
+
 def sample(time, wave, at):
     if at < time[0] or at > time[-1]:
         raise MeasureError(f"time {at} outside the record")
@@ -172,21 +182,39 @@ HANDOVER_CASES = (
 )
 
 
+def settled_word(table, time, threshold, start, stop):
+    """Comparator word at the end of a window, and the last crossing into it (None if none)."""
+    keep = (time >= start) & (time <= stop)
+    finals, lasts = [], []
+    for wave in WINNER_COLUMNS:
+        final, last = settle_time(time[keep], column(table, wave)[keep], threshold[keep], start)
+        finals.append(final)
+        lasts.append(last)
+    changed = [last for last in lasts if last is not None]
+    return finals, max(changed) if changed else None
+
+
+def case_starts(time, sequence, numbers):
+    """Times at which the case counter steps onto each number; the record must end on the last."""
+    starts = []
+    for number in numbers:
+        above = np.nonzero(sequence > number - 0.5)[0]
+        if len(above) == 0 or above[0] == 0:
+            raise MeasureError(f"case {number} has no start in the record")
+        index = int(above[0]) - 1
+        starts.append(crossing_time(time, sequence, np.full_like(time, number - 0.5), index))
+    if round(float(sequence[-1])) != numbers[-1]:
+        raise MeasureError(f"the record ends on case {round(float(sequence[-1]))}, not on case {numbers[-1]}")
+    return starts
+
+
 def handover(folder):
     table = read_table(os.path.join(folder, "handover.txt"))
     time = column(table, "time")
     threshold = column(table, "vdd") / 2
     sequence = column(table, "sequence")
     expected = column(table, "expected")
-    starts = []
-    for number in range(1, len(HANDOVER_CASES) + 1):
-        above = np.nonzero(sequence > number - 0.5)[0]
-        if len(above) == 0 or above[0] == 0:
-            raise MeasureError(f"case {number} has no start in the record")
-        index = int(above[0]) - 1
-        starts.append(crossing_time(time, sequence, np.full_like(time, number - 0.5), index))
-    if round(float(sequence[-1])) != len(HANDOVER_CASES):
-        raise MeasureError(f"{round(float(sequence[-1]))} cases in the record, {len(HANDOVER_CASES)} expected")
+    starts = case_starts(time, sequence, range(1, len(HANDOVER_CASES) + 1))
     stops = starts[1:] + [float(time[-1])]
     for (name, _, hold), start, stop in zip(HANDOVER_CASES, starts, stops):
         if stop - start < hold:
@@ -194,21 +222,76 @@ def handover(folder):
 
     figures, worst = {}, {}
     for (name, group, _), start, stop in zip(HANDOVER_CASES, starts, stops):
-        keep = (time >= start) & (time <= stop)
         winner = int(round(sample(time, expected, (start + stop) / 2)))
-        finals, lasts = [], []
-        for wave in WINNER_COLUMNS:
-            final, last = settle_time(time[keep], column(table, wave)[keep], threshold[keep], start)
-            finals.append(final)
-            lasts.append(last)
+        finals, last = settled_word(table, time, threshold, start, stop)
         if finals != one_hot(winner):
             raise MeasureError(f"{name}: word {bits(finals)} at the end of its window, expected {bits(one_hot(winner))}")
-        changed = [last for last in lasts if last is not None]
-        figures[f"{name}_us"] = (max(changed) - start) * 1e6 if changed else 0.0
+        figures[f"{name}_us"] = (last - start) * 1e6 if last is not None else 0.0
         worst[group] = max(worst.get(group, 0.0), figures[f"{name}_us"])
     rows = {"time_us": max(worst["wta_time_us"], worst["lta_time_us"]),
             "low_level_us": max(worst["wta_low_level_us"], worst["lta_low_level_us"])}
     return {**rows, **worst, **figures}
+
+
+def start(folder):
+    from make_start import CASES, START_DELAY_US
+    table = read_table(os.path.join(folder, "start.txt"))
+    time = column(table, "time")
+    threshold = column(table, "vdd") / 2
+    sequence = column(table, "sequence")
+    clear = column(table, "clear")
+    clear_threshold = np.full_like(time, float(np.max(clear)) / 2)
+    supply = column(table, "i_vdd")
+    starts = case_starts(time, sequence, range(len(CASES)))
+    # each window closes where the next case's inputs step, START_DELAY_US before its START
+    stops = [begin - START_DELAY_US * 1e-6 for begin in starts[1:]] + [float(time[-1])]
+
+    figures, groups, steps = {}, {}, {}
+    previous = None
+    wrong = 0
+    for (name, _, _, winner, group), begin, stop in zip(CASES, starts, stops):
+        keep = (time >= begin) & (time <= stop)
+        finals, last = settled_word(table, time, threshold, begin, stop)
+        # a word still wrong when the window closes counts as the whole window
+        if finals != one_hot(winner):
+            wrong += 1
+            print(f"{name}: word {bits(finals)} at the end of its window, expected {bits(one_hot(winner))}",
+                  file=sys.stderr)
+            figures[f"{name}_us"] = (stop - begin) * 1e6
+        else:
+            figures[f"{name}_us"] = (last - begin) * 1e6 if last is not None else 0.0
+        if group:
+            groups[group] = max(groups.get(group, 0.0), figures[f"{name}_us"])
+
+        falls = np.nonzero(keep[:-1] & (clear[:-1] > clear_threshold[:-1]) & (clear[1:] <= clear_threshold[1:]))[0]
+        if len(falls) != 1:
+            raise MeasureError(f"{name}: {len(falls)} falls of CLEAR in its window, expected 1")
+        fall = crossing_time(time, clear, clear_threshold, int(falls[0]))
+        if group == "target":
+            figures[f"{name}_y_v"] = sample(time, column(table, "xfix.xdut.y"), fall)
+            figures[f"{name}_z_winner_v"] = sample(time, column(table, f"xfix.xdut.z{winner}"), fall)
+            figures[f"{name}_z_previous_v"] = sample(time, column(table, f"xfix.xdut.z{previous}"), fall)
+        if name in ("wta_after_1pct_2ua", "lta_after_1pct_2ua"):
+            rises = np.nonzero(keep[:-1] & (clear[:-1] <= clear_threshold[:-1]) & (clear[1:] > clear_threshold[1:]))[0]
+            if len(rises) != 1:
+                raise MeasureError(f"{name}: {len(rises)} rises of CLEAR in its window, expected 1")
+            rise = crossing_time(time, clear, clear_threshold, int(rises[0]))
+            mode = name[:3]
+            figures[f"{mode}_clear_supply_ua"] = -mean_over(time, supply, rise, fall) * 1e6
+            settled = begin - START_DELAY_US * 1e-6
+            figures[f"{mode}_settled_supply_ua"] = -mean_over(time, supply, settled - 1e-6, settled) * 1e6
+        through = (time >= begin) & (time <= fall + 1e-6)
+        for line in ("vbn", "vsnk", "vcasn"):
+            wave = column(table, f"xfix.xdut.{line}")
+            step = float(np.max(np.abs(wave[through] - sample(time, wave, begin)))) * 1e3
+            steps[line] = max(steps.get(line, 0.0), step)
+            if name in ("lta_after_wta", "wta_after_lta"):
+                figures[f"{name}_{line}_mv"] = step
+        previous = winner
+
+    rows = {"low_level_us": groups["target"], "lead_us": groups["lead"], "wrong_words": wrong}
+    rows.update({f"{line}_step_mv": step for line, step in steps.items()})
+    return {**rows, **figures}
 
 
 def levels(table):
@@ -374,6 +457,7 @@ BENCHES = {
     "decision": decision,
     "decision_lta": decision,
     "handover": handover,
+    "start": start,
     "psr": psr,
     "psr_lta": psr,
     "function": function,

@@ -12,6 +12,7 @@ GENERATED = [
     ("xschem/make_bias_sheets.py", ["."], ["xschem/bias_tree.sch", "xschem/replica_stack.sch"]),
     ("xschem/make_comparator_sheet.py", [], ["xschem/comparator.sch"]),
     ("benches/make_function.py", [], ["benches/function.sp"]),
+    ("benches/make_start.py", [], ["benches/start.sp"]),
 ]
 
 
@@ -19,7 +20,11 @@ GENERATED = [
 def test_generated_file_matches_its_generator(tmp_path, script, arguments, outputs):
     folder = tmp_path / os.path.dirname(script)
     folder.mkdir(parents=True)
-    shutil.copy(os.path.join(ROOT, script), folder)
+    # a generator may import its neighbours
+    source = os.path.join(ROOT, os.path.dirname(script))
+    for name in os.listdir(source):
+        if name.endswith(".py"):
+            shutil.copy(os.path.join(source, name), folder)
     subprocess.run([sys.executable, os.path.basename(script), *arguments], cwd=folder,
                    check=True, capture_output=True, timeout=60)
     for output in outputs:

@@ -17,6 +17,8 @@ def make(*arguments, **environment):
 @pytest.mark.parametrize("arguments, message", [
     (["sim", "CORNER=nokit"], "unknown corner 'nokit'"),
     (["psr", "CORNER=nokit"], "unknown corner 'nokit'"),
+    (["start", "CORNER=nokit"], "unknown corner 'nokit'"),
+    (["start", "VDD=2.5"], "outside 1.4 to 1.98 V"),
     (["sim", "VDD=2.5"], "outside 1.4 to 1.98 V"),
     (["sim", "VDD=1.3"], "outside 1.4 to 1.98 V"),
     (["psr", "CORNER=ff", "VDD=fast"], "outside 1.4 to 1.98 V"),
@@ -65,6 +67,13 @@ def test_mode_picks_the_loser_take_all_bench():
         assert re.search(rf"^signoff sim signoff/wta\.toml {bench} --corner tt ", result.stdout, re.M)
     result = make("-n", "sim")
     assert re.search(r"^signoff sim signoff/wta\.toml decision --corner tt ", result.stdout, re.M)
+
+
+def test_start_runs_both_modes_at_the_named_point():
+    result = make("-n", "start", "CORNER=ss", "VDD=1.5", "TEMP=-20")
+    assert result.returncode == 0, result.stderr
+    assert re.search(r"^signoff sim signoff/wta\.toml start --corner ss_cold --at vdd=1\.5 --at temp=-20$",
+                     result.stdout, re.M)
 
 
 def test_missing_flow_stops_with_one_line():

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import make_start  # noqa: E402
 import measure  # noqa: E402
 
 WINNERS = measure.WINNER_COLUMNS
@@ -301,6 +302,203 @@ def test_handover_fails_when_a_low_level_case_is_held_too_short(tmp_path):
     handover_case(tmp_path, [0.3, 2.5, 1.4, 0.5, 1.0, 1.7, 2.0, 6.0, 2.0, 6.0], starts=starts)
     with pytest.raises(measure.MeasureError):
         measure.handover(str(tmp_path))
+
+
+# START
+
+CASES = make_start.CASES
+TARGETS = [number for number, case in enumerate(CASES) if case[4] == "target"]
+LEADS = [number for number, case in enumerate(CASES) if case[4] == "lead"]
+PREVIOUS = [number for number, case in enumerate(CASES) if case[4] is None]
+EDGE = 0.2e-6  # every synthetic edge is this wide and centred on its time, so crossings interpolate exactly
+
+
+def edges(time, first, changes):
+    knots, levels, level = [time[0]], [first], first
+    for at, new in sorted(changes):
+        knots += [at - EDGE / 2, at + EDGE / 2]
+        levels += [level, new]
+        level = new
+    return np.interp(time, knots + [time[-1]], levels + [level])
+
+
+def clear_fall_us(number):
+    return 0.5 + 0.05 * number
+
+
+def start_case(tmp_path, settle=None, stuck=None, falls=None, count=len(CASES), drop=None):
+    """Start record with one START per case at the generator's times.
+
+    settle maps a case to (winner rises, old word falls) in us after START, with an optional
+    (rise, fall) of a loser's glitch; stuck is (case, "low") for a winner that never rises or
+    (case, "held") for an old winner that never falls.
+    """
+    settle, falls = settle or {}, falls or {}
+    begins, stop = make_start.begins()
+    starts = [(begin + make_start.START_DELAY_US) * 1e-6 for begin in begins[:count]]
+    stop = (begins[count] if count < len(CASES) else stop) * 1e-6
+    time = np.linspace(0, stop, int(round(stop * 20e6)) + 1)
+    since = time - np.array(starts)[np.clip(np.searchsorted(starts, time, side="right") - 1, 0, None)]
+    since = np.clip(since, 0, None) * 1e6
+
+    # word, CLEAR and bias lines, case by case
+    bits = {bit: [] for bit in range(9)}  # times at which each output toggles
+    clear, vbn, dips = [], [], {"vbn": [], "vsnk": [], "vcasn": []}
+    word = set()
+    for number, begin in enumerate(starts):
+        winner = CASES[number][3]
+        rise, fall, *glitch = settle.get(number, (1.0, 0.6))
+        following = {winner}
+        for bit in word - {winner}:
+            if stuck == (number, "held"):
+                following.add(bit)
+            else:
+                bits[bit].append(begin + fall * 1e-6)
+        if winner not in word:
+            if stuck == (number, "low"):
+                following.remove(winner)
+            else:
+                bits[winner].append(begin + rise * 1e-6)
+        if glitch:
+            loser = next(bit for bit in range(9) if bit not in word | {winner})
+            bits[loser] += [begin + glitch[0] * 1e-6, begin + glitch[1] * 1e-6]
+        word = following
+
+        for at in falls.get(number, [clear_fall_us(number)]):
+            clear += [(begin + (at - 0.3) * 1e-6, 1.8), (begin + at * 1e-6, 0.0)]
+        if number:
+            vbn.append((begin - 0.2e-6, 0.70 + 0.004 * number))
+        name = CASES[number][0]
+        if name == "lta_after_wta":
+            dips["vbn"].append((begin + 0.4e-6, -0.037))
+            # after CLEAR's fall plus 1 us, so outside the span that is judged
+            dips["vsnk"].append((begin + (clear_fall_us(number) + 2.0) * 1e-6, -0.050))
+        if name == "wta_after_lta":
+            dips["vcasn"].append((begin + 0.4e-6, 0.012))
+        if number == TARGETS[1]:
+            dips["vsnk"].append((begin + 0.4e-6, -0.021))
+
+    columns = {"time": time, "vdd": 1.8, "clear": edges(time, 0.0, clear)}
+    columns["sequence"] = edges(time, -1.0, [(begin, number) for number, begin in enumerate(starts)])
+    columns["expected"] = edges(time, -1.0, [(begin, CASES[number][3]) for number, begin in enumerate(starts)])
+    for bit, name in enumerate(WINNERS):
+        toggles = sorted(bits[bit])
+        columns[name] = edges(time, 0.0, [(at, 1.8 * (1 - index % 2)) for index, at in enumerate(toggles)])
+    columns["xfix.xdut.y"] = 0.40 + 0.10 * since
+    columns["xfix.xdut.x"] = 0.2
+    for cell in range(9):
+        columns[f"xfix.xdut.z{cell}"] = 0.30 + 0.05 * cell - 0.02 * since
+    bases = {"vbn": edges(time, 0.70, vbn), "vsnk": 0.25, "vcasn": 0.90}
+    for line, base in bases.items():
+        knots, levels = [time[0]], [0.0]
+        for at, depth in dips[line]:
+            knots += [at - 0.1e-6, at, at + 0.1e-6]
+            levels += [0.0, depth, 0.0]
+        columns[f"xfix.xdut.{line}"] = base + np.interp(time, knots + [time[-1]], levels + [0.0])
+    # supply: 100 uA settled in WTA and 90 uA in LTA, with 25 and 50 uA more while CLEAR is high
+    supply = np.zeros_like(time)
+    for number, begin in enumerate(starts):
+        lta = CASES[number][1]
+        following = starts[number + 1] if number + 1 < len(starts) else time[-1] + 1
+        inside = (time >= begin) & (time < following)
+        supply[inside] = 90e-6 if lta else 100e-6
+        fall = begin + clear_fall_us(number) * 1e-6
+        supply[(time >= fall - 0.3e-6 - 1e-12) & (time <= fall + 1e-12)] += 50e-6 if lta else 25e-6
+    columns["i_vdd"] = -supply
+    columns.pop(drop, None)
+    write(str(tmp_path), "start.txt", columns)
+
+
+def test_start_settling_times(tmp_path):
+    # the old word falls after the winner rises, a late fall alone, and a loser's glitch
+    start_case(tmp_path, settle={TARGETS[0]: (1.6, 3.2), TARGETS[1]: (2.4, 0.6), TARGETS[2]: (0.8, 0.5, 1.5, 4.1)})
+    figures = measure.start(str(tmp_path))
+    known = {TARGETS[0]: 3.2, TARGETS[1]: 2.4, TARGETS[2]: 4.1}
+    for number, case in enumerate(CASES):
+        assert figures[f"{case[0]}_us"] == pytest.approx(known.get(number, 1.0), abs=0.01), case[0]
+    assert figures["low_level_us"] == pytest.approx(4.1, abs=0.01)
+    assert figures["lead_us"] == pytest.approx(1.0, abs=0.01)
+    assert figures["wrong_words"] == 0
+
+
+@pytest.mark.parametrize("target, lead", [((6.1, 4.3), (2.2, 1.1)), ((4.3, 6.1), (1.1, 2.2))])
+def test_start_rows_take_the_worst_of_their_own_group(tmp_path, target, lead):
+    settle = {TARGETS[0]: (target[0], 0.6), TARGETS[-1]: (target[1], 0.6),
+              LEADS[0]: (lead[0], 0.6), LEADS[-1]: (lead[1], 0.6), PREVIOUS[1]: (9.0, 0.6)}
+    start_case(tmp_path, settle=settle)
+    figures = measure.start(str(tmp_path))
+    assert figures["low_level_us"] == pytest.approx(6.1, abs=0.01)
+    assert figures["lead_us"] == pytest.approx(2.2, abs=0.01)
+    assert figures[f"{CASES[PREVIOUS[1]][0]}_us"] == pytest.approx(9.0, abs=0.01)
+
+
+@pytest.mark.parametrize("stuck", [(TARGETS[1], "low"), (len(CASES) - 1, "held")])
+def test_start_counts_a_wrong_word_as_its_whole_window(tmp_path, stuck):
+    start_case(tmp_path, stuck=stuck)
+    figures = measure.start(str(tmp_path))
+    window = make_start.TARGET_US - make_start.START_DELAY_US
+    assert figures[f"{CASES[stuck[0]][0]}_us"] == pytest.approx(window, abs=0.01)
+    assert figures["low_level_us"] == pytest.approx(window, abs=0.01)
+    assert figures["wrong_words"] == 1
+
+
+def test_start_samples_at_the_fall_of_clear(tmp_path):
+    start_case(tmp_path)
+    figures = measure.start(str(tmp_path))
+    assert any(CASES[number - 1][3] == 8 for number in TARGETS)
+    for number in TARGETS:
+        name, winner, previous = CASES[number][0], CASES[number][3], CASES[number - 1][3]
+        since = clear_fall_us(number)
+        assert figures[f"{name}_y_v"] == pytest.approx(0.40 + 0.10 * since, abs=1e-4)
+        assert figures[f"{name}_z_winner_v"] == pytest.approx(0.30 + 0.05 * winner - 0.02 * since, abs=1e-4)
+        assert figures[f"{name}_z_previous_v"] == pytest.approx(0.30 + 0.05 * previous - 0.02 * since, abs=1e-4)
+    assert not any(f"{CASES[number][0]}_y_v" in figures for number in LEADS + PREVIOUS)
+
+
+def test_start_bias_excursion(tmp_path):
+    start_case(tmp_path)
+    figures = measure.start(str(tmp_path))
+    assert figures["vbn_step_mv"] == pytest.approx(37, abs=0.1)
+    assert figures["vsnk_step_mv"] == pytest.approx(21, abs=0.1)
+    assert figures["vcasn_step_mv"] == pytest.approx(12, abs=0.1)
+    assert figures["lta_after_wta_vbn_mv"] == pytest.approx(37, abs=0.1)
+    assert figures["lta_after_wta_vsnk_mv"] == pytest.approx(0, abs=0.1)
+    assert figures["wta_after_lta_vcasn_mv"] == pytest.approx(12, abs=0.1)
+    assert figures["wta_after_lta_vbn_mv"] == pytest.approx(0, abs=0.1)
+
+
+def test_start_supply_through_clear(tmp_path):
+    start_case(tmp_path)
+    figures = measure.start(str(tmp_path))
+    assert figures["wta_clear_supply_ua"] == pytest.approx(125.0, abs=0.1)
+    assert figures["wta_settled_supply_ua"] == pytest.approx(100.0, abs=0.1)
+    assert figures["lta_clear_supply_ua"] == pytest.approx(140.0, abs=0.1)
+    assert figures["lta_settled_supply_ua"] == pytest.approx(90.0, abs=0.1)
+
+
+def test_start_fails_without_its_table(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.start(str(tmp_path))
+
+
+@pytest.mark.parametrize("drop", ["clear", "win_floor", "xfix.xdut.z8", "xfix.xdut.vcasn", "i_vdd"])
+def test_start_fails_on_a_missing_column(tmp_path, drop):
+    start_case(tmp_path, drop=drop)
+    with pytest.raises(measure.MeasureError):
+        measure.start(str(tmp_path))
+
+
+@pytest.mark.parametrize("falls", [[], [0.8, 3.5]])
+def test_start_fails_without_exactly_one_clear_fall(tmp_path, falls):
+    start_case(tmp_path, falls={TARGETS[2]: falls})
+    with pytest.raises(measure.MeasureError):
+        measure.start(str(tmp_path))
+
+
+def test_start_fails_on_a_short_record(tmp_path):
+    start_case(tmp_path, count=len(CASES) - 1)
+    with pytest.raises(measure.MeasureError):
+        measure.start(str(tmp_path))
 
 
 # OFFSET
