@@ -426,3 +426,78 @@ other blocks from their schematics.
      - handover bench, cases mode_to_lta and mode_to_wta, in the row handover_time: mode_to_lta 1.69, 1.11 and 3.96 us and mode_to_wta 1.54,
        1.16 and 0.22 us at tt, ss_cold and ff_hot, extracted; mode_to_lta at ff_hot is the worst case of
        handover_time there.
+
+Clear phase at START
+--------------------
+
+The fourth reading took the plan's section on a decision that forgets the last one against the built
+netlists, benches and results, after the loser-take-all mode had landed (W1 to W5). W1 was checked by
+emulation before anything was built, which moved the clear phase from the ceiling cell to a pull-up on y.
+W6 is the failure that prompted the reading. Figures come from the start bench, the rows named, the
+sign-off run named in the README, and the design note on the clear phase, with the drawn core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, present result
+   * - W1
+     - LTA at ss_cold, a 1% lead at 2 uA in one cell, then START with a 1% lead at 2 uA in another. With the
+       ceiling cell made to win, the inputs' z fall only as fast as y rises, and y's only pull-up in LTA is
+       about 0.39 uA against the charge that the falling z pull out of it through their Cc, so a 1 us clear
+       leaves the old winner's lead in place.
+     - blocks start_low_level in LTA
+     - A switch from VDD onto y (MCLR, 4/0.5 pfet in y_boost) while CLEAR is high, far stronger than the
+       tails' summed current through MCG, so y goes to VDD, every M1P turns off (every M1 on in WTA) and
+       every z falls to VSS. CLEAR lasts 30 cycles (0.6 us), chosen from the start bench against 50 cycles.
+     - start bench, row start_low_level, every corner: 6.03, 6.68 and 6.14 us at tt, ss_cold and ff_hot
+       against 10 us, with y within 0.07 V of VDD and both contenders' z at 0.21 V or less at CLEAR's fall in every
+       case that keeps its mode.
+   * - W2
+     - A floor step made by switching 29 added bias units in their gate line kicks the floor mirror's gate
+       and both VCASN legs, and reconnecting the ceiling units' gates dips VSNK and VBN at each release.
+     - blocks start_low_level in WTA if the floor step is used
+     - No floor step and no added bias units: the pull-up on y clears both modes, and no bias line is
+       switched by CLEAR.
+     - start bench, bias lines printed through CLEAR's edges: VBN moves 20 mV or less in every case that
+       keeps its mode, VCASN 19 mV or less in WTA (design note on the clear phase).
+   * - W3
+     - A clear phase that makes the ceiling cell win on its own 1 uA sink puts the LTA loop in the
+       zero-input state (28 to 39 deg), and the loop bench breaks only cell 0's loop.
+     - degrades; moot with the pull-up on y
+     - The clear phase does not use the ceiling cell. The margin at zero input is a row of its own,
+       lta_loop_zero_input, not built in this release.
+     - open: lta_loop_zero_input stands in signoff/pending as not built yet. The loop bench still
+       prints 33, 39 and 28 deg with the winner's input at zero (schematic).
+   * - W4
+     - START with a change from WTA into LTA: VSNK, grounded in WTA, joins VBN, which dips about 0.2 V and
+       recovers in 1.3 to 2 us, longer than the clear.
+     - degrades start_low_level
+     - None needed. The mode changes at CLEAR's rise and the case settles within the row. VSNK biased in
+       both modes with the sinks switched in their drains was not built.
+     - start bench, cases lta_after_wta and wta_after_lta, every corner: VBN dips 152 to 171 mV at the
+       change into LTA and is back within 10 mV 1.7 to 2.2 us after START; the cases settle in 6.03, 6.68
+       and 5.47 us (into LTA) and 5.60, 4.65 and 6.14 us (into WTA). At the change into LTA every z still
+       stands at 1.35 to 1.50 V at CLEAR's fall, held up by the input mirrors' diode charge (design note
+       on the clear phase).
+   * - W5
+     - M1P halved in width to cut the capacitance on z: at 25 uA, ss_cold and 1.5 V y falls to about
+       0.38 V, leaving MCG about 0.11 V.
+     - minor
+     - Not built in this release: M1P keeps W = 360 um. It belongs with the loser-take-all mode at low
+       levels without CLEAR.
+     - open: lta_step_down_low_level stands in signoff/pending as not built yet.
+   * - W6
+     - Thirty loser-take-all vectors that the project did not write (2 to 22 uA, leads of 1.5 to 25%), in
+       sequence on the extracted core, gave 3 wrong words of 30 at each corner with 6 us a decision and 1
+       with 10 us, each a step down in level read as the previous winner alone.
+     - blocks any chip that reads one decision per START
+     - CLEAR at every START (W1).
+     - The thirty vectors are not part of the project and were not rerun here. The start bench holds the
+       same mechanism in both modes: a 1% lead at 2 uA after a 1% lead at 10 uA, a 25% lead at 20 uA, the
+       floor or ceiling cell, a 1% lead at 2 uA and a word of the other mode, each in another cell, with
+       wrong_words 0 and start_low_level 6.68 us at worst.

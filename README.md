@@ -6,11 +6,14 @@ The array is Lazzaro's two-transistor cell with a common-gate stage added to eve
 
 In the loser-take-all mode (LTA) each cell's input is sunk from its z (the cascode's drain is switched from the input mirror's diode to z), and every z is sourced one common current through a PMOS M1P per cell with its gate on y, so only the smallest input can hold its z up. The follower, the common-gate stage, VTH and the comparators are those of the winner-take-all mode (WTA), so the winner is always the highest z. Every z gets a 1 uA sink in LTA, and the floor cell becomes a ceiling cell that sinks about 24 uA, so NONE then means that no input is under the ceiling. The design note on the loser-take-all mode gives the failures met on the way and their fixes.
 
+Every START begins with a clear phase. The logic raises CLEAR for 30 clock cycles (0.6 us at 50 MHz), an inverter on VDD in the mode buffer turns on a switch from VDD onto y (MCLR, in y_boost), and with y high every z falls to VSS in either mode. The decision then starts with every cell a loser, so it does not depend on the word before it, and the SETTLE count runs from CLEAR's fall. Without the clear phase a continuous-time winner-take-all keeps a memory of its last winner, and after a step down in level the old winner can still be read as a clean result. With CLEAR held low the macro works as before, as a continuous-time array. The design note on the clear phase gives the sizes, the length of CLEAR and what it leaves behind at a change into LTA.
+
 ```
  IIN0..7 --> [input mirrors] --z0..7--> [array: 8 cells + floor/ceiling cell] --> [9 comparators] --WIN[7:0], WIN_FLOOR--> [wta_decode] --> ONE_HOT, INDEX, VALID, NONE, MULTI
  IBIAS ----> [bias tree] --> tails, IbCG, floor or ceiling current, 1 uA sinks, comparator tails, VCASN
                    '-----> [replica stack] --> VMCG, VTH, VPARK
  LTA, with START --> [wta_decode: mode flop] --MODE--> [mode buffer on VDD] --> WTAH, LTAH to every mode switch
+ START --> [wta_decode: clear count] --CLEAR--> [mode buffer on VDD] --CLRL--> [y_boost: MCLR] --> y to VDD
 ```
 
 ## Results
@@ -29,6 +32,7 @@ Every locked row of the specification and every project row, as printed by `sign
 | bias_current: supply less twice the inputs, 1.8 V | 120 uA | 51.7 uA | | | extracted core | met |
 | handover_time (project row): input or mode change to a settled, correct word, seven WTA hand-overs, then a change into LTA, a 25% smallest input changing hands, every input over the ceiling and the change back, in sequence | 5 us | 2.59 us | 3.49 us | 3.96 us | extracted core | met |
 | handover_low_level (project row): the same for three WTA 1% cases at 2 uA and two LTA 1% cases at 2 uA in the same sequence | 10 us | 9.77 us | 8.96 us | 9.93 us | extracted core | met |
+| start_low_level (project row): START to a settled, correct word through the clear phase, a 1% lead at 2 uA after five different previous words in each mode, the logic in the loop | 10 us | 6.03 us | 6.68 us | 6.14 us | extracted core | met |
 | lta_winner_1pct: wrong words of 8 cases, each cell 1% under the others at 10 uA | 0 | 0 | 0 | 0 | extracted core | met |
 | lta_offset_sigma: the same pair's offset in LTA, on the same 40 draws | 1.5 % | 0.76 % | | | extracted core, its own mismatch | met |
 | lta_decision_time: 11 to 9 uA step to settled comparator outputs | 5 us | 1.08 us | 1.19 us | 0.95 us | extracted core | met |
@@ -79,8 +83,9 @@ The short benches were also run once at seven crossings of the supply, temperatu
 | CLK, RST_N, START, LTA, SETTLE[9:0] | in | VCCD | logic clock (50 MHz), reset, decision request, mode of the decision (high for loser-take-all, taken with START), settling count in clock cycles |
 | ONE_HOT[7:0], INDEX[2:0], VALID, NONE, MULTI | out | VCCD | latched result and flags |
 | MODE | out of the logic, in to the analog macro | VCCD | the mode flop, 0 under reset; the macro's mode buffer on VDD drives every mode switch from it |
+| CLEAR | out of the logic, in to the analog macro | VCCD | high for 30 cycles after every START, 0 under reset; lifts y to VDD through the mode buffer and MCLR. Tie low to use the macro without its logic |
 
-START clears VALID and loads SETTLE. When the count runs out the synchronised comparator word is latched into ONE_HOT, and VALID rises. NONE means that only the floor cell won (in LTA, the ceiling cell: no input under the ceiling). A START whose LTA differs from MODE changes the mode and restarts the count, so SETTLE must also cover a mode change. MULTI means that two or more cells read high, that a cell read high together with the floor cell (too close to the floor to count as a winner), or that nothing did. INDEX is the winning cell, and 0 with either flag. SETTLE must cover the slowest hand-over the application meets, plus two clock periods. For leads of 20% or more the handover_time row holds it at 5 us, which is 252 cycles at 50 MHz, and the function bench uses that value. For a 1% lead at 2 uA the handover_low_level row holds it at 10 us, which is 502 cycles. Both rows also hold the LTA cases, and handover_time the change of mode each way; handover_low_level has 0.07 us to spare at ff_hot, set by an LTA case, and the crossings of the ranges have not been run in LTA. Smaller leads and lower levels need more (datasheet, "Decision time against lead and level"). The datasheet is `doc/datasheet.md`.
+START clears VALID, raises CLEAR for 30 cycles and loads SETTLE. The count starts when CLEAR falls, and when it runs out the synchronised comparator word is latched into ONE_HOT, and VALID rises. A START while the logic is busy restarts CLEAR and the count. A START whose LTA differs from MODE changes the mode at CLEAR's rise, so the clear phase also covers the change. NONE means that only the floor cell won (in LTA, the ceiling cell: no input under the ceiling). MULTI means that two or more cells read high, that a cell read high together with the floor cell (too close to the floor to count as a winner), or that nothing did. INDEX is the winning cell, and 0 with either flag. SETTLE must cover the slowest decision the application meets, counted from START, less the 0.6 us of CLEAR, plus two clock periods. For a 1% lead at 2 uA the start_low_level row holds START to a settled word at 10 us in both modes whatever the word before it, which is 472 cycles at 50 MHz. For leads of 20% or more the function bench uses 252 cycles at every corner. The hand-over rows (handover_time, handover_low_level) hold the macro used without its logic, with CLEAR low and the inputs changing under a running array. Smaller leads and lower levels need more (datasheet, "Decision time against lead and level"). The datasheet is `doc/datasheet.md`.
 
 ## Use
 
@@ -91,6 +96,7 @@ The kit is found through `$PDK_ROOT` (sky130A). The commands are:
 | `make sim CORNER=ss VDD=1.5 TEMP=-20` | runs the whole macro in ngspice with cell 7 stepping from 9 to 11 uA and prints the winner and the decision time (defaults tt, 1.8 V, 27 C) |
 | `make sim MODE=lta` | the same in the loser-take-all mode, cell 7 stepping from 11 to 9 uA with the others at 10 uA and each pin sunk by an nfet_01v8 mirror |
 | `make psr CORNER=ff` | the same macro with cell 7 leading by 2% and a 100 mV, 20 MHz square on VDD, printing the false comparator transitions (`MODE=lta`: cell 7 2% under the others) |
+| `make start` | runs the start bench: sixteen decisions from START through the clear phase, with the logic in the loop, each from the state that the one before it left, in both modes, and prints the time of each (same CORNER, VDD and TEMP as `make sim`; about five minutes) |
 | `make layout` | draws the core with Magic into `build/layout/` (`wta_core.mag` and `wta_core.gds`) |
 | `make lvs` | Magic's full DRC, the kit's KLayout DRC deck and LVS of the drawn core against its netlist |
 | `make pex` | extracts the drawn core (capacitance only) and reruns the decision bench on it, printing the winner and the time (same CORNER, VDD and TEMP as `make sim`) |
@@ -117,7 +123,7 @@ The project needs `signoff`, the sign-off command installed on the build machine
 | `rtl/` | wta_decode, the output logic |
 | `model/` | wta_model, the real-number model of the analog part, and its tt parameters written by `make model` |
 | `flow/` | ORFS configuration, constraints and the flow bench's script |
-| `benches/` | ngspice testbenches, their measurements (`measure.py`), the function bench's generator, and the command benches of the model (`model.py`) and the logic (`logic.py`) |
+| `benches/` | ngspice testbenches, their measurements (`measure.py`), the generators of the function and start benches, and the command benches of the model (`model.py`) and the logic (`logic.py`) |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | tests of the measurements, the make targets and the generated files, the logic bench and reset test (`tests/logic/`), the model's input vectors (`tests/cases/`), planted faults |
 | `doc/` | datasheet, design review, design notes and the plots of `make datasheet` |

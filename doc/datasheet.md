@@ -9,13 +9,14 @@ gopal-argmax is an eight-input current-mode winner-take-all macro for sky130. It
  IBIAS ----> [bias tree] --> tails, IbCG, floor or ceiling current, 1 uA sinks, comparator tails, VCASN
                    '-----> [replica stack] --> VMCG, VTH, VPARK      [y_boost] --> y
  LTA, with START --> [wta_decode: mode flop] --MODE--> [mode buffer on VDD] --> WTAH, LTAH to every mode switch
+ START --> [wta_decode: clear count] --CLEAR--> [mode buffer on VDD] --CLRL--> [y_boost: MCLR] --> y to VDD
 ```
 
 Each match current is sunk from its pin through a common-gate NMOS (MN0) and mirrored by a PMOS pair into the input node z of its cell. The nine cells share the node x (sources of the followers M2 and of the common-gate devices MCG) and the node y (the gates of every input transistor M1). The cell with the largest current holds its z high, and every other z falls towards ground. A ninth cell, the floor cell, takes a fixed 1 uA from the bias tree, so it wins when no input is above it. Each z is compared with VTH, which the replica stack places 59 to 73 mV under the winner's z at 10 uA with a 1% lead (resolve margin in the sign-off run named under "Characteristics", extracted) and about 39 to 53 mV under a lone winner's z at 2 uA (development runs on the schematic), and the nine comparator outputs go to the output logic. VTH sits that close so that a loser 1% behind at 2 uA falls under it within a few microseconds.
 
 y carries the dominant pole, set by a 0.5 pF MIM Miller capacitor with a 400 kohm series resistor from y to each z. Each z carries only 0.25 pF of its own to ground, so that a 1% lead at 2 uA separates on a time constant of about 7 us (6.8 to 8.2 us at the three corners, fitted in development runs on the extracted core; design note on decisions at low levels). When the winner changes, y_boost drives up to 4 uA into y while x sits 70 to 100 mV above its replica level (design note on the hand-over, development runs), so that the old leaders fall within a few microseconds.
 
-wta_decode synchronises the comparator word with two flops, waits SETTLE clock cycles after START, latches the word once and raises VALID. A later START restarts the count with VALID low. The mode flop takes LTA with each START and drives MODE; the loser-take-all mode is described under "Loser-take-all mode" below.
+wta_decode starts every decision with a clear phase: CLEAR is high for 30 clock cycles after START, and a switch in y_boost (MCLR) lifts y to VDD meanwhile, so every z falls to VSS and the decision that follows does not depend on the word before it. The logic synchronises the comparator word with two flops, waits SETTLE clock cycles after CLEAR falls, latches the word once and raises VALID. A later START restarts the clear phase and the count with VALID low. The mode flop takes LTA with each START and drives MODE; the loser-take-all mode is described under "Loser-take-all mode" below.
 
 ## Pins
 
@@ -29,13 +30,14 @@ wta_decode synchronises the comparator word with two flops, waits SETTLE clock c
 | RST_N | in | VCCD | reset, active low, clears every flop at once, released two CLK edges later |
 | START | in | VCCD | decision request, sampled on a rising CLK edge |
 | LTA | in | VCCD | mode of the decision, high for loser-take-all, taken only with START |
-| SETTLE[9:0] | in | VCCD | cycles to wait between START and the latch, loaded with START |
+| SETTLE[9:0] | in | VCCD | cycles to wait between CLEAR's fall and the latch, loaded with START |
 | ONE_HOT[7:0] | out | VCCD | latched word, bit i for cell i |
 | INDEX[2:0] | out | VCCD | winning cell, 0 with either flag |
 | VALID | out | VCCD | the latched result is ready |
 | NONE | out | VCCD | only the floor cell is high (in LTA the ceiling cell: no input under the ceiling) |
 | MULTI | out | VCCD | no clear single winner (see "Output logic") |
 | MODE | out | VCCD | the mode flop, 0 under reset, wired to the analog macro's MODE pin |
+| CLEAR | out | VCCD | high for 30 CLK cycles after every START, 0 under reset, wired to the analog macro's CLEAR pin; tied low, the analog macro runs as a continuous-time array |
 
 ## Operating conditions
 
@@ -49,7 +51,7 @@ wta_decode synchronises the comparator word with two flops, waits SETTLE clock c
 | IBIAS | | 5 | | uA |
 | CLK | | | 50 | MHz |
 | SETTLE at 50 MHz, leads of 20% or more | 252 | | 1023 | cycles |
-| SETTLE at 50 MHz, a 1% lead at 2 uA, either mode | 502 | | 1023 | cycles |
+| SETTLE at 50 MHz, a 1% lead at 2 uA, either mode, any previous word | 472 | | 1023 | cycles |
 
 The corners of every figure below are tt (1.8 V, 27 C, VCCD 1.8 V), ss_cold (ss devices, 1.5 V, -20 C, resistors and capacitors high, VCCD 1.6 V) and ff_hot (ff devices, 1.98 V, 85 C, resistors and capacitors low, VCCD 1.95 V).
 
@@ -72,6 +74,7 @@ The drawn core (eight input mirrors and nine cells) is extracted from its layout
 | logic_setup_slack | worst setup slack at the slow library corner (ss, 1.60 V, -40 C), 5% derate | 0 ns min | 9.24 ns | | | routed logic |
 | logic_hold_slack | worst hold slack at the fast library corner (ff, 1.95 V, -40 C), 5% derate | 0 ns min | 0.086 ns | | | routed logic |
 | logic_routed | violations after detailed routing | 0 | 0 | | | routed logic |
+| start_low_level (project) | START to a settled, correct word through the clear phase, a 1% lead at 2 uA after five previous words in each mode (a 1% lead at 10 uA, a 25% lead at 20 uA, the floor or ceiling cell, a 1% lead at 2 uA, each in another cell, and a word of the other mode), logic in the loop | 10 us max | 6.03 us | 6.68 us | 6.14 us | extracted |
 | handover_time (project) | input or mode change to a settled, correct word, worst of seven WTA hand-overs and four LTA cases with the mode changes, in sequence | 5 us max | 2.59 us | 3.49 us | 3.96 us | extracted |
 | handover_low_level (project) | the same, worst of three WTA and two LTA 1% cases at 2 uA in the same sequence | 10 us max | 9.77 us | 8.96 us | 9.93 us | extracted |
 | core_separation (project) | core alone, leader's z over every other z at a 1% lead | 150 mV min | 209 mV | 169 mV | 235 mV | extracted |
@@ -90,7 +93,24 @@ The logic rows sit at tt in the sign-off table, because the flow times the libra
 | WTA hand-over with every input removed, to the floor cell (worst WTA case of handover_time) | 2.59 us | 3.49 us | 2.39 us | extracted |
 | 1% lead at 2 uA: floor cell handing over, lead changing hands, step down from a 1% lead at 10 uA | 3.77, 5.67, 8.01 us | 2.38, 5.27, 7.51 us | 4.31, 6.06, 8.03 us | extracted |
 
-Project rows are the project's own additions to the specification and gate CI like the others.
+Project rows are the project's own additions to the specification and gate CI like the others. The hand-over rows run with CLEAR low, the inputs changing under a running array, as the macro is used without its logic. Every other transistor row also holds CLEAR low, except function_typical and function_corners, whose decisions go through the clear phase from the logic, and start_low_level.
+
+## Clear phase at START
+
+A continuous-time winner-take-all array keeps a memory of its last winner: after a step down in level the old winner's z still stands far above every loser, and the new winner must climb that distance on its own lead current. The clear phase removes it. While CLEAR is high, MCLR (a 4/0.5 pfet from VDD to y, in y_boost) holds y near VDD, every M1 is fully on in WTA and every M1P off in LTA, and every z falls to VSS. At CLEAR's fall y returns through the common-gate stage at the tails' current, and the decision runs from a state in which every cell is a loser. CLEAR reaches MCLR through an inverter on VDD in the mode buffer, which also restores a VCCD-level high to VDD.
+
+The start bench runs sixteen decisions from START in sequence with the logic in the loop, each from the state that the one before it left. The same sign-off run as the table above gives, at tt, ss_cold and ff_hot:
+
+| Figure | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| START to a settled word, 1% lead at 2 uA, worst of five previous words in each mode (start_low_level) | 6.03 us | 6.68 us | 6.14 us | extracted |
+| the same, change from WTA into LTA, and from LTA into WTA | 6.03, 5.60 us | 6.68, 4.65 us | 5.47, 6.14 us | extracted |
+| START to a settled word, 25% lead at 20 uA, worst of the two modes | 2.47 us | 2.38 us | 2.74 us | extracted |
+| supply current during CLEAR, and settled before it, WTA, every input at 2 uA | 107.9, 83.4 uA | 102.6, 82.4 uA | 109.4, 84.1 uA | extracted |
+| the same in LTA | 54.2, 76.1 uA | 57.5, 76.2 uA | 52.1, 75.8 uA | extracted |
+| VBN dip at a change into LTA, through CLEAR's edges | 163 mV | 171 mV | 152 mV | extracted |
+
+During CLEAR every z is near VSS. In LTA every pin follows its z towards VSS and the array's output leaves saturation, as a losing pin's does, and recovers within the decision. In WTA the input mirrors and pins are not disturbed. At a change from WTA into LTA the clear phase does not finish its work: every z still stands at 1.35 to 1.50 V at CLEAR's fall, because the input mirrors keep sourcing the last WTA current until their diode nodes recharge, and the case is the slowest at tt and ss_cold. The design note on the clear phase gives the sizes, the choice of 30 cycles over 50, and the bias lines through CLEAR's edges.
 
 ## Decision time against lead and level
 
@@ -139,7 +159,7 @@ With MODE high the macro reports the smallest input. Each pin's current is sunk 
 
 A losing pin follows its z towards VSS, so the array's output device leaves saturation while its class loses, and its current drops to what M1P gives. The benches model the array's output as an nfet_01v8 (W/L 100/5) mirrored from a reference current, with 0.5 pF and 5 Mohm on the pin. That mirror gives 2.5 to 3% less than its reference at a pin voltage of 0.20 to 0.25 V (24.2 to 24.4 uA for 25 uA, and 9.75 uA for 10 uA at 0.25 V; development operating points of the sink alone at tt), which the figures below include.
 
-A START whose LTA differs from MODE changes the mode and restarts the count. In WTA the M1P gates are parked near their level at 0.6 uA, so a change into LTA starts with every z falling and settles in the fast direction of the loop. The handover bench holds both changes.
+A START whose LTA differs from MODE changes the mode at CLEAR's rise, so the clear phase covers the change. In WTA the M1P gates are parked near their level at 0.6 uA, so a change into LTA starts with every z falling and settles in the fast direction of the loop. The handover bench holds both changes.
 
 The loser-take-all rows are project rows, judged in the same sign-off run as those under "Characteristics" (commit 3188f81, extracted core unless noted):
 
@@ -167,13 +187,13 @@ The loser-take-all rows are project rows, judged in the same sign-off run as tho
 
 With the winner's input at zero, its M1P carries only the 1 uA sink, and the loop's phase margin falls to 28 to 39 deg. No row judges it; the function bench's slot with input 5 at zero reads the right word at every corner and at 1.4 V.
 
-The hand-over rows hold the LTA cases in the same sequence as the WTA ones (the bench prints each mode's worst as well): handover_time the change into LTA, a 25% lead changing hands at 10 uA, every input at 26 uA (the ceiling cell must win) and the change back to WTA, each held 6 us; handover_low_level a 1% lead at 2 uA taking over from the ceiling cell (held 24 us) and then changing hands (held 14 us). A SETTLE of 252 cycles covers the first group and 502 cycles the second, in LTA as in WTA. The second has little to spare: 9.93 us at ff_hot against the 10 us of the row. The crossings of the ranges have not been run in LTA, and in WTA they added 1.4 us to the slowest case at 2 uA over its ff_hot figure of the same revision (design note on the crossing runs), so at a 1% lead at 2 uA in LTA allow more than 502 cycles.
+The hand-over rows hold the LTA cases in the same sequence as the WTA ones (the bench prints each mode's worst as well): handover_time the change into LTA, a 25% lead changing hands at 10 uA, every input at 26 uA (the ceiling cell must win) and the change back to WTA, each held 6 us; handover_low_level a 1% lead at 2 uA taking over from the ceiling cell (held 24 us) and then changing hands (held 14 us). Used without its logic, with CLEAR low, the macro settles the first group within 5 us and the second within 10 us, in LTA as in WTA. The second has little to spare: 9.93 us at ff_hot against the 10 us of the row. The crossings of the ranges have not been run in LTA, and in WTA they added 1.4 us to the slowest case at 2 uA over its ff_hot figure of the same revision (design note on the crossing runs), so at a 1% lead at 2 uA in LTA without CLEAR allow more than 10 us.
 
 The 1% cases at 2 uA are slower in LTA than in WTA, because z carries M1P's drain through its switch in that mode. The model and its SETTLE rule cover the winner-take-all mode only in this release.
 
 ## Output logic
 
-START is sampled on a rising CLK edge and must meet the clock's setup and hold like any synchronous input. A START in the two cycles after reset is released is lost. START clears VALID, sets BUSY and loads SETTLE into the counter. The counter runs down once a cycle, and when it reaches zero the synchronised word is latched, VALID rises and BUSY falls. SETTLE of 0 latches on the first synchronised sample. The word passes two synchroniser flops, so the latch sees the comparators as they stood two to three cycles earlier.
+START is sampled on a rising CLK edge and must meet the clock's setup and hold like any synchronous input. A START in the two cycles after reset is released is lost. START clears VALID, sets BUSY, raises CLEAR for 30 cycles and loads SETTLE into the counter. The counter runs down once a cycle from CLEAR's fall, and when it reaches zero the synchronised word is latched, VALID rises and BUSY falls. SETTLE of 0 latches on the first synchronised sample after CLEAR's fall. A START during CLEAR or the count starts the clear phase again from its full length. The word passes two synchroniser flops, so the latch sees the comparators as they stood two to three cycles earlier.
 
 | Comparator word | ONE_HOT | INDEX | NONE | MULTI |
 |---|---|---|---|---|
@@ -185,18 +205,22 @@ START is sampled on a rising CLK edge and must meet the clock's setup and hold l
 
 A cell that reads high together with the floor cell carries a current too close to the floor cell's 1 uA to be told apart from it, so it is flagged MULTI rather than reported as a winner. A word with nothing high comes from an exact tie, where every z sits near nUt ln 8 below the level that a lone winner reaches and so below VTH.
 
-SETTLE must cover the slowest hand-over that the application meets, plus the two synchroniser cycles:
+SETTLE must cover the slowest decision that the application meets, counted from START, less the clear phase, plus the two synchroniser cycles:
 
-SETTLE = ceil(t_settle / T_CLK) + 2
+SETTLE = ceil((t_settle - 30 T_CLK) / T_CLK) + 2
 
-The handover bench changes the inputs in sequence with no operating point between them. Seven cases hold 6 to 8 us each (a 25% lead at 20 uA changing hands, every input removed from 20 uA and from 2 uA, a step from 20 uA down to 2 uA with the winner changing and back, and a 1% lead at 10 uA), and the handover_time row holds each of them at 5 us, with the LTA cases that follow them ("Loser-take-all mode"). Three 1% cases at 2 uA follow, each held 14 to 24 us: the floor cell handing over to a 1% lead, that lead changing hands, and a 1% lead at 10 uA stepping down to a 1% lead on another cell at 2 uA. The handover_low_level row holds them at 10 us, with the two LTA cases at 2 uA. In WTA the slowest cases are every input removed (3.49 us at ss_cold) and the step down to a 1% lead at 2 uA (8.03 us at ff_hot, the run named above). At the crossings of the ranges the step down took up to 9.03 us, at ff, 1.98 V, 85 C with resistors and capacitors high (design note on the crossing runs; runs made before the loser-take-all mode was built).
+where t_settle runs from START to a settled, correct comparator word. The start bench measures it through the clear phase with the logic in the loop, in sequence, each decision from the state that the one before it left. For a 1% lead at 2 uA it runs each mode after five different previous words (a 1% lead at 10 uA, a 25% lead at 20 uA, the floor or ceiling cell and a 1% lead at 2 uA, each in another cell, and a word of the other mode), and the start_low_level row holds the worst at 10 us. The slowest case was 6.68 us, the change from WTA into LTA at ss_cold. A 25% lead at 20 uA took 2.74 us at most.
 
 | Leads and levels the application meets | t_settle | SETTLE at 50 MHz |
 |---|---|---|
-| 20% or more, 2 to 20 uA | 5 us (handover_time) | 252 cycles |
-| 1% at 2 uA, the cases of handover_low_level | 10 us (handover_low_level) | 502 cycles |
+| 20% or more, 10 to 20 uA | 5.64 us (252 cycles after CLEAR in the function bench at 10 and 12 uA, every corner; a 25% lead at 20 uA took 2.74 us at most in the start bench) | 252 cycles |
+| 1% at 2 uA, after any of the previous words of the start bench | 10 us (start_low_level) | 472 cycles |
 
-The function bench uses 252 cycles at every corner. Our own 20 input vectors (tests/cases, 2 to 20 uA, leads of 1 to 25%) run back to back on the transistors gave no wrong word at any corner with 10 us a decision, and one at each corner with 6 us, the step from 10 uA down to a 1% lead at 2 uA (development runs on the extracted core before the loser-take-all mode was built; not rerun since). A lead under 1%, or a level under 2 uA, is slower than either row and needs more, as the curves above show.
+The function bench uses 252 cycles at every corner, with its decisions through the clear phase. A 20% lead at 2 uA has not been run from START; the 472 cycles of the 1% row cover it. A lead under 1%, or a level under 2 uA, is slower and needs more, as the curves above show; they start from an operating point, which is what the clear phase approaches.
+
+With CLEAR held low the macro is a continuous-time array, and a decision then starts from whatever the last one left. The handover bench changes the inputs in that way, with no operating point between them. Seven cases hold 6 to 8 us each (a 25% lead at 20 uA changing hands, every input removed from 20 uA and from 2 uA, a step from 20 uA down to 2 uA with the winner changing and back, and a 1% lead at 10 uA), and the handover_time row holds each of them at 5 us, with the LTA cases that follow them ("Loser-take-all mode"). Three 1% cases at 2 uA follow, each held 14 to 24 us: the floor cell handing over to a 1% lead, that lead changing hands, and a 1% lead at 10 uA stepping down to a 1% lead on another cell at 2 uA. The handover_low_level row holds them at 10 us, with the two LTA cases at 2 uA. In WTA the slowest cases are every input removed (3.49 us at ss_cold) and the step down to a 1% lead at 2 uA (8.03 us at ff_hot). At the crossings of the ranges the step down took up to 9.03 us, at ff, 1.98 V, 85 C with resistors and capacitors high (design note on the crossing runs; runs made before the loser-take-all mode was built). Without CLEAR the loser-take-all twin of that step down takes 19.4 to 20.2 us, and no row holds it yet (see "Not covered").
+
+Our own 20 input vectors (tests/cases, 2 to 20 uA, leads of 1 to 25%) run back to back on the transistors with CLEAR low gave no wrong word at any corner with 10 us a decision, and one at each corner with 6 us, the step from 10 uA down to a 1% lead at 2 uA (development runs on the extracted core before the loser-take-all mode was built; not rerun since).
 
 ## Area and layout
 
@@ -217,7 +241,9 @@ The winner's loop gain and phase at 10 uA in both modes, broken at the follower 
 ## Not covered
 
 - Noise is not simulated. ngspice's devices are silent in transient, and no .noise estimate has been made.
-- The model has no loser-take-all mode yet, so the model rows and the decision-time curves cover the winner-take-all mode only.
+- The model has no loser-take-all mode and no clear phase yet, so the model rows and the decision-time curves cover the winner-take-all mode only, from an operating point.
+- The start bench and the clear phase have not been run at the crossings of the ranges.
+- Without CLEAR, the loser-take-all twin of the step down to a 1% lead at 2 uA takes 19.4 to 20.2 us (runs on the extracted core recorded in the architecture, "A decision that forgets the last one"), and the loser-take-all loop with the winner's input at zero has 28 to 39 deg of phase margin. Neither has a row yet.
 - The resolve rows use nominal devices. With mismatch, a lead must exceed the cell-to-cell offset (sigma 1.17% in WTA and 0.76% in LTA at tt) to be resolved reliably.
 - The crossings of the supply, temperature and passive ranges have not been run in the loser-take-all mode.
 - The bias tree, replica stack, mode buffer, y_boost and comparators are simulated from their schematics, not from a layout.
