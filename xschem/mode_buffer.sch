@@ -115,4 +115,4 @@ C {devices/lab_pin.sym} 1120 -250 0 1 {name=l21 lab=CLRL}
 C {devices/lab_pin.sym} 1080 -220 0 0 {name=l22 lab=CLEAR}
 C {devices/lab_pin.sym} 1120 -190 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 1120 -220 0 1 {name=l24 lab=VSS}
-T {as MN1; CLRL only drives the gate of y_boost's MCLR} 1160 -160 0 0 0.2 0.2 {}
+T {pulls CLRL low against MP3 whatever VCCD is; CLRL drives only the gate of MCLR in y_boost} 1160 -160 0 0 0.2 0.2 {}
