@@ -40,7 +40,10 @@ module wta_decode_tb;
     end
 
     // MODEL AND DECODER
-    wta_model array (
+    // The model steps 4 ns here rather than its 1 ns: its fastest mode has a period near
+    // 50 ns, well inside the stable range of its Runge-Kutta step at 4 ns, and this bench
+    // judges the decoder, not the model's timing. The model rows run it at 1 ns.
+    wta_model #(.STEP_NS(4)) array (
         .iin0 (current[0]), .iin1 (current[1]), .iin2 (current[2]), .iin3 (current[3]),
         .iin4 (current[4]), .iin5 (current[5]), .iin6 (current[6]), .iin7 (current[7]),
         .win0 (comparators[0]), .win1 (comparators[1]), .win2 (comparators[2]),
