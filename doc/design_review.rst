@@ -91,10 +91,12 @@ bench keeps the schematic cells).
      - The CI estimate left out resolve, the model's vectors, the fault reruns and the flow.
      - degrades CI time
      - psr kept near a minute a corner, offset by DC sweeps, wall time recorded at each landing.
-     - .ci/run prints its wall time: 1286 s on 8 cores in the clean-clone run of 2026-12-25 (commit
-       3188f81, empty HOME), with the extracted core, DRC, LVS, every bench at three corners in both
-       modes, the model bench, the logic bench, the flow and the five planted faults (four of the macro
-       and the layout fault of the core).
+     - .ci/run prints its wall time: 1632 s on 8 cores in the clean-clone run of 2026-12-25 (commit
+       2dca9b8, empty HOME), with the extracted core, DRC, LVS, every bench at three corners in both
+       modes, the start bench, the model bench, the logic bench, the flow and the six planted faults
+       (five of the macro and the layout fault of the core). The logic bench steps the model at 4 ns
+       rather than 1 ns, because with the clear phase it and its planted fault each took about 12
+       minutes at 1 ns and the run took 2112 s.
    * - S1
      - An eight-way tie can leave all nine comparator bits low. NONE needs the floor bit and MULTI needs
        two input bits, so VALID would rise with ONE_HOT at 0 and INDEX 0, reading as class 0.

@@ -57,7 +57,7 @@ The corners of every figure below are tt (1.8 V, 27 C, VCCD 1.8 V), ss_cold (ss 
 
 ## Characteristics
 
-The drawn core (eight input mirrors and nine cells) is extracted from its layout with capacitance only. The bias tree, replica stack, mode buffer, y_boost and comparators are simulated from their schematics with junction areas. "Extracted" below means the whole macro with the extracted core. Unless noted, every figure in this section and under "Loser-take-all mode" comes from the sign-off runs of `make check` in `.ci/run` on a fresh clone of commit 3188f81, 2026-12-25 (`signoff run signoff/wta.toml` and `signoff run signoff/wta_core.toml`, both SIGNOFF PASS). The curves, the plots and the twelve transistor points further down were made on commit 04b96d0, whose circuits and model are those of 3188f81; the commits between changed the documents, how the handover measurement groups its cases into rows, and the offset deck's form (one search loop over both modes, which gave the same figures).
+The drawn core (eight input mirrors and nine cells) is extracted from its layout with capacitance only. The bias tree, replica stack, mode buffer, y_boost and comparators are simulated from their schematics with junction areas. "Extracted" below means the whole macro with the extracted core. Unless noted, every figure in this section and under "Loser-take-all mode" comes from the sign-off runs of `make check` in `.ci/run` on a fresh clone of commit 2dca9b8, 2026-12-25 (`signoff run signoff/wta.toml` and `signoff run signoff/wta_core.toml`, both SIGNOFF PASS). The curves, the plots and the twelve transistor points further down were made on commit 04b96d0, before the clear phase; their model and analog blocks are those of 2dca9b8 with CLEAR held low, which adds only y_boost's MCLR, off, and the mode buffer's clear inverter.
 
 | Row | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
@@ -71,18 +71,18 @@ The drawn core (eight input mirrors and nine cells) is extracted from its layout
 | model_decision_time | model's decision time against the transistors' on the decision stimulus, error | 20 % max | 0.8 % | 0.8 % | 1.2 % | model against extracted |
 | model_winner | 20 input vectors (2 to 20 uA, leads of 1 to 25%), model winner differing from the transistors' | 0 | 0 | 0 | 0 | model against extracted |
 | logic_bench | failures of the logic bench around the model and of the reset test | 0 | 0 | | | RTL in Icarus |
-| logic_setup_slack | worst setup slack at the slow library corner (ss, 1.60 V, -40 C), 5% derate | 0 ns min | 9.24 ns | | | routed logic |
-| logic_hold_slack | worst hold slack at the fast library corner (ff, 1.95 V, -40 C), 5% derate | 0 ns min | 0.086 ns | | | routed logic |
+| logic_setup_slack | worst setup slack at the slow library corner (ss, 1.60 V, -40 C), 5% derate | 0 ns min | 9.28 ns | | | routed logic |
+| logic_hold_slack | worst hold slack at the fast library corner (ff, 1.95 V, -40 C), 5% derate | 0 ns min | 0.142 ns | | | routed logic |
 | logic_routed | violations after detailed routing | 0 | 0 | | | routed logic |
 | start_low_level (project) | START to a settled, correct word through the clear phase, a 1% lead at 2 uA after five previous words in each mode (a 1% lead at 10 uA, a 25% lead at 20 uA, the floor or ceiling cell, a 1% lead at 2 uA, each in another cell, and a word of the other mode), logic in the loop | 10 us max | 6.03 us | 6.68 us | 6.14 us | extracted |
-| handover_time (project) | input or mode change to a settled, correct word, worst of seven WTA hand-overs and four LTA cases with the mode changes, in sequence | 5 us max | 2.59 us | 3.49 us | 3.96 us | extracted |
+| handover_time (project) | input or mode change to a settled, correct word, worst of seven WTA hand-overs and four LTA cases with the mode changes, in sequence | 5 us max | 2.59 us | 3.49 us | 4.03 us | extracted |
 | handover_low_level (project) | the same, worst of three WTA and two LTA 1% cases at 2 uA in the same sequence | 10 us max | 9.77 us | 8.96 us | 9.93 us | extracted |
 | core_separation (project) | core alone, leader's z over every other z at a 1% lead | 150 mV min | 209 mV | 169 mV | 235 mV | extracted |
-| low_supply_1v4 (stretch) | function at 1.4 V, 0 C, ss devices, both modes | 0 | | 0 | | extracted |
+| low_supply_1v4 (stretch) | function at 1.4 V, 0 C, ss devices, both modes | 0 | | 1 | | extracted, missed |
 | winner_0p5pct (stretch) | each cell leading by 0.5% at 10 uA; wrong comparator words of 8 | 0 | 0 | | | extracted |
 | core_area (reported) | bounding box of the drawn core | | 55,320 um2 | | | layout |
 
-The logic rows sit at tt in the sign-off table, because the flow times the library's own slow and fast corners in one run and the logic bench runs in a Verilog simulator. The benches print more than the rows judge. From the same runs:
+The logic rows sit at tt in the sign-off table, because the flow times the library's own slow and fast corners in one run and the logic bench runs in a Verilog simulator. At 1.4 V, under the operating range, one slot of the function bench misses: with every input at 26 uA in LTA the ceiling cell crosses VTH 4.9 us after CLEAR's fall, where the bench's SETTLE of 252 cycles reads the word a little earlier, and MULTI is reported in place of NONE. M1P is then at the end of its headroom. The benches print more than the rows judge. From the same runs:
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
@@ -161,7 +161,7 @@ A losing pin follows its z towards VSS, so the array's output device leaves satu
 
 A START whose LTA differs from MODE changes the mode at CLEAR's rise, so the clear phase covers the change. In WTA the M1P gates are parked near their level at 0.6 uA, so a change into LTA starts with every z falling and settles in the fast direction of the loop. The handover bench holds both changes.
 
-The loser-take-all rows are project rows, judged in the same sign-off run as those under "Characteristics" (commit 3188f81, extracted core unless noted):
+The loser-take-all rows are project rows, judged in the same sign-off run as those under "Characteristics" (commit 2dca9b8, extracted core unless noted):
 
 | Row | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
@@ -172,7 +172,7 @@ The loser-take-all rows are project rows, judged in the same sign-off run as tho
 | lta_loop_phase_margin | loop at 10 uA, the others 10% above | 50 deg min | 75.7 deg | 84.2 deg | 67.2 deg | schematic |
 | lta_supply_square | 100 mV, 20 MHz square on VDD, the smallest input 2% under the others; false comparator transitions | 0 | 0 | 0 | 0 | extracted |
 | lta_bias_current | supply current less the summed pin current, 1.8 V | 120 uA max | 65.8 uA | | | extracted |
-| handover_time, LTA cases | worst of the change into LTA, a 25% smallest input changing hands, every input at 26 uA, and the change back to WTA | 5 us max | 1.72 us | 2.40 us | 3.96 us | extracted |
+| handover_time, LTA cases | worst of the change into LTA, a 25% smallest input changing hands, every input at 26 uA, and the change back to WTA | 5 us max | 1.72 us | 2.40 us | 4.03 us | extracted |
 | handover_low_level, LTA cases | worst of a 1% smallest input at 2 uA taking over from the ceiling cell, and changing hands | 10 us max | 9.77 us | 8.96 us | 9.93 us | extracted |
 
 | Figure | tt | ss_cold | ff_hot | Source |
@@ -181,8 +181,8 @@ The loser-take-all rows are project rows, judged in the same sign-off run as tho
 | loop unity-gain frequency at 10 uA in LTA | 575 kHz | 573 kHz | 550 kHz | schematic |
 | phase margin in LTA at 20, 2 and 1 uA | 86, 74, 83 deg | 94, 81, 87 deg | 77, 66, 78 deg | schematic |
 | phase margin in LTA with the winner's input at zero, the others at 2 uA | 33 deg | 39 deg | 28 deg | schematic |
-| change into LTA, 25% lead changing hands, ceiling, change back to WTA | 1.69, 1.16, 1.72, 1.54 us | 1.11, 0.70, 2.40, 1.16 us | 3.96, 2.23, 1.59, 0.22 us | extracted |
-| 1% lead at 2 uA: from the ceiling cell, changing hands | 6.40, 9.77 us | 6.86, 8.96 us | 3.18, 9.93 us | extracted |
+| change into LTA, 25% lead changing hands, ceiling, change back to WTA | 1.69, 1.16, 1.72, 1.53 us | 1.11, 0.70, 2.40, 1.16 us | 4.03, 2.29, 1.59, 0.22 us | extracted |
+| 1% lead at 2 uA: from the ceiling cell, changing hands | 6.40, 9.77 us | 6.86, 8.96 us | 3.19, 9.93 us | extracted |
 | supply current at 1.8 V, cell 0 at 9 uA and the others at 10 uA (WTA: cell 0 at 11 uA) | 137.6 uA (WTA 213.7 uA) | | | extracted |
 
 With the winner's input at zero, its M1P carries only the 1 uA sink, and the loop's phase margin falls to 28 to 39 deg. No row judges it; the function bench's slot with input 5 at zero reads the right word at every corner and at 1.4 V.

@@ -34,3 +34,13 @@ The same change dips VBN by 152 to 171 mV, as VSNK's nine sink gates join it (re
 ## Supply current during CLEAR
 
 From the start bench at 1.8 V and tt, with every input at 2 uA, the supply current is 107.9 uA during CLEAR against 83.4 uA settled in WTA, and 54.2 uA against 76.1 uA in LTA, where every M1P is off. At ss_cold the same figures are 102.6 against 82.4 uA and 57.5 against 76.2 uA, and at ff_hot 109.4 against 84.1 uA and 52.1 against 75.8 uA. The bias rows hold CLEAR low.
+
+## The ceiling case at 1.4 V
+
+The stretch row low_supply_1v4 (function bench at 1.4 V, ss, 0 C) read right before the clear phase and gave 1 error with it, in the sign-off run of commit 2dca9b8. The slot with every input at 26 uA in LTA, where only the ceiling cell may win, read MULTI in place of NONE. A rerun of that point with the internal nodes saved (`signoff sim signoff/wta.toml function --corner ss_cold --at temp=0 --at vdd=1.4` on a scratch copy of the deck) shows the cause:
+
+- At CLEAR's fall every pin has followed its z to VSS, so the array's sinks start in triode and the input cells' z rise first, to about 0.84 V within 2 us. They set x, and y settles at 0.35 V, only 0.16 V over x.
+- The ceiling cell's own sink is at full current from the start, so its z climbs on the small excess of M1P's current over 25 uA and crosses VTH 4.9 us after CLEAR's fall.
+- The bench's SETTLE of 252 cycles latches the word about 0.1 us before that, with no bit high.
+
+At 1.4 V M1P is at the end of its headroom in this case, so the climb has almost no current behind it. The same slot at 1.5 V, ss_cold, reads right. We did not change the circuit for a point under the operating range. The row stands in `signoff/pending`.

@@ -65,7 +65,7 @@ These agree with the flow's own corner slacks within 3 ps.
 | flow.hold_slack_ns (fast) | 0.0946 | logic_hold_slack | at least 0 |
 | flow.route_violations | 0 | logic_routed | at most 0 |
 
-These runs preceded the extra MULTI term (a cell high together with the floor cell). With it, the sign-off run in `.ci/run` on a fresh clone of commit 93bfe36 gave 9.236 ns, 0.1514 ns and 0 violations. Three runs of the earlier logic with this configuration gave the same figures in 82 to 93 s of wall time (`make flow` took 82 s). The flow's own steps take 62 s of that, 26 s in detailed routing and 15 s in global routing. The block has 283 instances besides the fillers (45 flops and 75 tap cells among them), 2,465 um2 of cell area on a 6,392 um2 die. The router left no antenna violation after four iterations, and report_clock_min_period gives 9.11 ns.
+These runs preceded the extra MULTI term (a cell high together with the floor cell). With it, the sign-off run in `.ci/run` on a fresh clone of commit 93bfe36 gave 9.236 ns, 0.1514 ns and 0 violations, and with the clear count and its output CLEAR added, that of commit 2dca9b8 gave 9.2767 ns, 0.1418 ns and 0 violations. Three runs of the earlier logic with this configuration gave the same figures in 82 to 93 s of wall time (`make flow` took 82 s). The flow's own steps take 62 s of that, 26 s in detailed routing and 15 s in global routing. The block has 283 instances besides the fillers (45 flops and 75 tap cells among them), 2,465 um2 of cell area on a 6,392 um2 die. The router left no antenna violation after four iterations, and report_clock_min_period gives 9.11 ns.
 
 | Check | Worst path | Corner | Slack |
 |---|---|---|---|
