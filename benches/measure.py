@@ -178,6 +178,8 @@ HANDOVER_CASES = (
     ("lta_ceiling", "lta_time_us", 5e-6),
     ("lta_ceiling_to_1pct", "lta_low_level_us", 12e-6),
     ("lta_swap_1pct", "lta_low_level_us", 12e-6),
+    ("lta_level_1pct", "lta_time_us", 5e-6),
+    ("lta_down_1pct", "lta_step_down_us", 12e-6),
     ("mode_to_wta", "lta_time_us", 5e-6),
 )
 
@@ -229,7 +231,8 @@ def handover(folder):
         figures[f"{name}_us"] = (last - start) * 1e6 if last is not None else 0.0
         worst[group] = max(worst.get(group, 0.0), figures[f"{name}_us"])
     rows = {"time_us": max(worst["wta_time_us"], worst["lta_time_us"]),
-            "low_level_us": max(worst["wta_low_level_us"], worst["lta_low_level_us"])}
+            "low_level_us": max(worst["wta_low_level_us"], worst["lta_low_level_us"]),
+            "lta_step_down_us": worst["lta_step_down_us"]}
     return {**rows, **worst, **figures}
 
 

@@ -213,17 +213,17 @@ def test_core_takes_the_worst_separation_and_the_pin_headroom(tmp_path):
 
 # HAND-OVER
 
-HANDOVER_WINNERS = [0, 5, 8, 2, 6, 1, 8, 3, 4, 6, 7, 3, 6, 8, 5, 2, 0]
+HANDOVER_WINNERS = [0, 5, 8, 2, 6, 1, 8, 3, 4, 6, 7, 3, 6, 8, 5, 2, 1, 4, 0]
 HANDOVER_STARTS = [4e-6, 10e-6, 16e-6, 22e-6, 28e-6, 34e-6, 40e-6, 64e-6, 78e-6, 86e-6,
-                   100e-6, 106e-6, 112e-6, 118e-6, 142e-6, 156e-6]
-# settling times of the six cases from the change into loser-take-all on
-LTA_SETTLE = [1.7, 1.2, 2.4, 6.4, 9.0, 1.3]
+                   100e-6, 106e-6, 112e-6, 118e-6, 142e-6, 156e-6, 164e-6, 188e-6]
+# settling times of the eight cases from the change into loser-take-all on
+LTA_SETTLE = [1.7, 1.2, 2.4, 6.4, 9.0, 2.2, 8.5, 1.3]
 
 
-def handover_case(tmp_path, settle_us, stuck=None, stop=162e-6, starts=HANDOVER_STARTS):
+def handover_case(tmp_path, settle_us, stuck=None, stop=194e-6, starts=HANDOVER_STARTS):
     if len(settle_us) == 10:
         settle_us = list(settle_us) + LTA_SETTLE
-    time = np.linspace(0, stop, 162001)
+    time = np.linspace(0, stop, 194001)
     sequence = np.zeros_like(time)
     expected = np.full_like(time, HANDOVER_WINNERS[0])
     for number, start in enumerate(starts, start=1):
@@ -259,15 +259,27 @@ def test_handover_takes_the_worst_case_of_each_row(tmp_path, low):
     assert figures["lta_low_level_us"] == pytest.approx(9.0, abs=0.01)
     assert figures["mode_to_lta_us"] == pytest.approx(1.7, abs=0.01)
     assert figures["mode_to_wta_us"] == pytest.approx(1.3, abs=0.01)
+    assert figures["lta_level_1pct_us"] == pytest.approx(2.2, abs=0.01)
+    assert figures["lta_step_down_us"] == pytest.approx(8.5, abs=0.01)
+
+
+def test_handover_keeps_the_lta_step_down_out_of_the_low_level_figure(tmp_path):
+    handover_case(tmp_path, [0.3, 2.5, 1.4, 0.5, 1.2, 1.7, 2.0, 6.0, 1.9, 3.0]
+                  + [1.7, 1.2, 2.4, 6.4, 7.0, 2.2, 11.5, 1.3])
+    figures = measure.handover(str(tmp_path))
+    assert figures["lta_step_down_us"] == pytest.approx(11.5, abs=0.01)
+    assert figures["lta_down_1pct_us"] == pytest.approx(11.5, abs=0.01)
+    assert figures["low_level_us"] == pytest.approx(7.0, abs=0.01)
+    assert figures["time_us"] == pytest.approx(2.5, abs=0.01)
 
 
 # Each row takes the worse of the two modes, and each mode keeps its own worst: settling times of the
-# ten WTA and six LTA cases, then the expected (WTA, LTA, row) figures of the 5 us and low-level groups.
+# ten WTA and eight LTA cases, then the expected (WTA, LTA, row) figures of the 5 us and low-level groups.
 @pytest.mark.parametrize("wta, lta, time, low_level", [
     # a slow mode change sets the row's figure and the LTA figure, not the WTA one
-    ([0.3, 2.5, 1.4, 0.5, 1.2, 1.7, 2.0, 6.0, 1.9, 3.0], [4.6, 1.2, 2.4, 6.4, 5.0, 1.3], (2.5, 4.6, 4.6), (6.0, 6.4, 6.4)),
+    ([0.3, 2.5, 1.4, 0.5, 1.2, 1.7, 2.0, 6.0, 1.9, 3.0], [4.6, 1.2, 2.4, 6.4, 5.0, 2.2, 8.5, 1.3], (2.5, 4.6, 4.6), (6.0, 6.4, 6.4)),
     # slow WTA cases set the rows over quicker LTA ones
-    ([0.3, 4.2, 1.4, 0.5, 1.2, 1.7, 2.0, 9.6, 1.9, 3.0], [1.7, 1.2, 2.4, 6.4, 5.0, 1.3], (4.2, 2.4, 4.2), (9.6, 6.4, 9.6)),
+    ([0.3, 4.2, 1.4, 0.5, 1.2, 1.7, 2.0, 9.6, 1.9, 3.0], [1.7, 1.2, 2.4, 6.4, 5.0, 2.2, 8.5, 1.3], (4.2, 2.4, 4.2), (9.6, 6.4, 9.6)),
 ])
 def test_handover_rows_hold_both_modes(tmp_path, wta, lta, time, low_level):
     handover_case(tmp_path, wta + lta)
@@ -284,7 +296,7 @@ def test_handover_keeps_a_slow_low_level_case_out_of_the_time_figure(tmp_path):
     assert figures["low_level_us"] == pytest.approx(9.5, abs=0.01)
 
 
-@pytest.mark.parametrize("stuck", [(2, 5), (8, 3), (10, 6), (11, 0), (13, 6), (16, 2)])
+@pytest.mark.parametrize("stuck", [(2, 5), (8, 3), (10, 6), (11, 0), (13, 6), (16, 2), (17, 1)])
 def test_handover_fails_when_an_old_winner_stays_high(tmp_path, stuck):
     handover_case(tmp_path, [0.3, 2.5, 1.4, 0.5, 3.3, 1.7, 2.0, 6.0, 2.0, 6.0], stuck=stuck)
     with pytest.raises(measure.MeasureError):
@@ -292,7 +304,7 @@ def test_handover_fails_when_an_old_winner_stays_high(tmp_path, stuck):
 
 
 def test_handover_fails_on_a_short_record(tmp_path):
-    handover_case(tmp_path, [0.3, 2.5, 1.4, 0.5, 1.0, 1.7, 2.0, 6.0, 2.0, 6.0], stop=158e-6)
+    handover_case(tmp_path, [0.3, 2.5, 1.4, 0.5, 1.0, 1.7, 2.0, 6.0, 2.0, 6.0], stop=190e-6)
     with pytest.raises(measure.MeasureError):
         measure.handover(str(tmp_path))
 
