@@ -77,6 +77,11 @@ def logic_lines(settle, bridged):
     ]
 
 
+def control_lines():
+    """Opening of the control block, shared with the start bench's generator."""
+    return ["", ".control", "set num_threads=1", "option klu", "set wr_singlescale", "set wr_vecnames"]
+
+
 def code(lta, one_hot, index, valid, none, multi):
     word = ONE_HOT_OPEN if one_hot is None else one_hot
     return word | index << 8 | (valid | none << 1 | multi << 2) << 11 | lta << MODE_SHIFT
@@ -165,13 +170,7 @@ def main():
 
     stop = FIRST_US + SLOT_US * len(CASES)
     outputs = " ".join([f"one_hot{bit}" for bit in range(8)] + [f"index{bit}" for bit in range(3)])
-    lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        "option klu",
-        "set wr_singlescale",
-        "set wr_vecnames",
+    lines += control_lines() + [
         "save v(vccd) v(check) v(expected) " + " ".join(f"v({name})" for name in outputs.split())
         + " v(valid) v(none) v(multi) v(mode) v(lta)",
         "shell ln -sf $ROOT/build/cosim/wta_decode_cosim.so wta_decode_cosim.so",

@@ -3,7 +3,7 @@
 # one before it left. Usage: python3 benches/make_start.py
 import os
 
-from make_function import CLOCK_NS, clock_lines, logic_lines
+from make_function import CLOCK_NS, clock_lines, control_lines, logic_lines
 
 RESET_US = 0.05
 START_DELAY_US = 0.2
@@ -104,13 +104,7 @@ def main():
 
     nodes = ["vdd", "clear", "sequence", "expected"] + [f"win{i}" for i in range(8)] + ["win_floor"]
     inner = ["y", "x"] + [f"z{i}" for i in range(9)] + ["vbn", "vsnk", "vcasn"]
-    lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        "option klu",
-        "set wr_singlescale",
-        "set wr_vecnames",
+    lines += control_lines() + [
         "save i(vdd) " + " ".join(f"v({node})" for node in nodes) + " "
         + " ".join(f"v(xfix.xdut.{node})" for node in inner),
         "shell ln -sf $ROOT/build/cosim/wta_decode_cosim.so wta_decode_cosim.so",
