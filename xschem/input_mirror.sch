@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 620 -450 0 1 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 580 -420 0 0 {name=l6 lab=D}
 C {devices/lab_pin.sym} 620 -390 0 1 {name=l7 lab=Z}
 C {devices/lab_pin.sym} 620 -420 0 1 {name=l8 lab=VDD}
-T {copy of MP1} 660 -500 0 0 0.2 0.2 {}
+T {240/2 as MP1 and interdigitated with it, 480 um2 each for the offset row} 660 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -220 0 0 {name=MN0
 L=1
 W=20
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 320 -250 0 1 {name=l9 lab=C}
 C {devices/lab_pin.sym} 280 -220 0 0 {name=l10 lab=VCASN}
 C {devices/lab_pin.sym} 320 -190 0 1 {name=l11 lab=IIN}
 C {devices/lab_pin.sym} 320 -220 0 1 {name=l12 lab=VSS}
-T {fixed size, holds the pin near VCASN - VGS} 360 -180 0 0 0.2 0.2 {}
+T {20/1 at the density of the bias tree's M44, so VCASN tracks its VGS and the pin sits near 0.25 V at 10 uA} 360 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 80 0 0 {name=MSW
 L=0.15
 W=10
@@ -80,7 +80,7 @@ C {devices/lab_pin.sym} 320 50 0 1 {name=l_MSW_t lab=D}
 C {devices/lab_pin.sym} 280 80 0 0 {name=l_MSW_g lab=WTAH}
 C {devices/lab_pin.sym} 320 110 0 1 {name=l_MSW_b lab=C}
 C {devices/lab_pin.sym} 320 80 0 1 {name=l_MSW_k lab=VSS}
-T {WTA: MN0 into the diode MP1; VGS near 1.2 V at ss_cold, about 0.1 kohm, under 3 mV at 20 uA} 360 0 0 0 0.2 0.2 {}
+T {WTA: MN0 into the diode MP1, 0.15 kohm, 3 mV of MN0's 0.12 V at 20 uA and ss_cold} 360 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 80 0 0 {name=MSL
 L=0.15
 W=10
@@ -97,4 +97,4 @@ C {devices/lab_pin.sym} 720 50 0 1 {name=l_MSL_t lab=Z}
 C {devices/lab_pin.sym} 680 80 0 0 {name=l_MSL_g lab=LTAH}
 C {devices/lab_pin.sym} 720 110 0 1 {name=l_MSL_b lab=C}
 C {devices/lab_pin.sym} 720 80 0 1 {name=l_MSL_k lab=VSS}
-T {LTA: MN0 sinks Z itself, so the pin current reaches Z with no mirror error} 760 0 0 0 0.2 0.2 {}
+T {LTA: MN0 sinks Z itself, so the pin current reaches Z with no mirror error. Sized as MSW} 760 0 0 0 0.2 0.2 {}

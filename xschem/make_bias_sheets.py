@@ -83,8 +83,10 @@ def bias_tree(path, ibcg_sink_w):
     sheet.text('REFERENCE AND VBN', 0, -1100, 0.35)
     sheet.device('res', 'R1', 40, -980, {'P': 'IBIAS', 'M': 'ref_drain', 'B': 'VSS'},
                  '70k, puts the units at the tail VDS', w=0.35, l=74)
-    fet(sheet, 'nfet', 'M1', 300, -980, 'ref_drain', 'IBIAS', 'VSS', 8, 2, 'tail unit, 2 uA')
-    fet(sheet, 'nfet', 'M2', 560, -980, 'ref_drain', 'IBIAS', 'VSS', 8, 2, 'tail unit, 2 uA')
+    fet(sheet, 'nfet', 'M1', 300, -980, 'ref_drain', 'IBIAS', 'VSS', 8, 2,
+        '8/2 as each MTAIL, so VBN gives 2 uA a tail')
+    fet(sheet, 'nfet', 'M2', 560, -980, 'ref_drain', 'IBIAS', 'VSS', 8, 2,
+        '8/2 as each MTAIL, so VBN gives 2 uA a tail')
     fet(sheet, 'nfet', 'M3', 820, -1040, 'ref_drain', 'IBIAS', 'ref_stack', 8, 2, 'stacked pair passes 1 uA')
     fet(sheet, 'nfet', 'M4', 820, -900, 'ref_stack', 'IBIAS', 'VSS', 8, 2, 'so the 5 uA splits 2, 2 and 1')
     sheet.device('res', 'R2', 1100, -980, {'P': 'IBIAS', 'M': 'VBN', 'B': 'VSS'},
@@ -96,36 +98,37 @@ def bias_tree(path, ibcg_sink_w):
     fet(sheet, 'nfet', 'M5', 40, -640, 'VBP', 'VBN', 'VSS', ibcg_sink_w / 4, 2,
         'sets IbCG, about 7.4 nA per um of W; alone in LTA, where a quarter of the IbCG keeps the loop margin with M1P on y')
     fet(sheet, 'nfet', 'M61', 40, -280, 'ibcg_wta', 'VBN', 'VSS', ibcg_sink_w * 3 / 4, 2,
-        'the other three quarters of IbCG, WTA only')
+        '6/2, three times M5, the other three quarters of IbCG in WTA')
     fet(sheet, 'nfet', 'M62', 300, -280, 'VBP', 'WTAH', 'ibcg_wta', 1, 0.15,
-        'WTA: in series with the drain of M61')
+        'WTA: in series with the drain of M61, 3 mV across it at ss_cold')
     sheet.device('cap', 'C3', 40, -420, {'c0': 'VBP', 'c1': 'VDD'}, 'VBP decap to VDD', w=30, l=30)
     row(sheet, 300, -640, 230, 32,
         lambda i, x, y: fet(sheet, 'pfet', f'M{6 + i}', x, y, 'VBP', 'VBP', 'VDD', 0.42, 8,
-                            'IbCG unit, IbCG is I(M5)/32'))
+                            '0.42/8 as MICG, since a 0.42 um pfet carries 3.4 to 4.5 times more per um than wider ones'))
 
     sheet.text('MICROAMP LINE, IFLOOR AND VCASN', 0, 80, 0.35)
-    fet(sheet, 'nfet', 'M38', 40, 200, 'pmos_gate', 'VBN', 'VSS', 8, 2, 'tail unit, 2 uA')
-    fet(sheet, 'pfet', 'M39', 300, 200, 'pmos_gate', 'pmos_gate', 'VDD', 8, 4, '1 uA unit, VSG under 1.2 V at ss')
-    fet(sheet, 'pfet', 'M40', 560, 200, 'pmos_gate', 'pmos_gate', 'VDD', 8, 4, '1 uA unit, VSG under 1.2 V at ss')
+    fet(sheet, 'nfet', 'M38', 40, 200, 'pmos_gate', 'VBN', 'VSS', 8, 2,
+        '8/2 as a tail, 2 uA for the microamp line')
+    fet(sheet, 'pfet', 'M39', 300, 200, 'pmos_gate', 'pmos_gate', 'VDD', 8, 4, '8/4, two share M38, 1.22 V of VSG at ss_cold')
+    fet(sheet, 'pfet', 'M40', 560, 200, 'pmos_gate', 'pmos_gate', 'VDD', 8, 4, '8/4, two share M38, 1.22 V of VSG at ss_cold')
     sheet.device('cap', 'C4', 820, 200, {'c0': 'pmos_gate', 'c1': 'VDD'}, 'decap to VDD', w=30, l=30)
-    fet(sheet, 'pfet', 'M41', 1060, 200, 'IFLOOR', 'floor_gate', 'VDD', 8, 4, 'floor current, 1 uA, WTA only')
-    fet(sheet, 'pfet', 'M42', 40, 440, 'VCASN', 'pmos_gate', 'VDD', 8, 4, 'VCASN leg, 1 uA each')
-    fet(sheet, 'pfet', 'M43', 300, 440, 'VCASN', 'pmos_gate', 'VDD', 8, 4, 'VCASN leg, 1 uA each')
-    fet(sheet, 'nfet', 'M44', 560, 440, 'VCASN', 'VCASN', 'vcasn_foot', 4, 1, 'MN0 density at 10 uA')
+    fet(sheet, 'pfet', 'M41', 1060, 200, 'IFLOOR', 'floor_gate', 'VDD', 8, 4, 'one 8/4 unit of the M39, M40 diode, 1 uA for the floor cell in WTA')
+    fet(sheet, 'pfet', 'M42', 40, 440, 'VCASN', 'pmos_gate', 'VDD', 8, 4, 'one 8/4 unit, the two give M44 the 2 uA that copies MN0\'s density')
+    fet(sheet, 'pfet', 'M43', 300, 440, 'VCASN', 'pmos_gate', 'VDD', 8, 4, 'one 8/4 unit, the two give M44 the 2 uA that copies MN0\'s density')
+    fet(sheet, 'nfet', 'M44', 560, 440, 'VCASN', 'VCASN', 'vcasn_foot', 4, 1, '4/1 at 2 uA is MN0\'s 20/1 at 10 uA, so VCASN tracks its VGS')
     sheet.device('res', 'R3', 820, 440, {'P': 'vcasn_foot', 'M': 'VSS', 'B': 'VSS'},
-                 '110k, 0.22 V under the MN0 copy', w=0.35, l=117)
+                 '110k at 2 uA lifts the MN0 copy 0.23 to 0.25 V, the pin level at 10 uA', w=0.35, l=117)
     sheet.device('cap', 'C5', 1060, 440, {'c0': 'VCASN', 'c1': 'VSS'}, 'VCASN decap', w=30, l=30)
 
     sheet.text('MODE SWITCHES, CEILING CELL', 0, 620, 0.35)
     fet(sheet, 'nfet', 'M45', 40, 740, 'floor_gate', 'WTAH', 'pmos_gate', 1, 0.15,
-        'WTA: floor source on, gate line only')
+        'WTA: floor source on, small since it switches a gate line')
     fet(sheet, 'pfet', 'M46', 300, 740, 'floor_gate', 'WTAH', 'VDD', 1, 0.15,
         'LTA: floor source off, its gate at VDD')
     fet(sheet, 'nfet', 'M47', 560, 740, 'VSNK', 'LTAH', 'VBN', 2, 0.15,
-        'LTA: the 1 uA sinks and the ceiling take VBN')
+        'LTA: the sinks and the ceiling take VBN, settling VSNK in about 60 ns at ss_cold')
     fet(sheet, 'nfet', 'M48', 820, 740, 'VSNK', 'WTAH', 'VSS', 1, 0.15,
-        'WTA: every sink held off')
+        'WTA: every sink held off, small since VSNK carries no DC current')
     sheet.device('cap', 'C6', 1060, 740, {'c0': 'VSNK', 'c1': 'VSS'}, 'VSNK decap', w=22, l=22)
     # Twelve units were drawn first and held the ceiling at 25.7 to 26.1 uA of pin current, the
     # units running at the ceiling cell's z rather than at the VDS of the reference.
@@ -144,24 +147,25 @@ def replica_stack(path):
     sheet.text('VMCG', 0, -1100, 0.35)
     row(sheet, 40, -980, 230, 16,
         lambda i, x, y: fet(sheet, 'pfet', f'M{1 + i}', x, y, 'VMCG', 'VBP', 'VDD', 0.42, 8,
-                            'IbCG unit as in the cell'))
+                            '0.42/8 as MICG on the same VBP, one IbCG into each MCG copy'))
     row(sheet, 40, -640, 230, 16,
         lambda i, x, y: fet(sheet, 'nfet', f'M{17 + i}', x, y, 'VMCG', 'VMCG', 'x_replica', 2, 2,
-                            'MCG copy at IbCG'))
+                            '2/2 as MCG at one IbCG, so VMCG puts x at the replica level'))
     sheet.device('cap', 'C1', 1960, -640, {'c0': 'VMCG', 'c1': 'VSS'}, 'VMCG decap', w=22, l=22)
 
     sheet.text('VTH AND X COPY', 0, -200, 0.35)
-    fet(sheet, 'nfet', 'M33', 40, -80, 'pmos_gate', 'VBN', 'VSS', 8, 2, 'tail unit, 2 uA')
-    fet(sheet, 'pfet', 'M34', 300, -80, 'pmos_gate', 'pmos_gate', 'VDD', 8, 4, '1 uA unit')
-    fet(sheet, 'pfet', 'M35', 560, -80, 'pmos_gate', 'pmos_gate', 'VDD', 8, 4, '1 uA unit')
+    fet(sheet, 'nfet', 'M33', 40, -80, 'pmos_gate', 'VBN', 'VSS', 8, 2,
+        '8/2 as a tail, 2 uA for the 1 uA units')
+    fet(sheet, 'pfet', 'M34', 300, -80, 'pmos_gate', 'pmos_gate', 'VDD', 8, 4, '8/4, two share M33 as in the bias tree')
+    fet(sheet, 'pfet', 'M35', 560, -80, 'pmos_gate', 'pmos_gate', 'VDD', 8, 4, '8/4, two share M33 as in the bias tree')
     sheet.device('cap', 'C2', 820, -80, {'c0': 'pmos_gate', 'c1': 'VDD'}, 'decap to VDD', w=30, l=30)
-    fet(sheet, 'pfet', 'M36', 40, 160, 'VTH', 'pmos_gate', 'VDD', 8, 4, '1 uA into the M2 copy')
+    fet(sheet, 'pfet', 'M36', 40, 160, 'VTH', 'pmos_gate', 'VDD', 8, 4, 'one 8/4 unit, a quarter of the winner M2\'s density with M37 at 2.5/1')
     fet(sheet, 'nfet', 'M37', 300, 160, 'VTH', 'VTH', 'x_replica', 2.5, 1,
         'M2 copy at L=1, W=2.5 puts VTH 39 to 53 mV under the winner at 2 uA')
     sheet.device('cap', 'C3', 560, 160, {'c0': 'VTH', 'c1': 'VSS'}, 'VTH decap', w=22, l=22)
-    fet(sheet, 'pfet', 'M38', 820, 160, 'x_replica', 'pmos_gate', 'VDD', 8, 4, '1 uA bleed, shortens R1')
+    fet(sheet, 'pfet', 'M38', 820, 160, 'x_replica', 'pmos_gate', 'VDD', 8, 4, 'one 8/4 unit, its 1 uA lets 81k hold x near 0.27 V')
     sheet.device('res', 'R1', 1060, 160, {'P': 'x_replica', 'M': 'VSS', 'B': 'VSS'},
-                 '81k, holds x near 0.22 V', w=0.35, l=86)
+                 '81k at about 3 uA holds x near 0.27 V', w=0.35, l=86)
 
     sheet.text('M1P PARKING LEVEL', 0, 420, 0.35)
     fet(sheet, 'nfet', 'M39', 40, 540, 'VPARK', 'VBN', 'VSS', 1, 20,

@@ -27,12 +27,12 @@ for i, (sym, lab) in enumerate([("ipin", "INP"), ("ipin", "INN"), ("ipin", "VBN"
 
 # mirror load
 out += fet(PF, "M3", 0, -300, 20, 1, "mirror", "mirror", "VDD", "VDD", "W/L 20/1 holds VSG to 1.09 V (ss_cold)", "pfet_01v8")
-out += fet(PF, "M4", 400, -300, 20, 1, "ota", "mirror", "VDD", "VDD", "matches M3", "pfet_01v8")
+out += fet(PF, "M4", 400, -300, 20, 1, "ota", "mirror", "VDD", "VDD", "20/1 as M3, a 1:1 load", "pfet_01v8")
 # input pair
 out += fet(NF, "M2", 0, -50, 10, 1, "mirror", "INN", "tail", "VSS", "W/L 10/1 in weak inversion, 1.7 mV sigma with the load", "nfet_01v8")
-out += fet(NF, "M1", 400, -50, 10, 1, "ota", "INP", "tail", "VSS", "matches M2", "nfet_01v8")
+out += fet(NF, "M1", 400, -50, 10, 1, "ota", "INP", "tail", "VSS", "10/1 as M2, so the pair trips with INP at INN", "nfet_01v8")
 # tail
-out += fet(NF, "M5", 200, 200, 8, 2, "tail", "VBN", "VSS", "VSS", "fixed tail, 2 uA from VBN", "nfet_01v8")
+out += fet(NF, "M5", 200, 200, 8, 2, "tail", "VBN", "VSS", "VSS", "8/2 as a tail, so VBN gives it 2 uA", "nfet_01v8")
 # output inverter
 out += fet(PF, "M6", 800, -300, 2, 0.5, "OUT", "ota", "VDD", "VDD", "wide short pull-up lifts the trip point", "pfet_01v8")
 out += fet(NF, "M7", 800, -50, 0.42, 2, "OUT", "ota", "VSS", "VSS", "L=2 sets the trip 0.3 V over the tail", "nfet_01v8")

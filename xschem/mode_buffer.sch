@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 1120 -450 0 1 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 1080 -420 0 0 {name=l18 lab=CLEAR}
 C {devices/lab_pin.sym} 1120 -390 0 1 {name=l19 lab=CLRL}
 C {devices/lab_pin.sym} 1120 -420 0 1 {name=l20 lab=VDD}
-T {as MP1: CLEAR also arrives at VCCD} 1160 -500 0 0 0.2 0.2 {}
+T {L=0.5 keeps it weak like MP1, because a VCCD-level CLEAR leaves it 0.38 V of VSG at 1.98 V} 1160 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -220 0 0 {name=MN3
 L=0.15
 W=4

@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 580 -490 0 1 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 540 -460 0 0 {name=l6 lab=ZG}
 C {devices/lab_pin.sym} 580 -430 0 1 {name=l7 lab=X}
 C {devices/lab_pin.sym} 580 -460 0 1 {name=l8 lab=VSS}
-T {fixed size follower} 620 -520 0 0 0.2 0.2 {}
+T {10/1 puts the winner's z 0.77 V over x, which leaves MP2 0.45 V at ss_cold} 620 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 -460 0 0 {name=MCG
 L=2
 W=2
@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} 840 -490 0 1 {name=l9 lab=Y}
 C {devices/lab_pin.sym} 800 -460 0 0 {name=l10 lab=VMCG}
 C {devices/lab_pin.sym} 840 -430 0 1 {name=l11 lab=X}
 C {devices/lab_pin.sym} 840 -460 0 1 {name=l12 lab=VSS}
-T {fixed size} 880 -520 0 0 0.2 0.2 {}
+T {L=2 gives gm ro near 130 at IbCG, and 2/2 is the unit that the replica copies} 880 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -160 0 0 {name=MTAIL
 L=2
 W=8
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 580 -190 0 1 {name=l13 lab=X}
 C {devices/lab_pin.sym} 540 -160 0 0 {name=l14 lab=VBN}
 C {devices/lab_pin.sym} 580 -130 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 580 -160 0 1 {name=l16 lab=VSS}
-T {fixed size, 2 uA} 620 -220 0 0 0.2 0.2 {}
+T {8/2, the bias tree's 2 uA unit, since narrower devices at L=2 are 13 to 20 percent off per um} 620 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 -700 0 0 {name=MICG
 L=8
 W=0.42
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 840 -730 0 1 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 800 -700 0 0 {name=l18 lab=VBP}
 C {devices/lab_pin.sym} 840 -670 0 1 {name=l19 lab=Y}
 C {devices/lab_pin.sym} 840 -700 0 1 {name=l20 lab=VDD}
-T {fixed size, IbCG about 60 nA} 880 -760 0 0 0.2 0.2 {}
+T {0.42/8, the VBP diode's unit, gives IbCG near 60 nA with 1.9 Gohm on Y, twenty times MCG's ro} 880 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1080 -680 0 0 {name=RC
 W=0.35
 L=400
@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 320 270 0 1 {name=l_MG1N_t lab=Y}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l_MG1N_g lab=WTAH}
 C {devices/lab_pin.sym} 320 330 0 1 {name=l_MG1N_b lab=G1}
 C {devices/lab_pin.sym} 320 300 0 1 {name=l_MG1N_k lab=VSS}
-T {WTA: Y onto the M1 gate; with MG1P under 90 kohm at Y 0.8 V, ss_cold} 360 220 0 0 0.2 0.2 {}
+T {WTA: Y onto the M1 gate, 19 kohm at ss_cold, a pole near 31 MHz with M1's gate} 360 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 300 0 0 {name=MG1P
 L=0.15
 W=20
@@ -177,7 +177,7 @@ C {devices/lab_pin.sym} 840 270 0 1 {name=l_MG1OFF_t lab=G1}
 C {devices/lab_pin.sym} 800 300 0 0 {name=l_MG1OFF_g lab=LTAH}
 C {devices/lab_pin.sym} 840 330 0 1 {name=l_MG1OFF_b lab=VSS}
 C {devices/lab_pin.sym} 840 300 0 1 {name=l_MG1OFF_k lab=VSS}
-T {LTA: holds M1 off, no current flows in a gate line} 880 220 0 0 0.2 0.2 {}
+T {LTA: holds M1 off, small since a gate line carries no DC current} 880 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=M1P
 L=1
 W=360
@@ -245,7 +245,7 @@ C {devices/lab_pin.sym} 840 570 0 1 {name=l_MPG_t lab=G1P}
 C {devices/lab_pin.sym} 800 600 0 0 {name=l_MPG_g lab=LTAH}
 C {devices/lab_pin.sym} 840 630 0 1 {name=l_MPG_b lab=Y}
 C {devices/lab_pin.sym} 840 600 0 1 {name=l_MPG_k lab=VSS}
-T {LTA: Y onto the M1P gate, about 1 kohm against 3 pF} 880 520 0 0 0.2 0.2 {}
+T {LTA: Y onto the M1P gate, under 0.6 kohm against its 1.3 pF} 880 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 600 0 0 {name=MPK
 L=0.15
 W=2
@@ -262,7 +262,7 @@ C {devices/lab_pin.sym} 1100 570 0 1 {name=l_MPK_t lab=G1P}
 C {devices/lab_pin.sym} 1060 600 0 0 {name=l_MPK_g lab=WTAH}
 C {devices/lab_pin.sym} 1100 630 0 1 {name=l_MPK_b lab=VPARK}
 C {devices/lab_pin.sym} 1100 600 0 1 {name=l_MPK_k lab=VSS}
-T {WTA: parks the M1P gate at VPARK, near 0.6 uA of M1P current and under every input, so a change into LTA starts with the common current low} 1140 520 0 0 0.2 0.2 {}
+T {WTA: parks the M1P gate at VPARK, near 0.6 uA of M1P current and under every input, so a change into LTA starts with the common current low. At 2/0.15 the parked gate settles in 0.17 us at ff_hot} 1140 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 600 0 0 {name=MSNK
 L=4
 W=8
@@ -279,4 +279,4 @@ C {devices/lab_pin.sym} 1360 570 0 1 {name=l_MSNK_t lab=Z}
 C {devices/lab_pin.sym} 1320 600 0 0 {name=l_MSNK_g lab=VSNK}
 C {devices/lab_pin.sym} 1360 630 0 1 {name=l_MSNK_b lab=VSS}
 C {devices/lab_pin.sym} 1360 600 0 1 {name=l_MSNK_k lab=VSS}
-T {1 uA sink in LTA (VSNK at VBN, half a tail unit), 32 um2 so it adds 0.2 percent to the offset} 1400 520 0 0 0.2 0.2 {}
+T {LTA sink, half a tail unit on VSNK, 1.3 to 1.5 uA at the winner's z, 32 um2 so it adds 0.2 percent to the offset} 1400 520 0 0 0.2 0.2 {}

@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 1120 -530 0 1 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 1080 -500 0 0 {name=l18 lab=drive}
 C {devices/lab_pin.sym} 1120 -470 0 1 {name=l19 lab=drive}
 C {devices/lab_pin.sym} 1120 -500 0 1 {name=l20 lab=VDD}
-T {one finger of MOUT} 1160 -560 0 0 0.2 0.2 {}
+T {2/1 as one MOUT finger, so MOUT copies it 1:1 and MOUTB three times} 1160 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -250 0 0 {name=MOUT
 L=1
 W=2
@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 680 -110 0 1 {name=l30 lab=ref_wta}
 C {devices/lab_pin.sym} 640 -80 0 0 {name=l31 lab=VBN}
 C {devices/lab_pin.sym} 680 -50 0 1 {name=l32 lab=VSS}
 C {devices/lab_pin.sym} 680 -80 0 1 {name=l33 lab=VSS}
-T {the other three quarters of the reference, WTA only} 720 -140 0 0 0.2 0.2 {}
+T {6/4, three times MREF, the other three quarters of the reference in WTA} 720 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -80 0 0 {name=MSWR
 L=0.15
 W=2
@@ -156,7 +156,7 @@ C {devices/lab_pin.sym} 920 -110 0 1 {name=l34 lab=drive}
 C {devices/lab_pin.sym} 880 -80 0 0 {name=l35 lab=WTAH}
 C {devices/lab_pin.sym} 920 -50 0 1 {name=l36 lab=ref_wta}
 C {devices/lab_pin.sym} 920 -80 0 1 {name=l37 lab=VSS}
-T {WTA: in series with the drain of MREFB} 960 -140 0 0 0.2 0.2 {}
+T {WTA: in series with the drain of MREFB, about 1 mV across it} 960 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -80 0 0 {name=MOUTB
 L=1
 W=6
@@ -173,8 +173,9 @@ C {devices/lab_pin.sym} 1120 -110 0 1 {name=l38 lab=VDD}
 C {devices/lab_pin.sym} 1080 -80 0 0 {name=l39 lab=drive}
 C {devices/lab_pin.sym} 1120 -50 0 1 {name=l40 lab=out_wta}
 C {devices/lab_pin.sym} 1120 -80 0 1 {name=l41 lab=VDD}
-T {three times MOUT in one device, WTA only: 3.5 to 4 uA into y at full boost with MOUT
-(W=6 in three fingers falls in a model bin that ngspice refuses)} 1160 -140 0 0 0.2 0.2 {}
+T {three times MOUT in one device, WTA only, near 3.9 uA into y at full boost at tt and ff_hot.
+At ss_cold MSWB's gate drive fails above y = 0.7 V, and y at 0.8 V gets about 1.4 uA.
+One 6/1 device, because W=6 in three fingers falls in a model bin that ngspice refuses} 1160 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -80 0 0 {name=MSWB
 L=0.15
 W=4
