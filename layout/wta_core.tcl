@@ -394,7 +394,7 @@ proc cell_tile {} {
     set t {G1 31.4 G1P 32.1 Y 32.8 Z 33.5 VSS 34.2 DP 34.9 VPARK 35.6}
 
     # p-tap ring to VSS, which rises from the VSS strap at the tile's left edge
-    ring psd psc 0.3 27.3 20.3 38.0
+    ring psd psc 0.3 27.3 18.6 38.0
     rect mcon 0.42 27.5 0.59 36.8
     rect metal1 0.3 27.4 0.71 36.9
     jump 0.45 9.5 30.0
@@ -431,13 +431,6 @@ proc cell_tile {} {
     cvia 16.645 [dict get $t G1P]
     rect metal1 16.97 33.0 17.2 [expr {[dict get $t VPARK] + 0.16}]
     cvia 17.085 [dict get $t VPARK]
-
-    # MND, the n-channel half of M1P's drain switch, low threshold: DP on the left, Z on the right
-    put MND 18.9 $ym nfet_01v8_lvt w 5 l 0.25 nf 1 guard 0 topc 0 botc 1
-    gate_pad 18.9 $yb
-    riser LTAH 18.9 [expr {$yb - 0.54}]
-    cvia 18.63 [dict get $t DP]
-    cvia 19.17 [dict get $t Z]
 
     # M1P WELL
     set columns [m1p_well]
@@ -494,7 +487,7 @@ proc cell_tile {} {
     # TRACKS
     foreach {net x0 x1} [list \
             G1 2.12 25.645  G1P 13.455 31.89  Y 10.935 25.165  Z 2.7 31.255 \
-            VSS 0.26 9.435  DP 18.45 [expr {[lindex $columns end-2] + 0.19}]  VPARK 16.895 18.4] {
+            VSS 0.26 9.435  DP 27.095 [expr {[lindex $columns end-2] + 0.19}]  VPARK 16.895 18.4] {
         set y [dict get $t $net]
         rect metal2 $x0 [expr {$y - 0.16}] $x1 [expr {$y + 0.16}]
     }

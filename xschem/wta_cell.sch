@@ -212,23 +212,6 @@ C {devices/lab_pin.sym} 540 600 0 0 {name=l_MPD_g lab=WTAH}
 C {devices/lab_pin.sym} 580 630 0 1 {name=l_MPD_b lab=Z}
 C {devices/lab_pin.sym} 580 600 0 1 {name=l_MPD_k lab=VDD}
 T {drain switch, on in LTA: L=0.25 keeps its leakage off Z in WTA at ff_hot (L=0.15 halved the WTA separation there), and W=40 leaves R_z in LTA at 2 uA near that of WTA} 620 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 900 0 0 {name=MND
-L=0.25
-W=5
-nf=1
-mult=1
-ad="'W*0.29'" pd="'2*(W+0.29)'"
-as="'W*0.29'" ps="'2*(W+0.29)'"
-nrd="'0.29/W'" nrs="'0.29/W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 580 870 0 1 {name=l_MND_t lab=DP}
-C {devices/lab_pin.sym} 540 900 0 0 {name=l_MND_g lab=LTAH}
-C {devices/lab_pin.sym} 580 930 0 1 {name=l_MND_b lab=Z}
-C {devices/lab_pin.sym} 580 900 0 1 {name=l_MND_k lab=VSS}
-T {n-channel half of the drain switch, on in LTA: with its gate at VSS, MPD saturates once Z falls under about 0.8 V and becomes a cascode under M1P, so a losing Z fell to 0.3 V at 10 uA; MND keeps that path a switch down to VSS. Low threshold, so that it still conducts at Z near 0.8 V with VDD at 1.5 V, ss_cold; W=5 fills the LTA row's track span, L=0.25 as MPD, off in WTA with its gate at VSS} 620 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 600 0 0 {name=MPG
 L=0.15
 W=20
