@@ -473,8 +473,8 @@ sign-off run named in the README, and the design note on the clear phase, with t
      - degrades; moot with the pull-up on y
      - The clear phase does not use the ceiling cell. The margin at zero input is a row of its own,
        lta_loop_zero_input, not built in this release.
-     - open: lta_loop_zero_input stands in signoff/pending as not built yet. The loop bench still
-       prints 33, 39 and 28 deg with the winner's input at zero (schematic).
+     - loop bench, row lta_loop_zero_input: 33, 39 and 28 deg at tt, ss_cold and ff_hot (schematic),
+       open in signoff/pending (row L3 below).
    * - W4
      - START with a change from WTA into LTA: VSNK, grounded in WTA, joins VBN, which dips about 0.2 V and
        recovers in 1.3 to 2 us, longer than the clear.
@@ -490,9 +490,10 @@ sign-off run named in the README, and the design note on the clear phase, with t
      - M1P halved in width to cut the capacitance on z: at 25 uA, ss_cold and 1.5 V y falls to about
        0.38 V, leaving MCG about 0.11 V.
      - minor
-     - Not built in this release: M1P keeps W = 360 um. It belongs with the loser-take-all mode at low
-       levels without CLEAR.
-     - open: lta_step_down_low_level stands in signoff/pending as not built yet.
+     - Tried, not kept: with W halved the LTA step-down gained 0.1 us at ss_cold and the margin at zero
+       input 8 to 10 deg, and y - x in the ceiling case at ss_cold fell from 0.205 to 0.170 V (design
+       note on loser-take-all at low levels). M1P keeps W = 360 um.
+     - handover bench, row lta_step_down_low_level, open in signoff/pending (row L1 below).
    * - W6
      - Thirty loser-take-all vectors that the project did not write (2 to 22 uA, leads of 1.5 to 25%), in
        sequence on the extracted core, gave 3 wrong words of 30 at each corner with 6 us a decision and 1
@@ -503,3 +504,70 @@ sign-off run named in the README, and the design note on the clear phase, with t
        same mechanism in both modes: a 1% lead at 2 uA after a 1% lead at 10 uA, a 25% lead at 20 uA, the
        floor or ceiling cell, a 1% lead at 2 uA and a word of the other mode, each in another cell, with
        wrong_words 0 and start_low_level 6.68 us at worst.
+
+Loser-take-all at low levels
+----------------------------
+
+The fifth reading took the loser-take-all mode used without its logic, with CLEAR low, and the loop
+with the winner's input at zero. Figures come from the sign-off run named in the README, the crossing
+runs and the design note on loser-take-all at low levels, with the drawn core extracted unless noted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, present result
+   * - L1
+     - LTA twin of down_1pct: the smallest input 1% under the others at 10 uA, then another cell 1%
+       under the others at 2 uA. A loser 1% above the winner at 10 uA runs down to 0.3 to 0.6 V,
+       because MPD, its gate at VSS, saturates under about 0.8 V and turns cascode under M1P, and the new
+       winner must then climb that far on its 20 nA lead.
+     - degrades the macro used without its logic
+     - An nfet beside MPD (MND, low threshold) kept the losers within 0.23 V and took the case to 7.1
+       and 7.6 us at tt and ff_hot (schematic) and 11.0 us at ss_cold (extracted), but it was taken out
+       again (L4). A loser clamp on its own switched bias line was
+       not built.
+     - handover bench, case lta_down_1pct, row lta_step_down_low_level: 16.2, 15.3 and 16.1 us at tt,
+       ss_cold and ff_hot against 10 us, open in signoff/pending.
+   * - L2
+     - handover_low_level keeps too little room: the LTA 1% swap at 2 uA takes 9.93 us at ff_hot.
+     - minor
+     - MND took it to 7.6 us at ss_cold (extracted) and under 6 us at tt and ff_hot (schematic), and
+       went with L4.
+     - handover bench, row handover_low_level: 9.77, 8.96 and 9.93 us, so 0.07 us to spare at ff_hot,
+       under the 0.5 us sought. Open; SETTLE for the macro with its logic is counted from CLEAR's fall
+       and held by start_low_level.
+   * - L3
+     - The LTA loop with the winner's input at zero: its M1P carries its sink alone while the winner
+       drives x by itself, so the second pole (50 to 90 kHz) sits under the crossover (about 330 kHz).
+     - degrades nearest-class decisions on an exact match
+     - Tried: less gate on y, a larger matched sink, less IbCG in LTA, Rc, M1P's L. Only a 3 uA sink
+       with W halved reached 50 deg at every corner, and it cut the 1% separation at 2 uA, ss_cold, from
+       169 to 58 mV. Not built.
+     - loop bench, row lta_loop_zero_input: 33, 39 and 28 deg, open in signoff/pending. The function
+       bench's slot with input 5 at zero reads right at every corner.
+   * - L4
+     - MND removed the cascode that also set the LTA 1% separation at 10 uA. At ff, 1.5 V, -20 C with low
+       resistors and capacitors the winner's z fell 1.4 mV under VTH and no bit was high.
+     - blocks the LTA decision at a 1% lead
+     - MND taken out.
+     - resolve bench at the crossings, on the revision with MND and without it (design note on
+       loser-take-all at low levels, design note on the crossing runs).
+   * - L5
+     - y_boost in WTA at ss_cold: MSWB's gate at VDD loses its drive once y rises over about 0.7 V, so
+       MOUTB gives about 1.4 uA with y at 0.8 V, not the 3.9 uA that it gives at tt and ff_hot.
+     - minor
+     - None in this release. The size comment gives the figures.
+     - handover bench, row handover_time: 3.49 us at ss_cold against 5 us, met.
+   * - L6
+     - The LTA sink MSNK, half a tail unit, sinks 1.3 to 1.5 uA at the winner's z, not 1 uA, since it
+       runs at a far larger VDS than the tails.
+     - minor
+     - None needed: the ceiling cell has the same sink, so NONE still means no input under the
+       ceiling. The size comment gives the figures.
+     - function bench's ceiling slot, every corner, met.
+

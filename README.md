@@ -30,7 +30,7 @@ Every locked row of the specification and every project row, as printed by `sign
 | loop_phase_margin: winner loop at 10 uA | 50 deg min | 79.7 deg | 84.6 deg | 77.7 deg | schematic | met |
 | supply_square: false transitions, 100 mV 20 MHz square, 2% lead | 0 | 0 | 0 | 0 | extracted core | met |
 | bias_current: supply less twice the inputs, 1.8 V | 120 uA | 51.7 uA | | | extracted core | met |
-| handover_time (project row): input or mode change to a settled, correct word, seven WTA hand-overs, then a change into LTA, a 25% smallest input changing hands, every input over the ceiling and the change back, in sequence | 5 us | 2.59 us | 3.49 us | 4.03 us | extracted core | met |
+| handover_time (project row): input or mode change to a settled, correct word, seven WTA hand-overs, then a change into LTA, a 25% smallest input changing hands, every input over the ceiling, a step up to a 1% smallest input at 10 uA and the change back, in sequence | 5 us | 2.59 us | 3.49 us | 4.03 us | extracted core | met |
 | handover_low_level (project row): the same for three WTA 1% cases at 2 uA and two LTA 1% cases at 2 uA in the same sequence | 10 us | 9.77 us | 8.96 us | 9.93 us | extracted core | met |
 | start_low_level (project row): START to a settled, correct word through the clear phase, a 1% lead at 2 uA after five different previous words in each mode, the logic in the loop | 10 us | 6.03 us | 6.68 us | 6.14 us | extracted core | met |
 | lta_winner_1pct: wrong words of 8 cases, each cell 1% under the others at 10 uA | 0 | 0 | 0 | 0 | extracted core | met |
@@ -39,6 +39,8 @@ Every locked row of the specification and every project row, as printed by `sign
 | lta_loop_phase_margin: loop at 10 uA in LTA | 50 deg min | 75.7 deg | 84.2 deg | 67.2 deg | schematic | met |
 | lta_supply_square: false transitions, the smallest input 2% under the others | 0 | 0 | 0 | 0 | extracted core | met |
 | lta_bias_current: supply less the summed pin current in LTA, 1.8 V | 120 uA | 65.8 uA | | | extracted core | met |
+| lta_step_down_low_level (project row): LTA with CLEAR low, the smallest input 1% under the others at 10 uA, then another cell 1% under the others at 2 uA | 10 us | 16.2 us | 15.3 us | 16.1 us | extracted core | missed, in `signoff/pending` |
+| lta_loop_zero_input (project row): LTA loop with the winner's input at zero, the others at 2 uA | 50 deg min | 33.2 deg | 39.4 deg | 28.3 deg | schematic | missed, in `signoff/pending` |
 | core_separation (project row, core alone): leader's z over every other z at a 1% lead | 150 mV min | 209 mV | 169 mV | 235 mV | extracted core | met |
 | model_decision_time: model's decision time against the transistors' | 20 % | 0.8 % | 0.8 % | 1.2 % | model against extracted core | met |
 | model_winner: model winner mismatches over 20 vectors | 0 | 0 | 0 | 0 | model against extracted core | met |
@@ -58,7 +60,6 @@ The core passes Magic's full DRC and the kit's KLayout deck with no error and ma
 | phase margin at 2 uA, and with the losers 1% below | 89, 120 deg | 103, 127 deg | 75, 114 deg |
 | loop unity-gain frequency, WTA and LTA | 1.96 MHz, 575 kHz | 2.21 MHz, 573 kHz | 1.62 MHz, 550 kHz |
 | LTA phase margin at 20, 2 and 1 uA | 86, 74, 83 deg | 94, 81, 87 deg | 77, 66, 78 deg |
-| LTA phase margin with the winner's input at zero, the others at 2 uA | 33 deg | 39 deg | 28 deg |
 | settled lone winner (cell 7 by 1%): x, winner's z, VSD of MP2 | 0.27, 1.00, 0.80 V | 0.27, 1.05, 0.45 V | 0.25, 0.94, 1.04 V |
 | input pin at 10 uA | 0.25 V | 0.25 V | 0.24 V |
 | input pin, and VDS of MN0, at 20 uA | 0.22, 0.51 V | 0.22, 0.12 V | 0.20, 0.82 V |
@@ -66,9 +67,10 @@ The core passes Magic's full DRC and the kit's KLayout deck with no error and ma
 | WTA, 1% lead at 2 uA: floor cell handing over, lead changing hands, step down from a 1% lead at 10 uA | 3.77, 5.67, 8.01 us | 2.38, 5.27, 7.51 us | 4.31, 6.06, 8.03 us |
 | LTA: change into LTA, 25% lead changing hands, ceiling, change back to WTA | 1.69, 1.16, 1.72, 1.53 us | 1.11, 0.70, 2.40, 1.16 us | 4.03, 2.29, 1.59, 0.22 us |
 | LTA, 1% lead at 2 uA: from the ceiling cell, changing hands | 6.40, 9.77 us | 6.86, 8.96 us | 3.19, 9.93 us |
+| LTA with CLEAR low: step up to a 1% smallest input at 10 uA, then the step down to a 1% smallest input on another cell at 2 uA | 1.62, 16.24 us | 1.75, 15.28 us | 1.70, 16.11 us |
 | supply current, 1.8 V: WTA with cell 0 at 11 uA, LTA with cell 0 at 9 uA, the others at 10 uA | 213.7, 137.6 uA | | |
 
-The LTA loop with the winner's input at zero has 28 to 39 deg of phase margin: its M1P then carries the 1 uA sink alone. No row judges it; the function bench's slot with input 5 at zero reads right at every corner and at 1.4 V. handover_low_level is now set by the LTA swap of a 1% smallest input at 2 uA, 9.93 us at ff_hot against the row's 10 us, and the crossings of the ranges have not been run in LTA.
+Two project rows of the loser-take-all mode miss and stand in `signoff/pending` after the attempts in the design note on loser-take-all at low levels. Used without its logic, with CLEAR low, the LTA twin of the step down to a 1% lead at 2 uA takes 15 to 16 us, because a loser 1% above the winner at 10 uA runs far down and the new winner must climb back from there. An nfet beside M1P's drain switch kept the losers shallow and took the case to 7 to 11 us, but it also took the LTA 1% separation at 10 uA under VTH at ff, 1.5 V, -20 C, so it was taken out. With the winner's input at zero the LTA loop has 28 to 39 deg of phase margin, because its M1P then carries its sink alone, and the levers that reach 50 deg give up the 1% decision at 2 uA. The function bench's slot with input 5 at zero reads right at every corner. handover_low_level is set by the LTA swap of a 1% smallest input at 2 uA, 9.93 us at ff_hot, which leaves 0.07 us of the row. With the logic, the clear phase holds both modes to start_low_level.
 
 The short benches were also run once at seven crossings of the supply, temperature and passive ranges in the winner-take-all mode, before the loser-take-all mode was built, and every row held there (design note on the crossing runs). The slowest 1% case at 2 uA took 9.03 us there, at ff, 1.98 V, 85 C with high resistors and capacitors. How the 1% cases at 2 uA were brought from 28 to 32 us down to under 8 us is in the design note on decisions at low levels.
 

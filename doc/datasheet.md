@@ -174,20 +174,22 @@ The loser-take-all rows are project rows, judged in the same sign-off run as tho
 | lta_bias_current | supply current less the summed pin current, 1.8 V | 120 uA max | 65.8 uA | | | extracted |
 | handover_time, LTA cases | worst of the change into LTA, a 25% smallest input changing hands, every input at 26 uA, and the change back to WTA | 5 us max | 1.72 us | 2.40 us | 4.03 us | extracted |
 | handover_low_level, LTA cases | worst of a 1% smallest input at 2 uA taking over from the ceiling cell, and changing hands | 10 us max | 9.77 us | 8.96 us | 9.93 us | extracted |
+| lta_step_down_low_level | CLEAR low, the smallest input 1% under the others at 10 uA, then another cell 1% under the others at 2 uA, the old winner now one of them | 10 us max | 16.2 us | 15.3 us | 16.1 us | extracted, missed |
+| lta_loop_zero_input | loop with the winner's input at zero, the others at 2 uA | 50 deg min | 33.2 deg | 39.4 deg | 28.3 deg | schematic, missed |
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
 | resolve margin at a 1% lead in LTA | 76 mV | 66 mV | 89 mV | extracted |
 | loop unity-gain frequency at 10 uA in LTA | 575 kHz | 573 kHz | 550 kHz | schematic |
 | phase margin in LTA at 20, 2 and 1 uA | 86, 74, 83 deg | 94, 81, 87 deg | 77, 66, 78 deg | schematic |
-| phase margin in LTA with the winner's input at zero, the others at 2 uA | 33 deg | 39 deg | 28 deg | schematic |
 | change into LTA, 25% lead changing hands, ceiling, change back to WTA | 1.69, 1.16, 1.72, 1.53 us | 1.11, 0.70, 2.40, 1.16 us | 4.03, 2.29, 1.59, 0.22 us | extracted |
 | 1% lead at 2 uA: from the ceiling cell, changing hands | 6.40, 9.77 us | 6.86, 8.96 us | 3.19, 9.93 us | extracted |
+| CLEAR low: step up to a 1% smallest input at 10 uA, then the step down to a 1% smallest input on another cell at 2 uA | 1.62, 16.24 us | 1.75, 15.28 us | 1.70, 16.11 us | extracted |
 | supply current at 1.8 V, cell 0 at 9 uA and the others at 10 uA (WTA: cell 0 at 11 uA) | 137.6 uA (WTA 213.7 uA) | | | extracted |
 
-With the winner's input at zero, its M1P carries only the 1 uA sink, and the loop's phase margin falls to 28 to 39 deg. No row judges it; the function bench's slot with input 5 at zero reads the right word at every corner and at 1.4 V.
+Two LTA rows miss and stand in the pending list (design note on loser-take-all at low levels). With the winner's input at zero, its M1P carries only its sink, and the loop's phase margin falls to 28 to 39 deg. The function bench's slot with input 5 at zero still reads the right word at every corner and at 1.4 V. Used without the logic, the step down to a 1% smallest input at 2 uA from a 1% smallest input at 10 uA takes 15 to 16 us, because a loser 1% above the winner at 10 uA falls 0.45 to 0.65 V under it while M1P's drain switch acts as a cascode, and the new winner must climb back from there on its lead.
 
-The hand-over rows hold the LTA cases in the same sequence as the WTA ones (the bench prints each mode's worst as well): handover_time the change into LTA, a 25% lead changing hands at 10 uA, every input at 26 uA (the ceiling cell must win) and the change back to WTA, each held 6 us; handover_low_level a 1% lead at 2 uA taking over from the ceiling cell (held 24 us) and then changing hands (held 14 us). Used without its logic, with CLEAR low, the macro settles the first group within 5 us and the second within 10 us, in LTA as in WTA. The second has little to spare: 9.93 us at ff_hot against the 10 us of the row. The crossings of the ranges have not been run in LTA, and in WTA they added 1.4 us to the slowest case at 2 uA over its ff_hot figure of the same revision (design note on the crossing runs), so at a 1% lead at 2 uA in LTA without CLEAR allow more than 10 us.
+The hand-over rows hold the LTA cases in the same sequence as the WTA ones (the bench prints each mode's worst as well): handover_time the change into LTA, a 25% lead changing hands at 10 uA, every input at 26 uA (the ceiling cell must win) and the change back to WTA, each held 6 us; handover_low_level a 1% lead at 2 uA taking over from the ceiling cell (held 24 us) and then changing hands (held 14 us). A step up to a 1% smallest input at 10 uA (held 8 us, in handover_time) and the step down from it (held 24 us, lta_step_down_low_level) follow. Used without its logic, with CLEAR low, the macro settles the first group within 5 us and the second within 10 us, in LTA as in WTA, with 0.07 us to spare at ff_hot, but the step down takes up to 16.2 us. So in LTA without CLEAR allow 20 us for a 1% lead at 2 uA that follows a decision at a higher level. With the logic, the clear phase holds every such case to start_low_level.
 
 The 1% cases at 2 uA are slower in LTA than in WTA, because z carries M1P's drain through its switch in that mode. The model and its SETTLE rule cover the winner-take-all mode only in this release.
 
@@ -218,7 +220,7 @@ where t_settle runs from START to a settled, correct comparator word. The start 
 
 The function bench uses 252 cycles at every corner, with its decisions through the clear phase. A 20% lead at 2 uA has not been run from START; the 472 cycles of the 1% row cover it. A lead under 1%, or a level under 2 uA, is slower and needs more, as the curves above show; they start from an operating point, which is what the clear phase approaches.
 
-With CLEAR held low the macro is a continuous-time array, and a decision then starts from whatever the last one left. The handover bench changes the inputs in that way, with no operating point between them. Seven cases hold 6 to 8 us each (a 25% lead at 20 uA changing hands, every input removed from 20 uA and from 2 uA, a step from 20 uA down to 2 uA with the winner changing and back, and a 1% lead at 10 uA), and the handover_time row holds each of them at 5 us, with the LTA cases that follow them ("Loser-take-all mode"). Three 1% cases at 2 uA follow, each held 14 to 24 us: the floor cell handing over to a 1% lead, that lead changing hands, and a 1% lead at 10 uA stepping down to a 1% lead on another cell at 2 uA. The handover_low_level row holds them at 10 us, with the two LTA cases at 2 uA. In WTA the slowest cases are every input removed (3.49 us at ss_cold) and the step down to a 1% lead at 2 uA (8.03 us at ff_hot). At the crossings of the ranges the step down took up to 9.03 us, at ff, 1.98 V, 85 C with resistors and capacitors high (design note on the crossing runs; runs made before the loser-take-all mode was built). Without CLEAR the loser-take-all twin of that step down takes 19.4 to 20.2 us, and no row holds it yet (see "Not covered").
+With CLEAR held low the macro is a continuous-time array, and a decision then starts from whatever the last one left. The handover bench changes the inputs in that way, with no operating point between them. Seven cases hold 6 to 8 us each (a 25% lead at 20 uA changing hands, every input removed from 20 uA and from 2 uA, a step from 20 uA down to 2 uA with the winner changing and back, and a 1% lead at 10 uA), and the handover_time row holds each of them at 5 us, with the LTA cases that follow them ("Loser-take-all mode"). Three 1% cases at 2 uA follow, each held 14 to 24 us: the floor cell handing over to a 1% lead, that lead changing hands, and a 1% lead at 10 uA stepping down to a 1% lead on another cell at 2 uA. The handover_low_level row holds them at 10 us, with the two LTA cases at 2 uA. In WTA the slowest cases are every input removed (3.49 us at ss_cold) and the step down to a 1% lead at 2 uA (8.03 us at ff_hot). At the crossings of the ranges the step down took up to 9.03 us, at ff, 1.98 V, 85 C with resistors and capacitors high (design note on the crossing runs; runs made before the loser-take-all mode was built). Without CLEAR the loser-take-all twin of that step down takes 15.3 to 16.2 us, against the 10 us of its row (see "Not covered").
 
 Our own 20 input vectors (tests/cases, 2 to 20 uA, leads of 1 to 25%) run back to back on the transistors with CLEAR low gave no wrong word at any corner with 10 us a decision, and one at each corner with 6 us, the step from 10 uA down to a 1% lead at 2 uA (development runs on the extracted core before the loser-take-all mode was built; not rerun since).
 
@@ -243,7 +245,7 @@ The winner's loop gain and phase at 10 uA in both modes, broken at the follower 
 - Noise is not simulated. ngspice's devices are silent in transient, and no .noise estimate has been made.
 - The model has no loser-take-all mode and no clear phase yet, so the model rows and the decision-time curves cover the winner-take-all mode only, from an operating point.
 - The start bench and the clear phase have not been run at the crossings of the ranges.
-- Without CLEAR, the loser-take-all twin of the step down to a 1% lead at 2 uA takes 19.4 to 20.2 us (runs on the extracted core recorded in the architecture, "A decision that forgets the last one"), and the loser-take-all loop with the winner's input at zero has 28 to 39 deg of phase margin. Neither has a row yet.
+- Without CLEAR, the loser-take-all step down to a 1% lead at 2 uA takes 15.3 to 16.2 us against its row's 10 us, and the loser-take-all loop with the winner's input at zero has 28 to 39 deg of phase margin against 50 deg. Both rows stand in the pending list.
 - The resolve rows use nominal devices. With mismatch, a lead must exceed the cell-to-cell offset (sigma 1.17% in WTA and 0.76% in LTA at tt) to be resolved reliably.
 - The crossings of the supply, temperature and passive ranges have not been run in the loser-take-all mode.
 - The bias tree, replica stack, mode buffer, y_boost and comparators are simulated from their schematics, not from a layout.

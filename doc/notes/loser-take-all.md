@@ -60,7 +60,4 @@ Forty samples at tt on the schematic gave a sigma of 1.21% in WTA and 0.88% in L
 
 ## Where the mode stands
 
-Every LTA row passed in the fresh-clone CI run of commit 2dca9b8 (figures in the README's results table and the datasheet). Two figures are thin and no row judges them:
-
-- With the winner's input at zero and the others at 2 uA, the loop bench gives 33, 39 and 28 deg of phase margin at tt, ss_cold and ff_hot (schematic), against 78 deg or more with the winner at 1 uA and the others at 1.1 uA. The winner's M1P then carries only its 1 uA sink (review row V5). The function slot with input 5 at zero reads right at every corner and at 1.4 V. A larger sink might raise the margin, at the cost of supply current in LTA; it was not tried.
-- handover_low_level is 9.93 us at ff_hot against its 10 us, set by the LTA case of a 1% smallest input at 2 uA changing hands (lta_low_level_us in the bench's figures). The crossings of the ranges have not been run in LTA, and in WTA they added 1.4 us to the slowest low-level case, so the datasheet advises more than 502 cycles of SETTLE for that case in LTA.
+Every LTA row that the mode was built with passes in the sign-off run named in the README. Two project rows added later, lta_step_down_low_level (the step down from a 1% lead at 10 uA to a 1% lead at 2 uA with CLEAR low) and lta_loop_zero_input (the loop with the winner's input at zero), miss and stand in the pending list. Their attempts are in the design note on loser-take-all at low levels, and the runs of both modes at the crossings of the ranges in the design note on the crossing runs. handover_low_level is 9.93 us at ff_hot against its 10 us, set by the LTA case of a 1% smallest input at 2 uA changing hands.
