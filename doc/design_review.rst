@@ -91,8 +91,8 @@ bench keeps the schematic cells).
      - The CI estimate left out resolve, the model's vectors, the fault reruns and the flow.
      - degrades CI time
      - psr kept near a minute a corner, offset by DC sweeps, wall time recorded at each landing.
-     - .ci/run prints its wall time: 1632 s on 8 cores in the clean-clone run of 2026-12-25 (commit
-       2dca9b8, empty HOME), with the extracted core, DRC, LVS, every bench at three corners in both
+     - .ci/run prints its wall time: 1660 s on 8 cores in the clean-clone run of 2026-12-25 (commit
+       c86ad17, empty HOME), with the extracted core, DRC, LVS, every bench at three corners in both
        modes, the start bench, the model bench, the logic bench, the flow and the six planted faults
        (five of the macro and the layout fault of the core). The logic bench steps the model at 4 ns
        rather than 1 ns, because with the clear phase it and its planted fault each took about 12
@@ -570,4 +570,20 @@ runs and the design note on loser-take-all at low levels, with the drawn core ex
      - None needed: the ceiling cell has the same sink, so NONE still means no input under the
        ceiling. The size comment gives the figures.
      - function bench's ceiling slot, every corner, met.
+   * - L7
+     - At the crossing ss, 1.98 V, -20 C the LTA ceiling cell hands over to a 1% smallest input at 2 uA
+       in 11.43 us, over handover_low_level's 10 us.
+     - degrades the macro used without its logic
+     - None in this release. MND took every LTA case at 2 uA under 8.3 us at the crossings, and went
+       with L4.
+     - handover bench at the crossings (design note on the crossing runs). Open, listed there and in
+       the README; the row is met at the sign-off corners.
+   * - L8
+     - At the crossing ff, 1.98 V, 85 C with high resistors and capacitors the LTA ceiling case (every
+       input at 26 uA) ends with an input high, not the ceiling cell.
+     - degrades NONE in LTA at one crossing
+     - None in this release. It fails with and without MND. The ceiling's eleven units against the
+       array's output at that crossing were not examined further.
+     - handover bench at the crossings. Open, listed in the design note on the crossing runs and the
+       README; the function bench's ceiling slot reads NONE at the sign-off corners.
 

@@ -18,7 +18,7 @@ Every START begins with a clear phase. The logic raises CLEAR for 30 clock cycle
 
 ## Results
 
-Every locked row of the specification and every project row, as printed by `signoff run signoff/wta.toml` and `signoff run signoff/wta_core.toml` (both SIGNOFF PASS) in the `.ci/run` of 2026-12-25 on a fresh clone of commit 2dca9b8 (sign-off spec check 1012 s, planted faults 446 s, CI 1632 s on 8 cores, empty HOME). The drawn core (eight input mirrors and nine cells) is extracted from its layout with capacitance only, and every bench simulates that netlist except loop, which the specification keeps on the schematic. The bias tree, replica stack, mode buffer, y_boost and comparators are not drawn yet and are simulated from their schematics with junction areas. Rows named lta_ are the loser-take-all mode's, and are project rows. The datasheet (`doc/datasheet.md`) gives the same figures with the operating conditions and the model's curves.
+Every locked row of the specification and every project row, as printed by `signoff run signoff/wta.toml` (SIGNOFF OPEN, with only lta_step_down_low_level and lta_loop_zero_input failing, both in `signoff/pending`) and `signoff run signoff/wta_core.toml` (SIGNOFF PASS) in the `.ci/run` of 2026-12-25 on a fresh clone of commit c86ad17 (sign-off spec check 948 s, planted faults 544 s, CI 1660 s on 8 cores, empty HOME). Every locked row passes. The drawn core (eight input mirrors and nine cells) is extracted from its layout with capacitance only, and every bench simulates that netlist except loop, which the specification keeps on the schematic. The bias tree, replica stack, mode buffer, y_boost and comparators are not drawn yet and are simulated from their schematics with junction areas. Rows named lta_ are the loser-take-all mode's, and are project rows. The datasheet (`doc/datasheet.md`) gives the same figures with the operating conditions and the model's curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -72,7 +72,7 @@ The core passes Magic's full DRC and the kit's KLayout deck with no error and ma
 
 Two project rows of the loser-take-all mode miss and stand in `signoff/pending` after the attempts in the design note on loser-take-all at low levels. Used without its logic, with CLEAR low, the LTA twin of the step down to a 1% lead at 2 uA takes 15 to 16 us, because a loser 1% above the winner at 10 uA runs far down and the new winner must climb back from there. An nfet beside M1P's drain switch kept the losers shallow and took the case to 7 to 11 us, but it also took the LTA 1% separation at 10 uA under VTH at ff, 1.5 V, -20 C, so it was taken out. With the winner's input at zero the LTA loop has 28 to 39 deg of phase margin, because its M1P then carries its sink alone, and the levers that reach 50 deg give up the 1% decision at 2 uA. The function bench's slot with input 5 at zero reads right at every corner. handover_low_level is set by the LTA swap of a 1% smallest input at 2 uA, 9.93 us at ff_hot, which leaves 0.07 us of the row. With the logic, the clear phase holds both modes to start_low_level.
 
-The short benches were also run once at seven crossings of the supply, temperature and passive ranges in the winner-take-all mode, before the loser-take-all mode was built, and every row held there (design note on the crossing runs). The slowest 1% case at 2 uA took 9.03 us there, at ff, 1.98 V, 85 C with high resistors and capacitors. How the 1% cases at 2 uA were brought from 28 to 32 us down to under 8 us is in the design note on decisions at low levels.
+The short benches were also run once at seven crossings of the supply, temperature and passive ranges, in both modes, on the circuits of this run (design note on the crossing runs). Every 1% decision, decision time, loop margin at 1 to 20 uA and supply square held there. Two cases with CLEAR low miss at a crossing, which the pending list cannot hold because they pass at the sign-off corners: at ss, 1.98 V, -20 C the LTA ceiling cell hands over to a 1% smallest input at 2 uA in 11.43 us against handover_low_level's 10 us, and at ff, 1.98 V, 85 C with high resistors and capacitors the LTA ceiling case (every input at 26 uA) ends with an input high instead of the ceiling cell, or with no bit high after the clear phase. start_low_level held at every crossing, at 7.49 us or less. How the 1% cases at 2 uA were brought from 28 to 32 us down to under 8 us is in the design note on decisions at low levels.
 
 ## Pins
 

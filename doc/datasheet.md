@@ -57,7 +57,7 @@ The corners of every figure below are tt (1.8 V, 27 C, VCCD 1.8 V), ss_cold (ss 
 
 ## Characteristics
 
-The drawn core (eight input mirrors and nine cells) is extracted from its layout with capacitance only. The bias tree, replica stack, mode buffer, y_boost and comparators are simulated from their schematics with junction areas. "Extracted" below means the whole macro with the extracted core. Unless noted, every figure in this section and under "Loser-take-all mode" comes from the sign-off runs of `make check` in `.ci/run` on a fresh clone of commit 2dca9b8, 2026-12-25 (`signoff run signoff/wta.toml` and `signoff run signoff/wta_core.toml`, both SIGNOFF PASS). The curves, the plots and the twelve transistor points further down were made on commit 04b96d0, before the clear phase; their model and analog blocks are those of 2dca9b8 with CLEAR held low, which adds only y_boost's MCLR, off, and the mode buffer's clear inverter.
+The drawn core (eight input mirrors and nine cells) is extracted from its layout with capacitance only. The bias tree, replica stack, mode buffer, y_boost and comparators are simulated from their schematics with junction areas. "Extracted" below means the whole macro with the extracted core. Unless noted, every figure in this section and under "Loser-take-all mode" comes from the sign-off runs of `make check` in `.ci/run` on a fresh clone of commit c86ad17, 2026-12-25 (`signoff run signoff/wta.toml`, SIGNOFF OPEN with only the two LTA rows of the pending list failing, and `signoff run signoff/wta_core.toml`, SIGNOFF PASS). The curves, the plots and the twelve transistor points further down were made on commit 04b96d0, before the clear phase; their model and analog blocks are those of c86ad17 with CLEAR held low, which adds only y_boost's MCLR, off, and the mode buffer's clear inverter.
 
 | Row | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
@@ -161,7 +161,7 @@ A losing pin follows its z towards VSS, so the array's output device leaves satu
 
 A START whose LTA differs from MODE changes the mode at CLEAR's rise, so the clear phase covers the change. In WTA the M1P gates are parked near their level at 0.6 uA, so a change into LTA starts with every z falling and settles in the fast direction of the loop. The handover bench holds both changes.
 
-The loser-take-all rows are project rows, judged in the same sign-off run as those under "Characteristics" (commit 2dca9b8, extracted core unless noted):
+The loser-take-all rows are project rows, judged in the same sign-off run as those under "Characteristics" (commit c86ad17, extracted core unless noted):
 
 | Row | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
@@ -190,6 +190,8 @@ The loser-take-all rows are project rows, judged in the same sign-off run as tho
 Two LTA rows miss and stand in the pending list (design note on loser-take-all at low levels). With the winner's input at zero, its M1P carries only its sink, and the loop's phase margin falls to 28 to 39 deg. The function bench's slot with input 5 at zero still reads the right word at every corner and at 1.4 V. Used without the logic, the step down to a 1% smallest input at 2 uA from a 1% smallest input at 10 uA takes 15 to 16 us, because a loser 1% above the winner at 10 uA falls 0.45 to 0.65 V under it while M1P's drain switch acts as a cascode, and the new winner must climb back from there on its lead.
 
 The hand-over rows hold the LTA cases in the same sequence as the WTA ones (the bench prints each mode's worst as well): handover_time the change into LTA, a 25% lead changing hands at 10 uA, every input at 26 uA (the ceiling cell must win) and the change back to WTA, each held 6 us; handover_low_level a 1% lead at 2 uA taking over from the ceiling cell (held 24 us) and then changing hands (held 14 us). A step up to a 1% smallest input at 10 uA (held 8 us, in handover_time) and the step down from it (held 24 us, lta_step_down_low_level) follow. Used without its logic, with CLEAR low, the macro settles the first group within 5 us and the second within 10 us, in LTA as in WTA, with 0.07 us to spare at ff_hot, but the step down takes up to 16.2 us. So in LTA without CLEAR allow 20 us for a 1% lead at 2 uA that follows a decision at a higher level. With the logic, the clear phase holds every such case to start_low_level.
+
+At the crossings of the ranges (design note on the crossing runs) every 1% decision, decision time, loop margin and supply square held in LTA as in WTA. With CLEAR low, the ceiling cell handing over to a 1% smallest input at 2 uA took 11.43 us at ss, 1.98 V, -20 C, and at ff, 1.98 V, 85 C with high resistors and capacitors the case with every input at 26 uA ended with an input high instead of the ceiling cell, so NONE is not assured in LTA there.
 
 The 1% cases at 2 uA are slower in LTA than in WTA, because z carries M1P's drain through its switch in that mode. The model and its SETTLE rule cover the winner-take-all mode only in this release.
 
@@ -244,7 +246,7 @@ The winner's loop gain and phase at 10 uA in both modes, broken at the follower 
 
 - Noise is not simulated. ngspice's devices are silent in transient, and no .noise estimate has been made.
 - The model has no loser-take-all mode and no clear phase yet, so the model rows and the decision-time curves cover the winner-take-all mode only, from an operating point.
-- The start bench and the clear phase have not been run at the crossings of the ranges.
+- At the crossing ff, 1.98 V, 85 C with high resistors and capacitors, the LTA case with every input over the ceiling reads no bit or an input bit instead of NONE, with the clear phase and without it (design note on the crossing runs).
 - Without CLEAR, the loser-take-all step down to a 1% lead at 2 uA takes 15.3 to 16.2 us against its row's 10 us, and the loser-take-all loop with the winner's input at zero has 28 to 39 deg of phase margin against 50 deg. Both rows stand in the pending list.
 - The resolve rows use nominal devices. With mismatch, a lead must exceed the cell-to-cell offset (sigma 1.17% in WTA and 0.76% in LTA at tt) to be resolved reliably.
 - The crossings of the supply, temperature and passive ranges have not been run in the loser-take-all mode.

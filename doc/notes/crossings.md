@@ -12,6 +12,8 @@ The sign-off corners pair slow devices with the cold, low-supply end and fast de
 | ff_hot_rc_high | ff | 1.98 V | 85 C | high |
 | ss_cold_rc_low | ss | 1.5 V | -20 C | low |
 
+## Winner-take-all at revision c278e15
+
 The runs below were made on 2026-12-25 at revision c278e15, after the changes for decisions at low levels (design note on decisions at low levels). Every bench ran on the extracted core except loop, which builds the macro from the schematic leaves. The core bench belongs to signoff/wta_core.toml, whose corners cannot take the crossings' resistor and capacitor settings, so it ran with `signoff sim signoff/wta_core.toml core --corner C --at ...` at the five crossings that move only the supply and temperature, and not at ff_hot_rc_high or ss_cold_rc_low.
 
 | Corner | winner_1pct wrong words | 1% margin | decision time | handover_time | handover_low_level | loop margin at 10 uA, 2 uA | bias current | core separation | pin, MN0 VDS at 20 uA |
@@ -33,3 +35,53 @@ Every row that these benches judge holds at every crossing, against the same lim
 - The supply square gave no false transition at any crossing.
 
 No case is open after the mend above, so nothing from these runs stands in the pending list. The offset and function benches were not run at the crossings.
+
+## Both modes at revision 8a110d0
+
+We ran the short benches again at the seven crossings on 2026-12-25, in both modes, on the circuits of the sign-off run named in the README, with `signoff sim benches/crossings.toml decision decision_lta resolve loop psr psr_lta start handover --corner ss_hot_low,ff_hot_low,ff_cold_low,ss_cold_high,ff_cold_high,ff_hot_rc_high,ss_cold_rc_low -j 5`. Every bench ran on the extracted core except loop, which builds the macro from the schematic leaves. The limits are those of the sign-off corners.
+
+| Corner | WTA 1% margin | LTA 1% margin | decision, WTA and LTA | loop margin at 10 uA, WTA and LTA | LTA loop margin at 20, 2, 1 uA | LTA loop margin, winner at zero |
+|---|---|---|---|---|---|---|
+| ss_hot_low | 69 mV | 85 mV | 0.84, 1.18 us | 82.9, 76.3 deg | 87.4, 75.9, 85.7 deg | 36.6 deg |
+| ff_hot_low | 73 mV | 89 mV | 0.64, 0.93 us | 78.2, 66.1 deg | 75.3, 65.9, 79.1 deg | 28.4 deg |
+| ff_cold_low | 63 mV | 69 mV | 0.68, 0.95 us | 81.2, 72.3 deg | 81.1, 72.5, 81.5 deg | 30.6 deg |
+| ss_cold_high | 57 mV | 65 mV | 0.90, 1.24 us | 77.8, 84.9 deg | 93.1, 82.5, 87.6 deg | 39.7 deg |
+| ff_cold_high | 60 mV | 68 mV | 0.69, 0.98 us | 79.3, 72.3 deg | 80.8, 73.8, 81.7 deg | 30.2 deg |
+| ff_hot_rc_high | 75 mV | 91 mV | 0.86, 1.21 us | 72.2, 81.5 deg | 90.9, 82.5, 88.3 deg | 38.6 deg |
+| ss_cold_rc_low | 58 mV | 65 mV | 0.73, 0.98 us | 82.7, 68.3 deg | 77.5, 69.0, 79.9 deg | 30.5 deg |
+
+Every 1% case read right in both modes, as did the 0.5% stretch case, and the supply square gave no false transition in either mode. The hand-over bench, with CLEAR low:
+
+| Corner | handover_time | WTA 1% cases at 2 uA, worst | LTA ceiling to a 1% lead at 2 uA, and its swap | LTA step down (lta_step_down_low_level) |
+|---|---|---|---|---|
+| ss_hot_low | 2.20 us | 8.26 us | 6.70, 6.42 us | 10.3 us |
+| ff_hot_low | 2.49 us | 7.71 us | 3.80, 6.98 us | 12.1 us |
+| ff_cold_low | 2.51 us | 6.87 us | 3.67, 8.26 us | 14.4 us |
+| ss_cold_high | 3.27 us | 7.51 us | 11.43, 8.61 us | 16.2 us |
+| ff_cold_high | 2.37 us | 6.76 us | 3.48, 8.11 us | 14.8 us |
+| ff_hot_rc_high | no value | no value | no value | no value |
+| ss_cold_rc_low | 2.72 us | 6.54 us | 4.10, 7.87 us | 14.2 us |
+
+Two rows miss at a crossing, and neither can stand in the pending list, which holds only what fails at the sign-off corners. We list them here, in the README and in the design review:
+
+- handover_low_level at ss, 1.98 V, -20 C: the ceiling cell handing over to a 1% smallest input at 2 uA takes 11.43 us against 10 us. It is the LTA case that the hand-over bench holds 24 us.
+- At ff, 1.98 V, 85 C with high resistors and capacitors the LTA ceiling case (every input at 26 uA) ends its window with input 2 high and the ceiling cell low, so the hand-over bench stops there (`handover: measure failed: lta_ceiling: word 001000000 at the end of its window, expected 100000000`) and its three rows have no value at that crossing. We did not look further. The likeliest cause is that the ceiling's eleven units sink more there than the array's output gives from its 26 uA reference.
+
+lta_step_down_low_level, already pending, takes 10.3 to 16.2 us where it was measured, and lta_loop_zero_input, pending too, 28.4 to 39.7 deg. The start bench did not run in that call, because the worktree had no cosim build. It ran afterwards on the same circuits with `signoff sim benches/crossings.toml start --corner` (the same seven) `-j 7`, extracted core, the logic in d_cosim:
+
+| Corner | start_low_level | 25% lead at 20 uA from START | wrong words of 16 |
+|---|---|---|---|
+| ss_hot_low | 7.49 us | 2.44 us | 0 |
+| ff_hot_low | 6.06 us | 2.81 us | 0 |
+| ff_cold_low | 5.39 us | 2.77 us | 0 |
+| ss_cold_high | 6.50 us | 2.25 us | 0 |
+| ff_cold_high | 5.33 us | 2.51 us | 0 |
+| ff_hot_rc_high | 7.19 us | 2.03 us | 1 |
+| ss_cold_rc_low | 5.91 us | 3.19 us | 0 |
+
+start_low_level holds at every crossing. The one wrong word at ff_hot_rc_high is the LTA ceiling case again (`lta_previous_ceiling: word 000000000 at the end of its window, expected 100000000`), which no row judges in the start bench.
+
+## MND at the crossings, revision 770acd1
+
+The same benches ran at the seven crossings on revision 770acd1, which had MND, a low-threshold nfet beside MPD (design note on loser-take-all at low levels). At ff, 1.5 V, -20 C with low resistors and capacitors the LTA 1% case at 10 uA read no bit high for every cell, with the winner's z 1.4 mV under VTH, where the design without MND keeps 69 mV. That is why MND was taken out. The LTA ceiling case at ff, 1.98 V, 85 C with high resistors and capacitors failed there too, with every bit low, so that failure does not come from MND. With MND the LTA step down took 6.1 to 8.4 us where it was measured, and handover_low_level stayed under 8.3 us where it was measured.
+
