@@ -107,11 +107,11 @@ T {47k pin filter, no DC} 1500 -930 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 -980 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 -1010 0 1 {name=l33 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1880 -950 0 1 {name=l34 sig_type=std_logic lab=VSS}
-T {VBN decap} 1840 -930 0 0 0.18 0.18 {}
+T {1.8 pF, with C2 about the 3.3 pF of gates on VBN, so a kick through their overlap is about halved} 1840 -930 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 -980 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2180 -1010 0 1 {name=l35 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 2180 -950 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {VBN decap} 2140 -930 0 0 0.18 0.18 {}
+T {1.8 pF, with C1 about the 3.3 pF of gates on VBN, so a kick through their overlap is about halved} 2140 -930 0 0 0.18 0.18 {}
 T {IBCG LINE} 0 -760 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 -640 0 0 {name=M5
 L=2
@@ -167,7 +167,7 @@ T {WTA: in series with the drain of M61, 3 mV across it at ss_cold} 380 -230 0 0
 C {sky130_fd_pr/cap_mim_m3_1.sym} 60 -420 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 60 -450 0 1 {name=l49 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 60 -390 0 1 {name=l50 sig_type=std_logic lab=VDD}
-T {VBP decap to VDD} 20 -370 0 0 0.18 0.18 {}
+T {1.8 pF, about the 1.6 pF of gates on VBP, to VDD like the MICG sources} 20 -370 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 -640 0 0 {name=M6
 L=8
 W=0.42
@@ -767,7 +767,7 @@ T {8/4, two share M38, 1.22 V of VSG at ss_cold} 740 250 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 200 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1150 170 0 1 {name=l191 sig_type=std_logic lab=pmos_gate}
 C {devices/lab_pin.sym} 1150 230 0 1 {name=l192 sig_type=std_logic lab=VDD}
-T {decap to VDD} 1110 250 0 0 0.18 0.18 {}
+T {1.8 pF, about the 1.1 pF of unit gates on this line, to VDD like their sources} 1110 250 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 200 0 0 {name=M41
 L=4
 W=8
@@ -849,7 +849,7 @@ T {110k at 2 uA lifts the MN0 copy 0.23 to 0.25 V, the pin level at 10 uA} 1110 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 440 0 0 {name=C5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 410 0 1 {name=l212 sig_type=std_logic lab=VCASN}
 C {devices/lab_pin.sym} 1480 470 0 1 {name=l213 sig_type=std_logic lab=VSS}
-T {VCASN decap} 1440 490 0 0 0.18 0.18 {}
+T {1.8 pF, about the 1.4 pF of cascode gates on VCASN, so a kick through their overlap is about halved} 1440 490 0 0 0.18 0.18 {}
 T {MODE SWITCHES, CEILING CELL} 0 620 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 740 0 0 {name=M45
 L=0.15
@@ -922,7 +922,7 @@ T {WTA: every sink held off, small since VSNK carries no DC current} 1110 790 0 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 740 0 0 {name=C6 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 710 0 1 {name=l230 sig_type=std_logic lab=VSNK}
 C {devices/lab_pin.sym} 1480 770 0 1 {name=l231 sig_type=std_logic lab=VSS}
-T {VSNK decap} 1440 790 0 0 0.18 0.18 {}
+T {1 pF only, since VSNK is tied to VSS in WTA and to VBN and its 3.6 pF in LTA} 1440 790 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 980 0 0 {name=M49
 L=2
 W=8

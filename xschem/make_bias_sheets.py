@@ -91,8 +91,8 @@ def bias_tree(path, ibcg_sink_w):
     fet(sheet, 'nfet', 'M4', 820, -900, 'ref_stack', 'IBIAS', 'VSS', 8, 2, 'so the 5 uA splits 2, 2 and 1')
     sheet.device('res', 'R2', 1100, -980, {'P': 'IBIAS', 'M': 'VBN', 'B': 'VSS'},
                  '47k pin filter, no DC', w=0.35, l=50)
-    sheet.device('cap', 'C1', 1340, -980, {'c0': 'VBN', 'c1': 'VSS'}, 'VBN decap', w=30, l=30)
-    sheet.device('cap', 'C2', 1560, -980, {'c0': 'VBN', 'c1': 'VSS'}, 'VBN decap', w=30, l=30)
+    sheet.device('cap', 'C1', 1340, -980, {'c0': 'VBN', 'c1': 'VSS'}, '1.8 pF, with C2 about the 3.3 pF of gates on VBN, so a kick through their overlap is about halved', w=30, l=30)
+    sheet.device('cap', 'C2', 1560, -980, {'c0': 'VBN', 'c1': 'VSS'}, '1.8 pF, with C1 about the 3.3 pF of gates on VBN, so a kick through their overlap is about halved', w=30, l=30)
 
     sheet.text('IBCG LINE', 0, -760, 0.35)
     fet(sheet, 'nfet', 'M5', 40, -640, 'VBP', 'VBN', 'VSS', ibcg_sink_w / 4, 2,
@@ -101,7 +101,7 @@ def bias_tree(path, ibcg_sink_w):
         '6/2, three times M5, the other three quarters of IbCG in WTA')
     fet(sheet, 'nfet', 'M62', 300, -280, 'VBP', 'WTAH', 'ibcg_wta', 1, 0.15,
         'WTA: in series with the drain of M61, 3 mV across it at ss_cold')
-    sheet.device('cap', 'C3', 40, -420, {'c0': 'VBP', 'c1': 'VDD'}, 'VBP decap to VDD', w=30, l=30)
+    sheet.device('cap', 'C3', 40, -420, {'c0': 'VBP', 'c1': 'VDD'}, '1.8 pF, about the 1.6 pF of gates on VBP, to VDD like the MICG sources', w=30, l=30)
     row(sheet, 300, -640, 230, 32,
         lambda i, x, y: fet(sheet, 'pfet', f'M{6 + i}', x, y, 'VBP', 'VBP', 'VDD', 0.42, 8,
                             '0.42/8 as MICG, since a 0.42 um pfet carries 3.4 to 4.5 times more per um than wider ones'))
@@ -111,14 +111,14 @@ def bias_tree(path, ibcg_sink_w):
         '8/2 as a tail, 2 uA for the microamp line')
     fet(sheet, 'pfet', 'M39', 300, 200, 'pmos_gate', 'pmos_gate', 'VDD', 8, 4, '8/4, two share M38, 1.22 V of VSG at ss_cold')
     fet(sheet, 'pfet', 'M40', 560, 200, 'pmos_gate', 'pmos_gate', 'VDD', 8, 4, '8/4, two share M38, 1.22 V of VSG at ss_cold')
-    sheet.device('cap', 'C4', 820, 200, {'c0': 'pmos_gate', 'c1': 'VDD'}, 'decap to VDD', w=30, l=30)
+    sheet.device('cap', 'C4', 820, 200, {'c0': 'pmos_gate', 'c1': 'VDD'}, '1.8 pF, about the 1.1 pF of unit gates on this line, to VDD like their sources', w=30, l=30)
     fet(sheet, 'pfet', 'M41', 1060, 200, 'IFLOOR', 'floor_gate', 'VDD', 8, 4, 'one 8/4 unit of the M39, M40 diode, 1 uA for the floor cell in WTA')
     fet(sheet, 'pfet', 'M42', 40, 440, 'VCASN', 'pmos_gate', 'VDD', 8, 4, 'one 8/4 unit, the two give M44 the 2 uA that copies MN0\'s density')
     fet(sheet, 'pfet', 'M43', 300, 440, 'VCASN', 'pmos_gate', 'VDD', 8, 4, 'one 8/4 unit, the two give M44 the 2 uA that copies MN0\'s density')
     fet(sheet, 'nfet', 'M44', 560, 440, 'VCASN', 'VCASN', 'vcasn_foot', 4, 1, '4/1 at 2 uA is MN0\'s 20/1 at 10 uA, so VCASN tracks its VGS')
     sheet.device('res', 'R3', 820, 440, {'P': 'vcasn_foot', 'M': 'VSS', 'B': 'VSS'},
                  '110k at 2 uA lifts the MN0 copy 0.23 to 0.25 V, the pin level at 10 uA', w=0.35, l=117)
-    sheet.device('cap', 'C5', 1060, 440, {'c0': 'VCASN', 'c1': 'VSS'}, 'VCASN decap', w=30, l=30)
+    sheet.device('cap', 'C5', 1060, 440, {'c0': 'VCASN', 'c1': 'VSS'}, '1.8 pF, about the 1.4 pF of cascode gates on VCASN, so a kick through their overlap is about halved', w=30, l=30)
 
     sheet.text('MODE SWITCHES, CEILING CELL', 0, 620, 0.35)
     fet(sheet, 'nfet', 'M45', 40, 740, 'floor_gate', 'WTAH', 'pmos_gate', 1, 0.15,
@@ -129,7 +129,7 @@ def bias_tree(path, ibcg_sink_w):
         'LTA: the sinks and the ceiling take VBN, settling VSNK in about 60 ns at ss_cold')
     fet(sheet, 'nfet', 'M48', 820, 740, 'VSNK', 'WTAH', 'VSS', 1, 0.15,
         'WTA: every sink held off, small since VSNK carries no DC current')
-    sheet.device('cap', 'C6', 1060, 740, {'c0': 'VSNK', 'c1': 'VSS'}, 'VSNK decap', w=22, l=22)
+    sheet.device('cap', 'C6', 1060, 740, {'c0': 'VSNK', 'c1': 'VSS'}, '1 pF only, since VSNK is tied to VSS in WTA and to VBN and its 3.6 pF in LTA', w=22, l=22)
     # Twelve units were drawn first and held the ceiling at 25.7 to 26.1 uA of pin current, the
     # units running at the ceiling cell's z rather than at the VDS of the reference.
     row(sheet, 40, 980, 230, 11,
@@ -151,18 +151,18 @@ def replica_stack(path):
     row(sheet, 40, -640, 230, 16,
         lambda i, x, y: fet(sheet, 'nfet', f'M{17 + i}', x, y, 'VMCG', 'VMCG', 'x_replica', 2, 2,
                             '2/2 as MCG at one IbCG, so VMCG puts x at the replica level'))
-    sheet.device('cap', 'C1', 1960, -640, {'c0': 'VMCG', 'c1': 'VSS'}, 'VMCG decap', w=22, l=22)
+    sheet.device('cap', 'C1', 1960, -640, {'c0': 'VMCG', 'c1': 'VSS'}, '1 pF, about the 1.1 pF of MCG gates on VMCG, so a kick through their overlap is about halved', w=22, l=22)
 
     sheet.text('VTH AND X COPY', 0, -200, 0.35)
     fet(sheet, 'nfet', 'M33', 40, -80, 'pmos_gate', 'VBN', 'VSS', 8, 2,
         '8/2 as a tail, 2 uA for the 1 uA units')
     fet(sheet, 'pfet', 'M34', 300, -80, 'pmos_gate', 'pmos_gate', 'VDD', 8, 4, '8/4, two share M33 as in the bias tree')
     fet(sheet, 'pfet', 'M35', 560, -80, 'pmos_gate', 'pmos_gate', 'VDD', 8, 4, '8/4, two share M33 as in the bias tree')
-    sheet.device('cap', 'C2', 820, -80, {'c0': 'pmos_gate', 'c1': 'VDD'}, 'decap to VDD', w=30, l=30)
+    sheet.device('cap', 'C2', 820, -80, {'c0': 'pmos_gate', 'c1': 'VDD'}, '1.8 pF, about the 1.1 pF of unit gates on this line, to VDD like their sources', w=30, l=30)
     fet(sheet, 'pfet', 'M36', 40, 160, 'VTH', 'pmos_gate', 'VDD', 8, 4, 'one 8/4 unit, a quarter of the winner M2\'s density with M37 at 2.5/1')
     fet(sheet, 'nfet', 'M37', 300, 160, 'VTH', 'VTH', 'x_replica', 2.5, 1,
         'M2 copy at L=1, W=2.5 puts VTH 39 to 53 mV under the winner at 2 uA')
-    sheet.device('cap', 'C3', 560, 160, {'c0': 'VTH', 'c1': 'VSS'}, 'VTH decap', w=22, l=22)
+    sheet.device('cap', 'C3', 560, 160, {'c0': 'VTH', 'c1': 'VSS'}, '1 pF, about the 0.8 pF of comparator gates on VTH, so a kick through their overlap is about halved', w=22, l=22)
     fet(sheet, 'pfet', 'M38', 820, 160, 'x_replica', 'pmos_gate', 'VDD', 8, 4, 'one 8/4 unit, its 1 uA lets 81k hold x near 0.27 V')
     sheet.device('res', 'R1', 1060, 160, {'P': 'x_replica', 'M': 'VSS', 'B': 'VSS'},
                  '81k at about 3 uA holds x near 0.27 V', w=0.35, l=86)
@@ -172,7 +172,7 @@ def replica_stack(path):
         'about 30 nA (a tail unit at W/8 and ten times L), so M1P parks near 0.6 uA, under every input')
     fet(sheet, 'pfet', 'M40', 300, 540, 'VPARK', 'VPARK', 'VDD', 18, 1,
         'M1P copy at W/20; parked low, a mode change starts with z falling, which the loop corrects fast')
-    sheet.device('cap', 'C4', 560, 540, {'c0': 'VPARK', 'c1': 'VDD'}, 'VPARK decap to VDD', w=15, l=15)
+    sheet.device('cap', 'C4', 560, 540, {'c0': 'VPARK', 'c1': 'VDD'}, '0.45 pF, to VDD like M1P\'s source, so VPARK holds M1P\'s parked current through supply edges', w=15, l=15)
     sheet.write(path)
 
 

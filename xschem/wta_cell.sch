@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 580 270 0 1 {name=l_MG1P_t lab=Y}
 C {devices/lab_pin.sym} 540 300 0 0 {name=l_MG1P_g lab=LTAH}
 C {devices/lab_pin.sym} 580 330 0 1 {name=l_MG1P_b lab=G1}
 C {devices/lab_pin.sym} 580 300 0 1 {name=l_MG1P_k lab=VDD}
-T {transmission half for Y near mid-supply at ss_cold} 620 220 0 0 0.2 0.2 {}
+T {p-channel half of the pass gate, so the M1 gate follows Y over its whole swing; W=20 as MG1N} 620 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 300 0 0 {name=MG1OFF
 L=0.15
 W=1
