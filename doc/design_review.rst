@@ -562,14 +562,17 @@ runs and the design note on loser-take-all at low levels, with the drawn core ex
        MOUTB gives about 1.4 uA with y at 0.8 V, not the 3.9 uA that it gives at tt and ff_hot.
      - minor
      - None in this release. The size comment gives the figures.
-     - handover bench, row handover_time: 3.49 us at ss_cold against 5 us, met.
+     - Found by operating points of y_boost with the bias tree, replica and mode buffer at ss_cold,
+       x stepped 0.2 V over its replica level (development deck, schematic). handover bench, row
+       handover_time: 3.49 us at ss_cold against 5 us, met.
    * - L6
      - The LTA sink MSNK, half a tail unit, sinks 1.3 to 1.5 uA at the winner's z, not 1 uA, since it
        runs at a far larger VDS than the tails.
      - minor
      - None needed: the ceiling cell has the same sink, so NONE still means no input under the
        ceiling. The size comment gives the figures.
-     - function bench's ceiling slot, every corner, met.
+     - Found by operating points of the resolve bench's LTA case at tt, ss_cold and ff_hot
+       (development decks, schematic). function bench's ceiling slot, every corner, met.
    * - L7
      - At the crossing ss, 1.98 V, -20 C the LTA ceiling cell hands over to a 1% smallest input at 2 uA
        in 11.43 us, over handover_low_level's 10 us.

@@ -70,9 +70,9 @@ The core passes Magic's full DRC and the kit's KLayout deck with no error and ma
 | LTA with CLEAR low: step up to a 1% smallest input at 10 uA, then the step down to a 1% smallest input on another cell at 2 uA | 1.62, 16.24 us | 1.75, 15.28 us | 1.70, 16.11 us |
 | supply current, 1.8 V: WTA with cell 0 at 11 uA, LTA with cell 0 at 9 uA, the others at 10 uA | 213.7, 137.6 uA | | |
 
-Two project rows of the loser-take-all mode miss and stand in `signoff/pending` after the attempts in the design note on loser-take-all at low levels. Used without its logic, with CLEAR low, the LTA twin of the step down to a 1% lead at 2 uA takes 15 to 16 us, because a loser 1% above the winner at 10 uA runs far down and the new winner must climb back from there. An nfet beside M1P's drain switch kept the losers shallow and took the case to 7 to 11 us, but it also took the LTA 1% separation at 10 uA under VTH at ff, 1.5 V, -20 C, so it was taken out. With the winner's input at zero the LTA loop has 28 to 39 deg of phase margin, because its M1P then carries its sink alone, and the levers that reach 50 deg give up the 1% decision at 2 uA. The function bench's slot with input 5 at zero reads right at every corner. handover_low_level is set by the LTA swap of a 1% smallest input at 2 uA, 9.93 us at ff_hot, which leaves 0.07 us of the row. With the logic, the clear phase holds both modes to start_low_level.
+Two project rows of the loser-take-all mode miss and stand in `signoff/pending` after the attempts in the design note on loser-take-all at low levels. Used without its logic, with CLEAR low, the LTA twin of the step down to a 1% lead at 2 uA takes 15 to 16 us, because a loser 1% above the winner at 10 uA runs far down and the new winner must climb back from there. An nfet beside M1P's drain switch kept the losers shallow and took the case to 7 to 11 us (development runs of the hand-over bench, schematic at tt and ff_hot, extracted at ss_cold), but it also took the LTA 1% separation at 10 uA under VTH at ff, 1.5 V, -20 C (resolve bench at that crossing, extracted), so it was taken out. With the winner's input at zero the LTA loop has 28 to 39 deg of phase margin, because its M1P then carries its sink alone, and the levers that reach 50 deg give up the 1% decision at 2 uA (development runs of the loop bench and operating points, schematic). The function bench's slot with input 5 at zero reads right at every corner. handover_low_level is set by the LTA swap of a 1% smallest input at 2 uA, 9.93 us at ff_hot, which leaves 0.07 us of the row. With the logic, the clear phase holds both modes to start_low_level.
 
-The short benches were also run once at seven crossings of the supply, temperature and passive ranges, in both modes, on the circuits of this run (design note on the crossing runs). Every 1% decision, decision time, loop margin at 1 to 20 uA and supply square held there. Two cases with CLEAR low miss at a crossing, which the pending list cannot hold because they pass at the sign-off corners: at ss, 1.98 V, -20 C the LTA ceiling cell hands over to a 1% smallest input at 2 uA in 11.43 us against handover_low_level's 10 us, and at ff, 1.98 V, 85 C with high resistors and capacitors the LTA ceiling case (every input at 26 uA) ends with an input high instead of the ceiling cell, or with no bit high after the clear phase. start_low_level held at every crossing, at 7.49 us or less. How the 1% cases at 2 uA were brought from 28 to 32 us down to under 8 us is in the design note on decisions at low levels.
+The short benches were also run once at seven crossings of the supply, temperature and passive ranges, in both modes, on the circuits of this run, extracted core except loop, which is schematic (`signoff sim benches/crossings.toml`, design note on the crossing runs). Every 1% decision, decision time, loop margin at 1 to 20 uA and supply square held there. Two cases with CLEAR low miss at a crossing, which the pending list cannot hold because they pass at the sign-off corners: at ss, 1.98 V, -20 C the LTA ceiling cell hands over to a 1% smallest input at 2 uA in 11.43 us against handover_low_level's 10 us, and at ff, 1.98 V, 85 C with high resistors and capacitors the LTA ceiling case (every input at 26 uA) ends with an input high instead of the ceiling cell, or with no bit high after the clear phase. start_low_level held at every crossing, at 7.49 us or less. How the 1% cases at 2 uA were brought from 28 to 32 us down to under 8 us is in the design note on decisions at low levels.
 
 ## Pins
 

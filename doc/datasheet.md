@@ -187,11 +187,11 @@ The loser-take-all rows are project rows, judged in the same sign-off run as tho
 | CLEAR low: step up to a 1% smallest input at 10 uA, then the step down to a 1% smallest input on another cell at 2 uA | 1.62, 16.24 us | 1.75, 15.28 us | 1.70, 16.11 us | extracted |
 | supply current at 1.8 V, cell 0 at 9 uA and the others at 10 uA (WTA: cell 0 at 11 uA) | 137.6 uA (WTA 213.7 uA) | | | extracted |
 
-Two LTA rows miss and stand in the pending list (design note on loser-take-all at low levels). With the winner's input at zero, its M1P carries only its sink, and the loop's phase margin falls to 28 to 39 deg. The function bench's slot with input 5 at zero still reads the right word at every corner and at 1.4 V. Used without the logic, the step down to a 1% smallest input at 2 uA from a 1% smallest input at 10 uA takes 15 to 16 us, because a loser 1% above the winner at 10 uA falls 0.45 to 0.65 V under it while M1P's drain switch acts as a cascode, and the new winner must climb back from there on its lead.
+Two LTA rows miss and stand in the pending list (design note on loser-take-all at low levels). With the winner's input at zero, its M1P carries only its sink, and the loop's phase margin falls to 28 to 39 deg. The function bench's slot with input 5 at zero still reads the right word at every corner and at 1.4 V. Used without the logic, the step down to a 1% smallest input at 2 uA from a 1% smallest input at 10 uA takes 15 to 16 us, because a loser 1% above the winner at 10 uA falls 0.45 to 0.65 V under it while M1P's drain switch acts as a cascode, and the new winner must climb back from there on its lead (development runs on the extracted core and operating points on the schematic, design note on loser-take-all at low levels).
 
 The hand-over rows hold the LTA cases in the same sequence as the WTA ones (the bench prints each mode's worst as well): handover_time the change into LTA, a 25% lead changing hands at 10 uA, every input at 26 uA (the ceiling cell must win) and the change back to WTA, each held 6 us; handover_low_level a 1% lead at 2 uA taking over from the ceiling cell (held 24 us) and then changing hands (held 14 us). A step up to a 1% smallest input at 10 uA (held 8 us, in handover_time) and the step down from it (held 24 us, lta_step_down_low_level) follow. Used without its logic, with CLEAR low, the macro settles the first group within 5 us and the second within 10 us, in LTA as in WTA, with 0.07 us to spare at ff_hot, but the step down takes up to 16.2 us. So in LTA without CLEAR allow 20 us for a 1% lead at 2 uA that follows a decision at a higher level. With the logic, the clear phase holds every such case to start_low_level.
 
-At the crossings of the ranges (design note on the crossing runs) every 1% decision, decision time, loop margin and supply square held in LTA as in WTA. With CLEAR low, the ceiling cell handing over to a 1% smallest input at 2 uA took 11.43 us at ss, 1.98 V, -20 C, and at ff, 1.98 V, 85 C with high resistors and capacitors the case with every input at 26 uA ended with an input high instead of the ceiling cell, so NONE is not assured in LTA there.
+At the crossings of the ranges (design note on the crossing runs, extracted core, loop on the schematic) every 1% decision, decision time, loop margin and supply square held in LTA as in WTA. With CLEAR low, the ceiling cell handing over to a 1% smallest input at 2 uA took 11.43 us at ss, 1.98 V, -20 C, and at ff, 1.98 V, 85 C with high resistors and capacitors the case with every input at 26 uA ended with an input high instead of the ceiling cell, so NONE is not assured in LTA there.
 
 The 1% cases at 2 uA are slower in LTA than in WTA, because z carries M1P's drain through its switch in that mode. The model and its SETTLE rule cover the winner-take-all mode only in this release.
 
