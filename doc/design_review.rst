@@ -96,7 +96,10 @@ bench keeps the schematic cells).
        modes, the start bench, the model bench, the logic bench, the flow and the six planted faults
        (five of the macro and the layout fault of the core). The logic bench steps the model at 4 ns
        rather than 1 ns, because with the clear phase it and its planted fault each took about 12
-       minutes at 1 ns and the run took 2112 s.
+       minutes at 1 ns and the run took 2112 s. The fresh-clone run of commit 459d700, whose benches
+       are those of c86ad17, took 1933 s, over the 30 minutes: every bench ran 15 to 30% slower on the
+       same machine, with the function bench (14.5 minutes) and the model fault (9 minutes) on the
+       critical path. The margin under 30 minutes is not held from run to run.
    * - S1
      - An eight-way tie can leave all nine comparator bits low. NONE needs the floor bit and MULTI needs
        two input bits, so VALID would rise with ONE_HOT at 0 and INDEX 0, reading as class 0.
