@@ -16,7 +16,9 @@ from measure import MeasureError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
-VECTORS = os.path.join(ROOT, "tests", "cases", "model_vectors.txt")
+VECTORS = {"wta": os.path.join(ROOT, "tests", "cases", "model_vectors.txt"),
+           "lta": os.path.join(ROOT, "tests", "cases", "model_vectors_lta.txt")}
+DECKS = {"wta": ("decision.sp", "model_vectors.sp", "i"), "lta": ("decision_lta.sp", "model_vectors_lta.sp", "iref")}
 MODEL_SOURCES = [os.path.join(BENCHES, "model_tb.sv"), os.path.join(ROOT, "model", "wta_model.sv")]
 
 CELLS = 9
@@ -25,17 +27,27 @@ REFERENCE = 10e-6   # level at which r_z is given
 LEVELS = ("2e-6", "10e-6", "20e-6")
 VECTOR_HOLD_NS = 300  # the model starts from its operating point, so a short hold shows that it stays
 SLOPES = ("0.02", "0.05", "0.1", "0.2", "0.5", "1", "2")
-# The transistor decks run as signoff runs its own. The block runs leave out HSPICE compatibility,
-# under which every point of a DC sweep needs gmin stepping and the sweep takes ten times as long;
-# their operating points agree within 1 uV either way.
+# The decision decks run as signoff runs its own. The block runs and the vectors leave out HSPICE
+# compatibility, under which every point of a DC sweep needs gmin stepping and the sweep takes ten
+# times as long; their operating points agree within 1 uV either way, and the vectors' outputs
+# within 1 fV.
 SIGNOFF_INIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 BLOCK_INIT = "set num_threads=1\nset ng_nomodcheck\n"
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
-PARAM_ORDER = (
-    "vdd", "i_floor", "c_z", "c_c", "r_c", "c_y", "ibcg", "s_cg", "i_cg", "x_rep", "i_follower",
-    "s_follower", "z_win", "vt_m1", "beta_m1", "r_z", "r_z_exponent", "i_boost", "x_boost", "s_boost",
-    "vth", "cmp_offset", "cmp_delay_rise", "cmp_delay_fall", "cmp_charge_rise", "cmp_charge_fall",
+# The loop's parameters are measured in each mode, and the loser-take-all set carries the prefix lta_.
+LOOP_PARAMS = (
+    "c_z", "c_c", "r_c", "c_y", "ibcg", "s_cg", "i_cg", "s_x", "x_rep", "i_follower", "s_follower", "z_win",
+    "i_boost", "x_boost", "s_boost", "vth",
+)
+WTA_PARAMS = (
+    ("vdd", "i_floor", "vt_m1", "beta_m1", "r_z", "r_z_exponent")
+    + LOOP_PARAMS
+    + ("cmp_offset", "cmp_delay_rise", "cmp_delay_fall", "cmp_charge_rise", "cmp_charge_fall")
+)
+LTA_PARAMS = (
+    ("i_ceiling", "i_sink", "i_spec_p", "vt_p", "s_p", "r_p", "r_p_exponent", "v_sat", "i_clear", "v_clear")
+    + tuple(f"lta_{name}" for name in LOOP_PARAMS)
 )
 
 
@@ -121,7 +133,12 @@ def fit_tails(source, into_x, common):
     tails = measure.sample(source, into_x, common["x_rep"] + 6 * common["s_cg"])
     if follower <= 0 or tails <= follower:
         raise MeasureError("tail current does not rise above the replica level")
-    return {"i_follower": follower, "i_cg": tails - follower}
+    # Where the common-gate devices take the whole tail current, with the followers off
+    alone = measure.zero_crossing(source, into_x)
+    if not alone < common["x_rep"]:
+        raise MeasureError("the common-gate devices take the tails only above the replica level")
+    return {"i_follower": follower, "i_cg": tails - follower,
+            "s_x": float((common["x_rep"] - alone) / math.log(tails / (tails - follower)))}
 
 
 def fit_capacitances(low, high, y_moved):
@@ -140,6 +157,58 @@ def fit_capacitances(low, high, y_moved):
         if not value > 0:
             raise MeasureError(f"{name} is not positive ({value:.4g})")
     return figures
+
+
+def fit_m1p(source_gates, currents):
+    """M1P from weak to strong inversion, I = i_spec ln(1 + exp((v - vt) / s))^2, least squares in log I."""
+    volts = np.asarray(source_gates, dtype=float)[:, None, None]
+    logs = np.log(np.asarray(currents, dtype=float))[:, None, None]
+    thresholds = np.arange(0.3, 1.3, 0.001)[None, :, None]
+    slopes = np.arange(0.03, 0.15, 0.0005)[None, None, :]
+    shape = 2 * np.log(np.log1p(np.exp((volts - thresholds) / slopes)))
+    scale = np.mean(logs - shape, axis=0, keepdims=True)
+    residual = np.sum((logs - shape - scale) ** 2, axis=0)
+    at = np.unravel_index(np.argmin(residual), residual.shape)
+    vt, slope = float(thresholds[0, at[0], 0]), float(slopes[0, 0, at[1]])
+    if vt in (0.3, float(thresholds[0, -1, 0])) or slope in (0.03, float(slopes[0, 0, -1])):
+        raise MeasureError("no M1P fit inside its search range")
+    return {"i_spec_p": float(math.exp(scale[0, at[0], at[1]])), "vt_p": vt, "s_p": slope}
+
+
+def m1p_current(params, source_gate):
+    root = math.log1p(math.exp((source_gate - params["vt_p"]) / params["s_p"]))
+    return params["i_spec_p"] * root * root
+
+
+def fit_compliance(params, tie, level):
+    """v_sat of the sink's fade, from a strong loser whose pin has left saturation."""
+    gate, drain = tie["y"], tie["z7"]
+    saturated = m1p_current(params, params["vdd"] - gate)
+    channel = saturated - m1p_current(params, drain - gate)
+    resistance = params["r_p"] * (saturated / REFERENCE) ** -params["r_p_exponent"]
+    source = channel - channel / saturated * (drain - params["lta_z_win"]) / resistance
+    ratio = source / (level + params["i_sink"])
+    if not 0 < ratio < 1 or drain <= 0:
+        raise MeasureError(f"strong loser's sink is not in compliance (ratio {ratio:.4g}, z {drain:.4g} V)")
+    return {"v_sat": float(drain / math.atanh(ratio))}
+
+
+def fit_clear(gate, off, on):
+    """MCLR's current into y, i_clear (1 - (1 - (vdd - y) / v_clear)^2) below v_clear across it."""
+    across = float(np.max(gate)) - np.asarray(gate)
+    current = np.asarray(on) - np.asarray(off)
+    keep = across <= 0.9
+    best = None
+    for knee in np.arange(0.2, 1.5, 0.005):
+        shape = np.where(across[keep] < knee, 1 - (1 - across[keep] / knee) ** 2, 1.0)
+        total = float(np.dot(shape, current[keep]) / np.dot(shape, shape))
+        residual = float(np.sum((total * shape - current[keep]) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, total, float(knee))
+    _, total, knee = best
+    if total <= 0 or knee in (0.2, 1.495):
+        raise MeasureError("no fit of the clear switch")
+    return {"i_clear": total, "v_clear": knee}
 
 
 def fit_delays(slopes, delays):
@@ -240,13 +309,65 @@ def block_parameters(folder, header, netlist):
     return params
 
 
-def write_params(path, params, first_line):
-    missing = [name for name in PARAM_ORDER if name not in params]
+def block_parameters_lta(folder, header, netlist, params):
+    """The loser-take-all twins of the loop's parameters, M1P, the sinks and the clear switch."""
+    ngspice(folder, "model_blocks_lta", template("model_blocks_lta.sp", header, netlist), BLOCK_INIT)
+    levels = {level: read_point(folder, f"lone_winner_lta_{level}.txt") for level in LEVELS}
+    tie = read_point(folder, "tie_lta.txt")
+    sink = read_point(folder, "sink_lta.txt")
+    nominal = levels["10e-6"]
+    found = {"lta_z_win": nominal["z7"], "lta_vth": nominal["vth"], "i_sink": sink["i_sink"],
+             "i_ceiling": sink["ceiling_total"] - sink["i_sink"]}
+    if not nominal["z0"] < nominal["vth"] < nominal["z7"]:
+        raise MeasureError("VTH does not lie between the 1% loser and the winner at 10 uA in LTA")
+    if not 0 < found["i_sink"] < found["i_ceiling"]:
+        raise MeasureError("cell sink and ceiling current out of order")
+    found["lta_s_follower"] = (nominal["z7"] - tie["z0"]) / math.log(TIED)
+    if found["lta_s_follower"] <= 0:
+        raise MeasureError("tie sits above the lone winner in LTA")
+
+    ordered = sorted(levels, key=float)
+    found.update(fit_m1p([params["vdd"] - levels[level]["y"] for level in ordered],
+                         [0.99 * float(level) + found["i_sink"] for level in ordered]))
+    resistances = []
+    for level in ordered:
+        table = measure.read_table(os.path.join(folder, f"winner_slope_lta_{level}.txt"))
+        slope = np.polyfit(measure.column(table, "v-sweep"), measure.column(table, "into_z"), 1)[0]
+        if slope >= 0:
+            raise MeasureError(f"winner's current does not fall with its z at {level} A in LTA")
+        resistances.append(-1 / slope)
+    currents = [0.99 * float(level) + found["i_sink"] for level in ordered]
+    power, offset = np.polyfit(np.log(currents), np.log(resistances), 1)
+    found["r_p"] = float(math.exp(offset + power * math.log(REFERENCE)))
+    found["r_p_exponent"] = float(-power)
+
+    sweep = measure.read_table(os.path.join(folder, "y_current_lta.txt"))
+    source = measure.column(sweep, "v-sweep")
+    into_y = measure.column(sweep, "into_y")
+    common = fit_common_gate(source, into_y)
+    parts = dict(common)
+    parts.update(fit_boost(source, into_y, common))
+    parts.update(fit_tails(source, measure.column(sweep, "into_x"), common))
+    parts.update(fit_capacitances(*(measure.read_table(os.path.join(folder, name))
+                                    for name in ("z_moved_lta_10k.txt", "z_moved_lta_1meg.txt",
+                                                 "y_moved_lta.txt"))))
+    found.update({f"lta_{name}": value for name, value in parts.items()})
+
+    found.update(fit_compliance({**params, **found}, tie, 11e-6))
+    off = measure.read_table(os.path.join(folder, "clear_off.txt"))
+    on = measure.read_table(os.path.join(folder, "clear_on.txt"))
+    found.update(fit_clear(measure.column(off, "v-sweep"), measure.column(off, "into_y"),
+                           measure.column(on, "into_y")))
+    return found
+
+
+def write_params(path, params, first_line, names=WTA_PARAMS + LTA_PARAMS):
+    missing = [name for name in names if name not in params]
     if missing:
         raise MeasureError(f"parameters not measured: {missing}")
     with open(path, "w") as handle:
         handle.write(f"# {first_line}\n")
-        for name in PARAM_ORDER:
+        for name in names:
             handle.write(f"{name} {params[name]:.6e}\n")
 
 
@@ -265,7 +386,8 @@ def decision_stimulus(path):
         lines = handle.read().splitlines()
     sources, midpoint, stop = {}, None, None
     for line in lines:
-        match = re.fullmatch(r"i([0-7]) iin\1 0 (.+)", line.strip(), re.I)
+        match = (re.fullmatch(r"i([0-7]) iin\1 0 (.+)", line.strip(), re.I)
+                 or re.fullmatch(r"iref([0-7]) 0 ref\1 (.+)", line.strip(), re.I))
         if match:
             value = match.group(2).strip()
             wave = re.fullmatch(r"pwl\((.*)\)", value, re.I)
@@ -295,12 +417,12 @@ def stimulus_rows(sources):
     return rows
 
 
-def transistor_decision_deck(header, netlist):
-    with open(os.path.join(BENCHES, "decision.sp")) as handle:
+def transistor_decision_deck(header, netlist, deck):
+    with open(os.path.join(BENCHES, deck)) as handle:
         lines = handle.read().splitlines()
     core = [line for line in lines if re.fullmatch(r"\.include \$ROOT/spice/wta_core\.spice", line.strip())]
     if len(core) != 1:
-        raise MeasureError("decision.sp does not include the core once")
+        raise MeasureError(f"{deck} does not include the core once")
     body = [line.replace("$ROOT", ROOT) for line in lines[1:] if line not in core]
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
@@ -322,14 +444,14 @@ def compile_model(folder):
     return binary
 
 
-def run_model(folder, binary, params, name, rows, stop_ns):
+def run_model(folder, binary, params, name, rows, stop_ns, mode="wta"):
     stimulus = os.path.join(folder, f"{name}.stimulus")
     record = os.path.join(folder, f"{name}.record")
     with open(stimulus, "w") as handle:
         for time, *currents in rows:
             handle.write(f"{time * 1e9:.6f} " + " ".join(f"{value:.6e}" for value in currents) + "\n")
     result = subprocess.run(["vvp", "-n", binary, f"+params={params}", f"+stimulus={stimulus}",
-                             f"+record={record}", f"+stop_ns={stop_ns}"],
+                             f"+record={record}", f"+stop_ns={stop_ns}", f"+lta={int(mode == 'lta')}"],
                             cwd=folder, capture_output=True, text=True, env=model_environment(folder))
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
@@ -402,10 +524,10 @@ def read_vectors(path):
     return vectors
 
 
-def vector_control(vectors):
+def vector_control(vectors, source="i"):
     lines = []
     for number, currents in enumerate(vectors):
-        lines += [f"alter i{cell} = {current:.6e}" for cell, current in enumerate(currents)]
+        lines += [f"alter {source}{cell} = {current:.6e}" for cell, current in enumerate(currents)]
         lines += ["op", f"wrdata vector_{number}.txt vdd " + " ".join(measure.WINNER_COLUMNS)]
     return "\n".join(lines)
 
@@ -434,7 +556,7 @@ def count_mismatches(transistor_words, model_words):
 
 # COMMAND BENCH
 
-def corner_run():
+def corner_run(mode):
     try:
         folder = os.environ["SIGNOFF_DIR"]
         header = os.environ["SIGNOFF_HEADER"]
@@ -442,25 +564,32 @@ def corner_run():
         corner = os.environ["SIGNOFF_CORNER"]
     except KeyError as missing:
         raise MeasureError(f"{missing} is not set; run through signoff") from None
+    decision_deck, vector_deck, source = DECKS[mode]
 
+    # The loser-take-all bench measures both modes, so that its file serves the model in both.
     params = block_parameters(folder, header, netlist)
+    names = WTA_PARAMS
+    if mode == "lta":
+        params.update(block_parameters_lta(folder, header, netlist, params))
+        names = WTA_PARAMS + LTA_PARAMS
     params_path = os.path.join(folder, "params.txt")
-    write_params(params_path, params, f"Generated by benches/model.py from block runs at corner {corner}")
+    write_params(params_path, params, f"Generated by benches/model.py from block runs at corner {corner}", names)
 
-    ngspice(folder, "decision", transistor_decision_deck(header, netlist))
+    ngspice(folder, "decision", transistor_decision_deck(header, netlist, decision_deck))
     transistors = measure.decision(folder)["time_us"] * 1e-6
-    vectors = read_vectors(VECTORS)
-    ngspice(folder, "vectors", template("model_vectors.sp", header, netlist, VECTORS=vector_control(vectors)))
+    vectors = read_vectors(VECTORS[mode])
+    ngspice(folder, "vectors", template(vector_deck, header, netlist, VECTORS=vector_control(vectors, source)),
+            BLOCK_INIT)
     transistor_words = [transistor_word(measure.read_table(os.path.join(folder, f"vector_{number}.txt")))
                         for number in range(len(vectors))]
 
     binary = compile_model(folder)
-    sources, midpoint, stop = decision_stimulus(os.path.join(BENCHES, "decision.sp"))
+    sources, midpoint, stop = decision_stimulus(os.path.join(BENCHES, decision_deck))
     record = run_model(folder, binary, params_path, "model_decision", stimulus_rows(sources),
-                       int(round(stop * 1e9)))
+                       int(round(stop * 1e9)), mode)
     model = model_decision_time(record, midpoint * 1e9, 7)
     model_words = [model_word(run_model(folder, binary, params_path, f"model_vector_{number}",
-                                        [[0.0] + currents], VECTOR_HOLD_NS))
+                                        [[0.0] + currents], VECTOR_HOLD_NS, mode))
                    for number, currents in enumerate(vectors)]
 
     print(f"transistor_time_us = {transistors * 1e6:.6g}")
@@ -528,7 +657,8 @@ def curves(arguments):
 def main(argv):
     parser = argparse.ArgumentParser(description="macro model against the transistors")
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("corner", help="block runs, parameters and both figures at the signoff corner")
+    corner = commands.add_parser("corner", help="block runs, parameters and both figures at the signoff corner")
+    corner.add_argument("--mode", choices=("wta", "lta"), default="wta")
     sweep = commands.add_parser("curves", help="decision time against lead and level from the model")
     sweep.add_argument("--out", required=True)
     sweep.add_argument("--jobs", type=int, default=3)
@@ -536,7 +666,7 @@ def main(argv):
     arguments = parser.parse_args(argv[1:])
     try:
         if arguments.command == "corner":
-            corner_run()
+            corner_run(arguments.mode)
         else:
             curves(arguments)
     except MeasureError as error:

@@ -6,6 +6,7 @@ module model_tb;
   real iin[0:7];
   real iin0 = 0.0, iin1 = 0.0, iin2 = 0.0, iin3 = 0.0, iin4 = 0.0, iin5 = 0.0, iin6 = 0.0, iin7 = 0.0;
   logic win0, win1, win2, win3, win4, win5, win6, win7, win_floor;
+  logic lta = 1'b0;
   logic [8:0] word, last_word;
 
   localparam int MAX_ROWS = 4096;
@@ -19,6 +20,7 @@ module model_tb;
   wta_model dut (
       .iin0(iin0), .iin1(iin1), .iin2(iin2), .iin3(iin3),
       .iin4(iin4), .iin5(iin5), .iin6(iin6), .iin7(iin7),
+      .lta(lta), .clear(1'b0),
       .win0(win0), .win1(win1), .win2(win2), .win3(win3),
       .win4(win4), .win5(win5), .win6(win6), .win7(win7),
       .win_floor(win_floor)
@@ -88,7 +90,10 @@ module model_tb;
     $fwrite(record, "\n");
   endtask
 
+  // +lta=1 runs the loser-take-all mode from power-up
   initial begin
+    int mode;
+    if ($value$plusargs("lta=%d", mode)) lta = mode != 0;
     read_stimulus();
     apply(0.0);
     record = $fopen(record_path, "w");

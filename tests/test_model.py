@@ -166,12 +166,22 @@ def test_garbled_decision_deck_fails(tmp_path):
         model.decision_stimulus(str(deck))
 
 
-def test_transistor_deck_takes_the_signoff_netlist():
-    text = model.transistor_decision_deck("/run/header.spice", "/run/cells.spice")
+@pytest.mark.parametrize("deck", ["decision.sp", "decision_lta.sp"])
+def test_transistor_deck_takes_the_signoff_netlist(deck):
+    text = model.transistor_decision_deck("/run/header.spice", "/run/cells.spice", deck)
     lines = text.splitlines()
     assert lines[0].startswith("*")
     assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
     assert "wta_core.spice" not in text and "$ROOT" not in text
+
+
+def test_both_decision_stimuli_are_read():
+    winning, midpoint, stop = model.decision_stimulus(os.path.join(model.BENCHES, "decision.sp"))
+    losing, midpoint_lta, stop_lta = model.decision_stimulus(os.path.join(model.BENCHES, "decision_lta.sp"))
+    assert winning[7][1][0] == pytest.approx(9e-6) and winning[7][1][-1] == pytest.approx(11e-6)
+    assert losing[7][1][0] == pytest.approx(11e-6) and losing[7][1][-1] == pytest.approx(9e-6)
+    assert losing[0][1] == [pytest.approx(10e-6)]
+    assert midpoint == midpoint_lta and stop == stop_lta
 
 
 # MODEL RECORDS
@@ -238,12 +248,23 @@ def test_error_is_a_magnitude():
 # VECTORS
 
 def test_committed_vectors_cover_the_range():
-    vectors = model.read_vectors(model.VECTORS)
+    vectors = model.read_vectors(model.VECTORS["wta"])
     winners = [int(np.argmax(currents)) for currents in vectors]
     assert all(winners.count(cell) >= 2 for cell in range(8))
     for currents in vectors:
         ordered = sorted(currents, reverse=True)
         assert 0.99 <= (ordered[0] / ordered[1] - 1) * 100 <= 25.01
+        assert 2e-6 <= min(currents) and max(currents) <= 20.0001e-6
+
+
+def test_committed_lta_vectors_cover_the_range():
+    vectors = model.read_vectors(model.VECTORS["lta"])
+    winners = [int(np.argmin(currents)) for currents in vectors]
+    assert all(winners.count(cell) >= 2 for cell in range(8))
+    assert sum(1 for currents in vectors if min(currents) <= 3.0001e-6) >= 5
+    for currents in vectors:
+        ordered = sorted(currents)
+        assert 0.99 <= (ordered[1] / ordered[0] - 1) * 100 <= 25.01
         assert 2e-6 <= min(currents) and max(currents) <= 20.0001e-6
 
 
@@ -320,3 +341,53 @@ def test_model_stops_on_a_missing_parameter(tmp_path):
     result = icarus(tmp_path, short, [[0] + [10e-6] * 8])
     assert result.returncode != 0 or "FATAL" in result.stdout + result.stderr
     assert "parameter r_c missing" in result.stdout + result.stderr
+
+
+# LOSER-TAKE-ALL FITS
+
+def test_m1p_fit_recovers_its_law():
+    truth = {"i_spec_p": 2e-5, "vt_p": 0.8, "s_p": 0.07}
+    gates = [0.75, 0.85, 0.95]
+    currents = [model.m1p_current(truth, gate) for gate in gates]
+    fitted = model.fit_m1p(gates, currents)
+    for gate in (0.7, 0.8, 0.9, 1.0):
+        assert model.m1p_current(fitted, gate) == pytest.approx(model.m1p_current(truth, gate), rel=0.05)
+
+
+def test_m1p_fit_fails_on_a_falling_current():
+    with pytest.raises(MeasureError):
+        model.fit_m1p([0.75, 0.85, 0.95], [20e-6, 10e-6, 2e-6])
+
+
+def test_clear_fit_recovers_switch():
+    gate = np.linspace(0.8, 1.8, 101)
+    across = 1.8 - gate
+    on = np.where(across < 0.6, 1 - (1 - across / 0.6) ** 2, 1.0) * 150e-6
+    fitted = model.fit_clear(gate, np.zeros_like(gate), on)
+    assert fitted["i_clear"] == pytest.approx(150e-6, rel=0.01)
+    assert fitted["v_clear"] == pytest.approx(0.6, abs=0.01)
+    with pytest.raises(MeasureError):
+        model.fit_clear(gate, on, np.zeros_like(gate))
+
+
+def test_tails_give_the_common_gate_slope_in_x():
+    source = np.linspace(0.0, 0.5, 501)
+    common = 1e-6 * np.exp(-(source - 0.2) / 0.05)
+    into_x = 18e-6 - common
+    fitted = model.fit_tails(source, into_x, {"x_rep": 0.2, "s_cg": 0.035})
+    assert fitted["i_follower"] == pytest.approx(17e-6, rel=1e-3)
+    assert fitted["s_x"] == pytest.approx(0.05, rel=0.01)
+
+
+def test_compliance_from_a_strong_loser():
+    params = {"vdd": 1.8, "i_spec_p": 2e-5, "vt_p": 0.8, "s_p": 0.07, "r_p": 8e6, "r_p_exponent": 0.0,
+              "lta_z_win": 0.93, "i_sink": 1.5e-6}
+    tie = {"y": 0.86, "z7": 0.1}
+    saturated = model.m1p_current(params, 1.8 - 0.86)
+    channel = saturated - model.m1p_current(params, 0.1 - 0.86)
+    source = channel - channel / saturated * (0.1 - 0.93) / 8e6
+    level = source / math.tanh(0.1 / 0.06) - 1.5e-6
+    fitted = model.fit_compliance(params, tie, level)
+    assert fitted["v_sat"] == pytest.approx(0.06, rel=0.02)
+    with pytest.raises(MeasureError):
+        model.fit_compliance(params, tie, source / 2)

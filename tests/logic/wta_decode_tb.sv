@@ -6,7 +6,6 @@ module wta_decode_tb;
     localparam real HOLD = 20000.0;         // ns of analog settling before START
     localparam int  DECISION = 250;         // SETTLE of an ordinary decision
     localparam int  PATIENCE = 1100;        // cycles to wait for VALID after CLEAR
-    localparam real CEILING = 24e-6;        // A, level of the ceiling cell in LTA
 
     // PINS
     logic       CLK = 1'b0;
@@ -40,12 +39,15 @@ module wta_decode_tb;
     end
 
     // MODEL AND DECODER
-    // The model steps 4 ns here rather than its 1 ns: its fastest mode has a period near
-    // 50 ns, well inside the stable range of its Runge-Kutta step at 4 ns, and this bench
-    // judges the decoder, not the model's timing. The model rows run it at 1 ns.
+    // The model steps 4 ns here rather than its 1 ns: its loop's fastest mode has a period
+    // near 50 ns, well inside the stable range of its Runge-Kutta step at 4 ns, it cuts the
+    // step itself where a z is held near VSS, and this bench judges the decoder, not the
+    // model's timing. The model rows run it at 1 ns. The decoder's MODE and CLEAR drive it,
+    // as they drive the macro.
     wta_model #(.STEP_NS(4)) array (
         .iin0 (current[0]), .iin1 (current[1]), .iin2 (current[2]), .iin3 (current[3]),
         .iin4 (current[4]), .iin5 (current[5]), .iin6 (current[6]), .iin7 (current[7]),
+        .lta  (MODE),       .clear (CLEAR),
         .win0 (comparators[0]), .win1 (comparators[1]), .win2 (comparators[2]),
         .win3 (comparators[3]), .win4 (comparators[4]), .win5 (comparators[5]),
         .win6 (comparators[6]), .win7 (comparators[7]), .win_floor (comparators[8])
@@ -95,23 +97,6 @@ module wta_decode_tb;
         if (cells == 1 && !sample[8]) return {sample[7:0], position, 2'b00};
         if (cells == 0 && sample[8])  return {8'd0, 3'd0, 2'b10};
         return {sample[7:0], 3'd0, 2'b01};
-    endfunction
-
-    // LOSER-TAKE-ALL WORD
-    // The model has no LTA part, so in LTA the bench forces the word: the
-    // smallest inputs read high, and the ceiling cell alone when no input is
-    // under it.
-    function automatic logic [8:0] lta_word();
-        real        smallest;
-        logic [8:0] word;
-        smallest = current[0];
-        for (int i = 1; i < 8; i++)
-            if (current[i] < smallest) smallest = current[i];
-        if (smallest >= CEILING) return 9'h100;
-        word = '0;
-        for (int i = 0; i < 8; i++)
-            if (current[i] == smallest) word[i] = 1'b1;
-        return word;
     endfunction
 
     // SCOREBOARD
@@ -230,14 +215,11 @@ module wta_decode_tb;
                            word, index, none, multi, mode));
     endtask
 
-    // An LTA decision on the word that the bench forces from the currents.
+    // An LTA decision on the model's own word. The clear phase at START
+    // forgets the last word, so the inputs need no hold before it.
     task automatic judge_lta(input string name, input int count, input logic [7:0] one_hot,
                              input logic [2:0] index, input logic none, input logic multi);
         mode = 1'b1;
-        @(negedge CLK);
-        forced = lta_word();
-        overriding = 1'b1;
-        repeat (2) @(negedge CLK);
         judge(name, count, 1'b0, one_hot, index, none, multi);
     endtask
 
@@ -287,7 +269,8 @@ module wta_decode_tb;
         // SETTLE limits
         lead(6, 10e-6, 12e-6);
         #HOLD;
-        judge("SETTLE of 0", 0, 1'b0, 8'h40, 3'd6, 1'b0, 1'b0);
+        // A count of 0 latches the word at CLEAR's fall, when every cell is still cleared.
+        judge("SETTLE of 0", 0, 1'b0, 8'h00, 3'd0, 1'b0, 1'b1);
         lead(1, 10e-6, 12e-6);
         #HOLD;
         judge("SETTLE of 1023", 1023, 1'b0, 8'h02, 3'd1, 1'b0, 1'b0);
@@ -307,7 +290,7 @@ module wta_decode_tb;
         repeat (clear_cycles / 2) @(negedge CLK);
         if (CLEAR !== 1'b1 || VALID !== 1'b0)
             fail($sformatf("CLEAR %b VALID %b halfway through the clear phase", CLEAR, VALID));
-        judge("START halfway through CLEAR", 5, 1'b0, 8'h20, 3'd5, 1'b0, 1'b0);
+        judge("START halfway through CLEAR", 5, 1'b0, 8'h00, 3'd0, 1'b0, 1'b1);
 
         // reset in the middle of a count
         lead(2, 10e-6, 12e-6);
@@ -324,7 +307,7 @@ module wta_decode_tb;
         repeat (5) @(negedge CLK);
         RST_N = 1'b1;
         hold_valid_low("count abandoned by the reset", clear_cycles + PATIENCE);
-        judge("first decision after the reset", 10, 1'b0, 8'h04, 3'd2, 1'b0, 1'b0);
+        judge("first decision after the reset", DECISION, 1'b0, 8'h04, 3'd2, 1'b0, 1'b0);
 
         // reset in the clear phase, with outputs and MODE set from before
         judge("cell 2 before a reset in CLEAR", DECISION, 1'b0, 8'h04, 3'd2, 1'b0, 1'b0);
@@ -340,7 +323,7 @@ module wta_decode_tb;
         repeat (5) @(negedge CLK);
         RST_N = 1'b1;
         hold_valid_low("clear phase abandoned by the reset", clear_cycles + PATIENCE);
-        judge("first decision after a reset in CLEAR", 10, 1'b0, 8'h04, 3'd2, 1'b0, 1'b0);
+        judge("first decision after a reset in CLEAR", DECISION, 1'b0, 8'h04, 3'd2, 1'b0, 1'b0);
 
         // floor cell alone, then the eight-way tie
         lead(-1, 0.0, 0.0);
@@ -350,25 +333,30 @@ module wta_decode_tb;
         #HOLD;
         judge("eight-way tie at 10 uA", DECISION, 1'b1, 8'h00, 3'd0, 1'b0, 1'b1);
 
-        // LTA: every cell the smallest once, from 5 uA with the others up to 12 uA.
-        // The forced word is in place before START, so a short count does.
+        // LTA: every cell the smallest once, from 5 uA with the others up to 12 uA,
+        // then once more 10% under the others at 2 uA
         for (int loser = 0; loser < 8; loser++) begin
             ladder(loser);
-            judge_lta($sformatf("LTA, cell %0d smallest", loser), 5, 8'(1 << loser),
+            judge_lta($sformatf("LTA, cell %0d smallest", loser), DECISION, 8'(1 << loser),
                       3'(loser), 1'b0, 1'b0);
         end
+        for (int loser = 7; loser >= 0; loser--) begin
+            lead(loser, 2e-6, 1.8e-6);
+            judge_lta($sformatf("LTA, cell %0d smallest at 2 uA", loser), DECISION,
+                      8'(1 << loser), 3'(loser), 1'b0, 1'b0);
+        end
 
-        // LTA: two smallest tie, one input just under the ceiling, none under it
+        // LTA: two smallest tie, one input under the ceiling, none under it
         lead(-1, 9e-6, 9e-6);
         current[2] = 3e-6;
         current[6] = 3e-6;
-        judge_lta("LTA, cells 2 and 6 tie smallest", 5, 8'h44, 3'd0, 1'b0, 1'b1);
-        lead(3, 30e-6, 23e-6);
-        judge_lta("LTA, cell 3 alone under the ceiling", 5, 8'h08, 3'd3, 1'b0, 1'b0);
-        lead(-1, CEILING, CEILING);
-        judge_lta("LTA, every input at the ceiling", 5, 8'h00, 3'd0, 1'b1, 1'b0);
-        for (int i = 0; i < 8; i++) current[i] = 25e-6 + 1e-6 * i;
-        judge_lta("LTA, every input over the ceiling", 5, 8'h00, 3'd0, 1'b1, 1'b0);
+        judge_lta("LTA, cells 2 and 6 tie smallest", DECISION, 8'h44, 3'd0, 1'b0, 1'b1);
+        lead(3, 30e-6, 20e-6);
+        judge_lta("LTA, cell 3 alone under the ceiling", DECISION, 8'h08, 3'd3, 1'b0, 1'b0);
+        for (int i = 0; i < 8; i++) current[i] = 27e-6 + 1e-6 * i;
+        judge_lta("LTA, every input over the ceiling", DECISION, 8'h00, 3'd0, 1'b1, 1'b0);
+        lead(-1, 0.0, 0.0);
+        judge_lta("LTA, no input", DECISION, 8'h00, 3'd0, 1'b0, 1'b1);
 
         // mode change while BUSY: a START with the other LTA restarts the count
         ladder(5);
@@ -378,23 +366,23 @@ module wta_decode_tb;
         pulse_start(60);
         repeat (clear_cycles + 39) @(negedge CLK);
         if (VALID !== 1'b0) fail("VALID high 40 cycles into a WTA count of 60");
-        judge_lta("LTA START 40 cycles into a WTA count of 60", 80, 8'h20, 3'd5, 1'b0, 1'b0);
+        judge_lta("LTA START 40 cycles into a WTA count of 60", DECISION, 8'h20, 3'd5, 1'b0, 1'b0);
         pulse_start(60);
         repeat (clear_cycles + 39) @(negedge CLK);
         if (VALID !== 1'b0) fail("VALID high 40 cycles into an LTA count of 60");
         mode = 1'b0;
-        overriding = 1'b0;
         judge("WTA START 40 cycles into an LTA count of 60", 80, 1'b0, 8'h04, 3'd2, 1'b0, 1'b0);
 
         // mode change while CLEAR is high, each way
         pulse_start(60);
         repeat (clear_cycles / 2) @(negedge CLK);
-        judge_lta("LTA START halfway through a WTA clear phase", 5, 8'h20, 3'd5, 1'b0, 1'b0);
+        judge_lta("LTA START halfway through a WTA clear phase", DECISION, 8'h20, 3'd5, 1'b0,
+                  1'b0);
         pulse_start(60);
         repeat (clear_cycles / 2) @(negedge CLK);
         mode = 1'b0;
-        overriding = 1'b0;
-        judge("WTA START halfway through an LTA clear phase", 5, 1'b0, 8'h04, 3'd2, 1'b0, 1'b0);
+        judge("WTA START halfway through an LTA clear phase", DECISION, 1'b0, 8'h04, 3'd2, 1'b0,
+              1'b0);
 
         // back to WTA on the model's own word, an ordinary decision
         judge("cell 2 leads after LTA", DECISION, 1'b0, 8'h04, 3'd2, 1'b0, 1'b0);
