@@ -13,7 +13,7 @@ COSIM := build/cosim/wta_decode_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cosim layout lvs pex picture datasheet sim psr start model model-curves flow test check clean
+.PHONY: all netlists cosim layout lvs pex picture datasheet sim psr start noise model model-curves flow test check clean
 
 # ARGUMENT CHECKS
 ifneq ($(filter-out clean test,$(or $(MAKECMDGOALS),all)),)
@@ -111,6 +111,12 @@ psr: all
 
 start: all
 	signoff sim signoff/wta.toml start $(SIM_POINT)
+
+# NOISE
+# Input-referred noise at the winner's pin from .noise on the extracted core; not part of CI
+noise: all
+	signoff sim benches/noise.toml noise --corner tt,ss_cold -j 2 --out build/noise/runs
+	python3 benches/noise.py build/noise/runs/spec/noise build/noise tt ss_cold
 
 # MODEL
 MODEL_RUNS := build/signoff/model_corners/spec/model

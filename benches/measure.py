@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -452,6 +453,114 @@ def bias(folder):
             "supply_ua": supply * 1e6, "lta_supply_ua": lta_supply * 1e6}
 
 
+# NOISE
+
+NOISE_CASES = [(mode, level) for mode in ("wta", "lta") for level in (2, 10, 20)]
+NOISE_BAND_LOW_HZ = 1e3  # under 1/(2 pi 20 us), the slowest decision's own scale
+NOISE_PREFIX = re.compile(r"^inoise_total[._]")
+
+
+def band_edge(frequency, magnitude, low):
+    """Frequency above low at which the magnitude has fallen 3 dB from its value at low."""
+    if low < frequency[0] or low > frequency[-1]:
+        raise MeasureError(f"{low} Hz outside the sweep")
+    reference = np.interp(np.log(low), np.log(frequency), magnitude)
+    above = frequency >= low
+    drop = 20 * np.log10(magnitude[above] / reference) + 3
+    return float(10 ** zero_crossing(np.log10(frequency[above]), drop))
+
+
+def band_rms(frequency, density, low, high):
+    """RMS over low to high of a noise density, interpolated as a power law between samples."""
+    if low < frequency[0] or high > frequency[-1] or high <= low:
+        raise MeasureError(f"band {low:.4g} to {high:.4g} Hz outside the sweep")
+    if np.any(density <= 0):
+        raise MeasureError("noise density not positive")
+    inside = (frequency > low) & (frequency < high)
+    points = np.concatenate(([low], frequency[inside], [high]))
+    power = np.exp(np.interp(np.log(points), np.log(frequency), np.log(density ** 2)))
+    return float(np.sqrt(np.trapezoid(power * points, np.log(points))))
+
+
+def read_listing(path):
+    """Input-referred rms of every noise source, from a 'print all' of ngspice's noise2 plot."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    listing = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            if not line.strip():
+                continue
+            name, equals, value = line.partition(" = ")
+            if not equals:
+                raise MeasureError(f"{path}:{number}: not 'name = value'")
+            try:
+                listing[name.strip()] = float(value)
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number") from None
+    listing = {name: value for name, value in listing.items() if name.startswith("inoise_total")}
+    if "inoise_total" not in listing:
+        raise MeasureError(f"{path}: no inoise_total")
+    if not all(math.isfinite(value) and value >= 0 for value in listing.values()):
+        raise MeasureError(f"{path}: negative, nan or inf noise")
+    return listing
+
+
+def noise_devices(listing):
+    """Each device's input-referred rms, by instance; a device is an entry with sources of its own."""
+    devices = {}
+    for name in listing:
+        for separator in "._":
+            parent = name.rsplit(separator, 1)[0]
+            if parent not in (name, "inoise_total") and parent in listing:
+                devices[NOISE_PREFIX.sub("", parent)] = listing[parent]
+    total = listing["inoise_total"]
+    if abs(sum(value ** 2 for value in devices.values()) - total ** 2) > 0.01 * total ** 2:
+        raise MeasureError("the devices' noise does not add up to inoise_total")
+    return devices
+
+
+def noise_case(folder, mode, level):
+    """Figures of one point, and each device's share of the noise power in percent."""
+    case = f"{mode}_{level}ua"
+    state = read_table(os.path.join(folder, f"state_{case}.txt"))
+    if word([constant(state, name) for name in WINNER_COLUMNS], constant(state, "vdd") / 2) != one_hot(7):
+        raise MeasureError(f"{case}: cell 7 is not the only winner at the operating point")
+
+    ac = read_table(os.path.join(folder, f"ac_{case}.txt"))
+    high = band_edge(column(ac, "frequency"), column(ac, "transimpedance"), NOISE_BAND_LOW_HZ)
+    spectrum = read_table(os.path.join(folder, f"noise_{case}.txt"))
+    frequency, density = column(spectrum, "frequency"), column(spectrum, "inoise_spectrum")
+    total = band_rms(frequency, density, NOISE_BAND_LOW_HZ, high)
+
+    # The listing covers the whole sweep, which ends one point past the band.
+    listing = read_listing(os.path.join(folder, f"devices_{case}.txt"))
+    sweep = band_rms(frequency, density, frequency[0], frequency[-1])
+    if abs(listing["inoise_total"] - sweep) > 0.05 * sweep:
+        raise MeasureError(f"{case}: inoise_total {listing['inoise_total']:.4g} A, the spectrum {sweep:.4g} A")
+    power = listing["inoise_total"] ** 2
+    shares = {name: 100 * value ** 2 / power for name, value in noise_devices(listing).items()}
+
+    # Everything outside xdut is the bench's (the array's sources and sinks, the reference, the flop
+    # loads), so its noise is kept out of the macro's.
+    bench = sum(share for name, share in shares.items() if not re.match(r"\w\.xfix\.xdut\.", name))
+    rc = sum(share for name, share in shares.items() if re.match(r"r\.xfix\.xdut\.xcore\.", name))
+    rms = total * math.sqrt(1 - bench / 100)
+    lead = 0.01 * level * 1e3
+    figures = {"band_low_hz": NOISE_BAND_LOW_HZ, "band_high_hz": high, "rms_na": rms * 1e9,
+               "lead_1pct_na": lead, "ratio": rms * 1e9 / lead,
+               "bench_na": total * math.sqrt(bench / 100) * 1e9, "rc_pct": 100 * rc / (100 - bench)}
+    return figures, shares
+
+
+def noise(folder):
+    figures = {}
+    for mode, level in NOISE_CASES:
+        case, _ = noise_case(folder, mode, level)
+        figures.update({f"{mode}_{level}ua_{name}": value for name, value in case.items()})
+    return figures
+
+
 def bits(values):
     return "".join("1" if value else "0" for value in reversed(values))
 
@@ -469,6 +578,7 @@ BENCHES = {
     "loop": loop,
     "bias": bias,
     "core": core,
+    "noise": noise,
 }
 
 

@@ -99,6 +99,7 @@ The kit is found through `$PDK_ROOT` (sky130A). The commands are:
 | `make sim MODE=lta` | the same in the loser-take-all mode, cell 7 stepping from 11 to 9 uA with the others at 10 uA and each pin sunk by an nfet_01v8 mirror |
 | `make psr CORNER=ff` | the same macro with cell 7 leading by 2% and a 100 mV, 20 MHz square on VDD, printing the false comparator transitions (`MODE=lta`: cell 7 2% under the others) |
 | `make start` | runs the start bench: sixteen decisions from START through the clear phase, with the logic in the loop, each from the state that the one before it left, in both modes, and prints the time of each (same CORNER, VDD and TEMP as `make sim`; about five minutes) |
+| `make noise` | runs ngspice .noise on the whole macro with the extracted core at tt and ss_cold, in both modes at 2, 10 and 20 uA, and writes the input-referred noise at the winner's pin over the loop's band into `build/noise/noise.csv` (not part of CI; design note on noise) |
 | `make layout` | draws the core with Magic into `build/layout/` (`wta_core.mag` and `wta_core.gds`) |
 | `make lvs` | Magic's full DRC, the kit's KLayout DRC deck and LVS of the drawn core against its netlist |
 | `make pex` | extracts the drawn core (capacitance only) and reruns the decision bench on it, printing the winner and the time (same CORNER, VDD and TEMP as `make sim`) |
