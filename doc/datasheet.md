@@ -244,7 +244,7 @@ The winner's loop gain and phase at 10 uA in both modes, broken at the follower 
 
 ## Not covered
 
-- Noise is not simulated. ngspice's devices are silent in transient, and no .noise estimate has been made.
+- Noise is estimated only by ngspice's .noise about the settled operating point of a 1% lead (design note on noise). ngspice has no periodic noise analysis and its devices are silent in transient, so no bench sees noise during a decision.
 - The model has no loser-take-all mode and no clear phase yet, so the model rows and the decision-time curves cover the winner-take-all mode only, from an operating point.
 - At the crossing ff, 1.98 V, 85 C with high resistors and capacitors, the LTA case with every input over the ceiling reads no bit or an input bit instead of NONE, with the clear phase and without it (design note on the crossing runs).
 - Without CLEAR, the loser-take-all step down to a 1% lead at 2 uA takes 15.3 to 16.2 us against its row's 10 us, and the loser-take-all loop with the winner's input at zero has 28 to 39 deg of phase margin against 50 deg. Both rows stand in the pending list.
