@@ -13,7 +13,7 @@ COSIM := build/cosim/wta_decode_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cosim layout lvs pex picture datasheet sim psr start model model-curves flow test check clean
+.PHONY: all netlists cosim layout lvs pex picture datasheet sim psr start points model model-curves flow test check clean
 
 # ARGUMENT CHECKS
 ifneq ($(filter-out clean test,$(or $(MAKECMDGOALS),all)),)
@@ -111,6 +111,11 @@ psr: all
 
 start: all
 	signoff sim signoff/wta.toml start $(SIM_POINT)
+
+# TRANSISTOR POINTS
+# The decision benches of both modes at the points of the datasheet's curves, at the three corners
+points: netlists layout
+	python3 benches/points.py run --out build/points
 
 # MODEL
 MODEL_RUNS := build/signoff/model_corners/spec/model

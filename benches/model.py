@@ -322,14 +322,14 @@ def compile_model(folder):
     return binary
 
 
-def run_model(folder, binary, params, name, rows, stop_ns):
+def run_model(folder, binary, params, name, rows, stop_ns, plusargs=()):
     stimulus = os.path.join(folder, f"{name}.stimulus")
     record = os.path.join(folder, f"{name}.record")
     with open(stimulus, "w") as handle:
         for time, *currents in rows:
             handle.write(f"{time * 1e9:.6f} " + " ".join(f"{value:.6e}" for value in currents) + "\n")
     result = subprocess.run(["vvp", "-n", binary, f"+params={params}", f"+stimulus={stimulus}",
-                             f"+record={record}", f"+stop_ns={stop_ns}"],
+                             f"+record={record}", f"+stop_ns={stop_ns}", *plusargs],
                             cwd=folder, capture_output=True, text=True, env=model_environment(folder))
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
@@ -473,25 +473,44 @@ def corner_run():
 
 LEADS_PCT = (0.5, 1, 2, 5, 10, 15, 20, 25)
 LEVELS_UA = (2, 3, 4, 6, 8, 10, 12, 15, 18)
+LOW_LEVEL_POINTS = ((2, 1),)  # (level in uA, lead in %)
 CURVE_LEVEL_UA = 10
 CURVE_LEAD_PCT = 10
 STEP_NS = 2000
+CURVES = {
+    "decision_vs_lead.csv": [(CURVE_LEVEL_UA, lead) for lead in LEADS_PCT],
+    "decision_vs_level.csv": [(level, CURVE_LEAD_PCT) for level in LEVELS_UA],
+    "decision_low_level.csv": list(LOW_LEVEL_POINTS),
+}
+CURVE_HEADER = "corner,level_ua,lead_pct,decision_time_us"
+MODE_PREFIX = {"wta": "", "lta": "lta_"}
 
 
-def step_rows(level, lead):
-    """Cell 7 steps from level (1 - lead) to level (1 + lead) in 10 ns, the others at level."""
-    before = [level] * 7 + [level * (1 - lead)]
-    after = [level] * 7 + [level * (1 + lead)]
+def step_rows(level, lead, mode="wta"):
+    """Cell 7 steps from level (1 - lead) to level (1 + lead) in 10 ns, down in LTA, the others at level."""
+    low, high = level * (1 - lead), level * (1 + lead)
+    first, last = (low, high) if mode == "wta" else (high, low)
+    before = [level] * 7 + [first]
+    after = [level] * 7 + [last]
     return [[0.0] + before, [STEP_NS * 1e-9] + before, [(STEP_NS + 10) * 1e-9] + after]
 
 
-def curve_point(folder, binary, params, corner, level_ua, lead_pct):
-    name = f"{corner}_{level_ua:g}ua_{lead_pct:g}pct".replace(".", "p")
-    rows = step_rows(level_ua * 1e-6, lead_pct / 100)
+def check_lta_testbench():
+    # vvp ignores a plusarg that nothing reads, so without this the WTA model would run the LTA
+    # stimulus and fail only after its longest record.
+    with open(MODEL_SOURCES[0]) as handle:
+        if not re.search(r'plusargs\("lta', handle.read()):
+            raise MeasureError("benches/model_tb.sv reads no +lta plusarg, so the model has no LTA mode yet")
+
+
+def curve_point(folder, binary, params, corner, level_ua, lead_pct, mode):
+    name = f"{MODE_PREFIX[mode]}{corner}_{level_ua:g}ua_{lead_pct:g}pct".replace(".", "p")
+    rows = step_rows(level_ua * 1e-6, lead_pct / 100, mode)
+    plusargs = ["+lta=1"] if mode == "lta" else []
     stop_ns = STEP_NS + 20000
     while True:
         try:
-            record = run_model(folder, binary, params, name, rows, stop_ns)
+            record = run_model(folder, binary, params, name, rows, stop_ns, plusargs)
             time = model_decision_time(record, STEP_NS + 5, 7)
             if stop_ns - STEP_NS - time * 1e9 >= 10000:
                 return corner, level_ua, lead_pct, time * 1e6
@@ -504,6 +523,8 @@ def curve_point(folder, binary, params, corner, level_ua, lead_pct):
 def curves(arguments):
     folder = os.path.abspath(arguments.out)
     os.makedirs(folder, exist_ok=True)
+    if arguments.mode == "lta":
+        check_lta_testbench()
     binary = compile_model(folder)
     corners = []
     for entry in arguments.params:
@@ -511,18 +532,105 @@ def curves(arguments):
         if not path or not os.path.isfile(path):
             raise MeasureError(f"'{entry}' is not CORNER=PARAMS with an existing file")
         corners.append((corner, os.path.abspath(path)))
-    tables = {"decision_vs_lead.csv": [(CURVE_LEVEL_UA, lead) for lead in LEADS_PCT],
-              "decision_vs_level.csv": [(level, CURVE_LEAD_PCT) for level in LEVELS_UA]}
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        for table, points in tables.items():
-            jobs = [pool.submit(curve_point, folder, binary, path, corner, level, lead)
+        for table, points in CURVES.items():
+            jobs = [pool.submit(curve_point, folder, binary, path, corner, level, lead, arguments.mode)
                     for corner, path in corners for level, lead in points]
-            with open(os.path.join(folder, table), "w") as handle:
-                handle.write("corner,level_ua,lead_pct,decision_time_us\n")
+            path = os.path.join(folder, MODE_PREFIX[arguments.mode] + table)
+            with open(path, "w") as handle:
+                handle.write(CURVE_HEADER + "\n")
                 for job in jobs:
                     corner, level, lead, time = job.result()
                     handle.write(f"{corner},{level:g},{lead:g},{time:.4f}\n")
-            print(os.path.join(folder, table))
+            print(path)
+
+
+# AGAINST THE TRANSISTOR POINTS
+
+POINTS_HEADER = "mode,corner,level_ua,lead_pct,transistor_us"
+UNSETTLED = "unsettled"
+ERROR_FLAG_PCT = 10
+
+
+def read_csv(path, header):
+    """Rows of a CSV as lists of fields, after a header that must match exactly."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        lines = [line.strip() for line in handle if line.strip()]
+    if not lines or lines[0] != header:
+        raise MeasureError(f"{path}: header is not '{header}'")
+    width = len(header.split(","))
+    rows = [line.split(",") for line in lines[1:]]
+    for number, row in enumerate(rows, start=2):
+        if len(row) != width:
+            raise MeasureError(f"{path}:{number}: {len(row)} fields, {width} expected")
+    if not rows:
+        raise MeasureError(f"{path}: no rows")
+    return rows
+
+
+def number(text, path):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{path}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}: '{text}' is not finite")
+    return value
+
+
+def model_times(folder, mode):
+    """The model's decision time at every point of its curves, by (corner, level, lead)."""
+    times = {}
+    for table in CURVES:
+        path = os.path.join(folder, MODE_PREFIX[mode] + table)
+        for corner, level, lead, time in read_csv(path, CURVE_HEADER):
+            times[corner, number(level, path), number(lead, path)] = number(time, path)
+    return times
+
+
+def compare(points_path, model_folder, modes):
+    """Rows of mode, corner, level, lead, transistors, model and signed error; the error is None
+    where the transistors never settled."""
+    rows = []
+    model = {mode: model_times(model_folder, mode) for mode in modes}
+    for mode, corner, level, lead, transistors in read_csv(points_path, POINTS_HEADER):
+        if mode not in MODE_PREFIX:
+            raise MeasureError(f"{points_path}: unknown mode '{mode}'")
+        if mode not in modes:
+            continue
+        key = (corner, number(level, points_path), number(lead, points_path))
+        if key not in model[mode]:
+            raise MeasureError(f"no model time for {mode} at {corner}, {key[1]:g} uA, {key[2]:g}%")
+        time = model[mode][key]
+        if transistors == UNSETTLED:
+            rows.append((mode, *key, None, time, None))
+        else:
+            measured = number(transistors, points_path)
+            rows.append((mode, *key, measured, time, (time - measured) / measured * 100))
+    if not rows:
+        raise MeasureError(f"{points_path}: no points in mode {', '.join(modes)}")
+    return rows
+
+
+def comparison(arguments):
+    modes = arguments.mode.split(",")
+    if any(mode not in MODE_PREFIX for mode in modes):
+        raise MeasureError(f"unknown mode in '{arguments.mode}', use wta, lta or both")
+    table = [("mode", "corner", "point", "transistor_us", "model_us", "error_pct", "flag")]
+    for mode, corner, level, lead, transistors, model, error in compare(arguments.points, arguments.model, modes):
+        if error is None:
+            table.append((mode, corner, f"{level:g} uA {lead:g}%", "", f"{model:.4f}", "", UNSETTLED))
+        else:
+            flag = "outside" if abs(error) > ERROR_FLAG_PCT else ""
+            table.append((mode, corner, f"{level:g} uA {lead:g}%", f"{transistors:.4f}", f"{model:.4f}",
+                          f"{error:+.1f}", flag))
+    with open(arguments.out, "w") as handle:
+        handle.write("".join(",".join(row) + "\n" for row in table))
+    for row in table:
+        print("{:4} {:8} {:12} {:>13} {:>8} {:>9} {}".format(*row))
+    print(arguments.out)
 
 
 def main(argv):
@@ -532,13 +640,21 @@ def main(argv):
     sweep = commands.add_parser("curves", help="decision time against lead and level from the model")
     sweep.add_argument("--out", required=True)
     sweep.add_argument("--jobs", type=int, default=3)
+    sweep.add_argument("--mode", choices=sorted(MODE_PREFIX), default="wta")
     sweep.add_argument("params", nargs="+", help="CORNER=PARAMS_FILE")
+    against = commands.add_parser("compare", help="the model's curves against the transistor points")
+    against.add_argument("--points", required=True, help="points.csv of benches/points.py")
+    against.add_argument("--model", required=True, help="folder of the model's curves")
+    against.add_argument("--mode", default="wta", help="modes to compare, with commas between them")
+    against.add_argument("--out", required=True)
     arguments = parser.parse_args(argv[1:])
     try:
         if arguments.command == "corner":
             corner_run()
-        else:
+        elif arguments.command == "curves":
             curves(arguments)
+        else:
+            comparison(arguments)
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
