@@ -594,16 +594,16 @@ def compare(points_path, model_folder, modes):
     """Rows of mode, corner, level, lead, transistors, model and signed error; the error is None
     where the transistors never settled."""
     rows = []
-    model = {mode: model_times(model_folder, mode) for mode in modes}
+    curves_of = {mode: model_times(model_folder, mode) for mode in modes}
     for mode, corner, level, lead, transistors in read_csv(points_path, POINTS_HEADER):
         if mode not in MODE_PREFIX:
             raise MeasureError(f"{points_path}: unknown mode '{mode}'")
         if mode not in modes:
             continue
         key = (corner, number(level, points_path), number(lead, points_path))
-        if key not in model[mode]:
+        if key not in curves_of[mode]:
             raise MeasureError(f"no model time for {mode} at {corner}, {key[1]:g} uA, {key[2]:g}%")
-        time = model[mode][key]
+        time = curves_of[mode][key]
         if transistors == UNSETTLED:
             rows.append((mode, *key, None, time, None))
         else:
@@ -619,13 +619,13 @@ def comparison(arguments):
     if any(mode not in MODE_PREFIX for mode in modes):
         raise MeasureError(f"unknown mode in '{arguments.mode}', use wta, lta or both")
     table = [("mode", "corner", "point", "transistor_us", "model_us", "error_pct", "flag")]
-    for mode, corner, level, lead, transistors, model, error in compare(arguments.points, arguments.model, modes):
+    for mode, corner, level, lead, transistors, modelled, error in compare(arguments.points, arguments.model, modes):
+        point = f"{level:g} uA {lead:g}%"
         if error is None:
-            table.append((mode, corner, f"{level:g} uA {lead:g}%", "", f"{model:.4f}", "", UNSETTLED))
+            table.append((mode, corner, point, "", f"{modelled:.4f}", "", UNSETTLED))
         else:
             flag = "outside" if abs(error) > ERROR_FLAG_PCT else ""
-            table.append((mode, corner, f"{level:g} uA {lead:g}%", f"{transistors:.4f}", f"{model:.4f}",
-                          f"{error:+.1f}", flag))
+            table.append((mode, corner, point, f"{transistors:.4f}", f"{modelled:.4f}", f"{error:+.1f}", flag))
     with open(arguments.out, "w") as handle:
         handle.write("".join(",".join(row) + "\n" for row in table))
     for row in table:

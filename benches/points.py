@@ -7,8 +7,6 @@ import shutil
 import subprocess
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import model  # noqa: E402
@@ -160,18 +158,18 @@ def write_results(out, selected, results, nodes):
     path = os.path.join(out, "points.csv")
     with open(path, "w") as handle:
         handle.write(model.POINTS_HEADER + "\n")
-        for key in selected:
-            time = results[key][0]
-            handle.write(",".join(f"{field:g}" if isinstance(field, (int, float)) else field for field in key)
-                         + "," + (model.UNSETTLED if time is None else f"{time:.4f}") + "\n")
+        for mode, corner, level, lead in selected:
+            time = results[mode, corner, level, lead][0]
+            time = model.UNSETTLED if time is None else f"{time:.4f}"
+            handle.write(f"{mode},{corner},{level:g},{lead:g},{time}\n")
     print(path)
     if nodes:
         path = os.path.join(out, "nodes.csv")
         with open(path, "w") as handle:
             handle.write("mode,corner,level_ua,lead_pct,leader_z_v,winner_z_v,vth_v\n")
-            for key in selected:
-                levels = final_nodes(results[key][1])
-                handle.write(f"{key[0]},{key[1]},{key[2]:g},{key[3]:g},{levels['leader_z_v']:.4f},"
+            for mode, corner, level, lead in selected:
+                levels = final_nodes(results[mode, corner, level, lead][1])
+                handle.write(f"{mode},{corner},{level:g},{lead:g},{levels['leader_z_v']:.4f},"
                              f"{levels['winner_z_v']:.4f},{levels['vth_v']:.4f}\n")
         print(path)
 

@@ -82,3 +82,12 @@ def test_missing_flow_stops_with_one_line():
         assert result.returncode != 0
         lines = result.stderr.strip().splitlines()
         assert len(lines) == 1 and "holds no ORFS flow" in lines[0]
+
+
+def test_points_stay_out_of_check():
+    result = make("-n", "points")
+    assert result.returncode == 0, result.stderr
+    assert re.search(r"^python3 benches/points\.py run --out build/points$", result.stdout, re.M)
+    result = make("-n", "check")
+    assert result.returncode == 0, result.stderr
+    assert "points.py" not in result.stdout

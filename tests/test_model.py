@@ -320,3 +320,81 @@ def test_model_stops_on_a_missing_parameter(tmp_path):
     result = icarus(tmp_path, short, [[0] + [10e-6] * 8])
     assert result.returncode != 0 or "FATAL" in result.stdout + result.stderr
     assert "parameter r_c missing" in result.stdout + result.stderr
+
+
+# AGAINST THE TRANSISTOR POINTS
+
+def test_lta_steps_cell_7_down():
+    rows = model.step_rows(10e-6, 0.1, "lta")
+    assert rows[0][1:] == pytest.approx([10e-6] * 7 + [11e-6])
+    assert rows[-1][1:] == pytest.approx([10e-6] * 7 + [9e-6])
+    assert model.step_rows(10e-6, 0.1)[-1][8] == pytest.approx(11e-6)
+
+
+def curve_files(folder, prefix=""):
+    for table, points in model.CURVES.items():
+        lines = [model.CURVE_HEADER] + [f"{corner},{level:g},{lead:g},{level / lead:.4f}"
+                                        for corner in ("tt", "ss_cold") for level, lead in points]
+        (folder / (prefix + table)).write_text("\n".join(lines) + "\n")
+
+
+def points_file(path, rows):
+    path.write_text(model.POINTS_HEADER + "\n" + "".join(row + "\n" for row in rows))
+
+
+def test_comparison_joins_the_points_with_the_curves(tmp_path):
+    curve_files(tmp_path)
+    points = tmp_path / "points.csv"
+    points_file(points, ["wta,tt,10,0.5,16", "wta,ss_cold,2,1,2.1", "wta,tt,4,10,0.4",
+                         "wta,ss_cold,10,25,unsettled", "lta,tt,10,1,9.0"])
+    rows = model.compare(str(points), str(tmp_path), ["wta"])
+    assert [row[:4] for row in rows] == [("wta", "tt", 10, 0.5), ("wta", "ss_cold", 2, 1),
+                                         ("wta", "tt", 4, 10), ("wta", "ss_cold", 10, 25)]
+    assert rows[0][4:] == pytest.approx((16, 20, 25))
+    assert rows[1][4:] == pytest.approx((2.1, 2, -100 / 21))
+    assert rows[2][4:] == pytest.approx((0.4, 0.4, 0))
+    assert rows[3][4:] == (None, pytest.approx(0.4), None)
+    out = tmp_path / "error.csv"
+    assert model.main(["model.py", "compare", "--points", str(points), "--model", str(tmp_path),
+                       "--out", str(out)]) == 0
+    lines = out.read_text().splitlines()
+    assert lines[1] == "wta,tt,10 uA 0.5%,16.0000,20.0000,+25.0,outside"
+    assert lines[2].endswith(",-4.8,")
+    assert lines[4] == "wta,ss_cold,10 uA 25%,,0.4000,,unsettled"
+
+
+def test_comparison_fails_on_a_missing_or_garbled_file(tmp_path):
+    points = tmp_path / "points.csv"
+    points_file(points, ["wta,tt,10,0.5,16"])
+    with pytest.raises(MeasureError):
+        model.compare(str(points), str(tmp_path), ["wta"])
+    curve_files(tmp_path)
+    with pytest.raises(MeasureError):
+        model.compare(str(points), str(tmp_path), ["lta"])
+    with pytest.raises(MeasureError):
+        model.compare(str(points), str(tmp_path), ["wta", "lta"])
+    for rows in (["wta,tt,10,0.5"], ["wta,tt,10,0.5,fast"], ["wta,tt,10,0.5,nan"], ["wta,tt,3,0.5,1.0"],
+                 ["wta,ff_hot,10,0.5,16"], ["mta,tt,10,0.5,16"], []):
+        points_file(points, rows)
+        with pytest.raises(MeasureError):
+            model.compare(str(points), str(tmp_path), ["wta"])
+    points.write_text("mode,corner,level,lead,time\nwta,tt,10,0.5,16\n")
+    with pytest.raises(MeasureError):
+        model.compare(str(points), str(tmp_path), ["wta"])
+    points_file(points, ["wta,tt,10,0.5,16"])
+    (tmp_path / "decision_low_level.csv").write_text(model.CURVE_HEADER + "\ntt,2,1\n")
+    with pytest.raises(MeasureError):
+        model.compare(str(points), str(tmp_path), ["wta"])
+    (tmp_path / "decision_low_level.csv").unlink()
+    with pytest.raises(MeasureError):
+        model.compare(str(points), str(tmp_path), ["wta"])
+
+
+def test_lta_curves_stop_while_the_testbench_has_no_lta_plusarg(tmp_path, monkeypatch):
+    testbench = tmp_path / "model_tb.sv"
+    testbench.write_text('module model_tb;\n  initial if (!$value$plusargs("stop_ns=%d", stop)) $finish;\nendmodule\n')
+    monkeypatch.setattr(model, "MODEL_SOURCES", [str(testbench)] + model.MODEL_SOURCES[1:])
+    with pytest.raises(MeasureError, match="no LTA mode"):
+        model.check_lta_testbench()
+    testbench.write_text('module model_tb;\n  initial if ($value$plusargs("lta=%d", lta)) $finish;\nendmodule\n')
+    model.check_lta_testbench()

@@ -104,7 +104,8 @@ The kit is found through `$PDK_ROOT` (sky130A). The commands are:
 | `make pex` | extracts the drawn core (capacitance only) and reruns the decision bench on it, printing the winner and the time (same CORNER, VDD and TEMP as `make sim`) |
 | `make picture` | renders the drawn core into `doc/wta_core.png` with KLayout |
 | `make model` | runs the real-number model against the transistors at tt, prints model.decision_error_pct and model.winner_mismatches, and writes `model/params_tt.txt` |
-| `make model-curves` | runs the model bench at the three corners and writes the model's decision time against lead and level into `build/model/` |
+| `make model-curves` | runs the model bench at the three corners and writes the model's decision time against lead and level, and at a 1% lead at 2 uA, into `build/model/` |
+| `make points` | runs the decision benches of both modes on the extracted core at the ten points behind the datasheet's decision-time curves, at the three corners, into `build/points/points.csv` (about 12 minutes with four ngspice runs at a time; not part of CI) |
 | `make flow` | takes wta_decode through the ORFS flow with sky130_fd_sc_hd into `build/flow/` and prints the two slacks and the routing violations (needs `FLOW_HOME`) |
 | `make datasheet` | reruns the offset, loop and model-curve benches and redraws the datasheet's plots in `doc/` with Python's matplotlib (`pip install matplotlib`; not part of CI) |
 | `make check` | the project's own tests, then `signoff run` on every configuration in `signoff/` |
@@ -125,7 +126,7 @@ The project needs `signoff`, the sign-off command installed on the build machine
 | `rtl/` | wta_decode, the output logic |
 | `model/` | wta_model, the real-number model of the analog part, and its tt parameters written by `make model` |
 | `flow/` | ORFS configuration, constraints and the flow bench's script |
-| `benches/` | ngspice testbenches, their measurements (`measure.py`), the generators of the function and start benches, and the command benches of the model (`model.py`) and the logic (`logic.py`) |
+| `benches/` | ngspice testbenches, their measurements (`measure.py`), the generators of the function and start benches, and the command benches of the model (`model.py`) and the logic (`logic.py`), and the runner of the transistor points (`points.py`) |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | tests of the measurements, the make targets and the generated files, the logic bench and reset test (`tests/logic/`), the model's input vectors (`tests/cases/`), planted faults |
 | `doc/` | datasheet, design review, design notes and the plots of `make datasheet` |

@@ -84,7 +84,9 @@ The bench takes about a minute a corner on one core, for four ngspice runs and 2
 
 ## Datasheet curves
 
-`make model-curves` runs the bench at the three corners and then `benches/model.py curves`, which steps cell 7 from the level times (1 - lead) to the level times (1 + lead) with a 10 ns edge, the others at the level, and measures as the decision bench does. It writes `build/model/decision_vs_lead.csv` (10 uA, leads of 0.5 to 25%) and `build/model/decision_vs_level.csv` (10% lead, levels of 2 to 18 uA), each with the columns `corner, level_ua, lead_pct, decision_time_us`. A point whose record ends less than 10 us after its last change is run again with a record four times as long.
+`make model-curves` runs the bench at the three corners and then `benches/model.py curves`, which steps cell 7 from the level times (1 - lead) to the level times (1 + lead) with a 10 ns edge, the others at the level, and measures as the decision bench does. It writes `build/model/decision_vs_lead.csv` (10 uA, leads of 0.5 to 25%), `build/model/decision_vs_level.csv` (10% lead, levels of 2 to 18 uA) and `build/model/decision_low_level.csv` (a 1% lead at 2 uA), each with the columns `corner, level_ua, lead_pct, decision_time_us`. A point whose record ends less than 10 us after its last change is run again with a record four times as long.
+
+With `--mode lta` cell 7 steps down, from the level times (1 + lead) to the level times (1 - lead), the testbench is given `+lta=1` and each file name starts with `lta_`. Until benches/model_tb.sv reads that plusarg the command stops at once with an error, because vvp would ignore it and run the LTA stimulus on the WTA model. `benches/model.py compare` joins the curves with the transistor points of `make points` and flags every point where the model is more than 10% off (design note on the transistor points of the decision-time curves).
 
 The run of `make model-curves` on the design before the low-level changes (CZ 0.5 pF, Cc 1 pF with Rc 250 kohm, M1 at W/L 7/7, the VTH replica at W/L 10/1) gave these times. At 10 uA:
 
