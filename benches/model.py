@@ -521,10 +521,10 @@ def curve_point(folder, binary, params, corner, level_ua, lead_pct, mode):
 
 
 def curves(arguments):
-    folder = os.path.abspath(arguments.out)
-    os.makedirs(folder, exist_ok=True)
     if arguments.mode == "lta":
         check_lta_testbench()
+    folder = os.path.abspath(arguments.out)
+    os.makedirs(folder, exist_ok=True)
     binary = compile_model(folder)
     corners = []
     for entry in arguments.params:
