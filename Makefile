@@ -13,7 +13,7 @@ COSIM := build/cosim/wta_decode_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cosim layout lvs pex picture datasheet sim psr start noise model model-curves flow test check clean
+.PHONY: all netlists cosim layout lvs pex picture datasheet sim psr start noise points model model-curves flow test check clean
 
 # ARGUMENT CHECKS
 ifneq ($(filter-out clean test,$(or $(MAKECMDGOALS),all)),)
@@ -117,6 +117,11 @@ start: all
 noise: all
 	signoff sim benches/noise.toml noise --corner tt,ss_cold -j 2 --out build/noise/runs
 	python3 benches/noise.py build/noise/runs/spec/noise build/noise tt ss_cold
+
+# TRANSISTOR POINTS
+# The decision benches of both modes at the points of the datasheet's curves, at the three corners
+points: netlists layout
+	python3 benches/points.py run --out build/points
 
 # MODEL
 MODEL_RUNS := build/signoff/model_corners/spec/model
