@@ -124,7 +124,7 @@ points: netlists layout
 	python3 benches/points.py run --out build/points
 
 # MODEL
-MODEL_RUNS := build/signoff/model_corners/spec/model
+MODEL_RUNS := build/signoff/model_corners/spec/model_lta
 
 # The loser-take-all bench measures both modes, so its parameter file serves the logic bench.
 model: netlists layout
@@ -136,8 +136,9 @@ model: netlists layout
 
 # Decision time against lead and level from the model, with each corner's own parameters
 model-curves: netlists layout
-	signoff sim signoff/wta.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/model_corners
+	signoff sim signoff/wta.toml model_lta --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/model_corners
 	python3 benches/model.py curves --out build/model $(foreach corner,tt ss_cold ff_hot,$(corner)=$(MODEL_RUNS)/$(corner)/params.txt)
+	python3 benches/model.py curves --mode lta --out build/model $(foreach corner,tt ss_cold ff_hot,$(corner)=$(MODEL_RUNS)/$(corner)/params.txt)
 
 # LOGIC FLOW
 flow:

@@ -16,6 +16,9 @@ BENCHES = [
     ("wta_decode_tb",
      ["tests/logic/wta_decode_tb.sv", "rtl/wta_decode.sv", "model/wta_model.sv"],
      [PARAMS], [f"+params={os.path.join(ROOT, PARAMS)}"]),
+    ("wta_decode_words_tb",
+     ["tests/logic/wta_decode_words_tb.sv", "rtl/wta_decode.sv"],
+     [], []),
     ("wta_decode_reset_tb",
      ["tests/logic/wta_decode_reset_tb.sv", "rtl/wta_decode.sv"],
      [], []),
@@ -56,7 +59,8 @@ def run_bench(name, sources, data, plusargs, folder):
     environment = dict(os.environ, TMPDIR=scratch, TMP=scratch, TEMP=scratch)
 
     compiled = os.path.join(folder, f"{name}.vvp")
-    call(["iverilog", "-g2012", "-o", compiled] + [os.path.join(ROOT, path) for path in sources],
+    call(["iverilog", "-g2012", "-I", os.path.join(ROOT, "tests", "logic"), "-o", compiled]
+         + [os.path.join(ROOT, path) for path in sources],
          folder, environment, "iverilog.log", COMPILE_SECONDS)
     if not os.path.isfile(compiled):
         stop(f"iverilog wrote no {compiled}")

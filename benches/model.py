@@ -38,7 +38,7 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1
 # The loop's parameters are measured in each mode, and the loser-take-all set carries the prefix lta_.
 LOOP_PARAMS = (
     "c_z", "c_c", "r_c", "c_y", "ibcg", "s_cg", "i_cg", "s_x", "x_rep", "i_follower", "s_follower", "z_win",
-    "i_boost", "x_boost", "s_boost", "vth",
+    "i_boost", "x_boost", "s_boost", "tau_boost", "vth",
 )
 WTA_PARAMS = (
     ("vdd", "i_floor", "vt_m1", "beta_m1", "r_z", "r_z_exponent")
@@ -46,7 +46,8 @@ WTA_PARAMS = (
     + ("cmp_offset", "cmp_delay_rise", "cmp_delay_fall", "cmp_charge_rise", "cmp_charge_fall")
 )
 LTA_PARAMS = (
-    ("i_ceiling", "i_sink", "i_spec_p", "vt_p", "s_p", "r_p", "r_p_exponent", "v_sat", "i_clear", "v_clear")
+    ("i_ceiling", "i_sink", "i_spec_p", "vt_p", "s_p", "r_p", "r_p_exponent", "v_sat", "c_pin", "z_pin",
+     "w_pin", "i_clear", "v_clear")
     + tuple(f"lta_{name}" for name in LOOP_PARAMS)
 )
 
@@ -127,6 +128,19 @@ def fit_boost(source, into_y, common):
     return {"i_boost": full, "x_boost": half, "s_boost": (three_quarters - quarter) / (2 * math.log(3))}
 
 
+def fit_boost_lag(table, full, step=1e-6):
+    """Time constant of y_boost's current after x steps up, from the 63% point of its rise."""
+    time = measure.column(table, "time")
+    into_y = measure.column(table, "into_y")
+    start = measure.sample(time, into_y, step + 20e-9)
+    final = float(np.mean(into_y[time > time[-1] - 0.2e-6]))
+    if not final - start > 0.5 * full:
+        raise MeasureError("y_boost's current does not rise after the step of x")
+    # x's edge couples a spike into y, so the rise is taken from 20 ns after it.
+    return {"tau_boost": crossing(time, into_y, start + (1 - math.exp(-1)) * (final - start), True,
+                                  start=step + 20e-9) - step}
+
+
 def fit_tails(source, into_x, common):
     """Tail current left to the followers at the replica level, and what the common-gate devices take."""
     follower = measure.sample(source, into_x, common["x_rep"])
@@ -191,6 +205,32 @@ def fit_compliance(params, tie, level):
     if not 0 < ratio < 1 or drain <= 0:
         raise MeasureError(f"strong loser's sink is not in compliance (ratio {ratio:.4g}, z {drain:.4g} V)")
     return {"v_sat": float(drain / math.atanh(ratio))}
+
+
+Z_LOW = ("0.15", "0.2", "0.25", "0.3", "0.35")
+
+
+def fit_pin_capacitance(folder, winner):
+    """The pin's capacitance that joins z below the cascode's saturation, as a logistic step in z."""
+    omega = 2 * math.pi * 1e4
+    total = {float(level): measure.constant(measure.read_table(os.path.join(folder, f"z_low_lta_{level}.txt")),
+                                            "imag(y_zz)") / omega for level in Z_LOW}
+    lowest = min(total)
+    added = total[lowest] - winner
+    if not added > 0:
+        raise MeasureError("no pin capacitance on a low z")
+    levels, logits = [], []
+    for level, capacitance in sorted(total.items()):
+        share = (capacitance - winner) / added
+        if 0.05 < share < 0.95:
+            levels.append(level)
+            logits.append(math.log(1 / share - 1))
+    if len(levels) < 2:
+        raise MeasureError("too few points on the pin capacitance's step")
+    slope, offset = np.polyfit(levels, logits, 1)
+    if slope <= 0:
+        raise MeasureError("pin capacitance does not fall as z rises")
+    return {"c_pin": float(added), "z_pin": float(-offset / slope), "w_pin": float(1 / slope)}
 
 
 def fit_clear(gate, off, on):
@@ -282,6 +322,7 @@ def block_parameters(folder, header, netlist):
     common = fit_common_gate(source, into_y)
     params.update(common)
     params.update(fit_boost(source, into_y, common))
+    params.update(fit_boost_lag(measure.read_table(os.path.join(folder, "boost_step.txt")), params["i_boost"]))
     params.update(fit_tails(source, measure.column(sweep, "into_x"), common))
 
     params.update(fit_capacitances(*(measure.read_table(os.path.join(folder, name))
@@ -347,11 +388,15 @@ def block_parameters_lta(folder, header, netlist, params):
     common = fit_common_gate(source, into_y)
     parts = dict(common)
     parts.update(fit_boost(source, into_y, common))
+    parts.update(fit_boost_lag(measure.read_table(os.path.join(folder, "boost_step_lta.txt")), parts["i_boost"]))
     parts.update(fit_tails(source, measure.column(sweep, "into_x"), common))
     parts.update(fit_capacitances(*(measure.read_table(os.path.join(folder, name))
                                     for name in ("z_moved_lta_10k.txt", "z_moved_lta_1meg.txt",
                                                  "y_moved_lta.txt"))))
     found.update({f"lta_{name}": value for name, value in parts.items()})
+    winner = measure.constant(measure.read_table(os.path.join(folder, "z_moved_lta_10k.txt")),
+                              "imag(y_zz)") / (2 * math.pi * 1e4)
+    found.update(fit_pin_capacitance(folder, winner))
 
     found.update(fit_compliance({**params, **found}, tie, 11e-6))
     off = measure.read_table(os.path.join(folder, "clear_off.txt"))

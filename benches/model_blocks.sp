@@ -68,7 +68,9 @@ rsrc7 iin7 0 5Meg
 csrc7 iin7 0 0.5p
 
 * HOLDING SOURCES
-vhx hx 0 dc 0 ac 0
+vhx hx xstep dc 0 ac 0
+* x steps up 150 mV at 1 us in the transient at the end, for the lag of y_boost
+vxstep xstep 0 dc 0 pwl(0 0 1u 0 1.002u 0.15)
 rhx hx x 1e12
 vhy hy 0 dc 0 ac 0
 rhy hy y 1e12
@@ -144,6 +146,7 @@ let sweep_from = hold_x - 0.2
 let sweep_to = hold_x + 0.3
 set sweep_from = $&sweep_from
 set sweep_to = $&sweep_to
+set x_level = $&hold_x
 alter vhx dc = $&hold_x
 alter vhy dc = $&hold_y
 alter vhz0 dc = $&hold_z0
@@ -204,5 +207,13 @@ dc vhx $sweep_from $sweep_to 2m
 let into_y = i(vhy)
 let into_x = -i(vhx)
 wrdata y_current.txt into_y into_x z0
+
+* Y_BOOST'S LAG
+* x, held at its level at 10 uA with every input off, steps up by 150 mV, and y_boost's current
+* into the held y follows.
+alter vhx dc = $x_level
+tran 2n 3u
+let into_y = i(vhy)
+wrdata boost_step.txt into_y
 .endc
 .end

@@ -80,7 +80,9 @@ rsrc7 iin7 0 5Meg
 csrc7 iin7 0 0.5p
 
 * HOLDING SOURCES
-vhx hx 0 dc 0 ac 0
+vhx hx xstep dc 0 ac 0
+* x steps up 150 mV at 1 us in the transient at the end, for the lag of y_boost
+vxstep xstep 0 dc 0 pwl(0 0 1u 0 1.002u 0.15)
 rhx hx x 1e12
 vhy hy 0 dc 0 ac 0
 rhy hy y 1e12
@@ -123,7 +125,8 @@ foreach level 2e-6 10e-6 20e-6
   let level = $level
   let z_ceiling = v(z8)
   let i_ceiling = -i(vfloor)
-  wrdata lone_winner_lta_{$level}.txt level z0 z7 z_ceiling x y vth i_ceiling
+  let pin7 = v(iin7)
+  wrdata lone_winner_lta_{$level}.txt level z0 z7 z_ceiling x y vth i_ceiling pin7
   let hold_x = v(x)
   let hold_y = v(y)
   let sweep_from = v(z7) - 0.02
@@ -158,7 +161,9 @@ let pin7 = v(iin7)
 wrdata tie_lta.txt z0 z6 z7 x y vth pin7
 
 * CAPACITANCES AT 10 uA
-* Every z, x and y is held at its own operating point, and one node at a time is moved.
+* Every z, x and y is held at its own operating point, and one node at a time is moved. The
+* winner's z is moved here, because a loser's z has pulled its pin out of saturation and carries
+* the pin's capacitance through the cascode.
 alter iref7 = 9.9e-6
 op
 let vdd_level = v(vdd)
@@ -179,6 +184,7 @@ set sweep_from = $&sweep_from
 set sweep_to = $&sweep_to
 set vdd_level = $&vdd_level
 set winner_z = $&hold_z7
+set x_level = $&hold_x
 let clear_from = vdd_level - 1
 set clear_from = $&clear_from
 alter vhx dc = $&hold_x
@@ -203,14 +209,22 @@ alter rhz5 = 1
 alter rhz6 = 1
 alter rhz7 = 1
 alter rhz8 = 1
-alter vhz0 ac = 1
+alter vhz7 ac = 1
 foreach frequency 10k 1Meg
   ac lin 1 $frequency $frequency
-  let y_zz = -i(vhz0)
+  let y_zz = -i(vhz7)
   let y_yz = -i(vhy)
   wrdata z_moved_lta_{$frequency}.txt real(y_zz) imag(y_zz) real(y_yz) imag(y_yz)
 end
-alter vhz0 ac = 0
+* the same winner's z held lower, where its cascode leaves saturation and the pin follows z
+foreach level 0.15 0.2 0.25 0.3 0.35
+  alter vhz7 dc = $level
+  ac lin 1 10k 10k
+  let y_zz = -i(vhz7)
+  wrdata z_low_lta_{$level}.txt real(y_zz) imag(y_zz)
+end
+alter vhz7 dc = $winner_z
+alter vhz7 ac = 0
 alter vhy ac = 1
 ac lin 1 10k 10k
 let y_yy = -i(vhy)
@@ -232,6 +246,14 @@ dc vhx $sweep_from $sweep_to 2m
 let into_y = i(vhy)
 let into_x = -i(vhx)
 wrdata y_current_lta.txt into_y into_x z0
+
+* Y_BOOST'S LAG
+* x, held at its level at 10 uA with every z low, steps up by 150 mV, and y_boost's current into the
+* held y follows.
+alter vhx dc = $x_level
+tran 2n 3u
+let into_y = i(vhy)
+wrdata boost_step_lta.txt into_y
 
 * CELL SINK
 * With y at VDD every M1P is off, so a z held at the lone winner's level carries its sink alone.

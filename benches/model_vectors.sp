@@ -22,6 +22,8 @@ i6 iin6 0 10u
 i7 iin7 0 10u
 
 .control
+set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 @VECTORS@

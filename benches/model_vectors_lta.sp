@@ -31,6 +31,8 @@ xsink7 iin7 ref7 0 array_sink
 iref7 0 ref7 10u
 
 .control
+set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 @VECTORS@

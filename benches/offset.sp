@@ -53,30 +53,62 @@ save v(lead) v(xfix.xdut.z3) v(xfix.xdut.z4)
 
 * SEARCH BY OPERATING POINTS, EACH MODE ON THE SAME MISMATCH DRAW
 * z3 - z4 rises with the lead in both modes and is near linear within a few tenths of a percent of
-* its crossing. Six halvings of -8 to 8 percent leave a bracket of 0.25 percent, whose two ends are
-* written, and the crossing is interpolated between them; a crossing outside -8 to 8 leaves none.
-* Ten halvings moved the crossing by under 0.0003 percent in both modes (one sample, extracted core).
+* its crossing. Six halvings of -8 to 8 percent leave a bracket of 0.25 percent, and the operating
+* points at its two ends are written, so the crossing is interpolated between them; a crossing
+* outside -8 to 8 leaves none. An end that the halving never reached is solved once more. Ten
+* halvings moved the crossing by under 0.0003 percent in both modes (one sample, extracted core).
 foreach ltamode 0 1
   alter vctl dc = $ltamode
   set lo = -8
   set hi = 8
+  set lo_known = 0
+  set hi_known = 0
   repeat 6
     let mid = ($lo + $hi) / 2
     set mid = "$&mid"
     alter vlead dc = $mid
     op
     let difference = v(xfix.xdut.z3) - v(xfix.xdut.z4)
+    let z3_now = v(xfix.xdut.z3)
+    let z4_now = v(xfix.xdut.z4)
     if difference > 0
       set hi = "$mid"
+      set hi_z3 = "$&z3_now"
+      set hi_z4 = "$&z4_now"
+      set hi_known = 1
     else
       set lo = "$mid"
+      set lo_z3 = "$&z3_now"
+      set lo_z4 = "$&z4_now"
+      set lo_known = 1
     end
   end
-  let step = $hi - $lo
-  dc vlead $lo $hi $&step
-  let lead_pct = v(lead)
-  let z3 = v(xfix.xdut.z3)
-  let z4 = v(xfix.xdut.z4)
+  if $lo_known = 0
+    alter vlead dc = $lo
+    op
+    let z3_now = v(xfix.xdut.z3)
+    let z4_now = v(xfix.xdut.z4)
+    set lo_z3 = "$&z3_now"
+    set lo_z4 = "$&z4_now"
+  end
+  if $hi_known = 0
+    alter vlead dc = $hi
+    op
+    let z3_now = v(xfix.xdut.z3)
+    let z4_now = v(xfix.xdut.z4)
+    set hi_z3 = "$&z3_now"
+    set hi_z4 = "$&z4_now"
+  end
+  setplot new
+  let lead_pct = vector(2)
+  let z3 = vector(2)
+  let z4 = vector(2)
+  let lead_pct[0] = $lo
+  let lead_pct[1] = $hi
+  let z3[0] = $lo_z3
+  let z3[1] = $hi_z3
+  let z4[0] = $lo_z4
+  let z4[1] = $hi_z4
   if $ltamode = 0
     wrdata offset.txt lead_pct z3 z4
   else

@@ -22,12 +22,13 @@ module wta_model #(
   real c_z, c_c, r_c, c_y;
   real ibcg, s_cg, i_cg, s_x, x_rep;
   real i_follower, s_follower, z_win;
-  real i_boost, x_boost, s_boost;
+  real i_boost, x_boost, s_boost, tau_boost;
   real vth;
   real vdd;
   real i_floor, vt_m1, beta_m1, r_z, r_z_exponent;                 // winner-take-all cell
   real i_ceiling, i_sink, i_spec_p, vt_p, s_p, r_p, r_p_exponent;  // loser-take-all cell
   real v_sat;                                                      // compliance of a sunk pin
+  real c_pin, z_pin, w_pin;                                        // pin's capacitance on a low z
   real i_clear, v_clear;
   real cmp_offset;
   real cmp_delay_rise, cmp_delay_fall, cmp_charge_rise, cmp_charge_fall;
@@ -41,6 +42,7 @@ module wta_model #(
   real z [0:CELLS-1];  // drain of each M1
   real vc[0:CELLS-1];  // voltage across each Cc, z side less y side
   real y;              // shared gate of the M1
+  real boost;          // y_boost's current into y, lagging x
   real x;              // shared source of the followers, solved each step
   real overdrive[0:CELLS-1];  // comparator's integrated overdrive
   logic decided[0:CELLS-1];    // comparator state before the output delay
@@ -49,9 +51,9 @@ module wta_model #(
 
   real current[0:CELLS-1];  // through each Rc into y
   real sink_gate, sink_saturated, sink_resistance;  // what every M1 or M1P shares at one y
-  real z_stage [0:CELLS-1], vc_stage [0:CELLS-1], y_stage;
-  real dz      [0:CELLS-1], dvc      [0:CELLS-1], dy;
-  real dz_sum  [0:CELLS-1], dvc_sum  [0:CELLS-1], dy_sum;
+  real z_stage [0:CELLS-1], vc_stage [0:CELLS-1], y_stage, boost_stage;
+  real dz      [0:CELLS-1], dvc      [0:CELLS-1], dy, dboost;
+  real dz_sum  [0:CELLS-1], dvc_sum  [0:CELLS-1], dy_sum, dboost_sum;
 
   task automatic drive_outputs();
     {win_floor, win7, win6, win5, win4, win3, win2, win1, win0} = word;
@@ -130,6 +132,9 @@ module wta_model #(
     r_p          = positive("r_p");
     r_p_exponent = param("r_p_exponent");
     v_sat        = positive("v_sat");
+    c_pin        = positive("c_pin");
+    z_pin        = positive("z_pin");
+    w_pin        = positive("w_pin");
     i_clear      = positive("i_clear");
     v_clear      = positive("v_clear");
     lta_loaded   = 1'b1;
@@ -155,6 +160,7 @@ module wta_model #(
     i_boost    = positive({prefix, "i_boost"});
     x_boost    = positive({prefix, "x_boost"});
     s_boost    = positive({prefix, "s_boost"});
+    tau_boost  = positive({prefix, "tau_boost"});
     vth        = positive({prefix, "vth"});
     mode       = loser;
   endtask
@@ -231,6 +237,16 @@ module wta_model #(
     return (input_current(i) + i_sink) * (1.0 - 2.0 / ($exp(2.0 * ratio) + 1.0));
   endfunction
 
+  // Capacitance on z. In the loser-take-all mode a low z takes its cascode out of saturation, so the
+  // pin and the array's output join it.
+  function automatic real z_capacitance(input real drain);
+    real ratio;
+    if (!mode) return c_z;
+    ratio = (drain - z_pin) / w_pin;
+    if (ratio > 40.0) return c_z;
+    return c_z + c_pin / (1.0 + $exp(ratio));
+  endfunction
+
   // Net current into z from its cell
   function automatic real z_net(input int i, input real drain);
     return mode ? m1p_source(drain) - pin_sink(i, drain) : input_current(i) - z_sink(drain);
@@ -284,10 +300,11 @@ module wta_model #(
     real into_y;
     x = solve_x(x);
     set_gate(y_stage);
-    into_y = CELLS * ibcg - mcg_current(x, y_stage) + boost_current(x) + clear_current(y_stage);
+    into_y = CELLS * ibcg - mcg_current(x, y_stage) + boost_stage + clear_current(y_stage);
+    dboost = (boost_current(x) - boost_stage) / tau_boost;
     for (int i = 0; i < CELLS; i++) begin
       current[i] = (z_stage[i] - vc_stage[i] - y_stage) / r_c;
-      dz[i] = (z_net(i, z_stage[i]) - current[i]) / c_z;
+      dz[i] = (z_net(i, z_stage[i]) - current[i]) / z_capacitance(z_stage[i]);
       dvc[i] = current[i] / c_c;
       into_y += current[i];
     end
@@ -304,10 +321,14 @@ module wta_model #(
     end
     dy_sum += weight * dy;
     y_stage = y + delta * dy;
+    dboost_sum += weight * dboost;
+    boost_stage = boost + delta * dboost;
   endtask
 
   task automatic advance(input real dt);
     dy_sum = 0.0;
+    dboost_sum = 0.0;
+    boost_stage = boost;
     for (int i = 0; i < CELLS; i++) begin
       dz_sum[i] = 0.0;
       dvc_sum[i] = 0.0;
@@ -330,6 +351,7 @@ module wta_model #(
       z_stage[i] = z[i];
     end
     y += dt / 6 * dy_sum;
+    boost += dt / 6 * dboost_sum;
     x = solve_x(x);
   endtask
 
@@ -363,6 +385,7 @@ module wta_model #(
       if (into_y > 0.0) low = y;
       else high = y;
     end
+    boost = boost_current(x);
     for (int i = 0; i < CELLS; i++) begin
       z[i] = z_stage[i];
       vc[i] = z[i] - y;

@@ -459,3 +459,12 @@ def test_comparison_fails_on_a_missing_or_garbled_file(tmp_path):
     (tmp_path / "decision_low_level.csv").unlink()
     with pytest.raises(MeasureError):
         model.compare(str(points), str(tmp_path), ["wta"])
+
+
+def test_boost_lag_from_its_step():
+    time = np.arange(0, 3e-6, 2e-9)
+    rise = np.where(time > 1.05e-6, 1 - np.exp(-(time - 1.05e-6) / 150e-9), 0.0)
+    table = {"time": time, "into_y": 0.5e-6 * (time > 1e-6) + 3.5e-6 * rise}
+    assert model.fit_boost_lag(table, 3.9e-6)["tau_boost"] == pytest.approx(200e-9, rel=0.02)
+    with pytest.raises(MeasureError):
+        model.fit_boost_lag({"time": time, "into_y": 0.5e-6 * (time > 1e-6)}, 3.9e-6)

@@ -3,7 +3,7 @@
 module wta_decode_tb;
 
     localparam real HALF_PERIOD = 10.0;     // 50 MHz
-    localparam real HOLD = 20000.0;         // ns of analog settling before START
+    localparam real HOLD = 2000.0;          // ns of inputs held before START, which clears the cells
     localparam int  DECISION = 250;         // SETTLE of an ordinary decision
     localparam int  PATIENCE = 1100;        // cycles to wait for VALID after CLEAR
 
@@ -25,8 +25,6 @@ module wta_decode_tb;
     wire        CLEAR;
 
     real        current [0:7];              // A
-    logic       overriding = 1'b0;
-    logic [8:0] forced;                     // {WIN_FLOOR, WIN} while overriding
     logic       mode = 1'b0;                // LTA of the next START, 1 for loser-take-all
     int         failures = 0;
 
@@ -53,7 +51,7 @@ module wta_decode_tb;
         .win6 (comparators[6]), .win7 (comparators[7]), .win_floor (comparators[8])
     );
 
-    assign {WIN_FLOOR, WIN} = overriding ? forced : comparators;
+    assign {WIN_FLOOR, WIN} = comparators;
 
     wta_decode decode (
         .CLK       (CLK),
@@ -76,143 +74,13 @@ module wta_decode_tb;
     // value chosen in the RTL. Icarus takes no hierarchical name in a localparam.
     int clear_cycles = decode.CLEAR_CYCLES;
 
-    // FAILURES
-    task automatic fail(input string what);
-        failures++;
-        $display("FAIL at %0.3f us: %s", $realtime / 1000.0, what);
-    endtask
-
-    // REFERENCE DECODE
-    // Returns {ONE_HOT, INDEX, NONE, MULTI} for a synchronised word.
-    function automatic logic [12:0] reference(input logic [8:0] sample);
-        int         cells;
-        logic [2:0] position;
-        cells = 0;
-        position = 3'd0;
-        for (int i = 0; i < 8; i++)
-            if (sample[i]) begin
-                cells++;
-                position = 3'(i);
-            end
-        if (cells == 1 && !sample[8]) return {sample[7:0], position, 2'b00};
-        if (cells == 0 && sample[8])  return {8'd0, 3'd0, 2'b10};
-        return {sample[7:0], 3'd0, 2'b01};
-    endfunction
-
-    // SCOREBOARD
-    // The decoder latches the word that it sampled two clock edges before
-    // VALID rises, so the bench keeps the same history.
-    logic [8:0]  sampled [0:2];
-    logic        valid_before = 1'b0;
-    logic [12:0] held;
-
-    always @(posedge CLK) begin
-        sampled[2] <= sampled[1];
-        sampled[1] <= sampled[0];
-        sampled[0] <= {WIN_FLOOR, WIN};
-    end
-
-    // The mode flop and CLEAR are followed from the pins: a START is lost in
-    // the two edges after the release of RST_N, while the synchroniser fills.
-    int   released = 0;
-    logic mode_expected = 1'b0;
-    int   clear_left = 0;                   // CLEAR cycles still due
-    logic mode_before = 1'b0;
-
-    always @(posedge CLK or negedge RST_N) begin
-        if (!RST_N) begin
-            released <= 0;
-            mode_expected <= 1'b0;
-            clear_left <= 0;
-        end else begin
-            if (released < 2) released <= released + 1;
-            if (released == 2 && START) begin
-                mode_expected <= LTA;
-                clear_left <= clear_cycles;
-            end else if (clear_left > 0) begin
-                clear_left <= clear_left - 1;
-            end
-        end
-    end
-
-    always @(negedge CLK) begin
-        if (RST_N && MODE !== mode_expected)
-            fail($sformatf("MODE %b, expected %b from the last START", MODE, mode_expected));
-        if (RST_N && CLEAR !== (clear_left > 0))
-            fail($sformatf("CLEAR %b with %0d of its %0d cycles due", CLEAR, clear_left,
-                           clear_cycles));
-        if (RST_N && MODE !== mode_before && clear_left != clear_cycles)
-            fail($sformatf("MODE changed to %b away from the rise or restart of CLEAR", MODE));
-        mode_before <= MODE;
-        if (!RST_N) begin
-            if ({ONE_HOT, INDEX, VALID, NONE, MULTI, MODE, CLEAR} !== 16'd0)
-                fail($sformatf("outputs %h with RST_N low",
-                               {ONE_HOT, INDEX, VALID, NONE, MULTI, MODE, CLEAR}));
-        end else if (VALID === 1'b1 && !valid_before) begin
-            if ({ONE_HOT, INDEX, NONE, MULTI} !== reference(sampled[2]))
-                fail($sformatf("latched ONE_HOT %b INDEX %0d NONE %b MULTI %b from word %b",
-                               ONE_HOT, INDEX, NONE, MULTI, sampled[2]));
-        end else if (VALID === 1'b1 && {ONE_HOT, INDEX, NONE, MULTI} !== held) begin
-            fail("outputs moved while VALID was high");
-        end
-        valid_before <= VALID === 1'b1;
-        held <= {ONE_HOT, INDEX, NONE, MULTI};
-    end
+    `include "decode_checks.svh"
 
     // STIMULUS
     // winner -1 puts every input at others
     task automatic lead(input int winner, input real others, input real level);
         for (int i = 0; i < 8; i++)
             current[i] = (i == winner) ? level : others;
-    endtask
-
-    // LTA carries mode only with START, and the other value otherwise, so
-    // that a MODE which follows LTA outside START shows.
-    task automatic pulse_start(input int count);
-        @(negedge CLK);
-        SETTLE = 10'(count);
-        START = 1'b1;
-        LTA = mode;
-        @(negedge CLK);
-        START = 1'b0;
-        LTA = !mode;
-        if (VALID !== 1'b0) fail("VALID not cleared by START");
-        if (CLEAR !== (clear_cycles > 0)) fail($sformatf("CLEAR %b after a START", CLEAR));
-        if (MODE !== mode) fail($sformatf("MODE %b after a START with LTA %b", MODE, mode));
-    endtask
-
-    // Counts the cycles from START to VALID, and those of them with CLEAR high.
-    task automatic decide(input int count, output int latency, output int cleared);
-        pulse_start(count);
-        latency = 0;
-        cleared = 0;
-        while (VALID !== 1'b1 && latency < clear_cycles + PATIENCE) begin
-            if (CLEAR === 1'b1) cleared++;
-            @(negedge CLK);
-            latency++;
-        end
-    endtask
-
-    task automatic judge(input string name, input int count, input logic open_word,
-                         input logic [7:0] one_hot, input logic [2:0] index,
-                         input logic none, input logic multi);
-        int    latency;
-        int    cleared;
-        string word;
-        word = $sformatf("%b", one_hot);
-        if (open_word) word = "any";
-        decide(count, latency, cleared);
-        if (cleared != clear_cycles)
-            fail($sformatf("%s: CLEAR high for %0d cycles, expected %0d", name, cleared,
-                           clear_cycles));
-        if (latency != clear_cycles + count + 1)
-            fail($sformatf("%s: VALID after %0d cycles, expected %0d", name, latency,
-                           clear_cycles + count + 1));
-        if ((!open_word && ONE_HOT !== one_hot) || INDEX !== index || NONE !== none
-                || MULTI !== multi || MODE !== mode)
-            fail($sformatf("%s: ONE_HOT %b INDEX %0d NONE %b MULTI %b MODE %b, expected %s INDEX %0d NONE %b MULTI %b MODE %b",
-                           name, ONE_HOT, INDEX, NONE, MULTI, MODE,
-                           word, index, none, multi, mode));
     endtask
 
     // An LTA decision on the model's own word. The clear phase at START
@@ -229,20 +97,8 @@ module wta_decode_tb;
             current[i] = 5e-6 + 1e-6 * ((i - smallest + 8) % 8);
     endtask
 
-    task automatic hold_valid_low(input string name, input int cycles);
-        int seen;
-        seen = 0;
-        repeat (cycles) begin
-            @(negedge CLK);
-            if ({ONE_HOT, INDEX, VALID, NONE, MULTI, MODE, CLEAR} !== 16'd0) seen++;
-        end
-        if (seen > 0) fail($sformatf("%s: outputs set in %0d of %0d cycles", name, seen, cycles));
-    endtask
-
     // SEQUENCE
     initial begin
-        logic [12:0] expected;
-
         // power-up, reset released without START, with LTA high throughout
         lead(3, 10e-6, 12e-6);
         #1000.0;
@@ -387,33 +243,6 @@ module wta_decode_tb;
         // back to WTA on the model's own word, an ordinary decision
         judge("cell 2 leads after LTA", DECISION, 1'b0, 8'h04, 3'd2, 1'b0, 1'b0);
 
-        // forced comparator words, the same decode in both modes
-        for (int lta = 0; lta < 2; lta++) begin
-            mode = 1'(lta);
-            @(negedge CLK);
-            forced = 9'd0;
-            overriding = 1'b1;
-            repeat (3) @(negedge CLK);
-            judge($sformatf("all-zero word, LTA %0d", lta), 0, 1'b0, 8'h00, 3'd0, 1'b0, 1'b1);
-            judge($sformatf("all-zero word, SETTLE of 5, LTA %0d", lta), 5, 1'b0, 8'h00, 3'd0,
-                  1'b0, 1'b1);
-            for (int winner = 0; winner < 8; winner++) begin
-                @(negedge CLK);
-                forced = {1'b1, 8'(1 << winner)};
-                repeat (2) @(negedge CLK);
-                judge($sformatf("floor or ceiling cell with cell %0d, LTA %0d", winner, lta), 0,
-                      1'b0, 8'(1 << winner), 3'd0, 1'b0, 1'b1);
-            end
-            for (int word = 0; word < 512; word++) begin
-                @(negedge CLK);
-                forced = 9'(word);
-                repeat (2) @(negedge CLK);
-                expected = reference(9'(word));
-                judge($sformatf("word %b, LTA %0d", 9'(word), lta), 0, 1'b0, expected[12:5],
-                      expected[4:2], expected[1], expected[0]);
-            end
-            overriding = 1'b0;
-        end
         mode = 1'b0;
 
         $display("wta_decode_tb: %0d failures", failures);
