@@ -97,7 +97,7 @@ picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/wta_core.gds doc/wta_core.png
 
 # DATASHEET CURVES
-datasheet: all picture model-curves
+datasheet: all picture model-curves points
 	signoff sim signoff/wta.toml offset --corner tt -j 4
 	signoff sim signoff/wta.toml loop --corner tt,ss_cold,ff_hot -j 3
 	python3 doc/plots/make_plots.py

@@ -63,30 +63,46 @@ def loop():
     save(fig, "loop_gain.png", "signoff sim signoff/wta.toml loop --corner C, schematic")
 
 
+def read_rows(path):
+    rows = np.genfromtxt(path, delimiter=",", names=True, dtype=None, encoding="utf-8")
+    if rows.size == 0:
+        raise SystemExit(f"decision: {path} holds no rows")
+    return np.atleast_1d(rows)
+
+
 def decision():
-    fig, (by_lead, by_level) = plt.subplots(1, 2, figsize=(6.4, 2.8), dpi=110, sharey=True)
-    for axes, name, key, label, ticks in (
-            (by_lead, "decision_vs_lead.csv", "lead_pct", "lead at 10 uA (%)", [0.5, 1, 2, 5, 10, 25]),
-            (by_level, "decision_vs_level.csv", "level_ua", "common level at a 10% lead (uA)", [2, 5, 10, 20])):
-        path = os.path.join(ROOT, "build", "model", name)
-        rows = np.genfromtxt(path, delimiter=",", names=True, dtype=None, encoding="utf-8")
-        if rows.size == 0:
-            raise SystemExit(f"decision: {path} holds no rows")
-        for corner in CORNERS:
-            picked = rows[rows["corner"] == corner]
-            if picked.size == 0:
-                raise SystemExit(f"decision: {path} has no {corner} rows")
-            picked = np.sort(picked, order=key)
-            axes.loglog(picked[key], picked["decision_time_us"], marker="o", markersize=3, label=corner)
+    points = read_rows(os.path.join(ROOT, "build", "points", "points.csv"))
+    fig, (by_lead, by_level) = plt.subplots(1, 2, figsize=(6.4, 3.0), dpi=110, sharey=True)
+    for axes, name, key, fixed, label, ticks in (
+            (by_lead, "decision_vs_lead.csv", "lead_pct", ("level_ua", 10), "lead at 10 uA (%)",
+             [0.5, 1, 2, 5, 10, 25]),
+            (by_level, "decision_vs_level.csv", "level_ua", ("lead_pct", 10), "common level at a 10% lead (uA)",
+             [2, 5, 10, 20])):
+        for mode, prefix, style, marker in (("wta", "", "-", "o"), ("lta", "lta_", "--", "x")):
+            rows = read_rows(os.path.join(ROOT, "build", "model", prefix + name))
+            for color, corner in zip(("C0", "C1", "C2"), CORNERS):
+                picked = rows[rows["corner"] == corner]
+                if picked.size == 0:
+                    raise SystemExit(f"decision: {prefix + name} has no {corner} rows")
+                picked = np.sort(picked, order=key)
+                axes.loglog(picked[key], picked["decision_time_us"], style, color=color, linewidth=1,
+                            label=f"{corner}, {mode.upper()}")
+                measured = points[(points["mode"] == mode) & (points["corner"] == corner)
+                                  & (points[fixed[0]] == fixed[1])]
+                if measured.size == 0:
+                    raise SystemExit(f"decision: no transistor points in {mode} at {corner}")
+                axes.loglog(measured[key], measured["transistor_us"].astype(float), marker, color=color,
+                            markersize=4, linestyle="none")
         axes.axhline(5, color="0.6", linewidth=0.8)
         axes.set_xticks(ticks, [f"{tick:g}" for tick in ticks])
         axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
         axes.set_xlabel(label)
-    by_lead.set_yticks([0.5, 1, 2, 5, 10], ["0.5", "1", "2", "5", "10"])
+    by_lead.set_yticks([0.2, 0.5, 1, 2, 5, 10], ["0.2", "0.5", "1", "2", "5", "10"])
     by_lead.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     by_lead.set_ylabel("decision time (us)")
-    by_lead.legend(fontsize=7)
-    save(fig, "decision_time.png", "make model-curves, model with each corner's parameters from the extracted core")
+    by_lead.legend(fontsize=6, ncol=2)
+    save(fig, "decision_time.png", "lines: make model-curves, model; marks: make points, extracted core; "
+         "o WTA, x LTA")
 
 
 def main():
