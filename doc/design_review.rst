@@ -593,3 +593,25 @@ runs and the design note on loser-take-all at low levels, with the drawn core ex
      - handover bench at the crossings. Open, listed in the design note on the crossing runs and the
        README; the function bench's ceiling slot reads NONE at the sign-off corners.
 
+   * - M1
+     - At a 25% lead at 10 uA in WTA the winner's z overshoots to 1.46 V and rings back 54 to 60 mV
+       under VTH at tt and ff_hot, so its comparator falls and rises again and the decision takes
+       1.72 and 1.19 us, longer than at a 10% lead (0.77 and 0.65 us).
+     - degrades SETTLE at large leads, inside decision_time's 5 us
+     - None in the circuit. The SETTLE rule takes the transistors' figure at leads over 10%, and the
+       model gained y_boost's lag, which makes it ring, though less deep (32.6% fast at tt).
+     - make points, extracted core (design note on the transistor points).
+   * - M2
+     - In LTA the net current into y with x well over its replica level is 0.13 uA at tt against
+       0.61 uA in WTA, as if about 0.45 uA were sunk from y in that mode.
+     - minor, slows y's rise in LTA
+     - None; not traced. The model takes the measured current.
+     - Found by the LTA block deck of the model bench (design note on the model).
+   * - M3
+     - With one common-gate slope for x's law, the model's x fell only to 0.10 V with every z low after
+       CLEAR in LTA, where the held x of the block deck takes no current at 0.06 V, so y came down
+       from VDD at 2.8 uA in place of about 7 uA and the logic bench's LTA words read no bit.
+     - breaks the model's LTA decisions after CLEAR
+     - The common-gate devices' share of the tails has its own slope s_x, fitted where they take the
+       whole tails.
+     - logic bench around the model in both modes: 0 failures.

@@ -1,3 +1,25 @@
+    // DECODER
+    wta_decode decode (
+        .CLK       (CLK),
+        .RST_N     (RST_N),
+        .START     (START),
+        .LTA       (LTA),
+        .SETTLE    (SETTLE),
+        .WIN       (WIN),
+        .WIN_FLOOR (WIN_FLOOR),
+        .ONE_HOT   (ONE_HOT),
+        .INDEX     (INDEX),
+        .VALID     (VALID),
+        .NONE      (NONE),
+        .MULTI     (MULTI),
+        .MODE      (MODE),
+        .CLEAR     (CLEAR)
+    );
+
+    // The length of CLEAR is read from the decoder, so the bench follows the
+    // value chosen in the RTL. Icarus takes no hierarchical name in a localparam.
+    int clear_cycles = decode.CLEAR_CYCLES;
+
     // FAILURES
     task automatic fail(input string what);
         failures++;

@@ -36,7 +36,7 @@ module wta_decode_tb;
         forever #HALF_PERIOD CLK = ~CLK;
     end
 
-    // MODEL AND DECODER
+    // MODEL
     // The model steps 4 ns here rather than its 1 ns: its loop's fastest mode has a period
     // near 50 ns, well inside the stable range of its Runge-Kutta step at 4 ns, it cuts the
     // step itself where a z is held near VSS, and this bench judges the decoder, not the
@@ -52,27 +52,6 @@ module wta_decode_tb;
     );
 
     assign {WIN_FLOOR, WIN} = comparators;
-
-    wta_decode decode (
-        .CLK       (CLK),
-        .RST_N     (RST_N),
-        .START     (START),
-        .LTA       (LTA),
-        .SETTLE    (SETTLE),
-        .WIN       (WIN),
-        .WIN_FLOOR (WIN_FLOOR),
-        .ONE_HOT   (ONE_HOT),
-        .INDEX     (INDEX),
-        .VALID     (VALID),
-        .NONE      (NONE),
-        .MULTI     (MULTI),
-        .MODE      (MODE),
-        .CLEAR     (CLEAR)
-    );
-
-    // The length of CLEAR is read from the decoder, so the bench follows the
-    // value chosen in the RTL. Icarus takes no hierarchical name in a localparam.
-    int clear_cycles = decode.CLEAR_CYCLES;
 
     `include "decode_checks.svh"
 

@@ -30,27 +30,8 @@ module wta_decode_words_tb;
         forever #HALF_PERIOD CLK = ~CLK;
     end
 
-    // DECODER ON FORCED COMPARATOR WORDS
+    // FORCED COMPARATOR WORDS
     assign {WIN_FLOOR, WIN} = forced;
-
-    wta_decode decode (
-        .CLK       (CLK),
-        .RST_N     (RST_N),
-        .START     (START),
-        .LTA       (LTA),
-        .SETTLE    (SETTLE),
-        .WIN       (WIN),
-        .WIN_FLOOR (WIN_FLOOR),
-        .ONE_HOT   (ONE_HOT),
-        .INDEX     (INDEX),
-        .VALID     (VALID),
-        .NONE      (NONE),
-        .MULTI     (MULTI),
-        .MODE      (MODE),
-        .CLEAR     (CLEAR)
-    );
-
-    int clear_cycles = decode.CLEAR_CYCLES;
 
     `include "decode_checks.svh"
 

@@ -104,11 +104,11 @@ The kit is found through `$PDK_ROOT` (sky130A). The commands are:
 | `make lvs` | Magic's full DRC, the kit's KLayout DRC deck and LVS of the drawn core against its netlist |
 | `make pex` | extracts the drawn core (capacitance only) and reruns the decision bench on it, printing the winner and the time (same CORNER, VDD and TEMP as `make sim`) |
 | `make picture` | renders the drawn core into `doc/wta_core.png` with KLayout |
-| `make model` | runs the real-number model against the transistors at tt, prints model.decision_error_pct and model.winner_mismatches, and writes `model/params_tt.txt` |
-| `make model-curves` | runs the model bench at the three corners and writes the model's decision time against lead and level, and at a 1% lead at 2 uA, into `build/model/` |
+| `make model` | runs the real-number model against the transistors at tt in both modes (benches model and model_lta), prints each mode's decision_error_pct and winner_mismatches, and writes `model/params_tt.txt` with both modes' parameters |
+| `make model-curves` | runs the model_lta bench at the three corners and writes the model's decision time against lead and level, and at a 1% lead at 2 uA, in both modes into `build/model/` (LTA files start with `lta_`) |
 | `make points` | runs the decision benches of both modes on the extracted core at the ten points behind the datasheet's decision-time curves, at the three corners, into `build/points/points.csv` (about 12 minutes with four ngspice runs at a time; not part of CI) |
 | `make flow` | takes wta_decode through the ORFS flow with sky130_fd_sc_hd into `build/flow/` and prints the two slacks and the routing violations (needs `FLOW_HOME`) |
-| `make datasheet` | reruns the offset, loop and model-curve benches and redraws the datasheet's plots in `doc/` with Python's matplotlib (`pip install matplotlib`; not part of CI) |
+| `make datasheet` | reruns the model curves, the transistor points, the offset and loop benches, and redraws the datasheet's plots in `doc/` with Python's matplotlib (`pip install matplotlib`; about 40 minutes on 8 cores; not part of CI) |
 | `make check` | the project's own tests, then `signoff run` on every configuration in `signoff/` |
 
 CORNER is tt, ss or ff (ss takes resistors and capacitors high, ff low). MODE is wta (the default) or lta, for `make sim`, `make psr` and `make pex`. An unknown corner or mode, a supply outside 1.4 to 1.98 V or a `$PDK_ROOT` without the kit stops with a one-line error.

@@ -50,14 +50,14 @@ wta_decode starts every decision with a clear phase: CLEAR is high for 30 clock 
 | Match source, as simulated | | 5 Mohm with 0.5 pF | | |
 | IBIAS | | 5 | | uA |
 | CLK | | | 50 | MHz |
-| SETTLE at 50 MHz, leads of 20% or more | 252 | | 1023 | cycles |
-| SETTLE at 50 MHz, a 1% lead at 2 uA, either mode, any previous word | 472 | | 1023 | cycles |
+| SETTLE at 50 MHz, a 1% lead at 2 uA in LTA, the slowest point run (see "SETTLE") | 580 | | 1023 | cycles |
+| SETTLE at 50 MHz, a 10% lead at 10 uA in either mode | 62 | | 1023 | cycles |
 
 The corners of every figure below are tt (1.8 V, 27 C, VCCD 1.8 V), ss_cold (ss devices, 1.5 V, -20 C, resistors and capacitors high, VCCD 1.6 V) and ff_hot (ff devices, 1.98 V, 85 C, resistors and capacitors low, VCCD 1.95 V).
 
 ## Characteristics
 
-The drawn core (eight input mirrors and nine cells) is extracted from its layout with capacitance only. The bias tree, replica stack, mode buffer, y_boost and comparators are simulated from their schematics with junction areas. "Extracted" below means the whole macro with the extracted core. Unless noted, every figure in this section and under "Loser-take-all mode" comes from the sign-off runs of `make check` in `.ci/run` on a fresh clone of commit c86ad17, 2026-12-25 (`signoff run signoff/wta.toml`, SIGNOFF OPEN with only the two LTA rows of the pending list failing, and `signoff run signoff/wta_core.toml`, SIGNOFF PASS). The curves, the plots and the twelve transistor points further down were made on commit 04b96d0, before the clear phase; their model and analog blocks are those of c86ad17 with CLEAR held low, which adds only y_boost's MCLR, off, and the mode buffer's clear inverter.
+The drawn core (eight input mirrors and nine cells) is extracted from its layout with capacitance only. The bias tree, replica stack, mode buffer, y_boost and comparators are simulated from their schematics with junction areas. "Extracted" below means the whole macro with the extracted core. Unless noted, every figure in this section and under "Loser-take-all mode" comes from the sign-off runs of `make check` in `.ci/run` on a fresh clone of commit c86ad17, 2026-12-25 (`signoff run signoff/wta.toml`, SIGNOFF OPEN with only the two LTA rows of the pending list failing, and `signoff run signoff/wta_core.toml`, SIGNOFF PASS). The model rows in both modes come from the sign-off run named under "Model", since the model changed after c86ad17. The analog blocks have not changed since c86ad17.
 
 | Row | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
@@ -68,9 +68,6 @@ The drawn core (eight input mirrors and nine cells) is extracted from its layout
 | loop_phase_margin | winner loop at 10 uA | 50 deg min | 79.7 deg | 84.6 deg | 77.7 deg | schematic |
 | supply_square | 100 mV, 20 MHz square on VDD with 1 ns edges, 2% lead; false comparator transitions | 0 | 0 | 0 | 0 | extracted |
 | bias_current | supply current less twice the summed inputs, 1.8 V | 120 uA max | 51.7 uA | | | extracted |
-| model_decision_time | model's decision time against the transistors' on the decision stimulus, error | 20 % max | 0.8 % | 0.8 % | 1.2 % | model against extracted |
-| model_winner | 20 input vectors (2 to 20 uA, leads of 1 to 25%), model winner differing from the transistors' | 0 | 0 | 0 | 0 | model against extracted |
-| logic_bench | failures of the logic bench around the model and of the reset test | 0 | 0 | | | RTL in Icarus |
 | logic_setup_slack | worst setup slack at the slow library corner (ss, 1.60 V, -40 C), 5% derate | 0 ns min | 9.28 ns | | | routed logic |
 | logic_hold_slack | worst hold slack at the fast library corner (ff, 1.95 V, -40 C), 5% derate | 0 ns min | 0.142 ns | | | routed logic |
 | logic_routed | violations after detailed routing | 0 | 0 | | | routed logic |
@@ -95,6 +92,18 @@ The logic rows sit at tt in the sign-off table, because the flow times the libra
 
 Project rows are the project's own additions to the specification and gate CI like the others. The hand-over rows run with CLEAR low, the inputs changing under a running array, as the macro is used without its logic. Every other transistor row also holds CLEAR low, except function_typical and function_corners, whose decisions go through the clear phase from the logic, and start_low_level.
 
+## Model
+
+model/wta_model.sv is a real-number SystemVerilog model of the analog macro in both modes, with the clear phase, from its eight input currents, MODE and CLEAR to its nine comparator outputs (design note on the model). Its parameters come from block runs at each corner, and the logic bench runs wta_decode around it. Its rows, from the sign-off run of `make check` in `.ci/run` on a fresh clone of commit @RUN@:
+
+| Row | Condition | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| model_decision_time | WTA decision stimulus, model's time against the transistors', error | 20 % max | @M1@ | model against extracted |
+| model_winner | 20 WTA input vectors (2 to 20 uA, leads of 1 to 25%), model word differing from the transistors' | 0 | @M2@ | model against extracted |
+| lta_model_decision_time (project) | LTA decision stimulus (one input stepping 11 to 9 uA, the others at 10 uA), error | 20 % max | @M3@ | model against extracted |
+| lta_model_winner (project) | 20 LTA input vectors (smallest 1 to 25% under the runner-up, six at or under 3 uA) | 0 | @M4@ | model against extracted |
+| logic_bench | failures of the logic benches around the model in both modes, on forced words and of the reset test | 0 | @M5@ | | | RTL in Icarus |
+
 ## Clear phase at START
 
 A continuous-time winner-take-all array keeps a memory of its last winner: after a step down in level the old winner's z still stands far above every loser, and the new winner must climb that distance on its own lead current. The clear phase removes it. While CLEAR is high, MCLR (a 4/0.5 pfet from VDD to y, in y_boost) holds y near VDD, every M1 is fully on in WTA and every M1P off in LTA, and every z falls to VSS. At CLEAR's fall y returns through the common-gate stage at the tails' current, and the decision runs from a state in which every cell is a loser. CLEAR reaches MCLR through an inverter on VDD in the mode buffer, which also restores a VCCD-level high to VDD.
@@ -114,44 +123,62 @@ During CLEAR every z is near VSS. In LTA every pin follows its z towards VSS and
 
 ## Decision time against lead and level
 
-The decision time falls with the lead and with the common level, because the new winner's z rises at its excess current over its capacitance and the old leaders fall at the summed IbCG over their Cc. The curves below come from the model with each corner's own parameters (`make model-curves` within `make datasheet`, run of 2026-12-25 on a clone of commit 04b96d0, parameters from block runs on the extracted core). In each point cell 7 steps from the level times (1 - lead) to the level times (1 + lead) with a 10 ns edge, the others sit at the level, and the time runs from the step's midpoint to the last comparator's last crossing, as in the decision row. Each point starts from an operating point, so a decision that follows another within a few microseconds takes longer (see "Output logic"). The curves are for the winner-take-all mode only.
+The decision time falls with the lead and with the common level, because the new winner's z rises at its excess current over its capacitance. In each point cell 7 steps with a 10 ns edge at 2 us, from the level times (1 - lead) to the level times (1 + lead) in WTA and the other way in LTA, the others sit at the level, and the time runs from the step's midpoint to the last comparator's last crossing, as in the decision rows. Each point starts from an operating point of the old inputs.
+
+The curves come from the model with each corner's own parameters (`make model-curves` in `make datasheet`, run on a fresh clone of commit 9e1371d, parameters from block runs on the extracted core). The marks are the transistors at ten points in each mode (`make points`, extracted core, run on commit ae7dc91 with the same circuits; design note on the transistor points). LTA is slower than WTA at small leads, 2.1 to 2.7 times at 0.5 and 1% at 10 uA on the transistors, because the new winner climbs from a low z whose pin has left saturation and carries the pin's capacitance.
 
 ![decision time against lead and level](decision_time.png)
 
-| Lead at 10 uA | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| 0.5 % | 3.39 us | 3.06 us | 3.54 us |
-| 1 % | 2.36 us | 2.15 us | 2.40 us |
-| 2 % | 1.98 us | 1.81 us | 1.99 us |
-| 5 % | 1.38 us | 1.55 us | 1.18 us |
-| 10 % | 0.78 us | 0.90 us | 0.66 us |
-| 25 % | 0.33 us | 0.38 us | 0.29 us |
+From the model:
 
-| Level at a 10% lead | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| 2 uA | 3.95 us | 4.44 us | 3.44 us |
-| 4 uA | 2.00 us | 2.27 us | 1.72 us |
-| 10 uA | 0.78 us | 0.90 us | 0.66 us |
-| 18 uA | 0.40 us | 0.47 us | 0.34 us |
+| Lead at 10 uA | WTA tt | WTA ss_cold | WTA ff_hot | LTA tt | LTA ss_cold | LTA ff_hot |
+|---|---|---|---|---|---|---|
+| 0.5 % | 3.38 us | 3.06 us | 3.54 us | 7.54 us | 7.52 us | 5.76 us |
+| 1 % | 2.36 us | 2.15 us | 2.40 us | 6.41 us | 6.96 us | 4.94 us |
+| 2 % | 1.98 us | 1.81 us | 1.99 us | 4.05 us | 4.54 us | 3.31 us |
+| 5 % | 1.38 us | 1.55 us | 1.18 us | 1.96 us | 2.18 us | 1.67 us |
+| 10 % | 0.778 us | 0.896 us | 0.66 us | 1.07 us | 1.18 us | 0.938 us |
+| 15 % | 0.539 us | 0.624 us | 0.46 us | 0.735 us | 0.801 us | 0.658 us |
+| 20 % | 0.411 us | 0.477 us | 0.353 us | 0.56 us | 0.604 us | 0.509 us |
+| 25 % | 1.16 us | 0.384 us | 1.04 us | 0.453 us | 0.485 us | 0.416 us |
 
-Twelve points were rerun on the transistors, each with the decision bench's deck changed to that point's stimulus (development runs of `signoff sim` on a scratch configuration, on the extracted core of commit 04b96d0, at tt and ss_cold). The model was within -6.2 to +5.1% of them, reading fast by up to 6.2% at leads of 2% or less at ss_cold and slow by up to 5.1% at 2 uA:
+| Level at a 10% lead | WTA tt | WTA ss_cold | WTA ff_hot | LTA tt | LTA ss_cold | LTA ff_hot |
+|---|---|---|---|---|---|---|
+| 2 uA | 3.95 us | 4.43 us | 3.44 us | 4.41 us | 4.93 us | 3.78 us |
+| 3 uA | 2.65 us | 3.00 us | 2.29 us | 3.17 us | 3.54 us | 2.73 us |
+| 4 uA | 1.99 us | 2.27 us | 1.72 us | 2.48 us | 2.76 us | 2.14 us |
+| 6 uA | 1.32 us | 1.51 us | 1.13 us | 1.72 us | 1.91 us | 1.50 us |
+| 8 uA | 0.985 us | 1.13 us | 0.838 us | 1.32 us | 1.46 us | 1.15 us |
+| 10 uA | 0.778 us | 0.896 us | 0.66 us | 1.07 us | 1.18 us | 0.938 us |
+| 12 uA | 0.638 us | 0.737 us | 0.54 us | 0.895 us | 0.984 us | 0.79 us |
+| 15 uA | 0.497 us | 0.576 us | 0.42 us | 0.718 us | 0.786 us | 0.638 us |
+| 18 uA | 0.403 us | 0.468 us | 0.339 us | 0.599 us | 0.652 us | 0.535 us |
+| 2 uA, 1% lead | 9.11 us | 8.27 us | 9.60 us | 10.35 us | 10.56 us | 9.21 us |
 
-| Point | Corner | Transistors | Model | Model against transistors |
+The transistor points and the model's error at each are tabled in the design note on the transistor points. The model is within 10% of the transistors at 52 of the 60 points. It reads fast at a 25% lead in WTA at tt and ff_hot (32.6 and 12.1%), where the transistors' winner rings back under VTH once after its first crossing (1.72 and 1.19 us), at 18 uA in WTA at ss_cold (11.5%), and in LTA at 0.5% at 10 uA and 1% at 2 uA at ff_hot (25.4 and 20.2%). It reads slow in LTA at 1 and 2% at 10 uA at tt and ss_cold (10.1 to 12.9%). The SETTLE rule below takes the slower of the two at every point, so it needs neither figure to be right on its own.
+
+## SETTLE
+
+The count runs from CLEAR's fall, and the latch must come after the word has settled and passed the two synchroniser flops:
+
+SETTLE = ceil(t_settle / T_CLK) + 2
+
+For the points that both the model and the transistors ran, t_settle below is the slower of the two at the slowest corner, with the source and corner of that figure. The step from an operating point is the slower start. The start bench's decisions from START through the clear phase, after five different previous words, took at most 6.68 us for a 1% lead at 2 uA (start_low_level, 0.6 us of it CLEAR) against 9.72 and 11.54 us here, and 2.74 us for a 25% lead at 20 uA. SETTLE at 50 MHz:
+
+| Point | WTA t_settle | WTA SETTLE | LTA t_settle | LTA SETTLE |
 |---|---|---|---|---|
-| 10 uA, 0.5% | tt | 3.38 us | 3.39 us | +0.2 % |
-| 10 uA, 1% | tt | 2.41 us | 2.36 us | -2.0 % |
-| 10 uA, 2% | tt | 1.98 us | 1.98 us | +0.1 % |
-| 10 uA, 10% | tt | 0.77 us | 0.78 us | +0.8 % |
-| 2 uA, 10% | tt | 3.80 us | 3.95 us | +3.8 % |
-| 4 uA, 10% | tt | 1.95 us | 2.00 us | +2.3 % |
-| 10 uA, 0.5% | ss_cold | 3.13 us | 3.06 us | -2.3 % |
-| 10 uA, 1% | ss_cold | 2.27 us | 2.15 us | -5.3 % |
-| 10 uA, 2% | ss_cold | 1.93 us | 1.81 us | -6.2 % |
-| 10 uA, 10% | ss_cold | 0.90 us | 0.90 us | -0.8 % |
-| 2 uA, 10% | ss_cold | 4.22 us | 4.44 us | +5.1 % |
-| 4 uA, 10% | ss_cold | 2.19 us | 2.27 us | +3.4 % |
+| 10 uA, 0.5% | 3.54 us (model, ff_hot) | 180 | 8.14 us (transistors, tt) | 410 |
+| 10 uA, 1% | 2.44 us (transistors, ff_hot) | 124 | 6.96 us (model, ss_cold) | 350 |
+| 10 uA, 2% | 1.99 us (model, ff_hot) | 102 | 4.54 us (model, ss_cold) | 229 |
+| 10 uA, 5% | 1.55 us (model, ss_cold) | 80 | 2.18 us (model, ss_cold) | 112 |
+| 10 uA, 10% | 0.90 us (transistors, ss_cold) | 48 | 1.19 us (transistors, ss_cold) | 62 |
+| 10 uA, 25% | 1.72 us (transistors, tt) | 89 | 0.51 us (transistors, ss_cold) | 28 |
+| 2 uA, 10% | 4.43 us (model, ss_cold) | 224 | 4.93 us (model, ss_cold) | 249 |
+| 4 uA, 10% | 2.27 us (model, ss_cold) | 116 | 2.76 us (model, ss_cold) | 140 |
+| 18 uA, 10% | 0.53 us (transistors, ss_cold) | 29 | 0.65 us (model, ss_cold) | 35 |
+| 2 uA, 1% | 9.72 us (transistors, ff_hot) | 488 | 11.54 us (transistors, ff_hot) | 580 |
 
-ff_hot and the other points were not compared with the transistors, so a margin of 20% is advised on any time taken from the curves.
+Between the points, take the slower neighbour. For leads over 10% in WTA take the 25% point, whose ring makes it slower than 10%. Under 2 uA, and under a 0.5% lead, the time grows further and no point was run. A lead must also exceed the cell-to-cell offset (sigma 1.17% in WTA and 0.76% in LTA at tt) to be resolved at all.
 
 ## Loser-take-all mode
 
@@ -193,7 +220,22 @@ The hand-over rows hold the LTA cases in the same sequence as the WTA ones (the 
 
 At the crossings of the ranges (design note on the crossing runs, extracted core, loop on the schematic) every 1% decision, decision time, loop margin and supply square held in LTA as in WTA. With CLEAR low, the ceiling cell handing over to a 1% smallest input at 2 uA took 11.43 us at ss, 1.98 V, -20 C, and at ff, 1.98 V, 85 C with high resistors and capacitors the case with every input at 26 uA ended with an input high instead of the ceiling cell, so NONE is not assured in LTA there.
 
-The 1% cases at 2 uA are slower in LTA than in WTA, because z carries M1P's drain through its switch in that mode. The model and its SETTLE rule cover the winner-take-all mode only in this release.
+The 1% cases at 2 uA are slower in LTA than in WTA, because z carries M1P's drain through its switch in that mode, and a losing z pulls its pin and the array's output along with it.
+
+## Noise
+
+The macro's input-referred current noise at the winner's pin was estimated with ngspice's .noise about the settled operating point of a winner 1% ahead of its nearest loser, with z7 - z6 as the output, integrated from 1 kHz up to the frequency where the transimpedance from the pin to z7 - z6 has fallen 3 dB (`make noise` on commit c7451af, extracted core, tt and ss_cold; design note on noise). It is an estimate from .noise, not a transient figure. The array's own output noise, which the LTA benches' sinks carry, is left out.
+
+| Mode | Level | Band, tt | rms, tt | rms, ss_cold | Against the 1% lead, worst |
+|---|---|---|---|---|---|
+| WTA | 2 uA | 1 to 20.4 kHz | 0.50 nA | 0.53 nA | 2.7 % |
+| WTA | 10 uA | 1 to 64.9 kHz | 1.88 nA | 2.15 nA | 2.2 % |
+| WTA | 20 uA | 1 to 111 kHz | 3.24 nA | 4.04 nA | 2.0 % |
+| LTA | 2 uA | 1 to 13.4 kHz | 0.40 nA | 0.46 nA | 2.3 % |
+| LTA | 10 uA | 1 to 75.9 kHz | 0.93 nA | 0.85 nA | 0.9 % |
+| LTA | 20 uA | 1 to 286 kHz | 2.03 nA | 1.85 nA | 1.0 % |
+
+In WTA the two M1 of the winner and its nearest loser give 79% of the noise power at 10 uA, most of it flicker noise. The Rc resistors give under 0.001%. The noise is far under the 1% lead and under the cell-to-cell offset at every point.
 
 ## Output logic
 
@@ -209,18 +251,7 @@ START is sampled on a rising CLK edge and must meet the clock's setup and hold l
 
 A cell that reads high together with the floor cell carries a current too close to the floor cell's 1 uA to be told apart from it, so it is flagged MULTI rather than reported as a winner. A word with nothing high comes from an exact tie, where every z sits near nUt ln 8 below the level that a lone winner reaches and so below VTH.
 
-SETTLE must cover the slowest decision that the application meets, counted from START, less the clear phase, plus the two synchroniser cycles:
-
-SETTLE = ceil((t_settle - 30 T_CLK) / T_CLK) + 2
-
-where t_settle runs from START to a settled, correct comparator word. The start bench measures it through the clear phase with the logic in the loop, in sequence, each decision from the state that the one before it left. For a 1% lead at 2 uA it runs each mode after five different previous words (a 1% lead at 10 uA, a 25% lead at 20 uA, the floor or ceiling cell and a 1% lead at 2 uA, each in another cell, and a word of the other mode), and the start_low_level row holds the worst at 10 us. The slowest case was 6.68 us, the change from WTA into LTA at ss_cold. A 25% lead at 20 uA took 2.74 us at most.
-
-| Leads and levels the application meets | t_settle | SETTLE at 50 MHz |
-|---|---|---|
-| 20% or more, 10 to 20 uA | 5.64 us (252 cycles after CLEAR in the function bench at 10 and 12 uA, every corner; a 25% lead at 20 uA took 2.74 us at most in the start bench) | 252 cycles |
-| 1% at 2 uA, after any of the previous words of the start bench | 10 us (start_low_level) | 472 cycles |
-
-The function bench uses 252 cycles at every corner, with its decisions through the clear phase. A 20% lead at 2 uA has not been run from START; the 472 cycles of the 1% row cover it. A lead under 1%, or a level under 2 uA, is slower and needs more, as the curves above show; they start from an operating point, which is what the clear phase approaches.
+SETTLE must cover the slowest decision that the application meets, counted from CLEAR's fall. The section "SETTLE" gives it for each lead and level. The function bench uses 252 cycles at every corner, with its decisions through the clear phase at 10 to 26 uA and leads of 20% or more.
 
 With CLEAR held low the macro is a continuous-time array, and a decision then starts from whatever the last one left. The handover bench changes the inputs in that way, with no operating point between them. Seven cases hold 6 to 8 us each (a 25% lead at 20 uA changing hands, every input removed from 20 uA and from 2 uA, a step from 20 uA down to 2 uA with the winner changing and back, and a 1% lead at 10 uA), and the handover_time row holds each of them at 5 us, with the LTA cases that follow them ("Loser-take-all mode"). Three 1% cases at 2 uA follow, each held 14 to 24 us: the floor cell handing over to a 1% lead, that lead changing hands, and a 1% lead at 10 uA stepping down to a 1% lead on another cell at 2 uA. The handover_low_level row holds them at 10 us, with the two LTA cases at 2 uA. In WTA the slowest cases are every input removed (3.49 us at ss_cold) and the step down to a 1% lead at 2 uA (8.03 us at ff_hot). At the crossings of the ranges the step down took up to 9.03 us, at ff, 1.98 V, 85 C with resistors and capacitors high (design note on the crossing runs; runs made before the loser-take-all mode was built). Without CLEAR the loser-take-all twin of that step down takes 15.3 to 16.2 us, against the 10 us of its row (see "Not covered").
 
@@ -234,7 +265,7 @@ The drawn core is 600 by 92.2 um (55,320 um2, from the layout; the sign-off run 
 
 ## Curves
 
-The offset of cell 3 against cell 4 at 10 uA in both modes, from the 40 fixed-seed mismatch samples of the offset bench, each sample running both modes on one draw (`signoff sim signoff/wta.toml offset --corner tt` in `make datasheet`, run on a clone of commit 04b96d0, extracted core with its own mismatch). The seeds are those of the offset rows, so the sigmas match the tables above.
+The offset of cell 3 against cell 4 at 10 uA in both modes, from the 40 fixed-seed mismatch samples of the offset bench, each sample running both modes on one draw (`signoff sim signoff/wta.toml offset --corner tt` in `make datasheet`, run on a fresh clone of commit 9e1371d, extracted core with its own mismatch). The seeds are those of the offset rows, so the sigmas match the tables above.
 
 ![offset histogram](offset_histogram.png)
 
@@ -244,8 +275,8 @@ The winner's loop gain and phase at 10 uA in both modes, broken at the follower 
 
 ## Not covered
 
-- Noise is estimated only by ngspice's .noise about the settled operating point of a 1% lead (design note on noise). ngspice has no periodic noise analysis and its devices are silent in transient, so no bench sees noise during a decision.
-- The model has no loser-take-all mode and no clear phase yet, so the model rows and the decision-time curves cover the winner-take-all mode only, from an operating point.
+- Noise is estimated only by ngspice's .noise about the settled operating point of a 1% lead, at tt and ss_cold (design note on noise). ngspice has no periodic noise analysis and its devices are silent in transient, so no bench sees noise during a decision.
+- The model follows a mode change at once, where the transistors' input mirrors keep sourcing the last WTA current for about half a microsecond (design note on the model). The SETTLE rule's points start from an operating point in their own mode.
 - At the crossing ff, 1.98 V, 85 C with high resistors and capacitors, the LTA case with every input over the ceiling reads no bit or an input bit instead of NONE, with the clear phase and without it (design note on the crossing runs).
 - Without CLEAR, the loser-take-all step down to a 1% lead at 2 uA takes 15.3 to 16.2 us against its row's 10 us, and the loser-take-all loop with the winner's input at zero has 28 to 39 deg of phase margin against 50 deg. Both rows stand in the pending list.
 - The resolve rows use nominal devices. With mismatch, a lead must exceed the cell-to-cell offset (sigma 1.17% in WTA and 0.76% in LTA at tt) to be resolved reliably.
