@@ -87,7 +87,7 @@ The short benches were also run once at seven crossings of the supply, temperatu
 | MODE | out of the logic, in to the analog macro | VCCD | the mode flop, 0 under reset; the macro's mode buffer on VDD drives every mode switch from it |
 | CLEAR | out of the logic, in to the analog macro | VCCD | high for 30 cycles after every START, 0 under reset; lifts y to VDD through the mode buffer and MCLR. Tie low to use the macro without its logic |
 
-START clears VALID, raises CLEAR for 30 cycles and loads SETTLE. The count starts when CLEAR falls, and when it runs out the synchronised comparator word is latched into ONE_HOT, and VALID rises. A START while the logic is busy restarts CLEAR and the count. A START whose LTA differs from MODE changes the mode at CLEAR's rise, so the clear phase also covers the change. NONE means that only the floor cell won (in LTA, the ceiling cell: no input under the ceiling). MULTI means that two or more cells read high, that a cell read high together with the floor cell (too close to the floor to count as a winner), or that nothing did. INDEX is the winning cell, and 0 with either flag. SETTLE must cover the slowest decision the application meets, counted from START, less the 0.6 us of CLEAR, plus two clock periods. For a 1% lead at 2 uA the start_low_level row holds START to a settled word at 10 us in both modes whatever the word before it, which is 472 cycles at 50 MHz. For leads of 20% or more the function bench uses 252 cycles at every corner. The hand-over rows (handover_time, handover_low_level, and lta_step_down_low_level, which misses at 15 to 16 us) hold the macro used without its logic, with CLEAR low and the inputs changing under a running array. Smaller leads and lower levels need more (datasheet, "Decision time against lead and level"). The datasheet is `doc/datasheet.md`.
+START clears VALID, raises CLEAR for 30 cycles and loads SETTLE. The count starts when CLEAR falls, and when it runs out the synchronised comparator word is latched into ONE_HOT, and VALID rises. A START while the logic is busy restarts CLEAR and the count. A START whose LTA differs from MODE changes the mode at CLEAR's rise, so the clear phase also covers the change. NONE means that only the floor cell won (in LTA, the ceiling cell: no input under the ceiling). MULTI means that two or more cells read high, that a cell read high together with the floor cell (too close to the floor to count as a winner), or that nothing did. INDEX is the winning cell, and 0 with either flag. SETTLE must cover the slowest decision the application meets, counted from CLEAR's fall, plus two clock periods. The datasheet's section "SETTLE" gives it for each lead and level as the slower of the model and the transistors at the slowest corner: at 50 MHz, 62 cycles for a 10% lead at 10 uA in either mode, and 488 in WTA and 580 in LTA for a 1% lead at 2 uA. For leads of 20% or more the function bench uses 252 cycles at every corner. The hand-over rows (handover_time, handover_low_level, and lta_step_down_low_level, which misses at 15 to 16 us) hold the macro used without its logic, with CLEAR low and the inputs changing under a running array. Smaller leads and lower levels need more (datasheet, "Decision time against lead and level"). The datasheet is `doc/datasheet.md`.
 
 ## Use
 
