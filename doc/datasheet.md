@@ -155,7 +155,19 @@ From the model:
 | 18 uA | 0.403 us | 0.468 us | 0.339 us | 0.599 us | 0.652 us | 0.535 us |
 | 2 uA, 1% lead | 9.11 us | 8.27 us | 9.60 us | 10.35 us | 10.56 us | 9.21 us |
 
-The transistor points and the model's error at each are tabled in the design note on the transistor points. The model is within 10% of the transistors at 52 of the 60 points. It reads fast at a 25% lead in WTA at tt and ff_hot (32.6 and 12.1%), where the transistors' winner rings back under VTH once after its first crossing (1.72 and 1.19 us), at 18 uA in WTA at ss_cold (11.5%), and in LTA at 0.5% at 10 uA and 1% at 2 uA at ff_hot (25.4 and 20.2%). It reads slow in LTA at 1 and 2% at 10 uA at tt and ss_cold (10.1 to 12.9%). The SETTLE rule below takes the slower of the two at every point, so it needs neither figure to be right on its own.
+The transistor points and the model's error at each are tabled in the design note on the transistor points. The model is within 10% of the transistors at 51 of the 60 points. It reads fast at a 25% lead in WTA at tt and ff_hot (32.6 and 12.1%), where the transistors' winner rings back under VTH once after its first crossing (1.72 and 1.19 us), at 18 uA in WTA at ss_cold (11.5%), and in LTA at 0.5% at 10 uA and 1% at 2 uA at ff_hot (25.4 and 20.2%). It reads slow in LTA at 1 and 2% at 10 uA at tt and ss_cold (10.1 to 12.9%). The SETTLE rule below takes the slower of the two at every point, so it needs neither figure to be right on its own. The points outside 10%, with both figures:
+
+| Point | Mode | Corner | Transistors | Model | Model against transistors |
+|---|---|---|---|---|---|
+| 10 uA, 25% | WTA | tt | 1.72 us | 1.16 us | -32.6 % |
+| 18 uA, 10% | WTA | ss_cold | 0.53 us | 0.47 us | -11.5 % |
+| 10 uA, 25% | WTA | ff_hot | 1.19 us | 1.04 us | -12.1 % |
+| 10 uA, 1% | LTA | tt | 5.78 us | 6.41 us | +10.9 % |
+| 10 uA, 2% | LTA | tt | 3.68 us | 4.05 us | +10.1 % |
+| 10 uA, 1% | LTA | ss_cold | 6.20 us | 6.96 us | +12.3 % |
+| 10 uA, 2% | LTA | ss_cold | 4.02 us | 4.54 us | +12.9 % |
+| 10 uA, 0.5% | LTA | ff_hot | 7.72 us | 5.76 us | -25.4 % |
+| 2 uA, 1% | LTA | ff_hot | 11.54 us | 9.21 us | -20.2 % |
 
 ## SETTLE
 

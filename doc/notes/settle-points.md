@@ -84,7 +84,7 @@ Loser-take-all:
 | 18 uA, 10% | 0.599 us, +3.8 % | 0.652 us, +3.1 % | 0.535 us, +6.6 % |
 | 2 uA, 1% | 10.35 us, -9.3 % | 10.56 us, -1.2 % | 9.21 us, -20.2 % (outside) |
 
-Eight of the sixty points are outside 10% after three recorded attempts in each mode (below). Four are slow and four fast. The datasheet's SETTLE rule takes the slower of model and transistors at every point, so a point where the model is fast is covered by the transistors' figure.
+Nine of the sixty points are outside 10% after three recorded attempts in each mode (below). Four are slow and five fast. The datasheet's SETTLE rule takes the slower of model and transistors at every point, so a point where the model is fast is covered by the transistors' figure.
 
 ## Attempts
 
