@@ -79,12 +79,18 @@ $(COSIM): rtl/wta_decode.sv benches/wta_decode_cosim.sv
 PYTHON_EXE ?= python3
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/wta_core.mag
+# Every block's script writes its tiles and the kit's generated devices into build/layout, so the
+# tile names carry the block's name. The scripts run one at a time.
+DRAWN := wta_core
 
-build/layout/wta_core.mag: layout/wta_core.tcl
-	@rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && $(MAGIC) ../../layout/wta_core.tcl > magic.log 2>&1 || { tail -20 magic.log >&2; exit 1; }
-	@test -s build/layout/wta_core.gds || { echo "error: Magic wrote no wta_core.gds" >&2; exit 1; }
+layout: $(DRAWN:%=build/layout/%.mag)
+
+build/layout/%.mag: layout/%.tcl layout/procs.tcl
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1 || { tail -20 $*.log >&2; exit 1; }
+	@test -s build/layout/$*.gds || { echo "error: Magic wrote no $*.gds" >&2; exit 1; }
+
+.NOTPARALLEL: layout
 
 lvs: netlists layout
 	signoff run signoff/wta_core.toml --only drc,lvs
