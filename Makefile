@@ -81,14 +81,20 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 
 # Every block's script writes its tiles and the kit's generated devices into build/layout, so the
 # tile names carry the block's name. The scripts run one at a time.
-DRAWN := wta_core
+DRAWN := wta_core bias_tree replica_stack
 
 layout: $(DRAWN:%=build/layout/%.mag)
 
+# Magic exits with 0 after an error in its script, so the log is read and an old GDS removed first.
 build/layout/%.mag: layout/%.tcl layout/procs.tcl
 	@mkdir -p build/layout
+	@rm -f build/layout/$*.gds
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1 || { tail -20 $*.log >&2; exit 1; }
+	@! grep -m1 '^Error parsing' build/layout/$*.log >&2 || exit 1
 	@test -s build/layout/$*.gds || { echo "error: Magic wrote no $*.gds" >&2; exit 1; }
+
+# The two bias blocks share their unit and bus procs.
+build/layout/bias_tree.mag build/layout/replica_stack.mag: layout/bias_procs.tcl
 
 .NOTPARALLEL: layout
 
