@@ -396,6 +396,52 @@ def core(folder):
             "mn0_vds_20ua_v": constant(pin, "mn0_drain7") - constant(pin, "pin7")}
 
 
+# Unit ratios of the bias tree's outputs to IBIAS: the reference splits 5 uA into 2, 2 and 1 uA,
+# a tail is one 8/2 unit, and the floor source is one of the two 8/4 units fed by one 8/2 unit.
+BIAS_RATIOS = {"tail": 2 / 5, "tail_cmp": 2 / 5, "floor": 1 / 5}
+
+
+def bias_tree(folder):
+    wta = read_table(os.path.join(folder, "bias_tree_0.txt"))
+    lta = read_table(os.path.join(folder, "bias_tree_1.txt"))
+    reference = constant(wta, "ibias")
+    if reference <= 0:
+        raise MeasureError("no current into IBIAS")
+    errors = {}
+    for output, ratio in BIAS_RATIOS.items():
+        current = constant(wta, output)
+        if current <= 0:
+            raise MeasureError(f"{output} carries no current")
+        errors[output] = (current / (reference * ratio) - 1) * 100
+    # In LTA the same pin sinks the ceiling's current, so the floor column turns negative.
+    ceiling = -constant(lta, "floor")
+    if ceiling <= 0:
+        raise MeasureError("the ceiling sinks no current")
+    return {"ratio_error_pct": max(abs(error) for error in errors.values()),
+            "tail_error_pct": errors["tail"], "comparator_tail_error_pct": errors["tail_cmp"],
+            "floor_error_pct": errors["floor"], "ceiling_ua": ceiling * 1e6,
+            "ibcg_na": constant(wta, "ibcg") * 1e9, "lta_ibcg_na": constant(lta, "ibcg") * 1e9,
+            "sink_ua": constant(lta, "sink") * 1e6, "pin_10ua_v": constant(wta, "pin")}
+
+
+def replica_stack(folder):
+    # Each servo must have settled: MCG takes what MICG gives within 1 nA (IbCG is 12 to 65 nA),
+    # and M2 carries its 4 uA within 1 nA.
+    figures = {}
+    for mode, prefix in ((0, ""), (1, "lta_")):
+        table = read_table(os.path.join(folder, f"replica_stack_{mode}.txt"))
+        if abs(constant(table, "mcg_residual")) > 1e-9:
+            raise MeasureError(f"MCG servo off by {constant(table, 'mcg_residual'):.3g} A")
+        if abs(constant(table, "m2_current") - 4e-6) > 1e-9:
+            raise MeasureError(f"M2 servo at {constant(table, 'm2_current'):.4g} A")
+        figures[f"{prefix}vmcg_mv"] = (constant(table, "vmcg_replica") - constant(table, "vmcg_cell")) * 1e3
+        figures[f"{prefix}vth_mv"] = (constant(table, "vth_replica") - constant(table, "vth_cell")) * 1e3
+        figures[f"{prefix}x_replica_v"] = constant(table, "x_replica")
+    figures["vmcg_error_mv"] = max(abs(figures["vmcg_mv"]), abs(figures["lta_vmcg_mv"]))
+    figures["vth_error_mv"] = max(abs(figures["vth_mv"]), abs(figures["lta_vth_mv"]))
+    return figures
+
+
 def offset(folder):
     # In both modes lead_pct is how far cell 3 is ahead of cell 4 (larger in WTA, smaller in LTA),
     # and the figure is the lead at which their z cross.
@@ -577,6 +623,8 @@ BENCHES = {
     "offset": offset,
     "loop": loop,
     "bias": bias,
+    "bias_tree": bias_tree,
+    "replica_stack": replica_stack,
     "core": core,
     "noise": noise,
 }

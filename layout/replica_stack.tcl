@@ -124,6 +124,10 @@ mim C4 38.5 [expr {$height - 15.9}] 15 VDD VPARK 45.0 bottom
 
 # PORTS
 ports {VMCG VTH VPARK VBN VBP VDD VSS} $width $height $bar
+# x_replica is no port, but it is labelled, because the bench reads it
+set y [expr {[dict get $buses x_replica] + 0.25}]
+rect metal1 0.6 [expr {$y - 0.2}] 1.0 [expr {$y + 0.2}]
+label x_replica c metal1
 
 writeall force
 gds write replica_stack.gds

@@ -211,6 +211,54 @@ def test_core_takes_the_worst_separation_and_the_pin_headroom(tmp_path):
     assert figures["mn0_vds_20ua_v"] == pytest.approx(0.10)
 
 
+# BIAS TREE AND REPLICA STACK
+
+def bias_tree_case(tmp_path, floor=1.05e-6, ceiling=24e-6, tail=2.02e-6):
+    common = {"vdd": [1.8], "ibias": [5e-6], "tail": [tail], "tail_cmp": [2.03e-6], "sink": [1.4e-6],
+              "pin": [0.25]}
+    write(str(tmp_path), "bias_tree_0.txt", {**common, "ibcg": [62e-9], "floor": [floor]})
+    write(str(tmp_path), "bias_tree_1.txt", {**common, "ibcg": [14e-9], "floor": [-ceiling]})
+
+
+def test_bias_tree_takes_the_worst_ratio_and_the_ceiling(tmp_path):
+    bias_tree_case(tmp_path, floor=0.9e-6)
+    figures = measure.bias_tree(str(tmp_path))
+    assert figures["ratio_error_pct"] == pytest.approx(10)
+    assert figures["tail_error_pct"] == pytest.approx(1)
+    assert figures["ceiling_ua"] == pytest.approx(24)
+    assert figures["lta_ibcg_na"] == pytest.approx(14)
+
+
+@pytest.mark.parametrize("case", [{"floor": -1e-6}, {"ceiling": -1e-6}, {"tail": 0.0}])
+def test_bias_tree_fails_on_an_output_with_no_current(tmp_path, case):
+    bias_tree_case(tmp_path, **case)
+    with pytest.raises(measure.MeasureError):
+        measure.bias_tree(str(tmp_path))
+
+
+def replica_case(tmp_path, residual=1e-12, m2_current=4e-6):
+    for mode in (0, 1):
+        write(str(tmp_path), f"replica_stack_{mode}.txt",
+              {"vdd": [1.8], "x_replica": [0.27], "vmcg_replica": [0.840], "vmcg_cell": [0.842 - 0.003 * mode],
+               "mcg_residual": [residual], "vth_replica": [0.940], "vth_cell": [0.930], "m2_current": [m2_current]})
+
+
+def test_replica_takes_the_worst_mode(tmp_path):
+    replica_case(tmp_path)
+    figures = measure.replica_stack(str(tmp_path))
+    assert figures["vmcg_mv"] == pytest.approx(-2)
+    assert figures["lta_vmcg_mv"] == pytest.approx(1)
+    assert figures["vmcg_error_mv"] == pytest.approx(2)
+    assert figures["vth_error_mv"] == pytest.approx(10)
+
+
+@pytest.mark.parametrize("case", [{"residual": 5e-9}, {"m2_current": 3.9e-6}])
+def test_replica_fails_when_a_servo_has_not_settled(tmp_path, case):
+    replica_case(tmp_path, **case)
+    with pytest.raises(measure.MeasureError):
+        measure.replica_stack(str(tmp_path))
+
+
 # HAND-OVER
 
 HANDOVER_WINNERS = [0, 5, 8, 2, 6, 1, 8, 3, 4, 6, 7, 3, 6, 8, 5, 2, 1, 4, 0]
