@@ -1,8 +1,6 @@
 * gopal-argmax replica stack alone: VMCG - x and VTH - x against a core cell biased the same way
-* The bias tree's schematic sets VBN and VBP from 5 uA. Two core cells (wta_cell) have their x held
-* at the replica's x, and a servo finds the gate voltage at which each device runs as its copy in
-* the replica does: MCG at its own IbCG with y at its level in the macro, and M2 at the current
-* density of the VTH replica (1 uA in M37's 2.5 um, so 4 uA in M2's 10 um), drain on VDD.
+* Two core cells have x held at the replica's, and a servo finds the gate voltage at which MCG takes
+* its own IbCG and M2 carries 4 uA, the current density of M37 at 1 uA.
 .include $ROOT/build/xschem/bias_tree.spice
 .include $ROOT/build/xschem/wta_cell.spice
 

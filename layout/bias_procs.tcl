@@ -1,5 +1,3 @@
-# Placement, met2 tracks, buses, bars, ports and MIMs shared by bias_tree.tcl and replica_stack.tcl
-
 # A generated device turned (rotate 90 is clockwise) and moved so that the centre of its
 # diffusion sits at (x, y).
 proc unit {name x y turn device args} {

@@ -57,8 +57,8 @@ small_n M5 26.6 2 2 VBP VSS VBN
 jog ibcg_wta [expr {19.1 + 0.9}] 5.0 [expr {22.5 + 1.145}] 7.5
 
 # RESISTORS
-# High-resistance poly snakes under the buses. Magic counts a little length for each bend, so
-# the segments are set to extract within 1% of the schematic.
+# High-resistance poly snakes under the buses. Their contact heads lie inside the generator's
+# segment length, so the segments are set from extraction to land within 1% of the schematic.
 
 # R3 from VCASN's foot (M44's A column) to the VSS bar
 lassign [snake R3 1.2 5.0 6 20.08] left right

@@ -64,8 +64,8 @@ tail_strip 33.56 52.08 5.7
 
 # PARKING SINK AND X_REPLICA RESISTOR
 small_n M39 17.3 1 20 VSS VPARK VBN
-# R1 from x_replica to the VSS bar. Magic counts a little length for each bend, so the segments
-# are set to extract within 1% of the schematic.
+# R1 from x_replica to the VSS bar. Its contact heads lie inside the generator's segment
+# length, so the segments are set from extraction to land within 1% of the schematic.
 lassign [snake R1 1.2 5.0 6 14.92] left right
 rect metal1 [expr {$left - 0.19}] 3.5 [expr {$left + 0.19}] 6.9
 lift x_replica $right 6.4
