@@ -99,7 +99,10 @@ bench keeps the schematic cells).
        minutes at 1 ns and the run took 2112 s. The fresh-clone run of commit 459d700, whose benches
        are those of c86ad17, took 1933 s, over the 30 minutes: every bench ran 15 to 30% slower on the
        same machine, with the function bench (14.5 minutes) and the model fault (9 minutes) on the
-       critical path. The margin under 30 minutes is not held from run to run.
+       critical path. The margin under 30 minutes is not held from run to run. With the model in both
+       modes the fresh-clone run of 6452543 took 1974 s, with the model_lta runs alone at the end. With
+       the longest benches first in the project rows, the fresh-clone run of 4fc8138 (2026-12-26) took
+       1339 s (spec check 872 s, planted faults 360 s).
    * - S1
      - An eight-way tie can leave all nine comparator bits low. NONE needs the floor bit and MULTI needs
        two input bits, so VALID would rise with ONE_HOT at 0 and INDEX 0, reading as class 0.

@@ -18,7 +18,7 @@ Every START begins with a clear phase. The logic raises CLEAR for 30 clock cycle
 
 ## Results
 
-Every locked row of the specification and every project row, as printed by `signoff run signoff/wta.toml` (SIGNOFF OPEN, with only lta_step_down_low_level and lta_loop_zero_input failing, both in `signoff/pending`) and `signoff run signoff/wta_core.toml` (SIGNOFF PASS) in the `.ci/run` of 2026-12-25 on a fresh clone of commit c86ad17 (sign-off spec check 948 s, planted faults 544 s, CI 1660 s on 8 cores, empty HOME). Every locked row passes. The drawn core (eight input mirrors and nine cells) is extracted from its layout with capacitance only, and every bench simulates that netlist except loop, which the specification keeps on the schematic. The bias tree, replica stack, mode buffer, y_boost and comparators are not drawn yet and are simulated from their schematics with junction areas. Rows named lta_ are the loser-take-all mode's, and are project rows. The datasheet (`doc/datasheet.md`) gives the same figures with the operating conditions and the model's curves.
+Every locked row of the specification and every project row, as printed by `signoff run signoff/wta.toml` (SIGNOFF OPEN, with only lta_step_down_low_level and lta_loop_zero_input failing, both in `signoff/pending`) and `signoff run signoff/wta_core.toml` (SIGNOFF PASS) in the `.ci/run` of 2026-12-26 on a fresh clone of commit 4fc8138 (sign-off spec check 872 s, planted faults 360 s, CI 1339 s on 8 cores, empty HOME). Every locked row passes. The drawn core (eight input mirrors and nine cells) is extracted from its layout with capacitance only, and every bench simulates that netlist except loop, which the specification keeps on the schematic. The bias tree, replica stack, mode buffer, y_boost and comparators are not drawn yet and are simulated from their schematics with junction areas. Rows named lta_ are the loser-take-all mode's, and are project rows. The datasheet (`doc/datasheet.md`) gives the same figures with the operating conditions and the model's curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -34,7 +34,7 @@ Every locked row of the specification and every project row, as printed by `sign
 | handover_low_level (project row): the same for three WTA 1% cases at 2 uA and two LTA 1% cases at 2 uA in the same sequence | 10 us | 9.77 us | 8.96 us | 9.93 us | extracted core | met |
 | start_low_level (project row): START to a settled, correct word through the clear phase, a 1% lead at 2 uA after five different previous words in each mode, the logic in the loop | 10 us | 6.03 us | 6.68 us | 6.14 us | extracted core | met |
 | lta_winner_1pct: wrong words of 8 cases, each cell 1% under the others at 10 uA | 0 | 0 | 0 | 0 | extracted core | met |
-| lta_offset_sigma: the same pair's offset in LTA, on the same 40 draws | 1.5 % | 0.76 % | | | extracted core, its own mismatch | met |
+| lta_offset_sigma: the same pair's offset in LTA, on the same 40 draws | 1.5 % | 0.77 % | | | extracted core, its own mismatch | met |
 | lta_decision_time: 11 to 9 uA step to settled comparator outputs | 5 us | 1.08 us | 1.19 us | 0.95 us | extracted core | met |
 | lta_loop_phase_margin: loop at 10 uA in LTA | 50 deg min | 75.7 deg | 84.2 deg | 67.2 deg | schematic | met |
 | lta_supply_square: false transitions, the smallest input 2% under the others | 0 | 0 | 0 | 0 | extracted core | met |
@@ -42,15 +42,17 @@ Every locked row of the specification and every project row, as printed by `sign
 | lta_step_down_low_level (project row): LTA with CLEAR low, the smallest input 1% under the others at 10 uA, then another cell 1% under the others at 2 uA | 10 us | 16.2 us | 15.3 us | 16.1 us | extracted core | missed, in `signoff/pending` |
 | lta_loop_zero_input (project row): LTA loop with the winner's input at zero, the others at 2 uA | 50 deg min | 33.2 deg | 39.4 deg | 28.3 deg | schematic | missed, in `signoff/pending` |
 | core_separation (project row, core alone): leader's z over every other z at a 1% lead | 150 mV min | 209 mV | 169 mV | 235 mV | extracted core | met |
-| model_decision_time: model's decision time against the transistors' | 20 % | 0.8 % | 0.8 % | 1.2 % | model against extracted core | met |
+| model_decision_time: model's decision time against the transistors' | 20 % | 0.83 % | 0.91 % | 1.20 % | model against extracted core | met |
 | model_winner: model winner mismatches over 20 vectors | 0 | 0 | 0 | 0 | model against extracted core | met |
-| logic_bench: logic bench around the model and reset test, failures | 0 | 0 | | | RTL in Icarus | met |
+| lta_model_decision_time (project row): the same on the LTA decision stimulus | 20 % | 1.30 % | 1.24 % | 1.44 % | model against extracted core | met |
+| lta_model_winner (project row): model winner mismatches over 20 LTA vectors, six with the smallest input at or under 3 uA | 0 | 0 | 0 | 0 | model against extracted core | met |
+| logic_bench: logic benches around the model in both modes and on forced words, and the reset test, failures | 0 | 0 | | | RTL in Icarus | met |
 | logic_setup_slack, logic_hold_slack, logic_routed: slow and fast library corners, 5% derate | 0 ns, 0 ns, 0 | 9.28 ns, 0.142 ns, 0 | | | routed logic (ORFS) | met |
 | low_supply_1v4 (stretch): function at 1.4 V, ss, 0 C, both modes | 0 | | 1 | | extracted core | missed, in `signoff/pending` |
 | winner_0p5pct (stretch): wrong words at a 0.5% lead | 0 | 0 | | | extracted core | met |
 | core_area (reported) | | 55,320 um2 | | | layout | 600 x 92.2 um |
 
-signoff's notes call winner_0p5pct "met on the schematic" and low_supply_1v4 "missed on the schematic"; the decks of those runs include the extracted core (their cells.spice, read in the run folders). At 1.4 V, ss and 0 C the ceiling case (every input at 26 uA, LTA) reads MULTI where NONE is due: after the clear phase the ceiling cell crosses VTH 4.9 us after CLEAR's fall, just after the function bench's SETTLE of 252 cycles, with M1P at the end of its headroom (y at 0.35 V, 0.16 V over x). Before the clear phase the same slot read right. The row stands in `signoff/pending` with a reason that starts with 'tool:', because signoff fails any pending row under a stretch row. The model's rows cover the winner-take-all mode only, and its LTA rows (lta_model_decision_time, lta_model_winner) stand in `signoff/pending` until the model has that mode. Each planted fault was caught in the same runs: the Miller capacitor on VDD by loop_phase_margin (21 deg at ff_hot), a short loop in the index logic by logic_bench (10 failures), the clear switch's gate on the CLEAR pin instead of its inverted phase by function_typical (39 errors), the replica's outputs swapped by model_decision_time (49% at ff_hot), M1P's gate switches swapped by lta_winner_1pct (8 wrong words at every corner), and the core's mirror row shifted one tile by LVS.
+signoff's notes call winner_0p5pct "met on the schematic" and low_supply_1v4 "missed on the schematic"; the decks of those runs include the extracted core (their cells.spice, read in the run folders). At 1.4 V, ss and 0 C the ceiling case (every input at 26 uA, LTA) reads MULTI where NONE is due: after the clear phase the ceiling cell crosses VTH 4.9 us after CLEAR's fall, just after the function bench's SETTLE of 252 cycles, with M1P at the end of its headroom (y at 0.35 V, 0.16 V over x). Before the clear phase the same slot read right. The row stands in `signoff/pending` with a reason that starts with 'tool:', because signoff fails any pending row under a stretch row. Each planted fault was caught in the same runs: the Miller capacitor on VDD by loop_phase_margin (21 deg at ff_hot), a short loop in the index logic by logic_bench (12 failures), the clear switch's gate on the CLEAR pin instead of its inverted phase by function_typical (39 errors), the replica's outputs swapped by model_decision_time (48.5% at ff_hot), M1P's gate switches swapped by lta_winner_1pct (8 wrong words at every corner), and the core's mirror row shifted one tile by LVS.
 
 The core passes Magic's full DRC and the kit's KLayout deck with no error and matches its netlist in LVS (184 devices, 29 ports). The benches print more than the rows judge. From the same runs:
 

@@ -57,7 +57,7 @@ The corners of every figure below are tt (1.8 V, 27 C, VCCD 1.8 V), ss_cold (ss 
 
 ## Characteristics
 
-The drawn core (eight input mirrors and nine cells) is extracted from its layout with capacitance only. The bias tree, replica stack, mode buffer, y_boost and comparators are simulated from their schematics with junction areas. "Extracted" below means the whole macro with the extracted core. Unless noted, every figure in this section and under "Loser-take-all mode" comes from the sign-off runs of `make check` in `.ci/run` on a fresh clone of commit c86ad17, 2026-12-25 (`signoff run signoff/wta.toml`, SIGNOFF OPEN with only the two LTA rows of the pending list failing, and `signoff run signoff/wta_core.toml`, SIGNOFF PASS). The model rows in both modes come from the sign-off run named under "Model", since the model changed after c86ad17. The analog blocks have not changed since c86ad17.
+The drawn core (eight input mirrors and nine cells) is extracted from its layout with capacitance only. The bias tree, replica stack, mode buffer, y_boost and comparators are simulated from their schematics with junction areas. "Extracted" below means the whole macro with the extracted core. Unless noted, every figure in this section and under "Loser-take-all mode" comes from the sign-off runs of `make check` in `.ci/run` on a fresh clone of commit 4fc8138, 2026-12-26 (`signoff run signoff/wta.toml`, SIGNOFF OPEN with only the two LTA rows of the pending list failing, and `signoff run signoff/wta_core.toml`, SIGNOFF PASS), the same run as the README's. The model's rows are under "Model".
 
 | Row | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
@@ -94,15 +94,15 @@ Project rows are the project's own additions to the specification and gate CI li
 
 ## Model
 
-model/wta_model.sv is a real-number SystemVerilog model of the analog macro in both modes, with the clear phase, from its eight input currents, MODE and CLEAR to its nine comparator outputs (design note on the model). Its parameters come from block runs at each corner, and the logic bench runs wta_decode around it. Its rows, from the sign-off run of `make check` in `.ci/run` on a fresh clone of commit @RUN@:
+model/wta_model.sv is a real-number SystemVerilog model of the analog macro in both modes, with the clear phase, from its eight input currents, MODE and CLEAR to its nine comparator outputs (design note on the model). Its parameters come from block runs at each corner, and the logic bench runs wta_decode around it. Its rows, from the sign-off run of `make check` in `.ci/run` on a fresh clone of commit 4fc8138, the run named under "Characteristics":
 
 | Row | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| model_decision_time | WTA decision stimulus, model's time against the transistors', error | 20 % max | @M1@ | model against extracted |
-| model_winner | 20 WTA input vectors (2 to 20 uA, leads of 1 to 25%), model word differing from the transistors' | 0 | @M2@ | model against extracted |
-| lta_model_decision_time (project) | LTA decision stimulus (one input stepping 11 to 9 uA, the others at 10 uA), error | 20 % max | @M3@ | model against extracted |
-| lta_model_winner (project) | 20 LTA input vectors (smallest 1 to 25% under the runner-up, six at or under 3 uA) | 0 | @M4@ | model against extracted |
-| logic_bench | failures of the logic benches around the model in both modes, on forced words and of the reset test | 0 | @M5@ | | | RTL in Icarus |
+| model_decision_time | WTA decision stimulus, model's time against the transistors', error | 20 % max | 0.83 % | 0.91 % | 1.20 % | model against extracted |
+| model_winner | 20 WTA input vectors (2 to 20 uA, leads of 1 to 25%), model word differing from the transistors' | 0 | 0 | 0 | 0 | model against extracted |
+| lta_model_decision_time (project) | LTA decision stimulus (one input stepping 11 to 9 uA, the others at 10 uA), error | 20 % max | 1.30 % | 1.24 % | 1.44 % | model against extracted |
+| lta_model_winner (project) | 20 LTA input vectors (smallest 1 to 25% under the runner-up, six at or under 3 uA) | 0 | 0 | 0 | 0 | model against extracted |
+| logic_bench | failures of the logic benches around the model in both modes, on forced words and of the reset test | 0 | 0 | | | RTL in Icarus |
 
 ## Clear phase at START
 
@@ -190,7 +190,7 @@ For the points that both the model and the transistors ran, t_settle below is th
 | 18 uA, 10% | 0.53 us (transistors, ss_cold) | 29 | 0.65 us (model, ss_cold) | 35 |
 | 2 uA, 1% | 9.72 us (transistors, ff_hot) | 488 | 11.54 us (transistors, ff_hot) | 580 |
 
-Between the points, take the slower neighbour. For leads over 10% in WTA take the 25% point, whose ring makes it slower than 10%. Under 2 uA, and under a 0.5% lead, the time grows further and no point was run. A lead must also exceed the cell-to-cell offset (sigma 1.17% in WTA and 0.76% in LTA at tt) to be resolved at all.
+Between the points, take the slower neighbour. For leads over 10% in WTA take the 25% point, whose ring makes it slower than 10%. Under 2 uA, and under a 0.5% lead, the time grows further and no point was run. A lead must also exceed the cell-to-cell offset (sigma 1.17% in WTA and 0.77% in LTA at tt) to be resolved at all.
 
 ## Loser-take-all mode
 
@@ -200,13 +200,13 @@ A losing pin follows its z towards VSS, so the array's output device leaves satu
 
 A START whose LTA differs from MODE changes the mode at CLEAR's rise, so the clear phase covers the change. In WTA the M1P gates are parked near their level at 0.6 uA, so a change into LTA starts with every z falling and settles in the fast direction of the loop. The handover bench holds both changes.
 
-The loser-take-all rows are project rows, judged in the same sign-off run as those under "Characteristics" (commit c86ad17, extracted core unless noted):
+The loser-take-all rows are project rows, judged in the same sign-off run as those under "Characteristics" (commit 4fc8138, extracted core unless noted):
 
 | Row | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
 | function_typical, function_corners | the six LTA decisions of the function bench: a change into LTA, a 20% smallest input, a tie (MULTI), one input at zero, every input at 26 uA (NONE), every input at zero (MULTI), then the change back | 0 | 0 | 0 | 0 | extracted |
 | lta_winner_1pct | each cell in turn 1% under the others at 10 uA, nominal devices; wrong comparator words of 8 | 0 | 0 | 0 | 0 | extracted |
-| lta_offset_sigma | cell 3 against cell 4 at 10 uA, on the same 40 mismatch draws as offset_sigma | 1.5 % max | 0.76 % | | | extracted, with its own mismatch |
+| lta_offset_sigma | cell 3 against cell 4 at 10 uA, on the same 40 mismatch draws as offset_sigma | 1.5 % max | 0.77 % | | | extracted, with its own mismatch |
 | lta_decision_time | one input stepping 11 to 9 uA, the others at 10 uA, to settled comparator outputs | 5 us max | 1.08 us | 1.19 us | 0.95 us | extracted |
 | lta_loop_phase_margin | loop at 10 uA, the others 10% above | 50 deg min | 75.7 deg | 84.2 deg | 67.2 deg | schematic |
 | lta_supply_square | 100 mV, 20 MHz square on VDD, the smallest input 2% under the others; false comparator transitions | 0 | 0 | 0 | 0 | extracted |
@@ -291,7 +291,7 @@ The winner's loop gain and phase at 10 uA in both modes, broken at the follower 
 - The model follows a mode change at once, where the transistors' input mirrors keep sourcing the last WTA current for about half a microsecond (design note on the model). The SETTLE rule's points start from an operating point in their own mode.
 - At the crossing ff, 1.98 V, 85 C with high resistors and capacitors, the LTA case with every input over the ceiling reads no bit or an input bit instead of NONE, with the clear phase and without it (design note on the crossing runs).
 - Without CLEAR, the loser-take-all step down to a 1% lead at 2 uA takes 15.3 to 16.2 us against its row's 10 us, and the loser-take-all loop with the winner's input at zero has 28 to 39 deg of phase margin against 50 deg. Both rows stand in the pending list.
-- The resolve rows use nominal devices. With mismatch, a lead must exceed the cell-to-cell offset (sigma 1.17% in WTA and 0.76% in LTA at tt) to be resolved reliably.
+- The resolve rows use nominal devices. With mismatch, a lead must exceed the cell-to-cell offset (sigma 1.17% in WTA and 0.77% in LTA at tt) to be resolved reliably.
 - The crossings of the supply, temperature and passive ranges have not been run in the loser-take-all mode.
 - The bias tree, replica stack, mode buffer, y_boost and comparators are simulated from their schematics, not from a layout.
 - The routed logic has had no DRC or LVS of its own beyond the router's count.
