@@ -52,7 +52,7 @@ Every locked row of the specification and every project row, as printed by `sign
 | winner_0p5pct (stretch): wrong words at a 0.5% lead | 0 | 0 | | | extracted core | met |
 | core_area (reported) | | 55,320 um2 | | | layout | 600 x 92.2 um |
 
-signoff's notes call winner_0p5pct "met on the schematic" and low_supply_1v4 "missed on the schematic"; the decks of those runs include the extracted core (their cells.spice, read in the run folders). At 1.4 V, ss and 0 C the ceiling case (every input at 26 uA, LTA) reads MULTI where NONE is due: after the clear phase the ceiling cell crosses VTH 4.9 us after CLEAR's fall, just after the function bench's SETTLE of 252 cycles, with M1P at the end of its headroom (y at 0.35 V, 0.16 V over x). Before the clear phase the same slot read right. The row stands in `signoff/pending` with a reason that starts with 'tool:', because signoff fails any pending row under a stretch row. Each planted fault was caught in the same runs: the Miller capacitor on VDD by loop_phase_margin (21 deg at ff_hot), a short loop in the index logic by logic_bench (12 failures), the clear switch's gate on the CLEAR pin instead of its inverted phase by function_typical (39 errors), the replica's outputs swapped by model_decision_time (48.5% at ff_hot), M1P's gate switches swapped by lta_winner_1pct (8 wrong words at every corner), and the core's mirror row shifted one tile by LVS.
+signoff's notes call winner_0p5pct "met on the schematic" and low_supply_1v4 "missed on the schematic"; the decks of those runs include the extracted core (their cells.spice, read in the run folders). At 1.4 V, ss and 0 C the ceiling case (every input at 26 uA, LTA) reads MULTI where NONE is due: after the clear phase the ceiling cell crosses VTH 4.9 us after CLEAR's fall, just after the function bench's SETTLE of 252 cycles, with M1P at the end of its headroom (y at 0.35 V, 0.16 V over x). Before the clear phase the same slot read right. The row stands in `signoff/pending` with a reason that starts with 'tool:', because signoff notes that nothing fails under a pending stretch row and asks for its removal, while its figure is missed. Each planted fault was caught in the same runs: the Miller capacitor on VDD by loop_phase_margin (21 deg at ff_hot), a short loop in the index logic by logic_bench (12 failures), the clear switch's gate on the CLEAR pin instead of its inverted phase by function_typical (39 errors), the replica's outputs swapped by model_decision_time (48.5% at ff_hot), M1P's gate switches swapped by lta_winner_1pct (8 wrong words at every corner), and the core's mirror row shifted one tile by LVS.
 
 The core passes Magic's full DRC and the kit's KLayout deck with no error and matches its netlist in LVS (184 devices, 29 ports). The benches print more than the rows judge. From the same runs:
 
