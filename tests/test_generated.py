@@ -10,7 +10,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 GENERATED = [
     ("xschem/make_bias_sheets.py", ["."], ["xschem/bias_tree.sch", "xschem/replica_stack.sch"]),
-    ("xschem/make_comparator_sheet.py", [], ["xschem/comparator.sch"]),
     ("benches/make_function.py", [], ["benches/function.sp"]),
     ("benches/make_start.py", [], ["benches/start.sp"]),
 ]
