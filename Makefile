@@ -81,7 +81,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 
 # Every block's script writes its tiles and the kit's generated devices into build/layout, so the
 # tile names carry the block's name. The scripts run one at a time.
-DRAWN := wta_core
+DRAWN := wta_core comparator
 
 layout: $(DRAWN:%=build/layout/%.mag)
 
@@ -94,6 +94,7 @@ build/layout/%.mag: layout/%.tcl layout/procs.tcl
 
 lvs: netlists layout
 	signoff run signoff/wta_core.toml --only drc,lvs
+	signoff run signoff/comparator.toml --only drc,lvs
 
 pex: netlists layout
 	signoff extract signoff/wta_core.toml wta_core

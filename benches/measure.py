@@ -396,6 +396,31 @@ def core(folder):
             "mn0_vds_20ua_v": constant(pin, "mn0_drain7") - constant(pin, "pin7")}
 
 
+def comparator(folder):
+    trip = read_table(os.path.join(folder, "comparator_trip.txt"))
+    vth = constant(trip, "vth_level")
+    level = zero_crossing(column(trip, "v-sweep"), column(trip, "out") - column(trip, "half"))
+    figures = {"offset_mv": (level - vth) * 1e3, "vth_v": vth}
+
+    # Each step must find OUT on the other side of mid-supply and leave it there.
+    step = read_table(os.path.join(folder, "comparator_step.txt"))
+    time = column(step, "time")
+    out = column(step, "out")
+    half = column(step, "half")
+    rise = constant(step, "t_rise")
+    fall = constant(step, "t_fall")
+    for edge, start, stop, final in (("rise", rise, fall, True), ("fall", fall, time[-1], False)):
+        if (sample(time, out - half, start) > 0) == final:
+            raise MeasureError(f"OUT already {'high' if final else 'low'} before the {edge} step")
+        window = time <= stop
+        state, last = settle_time(time[window], out[window], half[window], start)
+        if state != final or last is None:
+            raise MeasureError(f"OUT did not {edge} after the step")
+        figures[f"{edge}_delay_us"] = (last - start) * 1e6
+    figures["delay_us"] = max(figures["rise_delay_us"], figures["fall_delay_us"])
+    return figures
+
+
 def offset(folder):
     # In both modes lead_pct is how far cell 3 is ahead of cell 4 (larger in WTA, smaller in LTA),
     # and the figure is the lead at which their z cross.
@@ -578,6 +603,7 @@ BENCHES = {
     "loop": loop,
     "bias": bias,
     "core": core,
+    "comparator": comparator,
     "noise": noise,
 }
 

@@ -535,6 +535,41 @@ def test_offset_fails_without_a_crossing(tmp_path, flat):
         measure.offset(str(tmp_path))
 
 
+# COMPARATOR
+
+def comparator_case(tmp_path, trip=0.9015, rise_at=1.08e-6, fall_at=4.03e-6):
+    sweep = np.linspace(0.85, 0.95, 1001)
+    write(str(tmp_path), "comparator_trip.txt", {"v-sweep": sweep, "out": 0.9 + 0.9 * np.tanh((sweep - trip) / 2e-3),
+                                                 "half": 0.9, "vth_level": 0.9})
+    time = np.linspace(0, 7e-6, 7001)
+    out = np.where((time >= rise_at) & (time < fall_at), 1.8, 0.0)
+    write(str(tmp_path), "comparator_step.txt", {"time": time, "inp": 0.9, "out": out, "half": 0.9, "vth": 0.9,
+                                                 "t_rise": 1.005e-6, "t_fall": 4.005e-6})
+
+
+def test_comparator_offset_and_slower_edge(tmp_path):
+    comparator_case(tmp_path)
+    figures = measure.comparator(str(tmp_path))
+    assert figures["offset_mv"] == pytest.approx(1.5, abs=0.01)
+    assert figures["vth_v"] == pytest.approx(0.9)
+    assert figures["rise_delay_us"] == pytest.approx(0.075, abs=0.002)
+    assert figures["fall_delay_us"] == pytest.approx(0.025, abs=0.002)
+    assert figures["delay_us"] == figures["rise_delay_us"]
+
+
+@pytest.mark.parametrize("rise_at, fall_at", [(0.5e-6, 4.03e-6), (8e-6, 9e-6), (1.08e-6, 8e-6)])
+def test_comparator_fails_when_an_edge_is_missing(tmp_path, rise_at, fall_at):
+    comparator_case(tmp_path, rise_at=rise_at, fall_at=fall_at)
+    with pytest.raises(measure.MeasureError):
+        measure.comparator(str(tmp_path))
+
+
+def test_comparator_fails_without_a_trip(tmp_path):
+    comparator_case(tmp_path, trip=1.2)
+    with pytest.raises(measure.MeasureError):
+        measure.comparator(str(tmp_path))
+
+
 # LOOP
 
 def loop_case(tmp_path, name, gain, pole1, pole2):
