@@ -111,7 +111,8 @@ The kit is found through `$PDK_ROOT` (sky130A). The commands are:
 | `make points` | runs the decision benches of both modes on the extracted core at the ten points behind the datasheet's decision-time curves, at the three corners, into `build/points/points.csv` (about 12 minutes with four ngspice runs at a time; not part of CI) |
 | `make flow` | takes wta_decode through the ORFS flow with sky130_fd_sc_hd into `build/flow/` and prints the two slacks and the routing violations (needs `FLOW_HOME`) |
 | `make datasheet` | reruns the model curves, the transistor points, the offset and loop benches, and redraws the datasheet's plots in `doc/` with Python's matplotlib (`pip install matplotlib`; about 40 minutes on 8 cores; not part of CI) |
-| `make check` | the project's own tests, then `signoff run` on every configuration in `signoff/` |
+| `make test` | the project's own tests with Python's pytest and numpy (`pip install pytest numpy`; about two minutes) |
+| `make check` | `make test`, then `signoff run` on every configuration in `signoff/` |
 
 CORNER is tt, ss or ff (ss takes resistors and capacitors high, ff low). MODE is wta (the default) or lta, for `make sim`, `make psr` and `make pex`. An unknown corner or mode, a supply outside 1.4 to 1.98 V or a `$PDK_ROOT` without the kit stops with a one-line error.
 
