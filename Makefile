@@ -81,7 +81,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 
 # Every block's script writes its tiles and the kit's generated devices into build/layout, so the
 # tile names carry the block's name. The scripts run one at a time.
-DRAWN := wta_core
+DRAWN := wta_core y_boost mode_buffer
 
 layout: $(DRAWN:%=build/layout/%.mag)
 

@@ -1,0 +1,140 @@
+source ../../layout/procs.tcl
+
+# FLOORPLAN
+# VSS bar, n-channel row in a p-tap ring, five tracks, p-channel row in an n-well, VDD bar.
+# Each inverter is one column: its gate line and its drain line run straight up on met2
+# from the n-channel device to the p-channel one and take a via where they cross their track.
+set width 10.4
+set height 25.4
+set bar 3.0
+set n_bottom 3.5        ;# n-channel diffusion bottom
+set p_bottom 17.8       ;# p-channel diffusion bottom
+set tracks {WTAH 10.0 MODE 11.4 LTAH 12.8 CLEAR 14.2 CLRL 15.6}
+
+# output drain line x, device sizes, input and output nets
+set inverters {
+    2.6 MN1 4 MP1 2 0.5 MODE WTAH
+    5.6 MN2 2 MP2 4 0.15 WTAH LTAH
+    8.6 MN3 4 MP3 2 0.5 CLEAR CLRL
+}
+
+proc track {net} {
+    return [dict get $::tracks $net]
+}
+
+# A gate pad at height y carried left over the source side to a via at xg.
+proc gate_tab {xg x1 y} {
+    rect metal1 [expr {$xg - 0.19}] [expr {$y - 0.16}] $x1 [expr {$y + 0.16}]
+    via $xg $y
+}
+
+cellname create mode_buffer
+load mode_buffer
+drc off
+
+# SUPPLY BARS
+foreach {y0 y1} [list 0 $bar [expr {$height - $bar}] $height] {
+    rect metal1 0 $y0 $width $y1
+    rect metal2 0 $y0 $width $y1
+    rect via1 0.3 [expr {$y0 + 0.3}] [expr {$width - 0.3}] [expr {$y1 - 0.3}]
+}
+
+# N-CHANNEL RING
+# Its bottom side lies under the VSS bar; the top side is li only, so the met2 lines cross it.
+ring psd psc 0.4 1.0 [expr {$width - 0.4}] 9.0
+rect mcon 0.52 1.12 [expr {$width - 0.52}] 1.29
+rect metal1 0.4 1.0 [expr {$width - 0.4}] 1.41
+
+# P-CHANNEL RING AND WELL
+set ring_top [expr {$height - 2.8}]
+ring nsd nsc 0.4 16.4 [expr {$width - 0.4}] $ring_top
+rect mcon 0.52 [expr {$ring_top - 0.29}] [expr {$width - 0.52}] [expr {$ring_top - 0.12}]
+rect metal1 0.4 [expr {$ring_top - 0.41}] [expr {$width - 0.4}] $ring_top
+rect nwell 0.22 16.22 [expr {$width - 0.22}] [expr {$ring_top + 0.18}]
+
+# INVERTERS
+# Sources run on met1 into their bar; the drain column and the gate pad take the met2 lines.
+set lines {}
+foreach {xd nname nw pname pw pl input output} $inverters {
+    set xg [expr {$xd - 1.1}]
+
+    set nx [expr {$xd - 0.22}]
+    set ny [expr {$n_bottom + $nw / 2.0}]
+    put $nname $nx $ny nfet_01v8 w $nw l 0.15 nf 1 guard 0 topc 1 botc 0
+    set ntop [expr {$n_bottom + $nw}]
+    rect metal1 [expr {$nx - 0.335}] [expr {$bar - 0.1}] [expr {$nx - 0.105}] $n_bottom
+    gate_tab $xg [expr {$nx + 0.145}] [expr {$ntop + 0.32}]
+    cvia $xd $ny
+
+    set px [expr {$xd - $pl / 2.0 - 0.145}]
+    set py [expr {$p_bottom + $pw / 2.0}]
+    put $pname $px $py pfet_01v8 w $pw l $pl nf 1 guard 0 topc 0 botc 1
+    set ptop [expr {$p_bottom + $pw}]
+    set source [expr {$px - $pl / 2.0 - 0.145}]
+    rect metal1 [expr {$source - 0.115}] $ptop [expr {$source + 0.115}] [expr {$height - $bar + 0.1}]
+    gate_tab $xg [expr {$px + max($pl / 2.0 - 0.02, 0.145)}] [expr {$p_bottom - 0.365}]
+    cvia $xd $py
+
+    # gate and drain lines, with a via onto each track
+    rect metal2 [expr {$xg - 0.19}] [expr {$ntop + 0.16}] [expr {$xg + 0.19}] [expr {$p_bottom - 0.205}]
+    rect metal2 [expr {$xd - 0.19}] [expr {$ny - 0.2}] [expr {$xd + 0.19}] [expr {$py + 0.2}]
+    via $xg [track $input]
+    via $xd [track $output]
+    foreach {net x} [list $input [expr {$xg - 0.19}] $output [expr {$xd - 0.19}]] {
+        if {![dict exists $lines $net] || $x < [dict get $lines $net]} {dict set lines $net $x}
+    }
+}
+
+# TRACKS
+# MODE and CLEAR start at the left edge, the outputs end at the right edge.
+set stub 1.0
+foreach {net y} $tracks {
+    if {$net in {MODE CLEAR}} {
+        set x0 0.5
+        set x1 [expr {[dict get $lines $net] + 0.38}]
+        via 0.7 $y
+        rect metal2 0 [expr {$y - 0.25}] 0.89 [expr {$y + 0.25}]
+    } else {
+        set x0 [dict get $lines $net]
+        set x1 [expr {$width - 0.5}]
+        via [expr {$width - 0.7}] $y
+        rect metal2 [expr {$width - 0.89}] [expr {$y - 0.25}] $width [expr {$y + 0.25}]
+    }
+    rect metal1 $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
+}
+
+# PORTS
+# Numbered in the schematic's order; VDD and VSS are labelled on both bars at both ends.
+set index 1
+foreach name {MODE LTAH WTAH CLEAR CLRL VDD VSS} {
+    if {$name in {MODE CLEAR}} {
+        set y [track $name]
+        set spots [list metal2 0 [expr {$y - 0.25}] 0.89 [expr {$y + 0.25}]]
+    } elseif {$name in {LTAH WTAH CLRL}} {
+        set y [track $name]
+        set spots [list metal2 [expr {$width - 0.89}] [expr {$y - 0.25}] $width [expr {$y + 0.25}]]
+    } else {
+        set y0 [expr {$name eq "VDD" ? $height - $bar : 0}]
+        set y1 [expr {$y0 + $bar}]
+        set spots {}
+        foreach layer {metal1 metal2} {
+            lappend spots $layer 0 $y0 0.5 $y1 $layer [expr {$width - 0.5}] $y0 $width $y1
+        }
+    }
+    foreach {layer x0 y0 x1 y1} $spots {
+        box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
+        label $name c $layer
+        port make $index
+    }
+    incr index
+}
+
+select top cell
+drc on
+drc check
+drc catchup
+puts "mode_buffer DRC errors: [drc list count total]"
+
+writeall force
+gds write mode_buffer.gds
+quit -noprompt
