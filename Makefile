@@ -93,7 +93,7 @@ build/layout/%.mag: layout/%.tcl layout/procs.tcl
 .NOTPARALLEL: layout
 
 lvs: netlists layout
-	signoff run signoff/wta_core.toml --only drc,lvs
+	@for block in $(DRAWN); do signoff run signoff/$$block.toml --only drc,lvs || exit 1; done
 
 pex: netlists layout
 	signoff extract signoff/wta_core.toml wta_core

@@ -453,6 +453,101 @@ def bias(folder):
             "supply_ua": supply * 1e6, "lta_supply_ua": lta_supply * 1e6}
 
 
+
+# Y BOOST AND MODE BUFFER
+
+BOOST_FRACTION = 0.5    # of the full boost, for the threshold
+BOOST_FULL_AT = 0.4     # V above the level that VMCG sets, where the boost is taken as full
+BOOST_ONSET = 10e-9     # A into y
+
+
+def boost_curve(path):
+    """Level that VMCG sets, full boost, and the rises of x above that level to half and to onset."""
+    table = read_table(path)
+    x = column(table, "v-sweep")
+    current = column(table, "boost")
+    level = zero_crossing(x, column(table, "mcg") - column(table, "ibcg"))
+    if level + BOOST_FULL_AT > x[-1]:
+        raise MeasureError(f"{path}: sweep ends under {BOOST_FULL_AT} V above the level {level:.4f} V")
+    full = float(np.interp(level + BOOST_FULL_AT, x, current))
+    if full <= BOOST_ONSET:
+        raise MeasureError(f"{path}: full boost {full:.3g} A is no boost")
+    beyond = x >= level
+    half = zero_crossing(x[beyond], current[beyond] - BOOST_FRACTION * full)
+    onset = zero_crossing(x[beyond], current[beyond] - BOOST_ONSET)
+    return {"level_v": level, "full_ua": full * 1e6, "threshold_mv": (half - level) * 1e3,
+            "onset_mv": (onset - level) * 1e3, "steady_pa": float(np.interp(level, x, current)) * 1e12}
+
+
+def boost(folder):
+    figures = boost_curve(os.path.join(folder, "boost_0.txt"))
+    lta = boost_curve(os.path.join(folder, "boost_1.txt"))
+    figures.update({f"lta_{name}": value for name, value in lta.items()})
+    return figures
+
+
+MODE_BUFFER_MARGIN = 0.01   # V from the rail
+MODE_BUFFER_OUTPUTS = {("mode", True): (("wtah", False), ("ltah", True)),
+                       ("mode", False): (("wtah", True), ("ltah", False)),
+                       ("clear", True): (("clrl", False),),
+                       ("clear", False): (("clrl", True),)}
+
+
+def input_edges(time, wave, threshold, name):
+    """Times of the one rising and the one falling crossing of an input."""
+    high = wave > threshold
+    changes = np.nonzero(high[1:] != high[:-1])[0]
+    if len(changes) != 2 or high[changes[0] + 1] != True:
+        raise MeasureError(f"{name} does not rise once and fall once")
+    threshold = np.full_like(wave, threshold)
+    return [(crossing_time(time, wave, threshold, int(index)), bool(high[index + 1])) for index in changes]
+
+
+def mode_buffer(folder):
+    delays, settles, errors, clear_settles = [], [], [], []
+    for level in ("1.6", "1.95"):
+        table = read_table(os.path.join(folder, f"mode_buffer_{level}.txt"))
+        time = column(table, "time")
+        vdd = constant(table, "vdd")
+        high = constant(table, "high")
+        edges = []
+        for name in ("mode", "clear"):
+            edges += [(at, name, rising) for at, rising in input_edges(time, column(table, name), high / 2, name)]
+        edges.sort()
+        for number, (start, name, rising) in enumerate(edges):
+            # each window ends 1 ns before the next input edge, whose own outputs then move
+            stop = edges[number + 1][0] - 1e-9 if number + 1 < len(edges) else time[-1]
+            keep = (time >= start) & (time <= stop)
+            for output, to_high in MODE_BUFFER_OUTPUTS[(name, rising)]:
+                wave = column(table, output)[keep]
+                when = time[keep]
+                rail = vdd if to_high else 0.0
+                error = np.abs(wave - rail)
+                where = f"{output} after {name} {'rises' if rising else 'falls'} with the input at {level} V"
+                if error[-1] > MODE_BUFFER_MARGIN:
+                    raise MeasureError(f"{where}: {error[-1] * 1e3:.1f} mV from its rail at the window's end")
+                outside = np.nonzero(error > MODE_BUFFER_MARGIN)[0]
+                if len(outside) == 0:
+                    raise MeasureError(f"{where}: already at its rail when the input moved")
+                margin = np.full_like(error, MODE_BUFFER_MARGIN)
+                settle = crossing_time(when, error, margin, int(outside[-1])) - start
+                # A strong input can take an output through half the supply before its own midpoint,
+                # so the crossing is looked for from the start of the input's edge on.
+                early = (time >= start - 2e-9) & (time <= stop)
+                wave = column(table, output)[early]
+                half = np.full_like(wave, vdd / 2)
+                crossed = np.nonzero((wave > vdd / 2) == to_high)[0]
+                if len(crossed) == 0 or crossed[0] == 0:
+                    raise MeasureError(f"{where}: no crossing of half the supply")
+                delay = crossing_time(time[early], wave, half, int(crossed[0]) - 1) - start
+                delays.append(delay)
+                settles.append(settle)
+                errors.append(float(error[-1]))
+                if output == "clrl":
+                    clear_settles.append(settle)
+    return {"settle_ns": max(settles) * 1e9, "delay_ns": max(delays) * 1e9,
+            "clrl_settle_ns": max(clear_settles) * 1e9, "rail_error_mv": max(errors) * 1e3}
+
 # NOISE
 
 NOISE_CASES = [(mode, level) for mode in ("wta", "lta") for level in (2, 10, 20)]
@@ -579,6 +674,8 @@ BENCHES = {
     "bias": bias,
     "core": core,
     "noise": noise,
+    "boost": boost,
+    "mode_buffer": mode_buffer,
 }
 
 

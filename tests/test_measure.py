@@ -599,3 +599,81 @@ def test_function_open_word_still_judges_flags(tmp_path):
     assert measure.function(str(tmp_path))["errors"] == 0
     function_case(tmp_path, "multi", open_word=True)
     assert measure.function(str(tmp_path))["errors"] == 1
+
+
+# Y BOOST
+
+def boost_table(folder, name, level=0.27, half_at=0.08, full=4e-6, sweep_to=0.8):
+    x = np.arange(0.1, sweep_to + 1e-9, 0.5e-3)
+    current = full / (1 + np.exp(-(x - level - half_at) / 0.012))
+    mcg = 60e-9 * np.exp(-(x - level) / 0.035)
+    write(folder, name, {"v-sweep": x, "boost": current, "mcg": mcg, "ibcg": 60e-9})
+
+
+def test_boost_threshold_from_the_level_that_vmcg_sets(tmp_path):
+    boost_table(tmp_path, "boost_0.txt", level=0.27, half_at=0.08)
+    boost_table(tmp_path, "boost_1.txt", level=0.2, half_at=0.07, full=0.25e-6)
+    figures = measure.boost(str(tmp_path))
+    assert figures["level_v"] == pytest.approx(0.27, abs=1e-4)
+    assert figures["threshold_mv"] == pytest.approx(80, abs=0.5)
+    assert figures["full_ua"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["onset_mv"] < figures["threshold_mv"]
+    assert figures["lta_threshold_mv"] == pytest.approx(70, abs=0.5)
+    assert figures["lta_full_ua"] == pytest.approx(0.25, rel=1e-3)
+
+
+def test_boost_fails_on_a_short_sweep(tmp_path):
+    boost_table(tmp_path, "boost_0.txt", sweep_to=0.6)
+    boost_table(tmp_path, "boost_1.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.boost(str(tmp_path))
+
+
+def test_boost_fails_without_a_boost(tmp_path):
+    boost_table(tmp_path, "boost_0.txt", full=1e-12)
+    boost_table(tmp_path, "boost_1.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.boost(str(tmp_path))
+
+
+# MODE BUFFER
+
+def mode_buffer_table(folder, level, vdd=1.8, tau=10e-9, stuck=0.0):
+    time = np.arange(0, 1000e-9, 0.1e-9)
+    high = float(level)
+    mode = ramp(time, 100e-9, 101e-9, 0, high) - ramp(time, 600e-9, 601e-9, 0, high)
+    clear = ramp(time, 300e-9, 301e-9, 0, high) - ramp(time, 800e-9, 801e-9, 0, high)
+
+    def follow(start, stop, rising):
+        up = np.where(time > start, 1 - np.exp(-(time - start) / tau), 0.0)
+        down = np.where(time > stop, 1 - np.exp(-(time - stop) / tau), 0.0)
+        wave = vdd * (up - up * down) if rising else vdd * (1 - up + up * down)
+        return wave
+
+    ltah = follow(100.5e-9, 600.5e-9, True)
+    wtah = follow(100.5e-9, 600.5e-9, False) + stuck
+    clrl = follow(300.5e-9, 800.5e-9, False)
+    write(folder, f"mode_buffer_{level}.txt", {"time": time, "mode": mode, "clear": clear, "ltah": ltah,
+                                              "wtah": wtah, "clrl": clrl, "vdd": vdd, "high": high})
+
+
+def test_mode_buffer_settling_and_delay(tmp_path):
+    mode_buffer_table(tmp_path, "1.6")
+    mode_buffer_table(tmp_path, "1.95", tau=20e-9)
+    figures = measure.mode_buffer(str(tmp_path))
+    assert figures["delay_ns"] == pytest.approx(20e-9 * np.log(2) * 1e9, abs=0.2)
+    assert figures["settle_ns"] == pytest.approx(20 * np.log(1.8 / 0.01), abs=0.3)
+    assert figures["clrl_settle_ns"] == pytest.approx(figures["settle_ns"], abs=0.01)
+
+
+def test_mode_buffer_fails_off_its_rail(tmp_path):
+    mode_buffer_table(tmp_path, "1.6", stuck=0.02)
+    mode_buffer_table(tmp_path, "1.95")
+    with pytest.raises(measure.MeasureError):
+        measure.mode_buffer(str(tmp_path))
+
+
+def test_mode_buffer_fails_without_its_second_level(tmp_path):
+    mode_buffer_table(tmp_path, "1.6")
+    with pytest.raises(measure.MeasureError):
+        measure.mode_buffer(str(tmp_path))
