@@ -1,9 +1,9 @@
 source ../../layout/procs.tcl
 
 # FLOORPLAN
-# VSS bar, n-channel row in a p-tap ring, five tracks, p-channel row in an n-well, VDD bar.
-# Each inverter is one column: its gate line and its drain line run straight up on met2
-# from the n-channel device to the p-channel one and take a via where they cross their track.
+# VSS bar, n-channel row, five tracks, p-channel row, VDD bar. Each inverter is one column,
+# with its gate line and its drain line running straight up on met2 from one device to the
+# other and taking a via where they cross their own track.
 set width 10.4
 set height 25.4
 set bar 3.0
@@ -11,7 +11,7 @@ set n_bottom 3.5        ;# n-channel diffusion bottom
 set p_bottom 17.8       ;# p-channel diffusion bottom
 set tracks {WTAH 10.0 MODE 11.4 LTAH 12.8 CLEAR 14.2 CLRL 15.6}
 
-# output drain line x, device sizes, input and output nets
+# drain line x, n-channel W, p-channel W and L, input, output
 set inverters {
     2.6 MN1 4 MP1 2 0.5 MODE WTAH
     5.6 MN2 2 MP2 4 0.15 WTAH LTAH
@@ -22,7 +22,7 @@ proc track {net} {
     return [dict get $::tracks $net]
 }
 
-# A gate pad at height y carried left over the source side to a via at xg.
+# gate pad at height y, carried left over the source side to a via at xg
 proc gate_tab {xg x1 y} {
     rect metal1 [expr {$xg - 0.19}] [expr {$y - 0.16}] $x1 [expr {$y + 0.16}]
     via $xg $y
@@ -40,7 +40,6 @@ foreach {y0 y1} [list 0 $bar [expr {$height - $bar}] $height] {
 }
 
 # N-CHANNEL RING
-# Its bottom side lies under the VSS bar; the top side is li only, so the met2 lines cross it.
 ring psd psc 0.4 1.0 [expr {$width - 0.4}] 9.0
 rect mcon 0.52 1.12 [expr {$width - 0.52}] 1.29
 rect metal1 0.4 1.0 [expr {$width - 0.4}] 1.41
@@ -53,7 +52,6 @@ rect metal1 0.4 [expr {$ring_top - 0.41}] [expr {$width - 0.4}] $ring_top
 rect nwell 0.22 16.22 [expr {$width - 0.22}] [expr {$ring_top + 0.18}]
 
 # INVERTERS
-# Sources run on met1 into their bar; the drain column and the gate pad take the met2 lines.
 set lines {}
 foreach {xd nname nw pname pw pl input output} $inverters {
     set xg [expr {$xd - 1.1}]
@@ -85,9 +83,7 @@ foreach {xd nname nw pname pw pl input output} $inverters {
     }
 }
 
-# TRACKS
-# MODE and CLEAR start at the left edge, the outputs end at the right edge.
-set stub 1.0
+# TRACKS AND EDGE STUBS
 foreach {net y} $tracks {
     if {$net in {MODE CLEAR}} {
         set x0 0.5
@@ -104,7 +100,7 @@ foreach {net y} $tracks {
 }
 
 # PORTS
-# Numbered in the schematic's order; VDD and VSS are labelled on both bars at both ends.
+# Numbered in the schematic's order. VDD and VSS are labelled on met2 at both ends of their bars.
 set index 1
 foreach name {MODE LTAH WTAH CLEAR CLRL VDD VSS} {
     if {$name in {MODE CLEAR}} {
@@ -116,10 +112,7 @@ foreach name {MODE LTAH WTAH CLEAR CLRL VDD VSS} {
     } else {
         set y0 [expr {$name eq "VDD" ? $height - $bar : 0}]
         set y1 [expr {$y0 + $bar}]
-        set spots {}
-        foreach layer {metal1 metal2} {
-            lappend spots $layer 0 $y0 0.5 $y1 $layer [expr {$width - 0.5}] $y0 $width $y1
-        }
+        set spots [list metal2 0 $y0 0.5 $y1 metal2 [expr {$width - 0.5}] $y0 $width $y1]
     }
     foreach {layer x0 y0 x1 y1} $spots {
         box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]

@@ -1,17 +1,16 @@
 source ../../layout/procs.tcl
 
 # FLOORPLAN
-# VSS bar, n-channel row, eight tracks, p-channel row in one n-well, VDD bar. Device terminals
-# reach their tracks on met2 risers, and the few nets that stay inside a row (the gate lines,
-# ref_wta, out_wta and the MCOPY drains) run on met1 straps beside it.
+# VSS bar, n-channel row, eight tracks, p-channel row, VDD bar. Terminals reach their tracks
+# on met2, and the nets that stay inside a row (gate lines, ref_wta, out_wta and the MCOPY
+# drains) run on met1 straps beside it.
 set width 59.2
 set height 32.6
 set bar 3.0
 set n_bottom 3.9        ;# n-channel diffusion bottom, MSENSE apart
 set p_bottom 25.3       ;# p-channel diffusion bottom
 
-# Port tracks are 2.6 um apart, so their stubs at the right edge are 2 um apart. sense and
-# drive lie between them and stop short of the edge.
+# Port tracks are 2.6 um apart, so that their stubs at the right edge are 2 um apart.
 set tracks {X 9.9 sense 11.2 VMCG 12.5 drive 13.8 VBN 15.1 WTAH 17.7 Y 20.3 CLRL 22.9}
 set ports {X Y VMCG VBN WTAH CLRL}
 
@@ -19,7 +18,7 @@ proc track {net} {
     return [dict get $::tracks $net]
 }
 
-# met2 from a diffusion contact column at (x, y), and from a via at (x, y)
+# met2 pads on a diffusion contact column and on a via1
 proc column_via {x y} {
     cvia $x $y
     rect metal2 [expr {$x - 0.16}] [expr {$y - 0.22}] [expr {$x + 0.16}] [expr {$y + 0.22}]
@@ -30,33 +29,33 @@ proc pad_via {x y} {
     rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
 }
 
-# A met2 line at x from a column or a via at y0 to a via on met1 at y1.
+# met2 line at x from a column or a via at y0 to a via at y1
 proc drop {x y0 y1 {start column}} {
     if {$start eq "column"} {column_via $x $y0} else {pad_via $x $y0}
     rect metal2 [expr {$x - 0.16}] [expr {min($y0, $y1)}] [expr {$x + 0.16}] [expr {max($y0, $y1)}]
     pad_via $x $y1
 }
 
-# A drop onto a track
+# drop onto a track
 proc rise {net x y {start column}} {
     drop $x $y [track $net] $start
     lappend ::reach($net) $x
 }
 
-# A gate pad at height y carried left over the source side to xg.
+# gate pad at height y, carried left over the source side to xg
 proc gate_tab {xg x1 y} {
     rect metal1 [expr {$xg - 0.19}] [expr {$y - 0.16}] $x1 [expr {$y + 0.16}]
 }
 
-# A drain column carried on met1 under the device to x, below the diffusion.
+# drain column carried on met1 under the device to x
 proc drain_jog {column x} {
     rect metal1 [expr {$column - 0.115}] 3.2 [expr {$column + 0.115}] $::n_bottom
     rect metal1 [expr {$column - 0.115}] 3.2 [expr {$x + 0.19}] 3.6
 }
 
-# A row of single-finger units at a fixed pitch, diffusion bottom at y. Each source column runs
-# on met1 into its supply bar; the two end units are dummies with every terminal on that supply.
-# Returns the units' centres.
+# A row of single-finger units at a fixed pitch, diffusion bottom at y, returning the units'
+# centres. The end units are dummies with every terminal on the row's supply, so that LVS
+# drops them.
 proc unit_row {row device w l x0 pitch count y} {
     set centres {}
     set column [expr {$l / 2.0 + 0.145}]
@@ -110,9 +109,8 @@ foreach {y0 y1} [list 0 $bar [expr {$height - $bar}] $height] {
 }
 
 # MSENSE
-# Eight fingers of the cell's MCG (2/2), drawn as the cell tile draws MCG, gate pads on top and
-# its own p-tap ring with met1 along the bottom, which lies on the VSS bar. Odd columns carry
-# the drains (sense), even ones the sources (X).
+# Eight fingers of the cell's MCG (2/2), generated as the cell tile generates MCG, with gate
+# pads on top and its own p-tap ring. Odd columns are drains (sense), even ones sources (X).
 set sense_x 10.315
 set sense_y 4.275
 put MSENSE $sense_x $sense_y nfet_01v8 w 2 l 2 nf 8 botc 0 viagb 100
@@ -124,16 +122,13 @@ for {set k 0} {$k <= 8} {incr k} {
 }
 
 # N-CHANNEL RING
-# MREF, MREFB, MSWR and MSWB. Its bottom side lies under the VSS bar, and its top side is li
-# only, so the met2 lines cross it.
 set right [expr {$width - 0.4}]
 ring psd psc 20.5 1.0 $right 9.01
 rect mcon 20.62 1.12 [expr {$right - 0.12}] 1.29
 rect metal1 20.5 1.0 $right 1.41
 
 # MREF AND MREFB
-# Four 2/4 units between two dummies, in the order MREFB MREF MREFB MREFB. The gate pads
-# join on a strip (VBN), and the MREFB drains rise to a strap above it (ref_wta).
+# Four 2/4 units in the order MREFB MREF MREFB MREFB, gate strip VBN, drain strap ref_wta
 set ntop [expr {$n_bottom + 2.0}]
 set ndrain [expr {$n_bottom + 1.0}]
 set ref_strap [expr {$ntop + 0.85}]
@@ -151,7 +146,7 @@ foreach k {1 2 3 4} {
     }
 }
 
-# MSWR: source to ref_wta, drain under the device to its riser (drive)
+# MSWR
 put MSWR 53.0 $ndrain nfet_01v8 w 2 l 0.15 nf 1 guard 0 topc 1 botc 0
 gate_tab 51.9 53.145 [expr {$ntop + 0.32}]
 rise WTAH 51.9 [expr {$ntop + 0.32}] pad
@@ -159,7 +154,7 @@ drop 52.78 $ndrain $ref_strap
 drain_jog 53.22 54.2
 rise drive 54.2 3.4 pad
 
-# MSWB: source to Y, drain under the device to the out_wta line
+# MSWB
 set swb_top [expr {$n_bottom + 4.0}]
 put MSWB 56.5 [expr {$n_bottom + 2.0}] nfet_01v8 w 4 l 0.15 nf 1 guard 0 topc 1 botc 0
 gate_tab 55.4 56.645 [expr {$swb_top + 0.32}]
@@ -181,8 +176,7 @@ set strip [expr {$p_bottom - 0.32}]
 set strap [expr {$p_bottom - 0.95}]
 
 # MLOAD AND MCOPY
-# Seventeen 2/0.5 units between two dummies, MLOAD in the middle. The gate pads join on a
-# strip under the row (sense), and the MCOPY drains drop to a strap under that (drive).
+# Seventeen 2/0.5 units with MLOAD in the middle, gate strip sense, drain strap drive
 set centres [unit_row MLOAD pfet_01v8 2 0.5 1.95 1.6 19 $p_bottom]
 rect metal1 [expr {[lindex $centres 1] - 0.23}] $strip0 [expr {[lindex $centres 17] + 0.23}] $strip1
 rect metal1 2.71 [expr {$strap - 0.15}] [expr {[lindex $centres 17] + 0.585}] [expr {$strap + 0.15}]
@@ -194,9 +188,8 @@ rise drive 2.9 $strap pad
 rise sense 15.95 $strip pad
 
 # MDIODE, MOUT AND MOUTB
-# Five 2/1 units between two dummies, in the order MOUTB MDIODE MOUTB MOUT MOUTB, so that
-# MDIODE and MOUT sit symmetric about the middle of the three MOUTB units. The gate strip is
-# drive, and the MOUTB drains drop to a strap (out_wta) that runs on to MSWB's drain.
+# Five 2/1 units in the order MOUTB MDIODE MOUTB MOUT MOUTB, so that MDIODE and MOUT sit
+# symmetric about the middle of the three MOUTB units. The out_wta strap runs on to MSWB.
 set centres [unit_row MOUT pfet_01v8 2 1 33.09 2.0 7 $p_bottom]
 rect metal1 [expr {[lindex $centres 1] - 0.48}] $strip0 [expr {[lindex $centres 5] + 0.48}] $strip1
 rect metal1 [expr {[lindex $centres 1] + 0.415}] [expr {$strap - 0.15}] 57.79 [expr {$strap + 0.15}]
@@ -211,15 +204,14 @@ foreach {k role} {1 out_wta 2 drive 3 out_wta 4 Y 5 out_wta} {
 rise drive 36.7 $strip pad
 drop 57.6 3.4 $strap pad
 
-# MCLR: source to VDD, drain to Y, gate to CLRL
+# MCLR
 put MCLR 48.5 [expr {$p_bottom + 2.0}] pfet_01v8 w 4 l 0.5 nf 1 guard 0 topc 0 botc 1
 rect metal1 47.99 [expr {$p_bottom + 4.0}] 48.22 [expr {$height - $bar + 0.1}]
 gate_tab 47.4 48.73 [expr {$p_bottom - 0.365}]
 rise CLRL 47.4 [expr {$p_bottom - 0.365}] pad
 rise Y 48.895 [expr {$p_bottom + 2.0}]
 
-# TRACKS
-# Port tracks end at the right edge in a met2 stub; sense and drive span their risers only.
+# TRACKS AND EDGE STUBS
 foreach {net y} $tracks {
     set x0 [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.2}]
     if {$net in $ports} {
@@ -233,7 +225,7 @@ foreach {net y} $tracks {
 }
 
 # PORTS
-# Numbered in the schematic's order; VDD and VSS are labelled on both bars at both ends.
+# Numbered in the schematic's order. VDD and VSS are labelled on met2 at both ends of their bars.
 set index 1
 foreach name {X Y VMCG VBN WTAH CLRL VDD VSS} {
     if {$name in $ports} {
@@ -242,10 +234,7 @@ foreach name {X Y VMCG VBN WTAH CLRL VDD VSS} {
     } else {
         set y0 [expr {$name eq "VDD" ? $height - $bar : 0}]
         set y1 [expr {$y0 + $bar}]
-        set spots {}
-        foreach layer {metal1 metal2} {
-            lappend spots $layer 0 $y0 0.5 $y1 $layer [expr {$width - 0.5}] $y0 $width $y1
-        }
+        set spots [list metal2 0 $y0 0.5 $y1 metal2 [expr {$width - 0.5}] $y0 $width $y1]
     }
     foreach {layer x0 y0 x1 y1} $spots {
         box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
