@@ -81,7 +81,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 
 # Every block's script writes its tiles and the kit's generated devices into build/layout, so the
 # tile names carry the block's name. The scripts run one at a time.
-DRAWN := wta_core comparator
+DRAWN := wta_core comparator y_boost mode_buffer
 
 layout: $(DRAWN:%=build/layout/%.mag)
 
@@ -93,8 +93,7 @@ build/layout/%.mag: layout/%.tcl layout/procs.tcl
 .NOTPARALLEL: layout
 
 lvs: netlists layout
-	signoff run signoff/wta_core.toml --only drc,lvs
-	signoff run signoff/comparator.toml --only drc,lvs
+	@for block in $(DRAWN); do signoff run signoff/$$block.toml --only drc,lvs || exit 1; done
 
 pex: netlists layout
 	signoff extract signoff/wta_core.toml wta_core
