@@ -81,7 +81,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 
 # Every block's script writes its tiles and the kit's generated devices into build/layout, so the
 # tile names carry the block's name. The scripts run one at a time.
-DRAWN := wta_core bias_tree replica_stack
+DRAWN := wta_core comparator y_boost mode_buffer bias_tree replica_stack
 
 layout: $(DRAWN:%=build/layout/%.mag)
 
@@ -99,7 +99,7 @@ build/layout/bias_tree.mag build/layout/replica_stack.mag: layout/bias_procs.tcl
 .NOTPARALLEL: layout
 
 lvs: netlists layout
-	signoff run signoff/wta_core.toml --only drc,lvs
+	@for block in $(DRAWN); do signoff run signoff/$$block.toml --only drc,lvs || exit 1; done
 
 pex: netlists layout
 	signoff extract signoff/wta_core.toml wta_core
