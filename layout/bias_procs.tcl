@@ -88,9 +88,11 @@ proc ports {names width height depth} {
         if {$net in {VDD VSS}} {
             set y [expr {$net eq "VSS" ? $depth / 2.0 : $height - $depth / 2.0}]
             foreach {x0 x1} [list 0 0.4 [expr {$width - 0.4}] $width] {
-                rect metal1 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
-                label $net c metal1
-                port make $index
+                foreach layer {metal1 metal2} {
+                    rect $layer $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
+                    label $net c $layer
+                    port make $index
+                }
             }
         } else {
             set y [expr {[dict get $::buses $net] + 0.25}]
