@@ -3,7 +3,7 @@
 Both blocks are drawn by layout/bias_tree.tcl and layout/replica_stack.tcl from the kit's device generators, with the procs that they share in layout/bias_procs.tcl. Every unit device is one generated finger with the generator's own guard ring, and neighbours in a row overlap on one ring strip, so each unit sees the same ring on four sides and a like neighbour on each side. Each row ends in a dummy unit with every terminal on its supply (VSS for an n-channel unit, VDD for a p-channel one), which LVS drops. Mirror units that copy each other stand in one row, in one orientation, and every ratio between them is a count of units.
 
 Both blocks stand left of the core and of the comparator row, and share one floorplan:
-- VSS runs along the bottom and VDD along the top as met1 and met2 bars, 4 um high and full width, joined by a via1 array and labelled as ports at both ends.
+- VSS runs along the bottom and VDD along the top as met1 and met2 bars, 4 um high and full width, joined by a via1 array and labelled as ports on both layers at both ends.
 - The n-channel rows stand on the VSS bar, with their rings' met1 lying on it. The p-channel rows hang from the VDD bar in the same way, in one n-well.
 - Between them the buses run on met1, 0.5 um wide at a 2.4 um pitch. Every terminal reaches its bus on a met2 track. The scripts record each met2 shape with its net and stop where two nets come closer than the spacing rule.
 - Each port other than VDD and VSS ends its bus in a via1 and a met2 stub on the right edge, 0.4 um high and labelled on the stub. The stubs are 2 um apart.
@@ -61,15 +61,15 @@ Coordinates are in each block's own um, origin at its lower-left corner. Each me
 | bias_tree | WTAH | met2 | right | y = 27.65 |
 | bias_tree | VCASN | met2 | right | y = 30.05 |
 | bias_tree | VBP | met2 | right | y = 37.25 |
-| bias_tree | VDD | met1 and met2 bar | top | y = 48.0 to 52.0, labels at x = 0.2 and 197.8, y = 50.0 |
-| bias_tree | VSS | met1 and met2 bar | bottom | y = 0 to 4.0, labels at x = 0.2 and 197.8, y = 2.0 |
+| bias_tree | VDD | met1 and met2 bar | top | y = 48.0 to 52.0, labels on both layers at x = 0.2 and 197.8, y = 50.0 |
+| bias_tree | VSS | met1 and met2 bar | bottom | y = 0 to 4.0, labels on both layers at x = 0.2 and 197.8, y = 2.0 |
 | replica_stack | VMCG | met2 | right, x = 134.5 | y = 10.25 |
 | replica_stack | VTH | met2 | right | y = 15.05 |
 | replica_stack | VBN | met2 | right | y = 17.45 |
 | replica_stack | VPARK | met2 | right | y = 19.85 |
 | replica_stack | VBP | met2 | right | y = 24.65 |
-| replica_stack | VDD | met1 and met2 bar | top | y = 46.0 to 50.0, labels at x = 0.2 and 134.3, y = 48.0 |
-| replica_stack | VSS | met1 and met2 bar | bottom | y = 0 to 4.0, labels at x = 0.2 and 134.3, y = 2.0 |
+| replica_stack | VDD | met1 and met2 bar | top | y = 46.0 to 50.0, labels on both layers at x = 0.2 and 134.3, y = 48.0 |
+| replica_stack | VSS | met1 and met2 bar | bottom | y = 0 to 4.0, labels on both layers at x = 0.2 and 134.3, y = 2.0 |
 
 ## Rows
 
@@ -86,7 +86,7 @@ The replica stack's bench takes VBN and VBP from the bias tree's schematic and s
 
 ## Figures
 
-From `signoff run signoff/bias_tree.toml` and `signoff run signoff/replica_stack.toml` on commit b38ea53, extracted layout (capacitance only). Both ended in SIGNOFF PASS, with zero errors in Magic's full DRC and the kit's KLayout deck and an LVS match. Mismatch was not simulated.
+From `signoff run signoff/bias_tree.toml` and `signoff run signoff/replica_stack.toml` on commit 7d816c5, extracted layout (capacitance only). Both ended in SIGNOFF PASS, with zero errors in Magic's full DRC and the kit's KLayout deck and an LVS match. Mismatch was not simulated.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
