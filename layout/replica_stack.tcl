@@ -119,8 +119,8 @@ rect nwell 4.4 36.3 [expr {[array_x 9] + 5.2}] [expr {$height - 0.5}]
 # Capacitors to VSS stand on the VSS bar, those to VDD hang from the VDD bar.
 mim C3 60.0 0.5 22 VSS VTH 64.0 top
 mim C1 96.0 0.5 22 VSS VMCG [expr {[array_x 6] + 4.145}] top
-mim C2 5.0 [expr {$height - 30.9}] 30 VDD pmos_gate 10.0 bottom
-mim C4 38.5 [expr {$height - 15.9}] 15 VDD VPARK 45.0 bottom
+mim C2 21.0 [expr {$height - 30.9}] 30 VDD pmos_gate 24.09 bottom
+mim C4 1.0 [expr {$height - 15.9}] 15 VDD VPARK 2.5 bottom
 
 # PORTS
 ports {VMCG VTH VPARK VBN VBP VDD VSS} $width $height $bar
