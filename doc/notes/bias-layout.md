@@ -7,7 +7,7 @@ Both blocks stand left of the core and of the comparator row, and share one floo
 - The n-channel rows stand on the VSS bar, with their rings' met1 lying on it. The p-channel rows hang from the VDD bar in the same way, in one n-well.
 - Between them the buses run on met1, 0.5 um wide at a 2.4 um pitch. Every terminal reaches its bus on a met2 track. The scripts record each met2 shape with its net and stop where two nets come closer than the spacing rule.
 - Each port other than VDD and VSS ends its bus in a via1 and a met2 stub on the right edge, 0.4 um high and labelled on the stub. The stubs are 2 um apart.
-- The MIMs to VSS stand on the VSS bar and those to VDD hang from the VDD bar, so each bottom plate (met3) reaches its bar through via2 in the plate's right margin. The top plate leaves on a met4 tab, 1 um wide and reaching 2.3 um past the plate, to a met3 island 1.3 um off the plate, and drops on met2 to its bus. Every bus runs under every capacitor, so each capacitor lies over the line that it decouples. met4 is used only over the capacitors and in these tabs, and met5 is not used.
+- The MIMs to VSS stand on the VSS bar and those to VDD hang from the VDD bar, so each bottom plate (met3) reaches its bar through via2 in the plate's right margin. The top plate leaves on a met4 tab, 1 um wide and reaching 2.3 um past the plate, to a met3 island 1.3 um off the plate, and drops on met2 to its bus. Each capacitor lies over its own bus or over the devices that drive its line. met4 is used only over the capacitors and in these tabs, and met5 is not used.
 - The high-resistance poly resistors are snakes under the buses, with both contacts at the bottom.
 
 | Block | Size | Area |
@@ -44,7 +44,7 @@ In the loser-take-all mode the ceiling's 24 uA enters the VSS bar beside the ref
 - The MCG copies are drawn with the core's MCG generator call (one unturned finger, gate contact on top, own ring), and M37 with the core's M2 call at W = 2.5 um (turned, gate contact to the left, own ring), so that VMCG and VTH track x in the same finger form and orientation. Each MCG copy's drain and gate rise on met1 into the VMCG bus, and a met2 strap across the row takes the sources to x_replica.
 - The MICG copies are drawn as the core's MICG. Gates and drains leave on two met2 tracks down each column, to VBP and VMCG.
 - M40 is one 18/1 finger with W along y, as each finger of M1P, in the n-well of the 8/4 row. M39 (1/20) has its own ring, and R1 lies at the left edge.
-- C3 (VTH) and C1 (VMCG) stand on the VSS bar over M37 and the MCG row, C2 hangs over the 8/4 row and C4 over the left end of the MICG array.
+- C3 (VTH) and C1 (VMCG) stand on the VSS bar over M37 and the MCG row and over their buses. C2 hangs over the right half of the 8/4 row and the pmos_gate bus, and C4 over M40, the diode that sets VPARK.
 - x_replica is labelled in the top cell, though it is no port, because the bench reads it.
 
 ## Ports
@@ -86,7 +86,7 @@ The replica stack's bench takes VBN and VBP from the bias tree's schematic and s
 
 ## Figures
 
-From `signoff run signoff/bias_tree.toml` and `signoff run signoff/replica_stack.toml` on commit 7d816c5, extracted layout (capacitance only). Both ended in SIGNOFF PASS, with zero errors in Magic's full DRC and the kit's KLayout deck and an LVS match. Mismatch was not simulated.
+From `signoff run signoff/bias_tree.toml` and `signoff run signoff/replica_stack.toml` on commit d90cdc0, extracted layout (capacitance only). Both ended in SIGNOFF PASS, with zero errors in Magic's full DRC and the kit's KLayout deck and an LVS match. Mismatch was not simulated.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
