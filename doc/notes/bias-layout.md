@@ -30,7 +30,7 @@ Both blocks stand left of the core and of the comparator row, and share one floo
 - M5 (2/2) and M61 (6/2) stay single devices, as in the schematic. Drawn as one and three 2 um units they would make the change of IbCG between the modes a count, but the extracted netlist would then simulate three 2/2 devices where the schematic has one 6/2, and at L = 2 um the current per um moves with W (design note on bias ratios from unit devices).
 - C6 lies over the small devices, C1, C2 and C5 over the tail row, C4 over the 8/4 row and C3 over the diode array.
 
-In the loser-take-all mode the ceiling's 24 uA enters the VSS bar beside the reference units. Solved as a resistive line (0.125 ohm per square for met1 and for met2, both ends of the bar held at VSS, every unit's current at its position), the bar puts at most 9.4 uV between the reference units' sources and any ceiling unit's, under 0.05% of current.
+In the loser-take-all mode the ceiling's 24 uA enters the VSS bar beside the reference units. Solved as a resistive line by a short script, not committed (0.125 ohm per square for met1 and for met2, both ends of the bar held at VSS, every unit's current at its position), the bar puts at most 9.4 uV between the reference units' sources and any ceiling unit's, under 0.05% of current.
 
 ## Replica stack
 
