@@ -7,7 +7,7 @@ MODE ?= wta
 unexport TEMP
 
 CELLS := input_mirror wta_cell bias_tree replica_stack comparator y_boost mode_buffer
-NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/wta_core.spice
+NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/wta_core.spice build/xschem/wta_macro.spice
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 COSIM := build/cosim/wta_decode_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
@@ -65,6 +65,11 @@ build/xschem/%.spice: xschem/%.sch
 build/xschem/wta_core.spice: build/xschem/input_mirror.spice build/xschem/wta_cell.spice spice/wta_core.spice
 	cat $^ > $@
 
+# The macro's schematic holds every block below it.
+MACRO_BLOCKS := wta_core bias_tree replica_stack comparator y_boost mode_buffer
+build/xschem/wta_macro.spice: $(MACRO_BLOCKS:%=build/xschem/%.spice) spice/wta_macro.spice
+	cat $^ > $@
+
 cosim: $(COSIM)
 
 # vlnggen names the library after its first .v source, so the wrapper is copied under that name.
@@ -81,7 +86,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 
 # Every block's script writes its tiles and the kit's generated devices into build/layout, so the
 # tile names carry the block's name. The scripts run one at a time.
-DRAWN := wta_core comparator y_boost mode_buffer bias_tree replica_stack
+DRAWN := wta_core comparator y_boost mode_buffer bias_tree replica_stack wta_macro
 
 layout: $(DRAWN:%=build/layout/%.mag)
 
@@ -96,17 +101,21 @@ build/layout/%.mag: layout/%.tcl layout/procs.tcl
 # The two bias blocks share their unit and bus procs.
 build/layout/bias_tree.mag build/layout/replica_stack.mag: layout/bias_procs.tcl
 
+# The macro places the blocks as their scripts left them.
+build/layout/wta_macro.mag: $(filter-out build/layout/wta_macro.mag,$(DRAWN:%=build/layout/%.mag))
+
 .NOTPARALLEL: layout
 
 lvs: netlists layout
 	@for block in $(DRAWN); do signoff run signoff/$$block.toml --only drc,lvs || exit 1; done
 
 pex: netlists layout
-	signoff extract signoff/wta_core.toml wta_core
+	signoff extract signoff/wta_macro.toml wta_macro
 	signoff sim signoff/wta.toml decision$(SUFFIX) $(SIM_POINT)
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/wta_core.gds doc/wta_core.png
+	$(PYTHON_EXE) layout/picture.py build/layout/wta_macro.gds doc/wta_macro.png
 
 # DATASHEET CURVES
 datasheet: all picture model-curves points

@@ -385,6 +385,22 @@ def resolve(folder):
     return figures
 
 
+def macro(folder):
+    figures = {}
+    for lta, mode in ((0, "wta"), (1, "lta")):
+        margins = []
+        wrong = 0
+        for cell in range(8):
+            table = read_table(os.path.join(folder, f"macro_{lta}_{cell}.txt"))
+            outputs = word([constant(table, name) for name in WINNER_COLUMNS], constant(table, "vdd") / 2)
+            wrong += outputs != one_hot(cell)
+            margins.append(resolve_margin(table, cell))
+        figures[f"{mode}_margin_mv"] = min(margins)
+        figures[f"{mode}_wrong"] = wrong
+    figures["margin_mv"] = min(figures["wta_margin_mv"], figures["lta_margin_mv"])
+    return figures
+
+
 def core(folder):
     separations = []
     for cell in range(8):
@@ -746,6 +762,7 @@ BENCHES = {
     "bias_tree": bias_tree,
     "replica_stack": replica_stack,
     "core": core,
+    "macro": macro,
     "comparator": comparator,
     "noise": noise,
     "boost": boost,

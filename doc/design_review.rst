@@ -618,3 +618,39 @@ runs and the design note on loser-take-all at low levels, with the drawn core ex
      - The common-gate devices' share of the tails has its own slope s_x, fitted where they take the
        whole tails.
      - logic bench around the model in both modes: 0 failures.
+
+Whole macro drawn
+-----------------
+
+The rows below were found when the blocks around the core were drawn and the macro was placed and
+extracted as one (design note on the macro layout).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, present result
+   * - D1
+     - With every block extracted, handover_low_level read 10.07 us at ff_hot, over its 10 us. The
+       LTA swap of a 1% smallest input at 2 uA creeps through VTH at about 27 mV/us, and each
+       comparator's output node (ota) kicked z back through the input pair's layout. Runs at ff_hot
+       with one block at a time extracted: 10.04 us with only the comparator extracted and 9.93 us
+       with every block but the comparator. Dropping the 0.76 fF of wiring between INP and ota from
+       the extracted comparator gave 9.96 us.
+     - blocks handover_low_level
+     - INP drives the pair's diode side (M2) and INN (VTH) the output side (M1), so the output
+       node's swing kicks VTH, which is decoupled and common to nine comparators, rather than z. A
+       minimum inverter (M8, M9) restores the output's sense.
+     - handover bench on the extracted macro at every corner (handover_low_level); the comparator's
+       own rows at every corner (comparator_offset, comparator_delay).
+   * - D2
+     - The macro's GDS lost the mode buffer's gate contacts after the macro's script had loaded
+       the blocks on Magic's 10 nm grid and written them back.
+     - blocks LVS of the macro
+     - Every layout script starts on the 5 nm grid, and the macro's script saves only its own cell
+       (design note on the layout grid).
+     - LVS of every drawn block and of the macro in its own configuration.

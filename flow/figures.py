@@ -2,6 +2,7 @@ import json
 import math
 import os
 import sys
+import xml.etree.ElementTree as ElementTree
 
 DESIGN = os.path.join("sky130hd", "wta_decode", "base")
 
@@ -60,7 +61,24 @@ def figures(work):
     if listed != values["route_violations"]:
         raise FigureError(f"{drc_report} lists {listed} violations, the metrics "
                           f"give {values['route_violations']:g}")
+    values["gds_drc_errors"] = gds_drc(os.path.join(work, "drc", "6_final.lyrdb"))
     return values
+
+
+def gds_drc(path):
+    """Errors that the kit's KLayout deck found in the routed GDS."""
+    try:
+        report = ElementTree.parse(path).getroot()
+    except (OSError, ElementTree.ParseError) as error:
+        raise FigureError(f"cannot read {path}: {error}")
+    if report.findtext("top-cell") != "wta_decode":
+        raise FigureError(f"{path} checked {report.findtext('top-cell')!r}, not wta_decode")
+    if not report.findall("categories/category"):
+        raise FigureError(f"{path} holds no rule")
+    items = report.find("items")
+    if items is None:
+        raise FigureError(f"{path} has no items section")
+    return float(len(items.findall("item")))
 
 
 def main(argv):
@@ -75,6 +93,7 @@ def main(argv):
     print(f"setup_slack_ns = {values['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {values['hold_slack_ns']:.4f}")
     print(f"route_violations = {int(values['route_violations'])}")
+    print(f"gds_drc_errors = {int(values['gds_drc_errors'])}")
     return 0
 
 

@@ -9,7 +9,7 @@ set buses {INN {0.5 1.1} VBN {1.5 2.1} VDD {2.6 4.0} VSS {12.2 15.2}}
 
 # Device row: every diffusion starts at the same bottom edge, and met2 tracks run across it.
 set bottom 6.0
-set tracks {OUT 6.6 tail 7.4 mirror 8.3 ota 9.2 INP 11.7}
+set tracks {outb 6.6 tail 7.4 mirror 8.3 ota 9.2 INP 11.7}
 set inp_x 3.0           ;# INP stack and met4 track
 
 # Diffusion width of a generated device.
@@ -107,20 +107,22 @@ set middle [expr {$bottom + 2.5}]
 foreach {name left} [list PAIR0 $pair_left PAIR1 $pair_right] {
     put $name [expr {$left + [span 1 2] / 2.0}] $middle nfet_01v8 w 5 l 1 nf 2 guard 0
 }
-lassign [columns $pair_left 1 2] ota0 tail0 mirror0
-lassign [columns $pair_right 1 2] mirror1 tail1 ota1
+lassign [columns $pair_left 1 2] mirror0 tail0 ota0
+lassign [columns $pair_right 1 2] ota1 tail1 mirror1
 set inp0 [gate $pair_left 1 0]
 set inn0 [gate $pair_left 1 1]
 set inn1 [gate $pair_right 1 0]
 set inp1 [gate $pair_right 1 1]
 
-# M1 gates from their top pads onto the INP track, M2 gates joined under the row
+# INP's fingers drain into the diode side, so the output node's swing reaches the quiet VTH
+# through the inner gates and not z. M1 gates from their top pads onto the INP track, M2 gates
+# joined under the row.
 foreach x [list $inp0 $inp1] {
     gate_via $x [expr {$top + 0.16}] [track INP]
 }
 set pad [expr {$bottom - 0.16}]
 rect metal1 [expr {$inn0 - 0.48}] [expr {$bottom - 0.39}] [expr {$inn1 + 0.48}] $pad
-set x [expr {($mirror0 + $mirror1) / 2.0}]
+set x [expr {($ota0 + $ota1) / 2.0}]
 rect metal1 [expr {$x - 0.19}] [expr {$bottom - 0.7}] [expr {$x + 0.19}] $pad
 jump $x [expr {$bottom - 0.54}] [expr {[bus INN] + 0.3}]
 
@@ -149,8 +151,8 @@ rect metal1 [expr {$tail2 - 0.19}] [expr {$bottom - 0.7}] [expr {$tail2 + 0.19}]
 jump $tail2 [expr {$bottom - 0.54}] [expr {[bus VBN] + 0.3}]
 
 # INVERTER M7
-# Source down to the ring, drain onto OUT, gate up to ota.
-set y [track OUT]
+# Source down to the ring, drain onto outb, gate up to ota.
+set y [track outb]
 put M7 [expr {$inverter_n_left + [span 2 1] / 2.0}] $y nfet_01v8 w 0.42 l 2 nf 1 guard 0 topc 1 botc 0
 lassign [columns $inverter_n_left 2 1] source drain
 stretch $source [expr {$y + 0.1}] [expr {[lindex $nmos_ring 1] + 0.2}]
@@ -196,19 +198,67 @@ foreach {k finger} {0 0 10 9} {
 put M6 [expr {$inverter_p_left + [span 0.5 1] / 2.0}] [expr {$bottom + 1.0}] pfet_01v8 w 2 l 0.5 nf 1 guard 0 topc 1 botc 0
 lassign [columns $inverter_p_left 0.5 1] source drain
 stretch $source [expr {$bottom + 0.1}] [expr {$vdd_top - 0.1}]
-cvia $drain [track OUT]
+cvia $drain [track outb]
 gate_via [gate $inverter_p_left 0.5 0] [expr {$bottom + 2.205}] [track ota]
+set m6_drain $drain
 
 # TRACKS
 run tail $tail0 $tail2
 run mirror $mirror0 [lindex $load 8]
 run ota $ota0 [gate $inverter_p_left 0.5 0]
-run OUT [lindex [columns $inverter_n_left 2 1] 1] $drain
 
-# OUT runs down to its pad at the bottom edge, between the two rings.
-set out_x 30.0
-rect metal2 [expr {$out_x - 0.3}] 0 [expr {$out_x + 0.3}] [track OUT]
-rect metal2 [expr {$out_x - 0.5}] 0 [expr {$out_x + 0.5}] 1.0
+# OUTPUT INVERTER M8, M9
+# Minimum devices in rings of their own right of the load's well. M8's gate is contacted at the
+# top and M9's at the bottom, so that each source runs straight to its bus.
+set out_x 59.5
+set m8_ring {50.9 4.4 55.1 12.61}
+set m9_ring {55.9 4.4 59.2 12.61}
+lassign $m8_ring x0 y0 x1 y1
+ring nsd nsc $x0 $y0 $x1 $y1
+rect mcon [expr {$x0 + 0.12}] [expr {$y0 + 0.12}] [expr {$x1 - 0.12}] [expr {$y0 + 0.29}]
+rect metal1 $x0 $y0 $x1 [expr {$y0 + 0.41}]
+rect nwell [expr {$x0 - 0.18}] [expr {$y0 - 0.18}] [expr {$x1 + 0.18}] [expr {$y1 + 0.18}]
+lassign $m9_ring x0 y0 x1 y1
+ring psd psc $x0 $y0 $x1 $y1
+foreach y [list $y0 [expr {$y1 - 0.41}]] {
+    rect mcon [expr {$x0 + 0.12}] [expr {$y + 0.12}] [expr {$x1 - 0.12}] [expr {$y + 0.29}]
+}
+rect metal1 $x0 $y0 $x1 [expr {$y0 + 0.41}]
+rect metal1 $x0 [expr {$y1 - 0.41}] $x1 $y1
+
+set m8_x 53.0
+set m8_y 9.0
+put M8 $m8_x $m8_y pfet_01v8 w 1 l 0.15 nf 1 guard 0 topc 1 botc 0
+set left [expr {$m8_x - [span 0.15 1] / 2.0}]
+lassign [columns $left 0.15 1] source drain
+stretch $source [expr {$m8_y - 0.4}] [expr {$vdd_top - 0.1}]
+stretch $drain [expr {$m8_y - 0.4}] [track tail]
+cvia $drain [track tail]
+set outb_high 11.5
+gate_via [gate $left 0.15 0] [expr {$m8_y + 0.5 + 0.205}] $outb_high
+set out_high 11.0
+
+set m9_x 57.6
+set m9_y 8.8
+put M9 $m9_x $m9_y nfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 1
+set left [expr {$m9_x - [span 0.15 1] / 2.0}]
+lassign [columns $left 0.15 1] source drain
+stretch $source [expr {$m9_y + 0.1}] [expr {[bus VSS] + 0.3}]
+stretch $drain [expr {$m9_y + 0.1}] $out_high
+cvia $drain $out_high
+gate_via [gate $left 0.15 0] [expr {$m9_y - 0.21 - 0.16}] [track outb]
+
+# outb from M7 and M6 to M9's gate, and up beside the well to M8's gate
+run outb [lindex [columns $inverter_n_left 2 1] 1] [gate $left 0.15 0]
+set joint 50.2
+rect metal2 [expr {$joint - 0.19}] [track outb] [expr {$joint + 0.19}] $outb_high
+rect metal2 [expr {$joint - 0.19}] [expr {$outb_high - 0.16}] [expr {[gate [expr {$m8_x - [span 0.15 1] / 2.0}] 0.15 0] + 0.19}] [expr {$outb_high + 0.16}]
+
+# OUT: M8's drain on the tail track's row, M9's drain above, down to the pad at the bottom edge
+rect metal2 [expr {$m8_x - 0.2}] [expr {[track tail] - 0.16}] [expr {$out_x + 0.3}] [expr {[track tail] + 0.16}]
+rect metal2 [expr {$m9_x - 0.2}] [expr {$out_high - 0.16}] [expr {$out_x + 0.3}] [expr {$out_high + 0.16}]
+rect metal2 [expr {$out_x - 0.3}] 0 [expr {$out_x + 0.3}] [expr {$out_high + 0.16}]
+rect metal2 [expr {$out_x - 0.45}] 0 [expr {$out_x + 0.45}] 1.0
 
 # INP STACK
 # met4 from the top edge down past the VSS bus, via3 to met3, via2 to the INP track on met2.

@@ -1,3 +1,8 @@
+# Every script works on the 5 nm grid from the start. A session that reaches it only part way
+# through writes cells that it loaded on the 10 nm grid, which rounds off the generators'
+# half-grid contacts.
+scalegrid 1 2
+
 proc rect {layer x0 y0 x1 y1} {
     box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
     paint $layer

@@ -13,13 +13,25 @@ FINAL = {
 }
 ROUTE = {"detailedroute__route__drc_errors": 0}
 
+LYRDB = """<?xml version="1.0" encoding="utf-8"?>
+<report-database>
+ <top-cell>{top}</top-cell>
+ <categories>
+  <category><name>m1.1</name></category>
+ </categories>
+ <items>{items}
+ </items>
+</report-database>
+"""
+ITEM = "\n  <item><category>'m1.1'</category><cell>wta_decode</cell></item>"
+
 VIOLATION = """  violation type: Short
     srcs: net12 net40
     bbox = ( 20.1, 31.3 ) - ( 20.3, 31.5 ) on Layer met1
 """
 
 
-def build(tmp_path, final=FINAL, route=ROUTE, drc=""):
+def build(tmp_path, final=FINAL, route=ROUTE, drc="", gds=LYRDB.format(top="wta_decode", items="")):
     logs = tmp_path / "logs" / figures.DESIGN
     reports = tmp_path / "reports" / figures.DESIGN
     logs.mkdir(parents=True)
@@ -30,6 +42,9 @@ def build(tmp_path, final=FINAL, route=ROUTE, drc=""):
         (logs / "5_2_route.json").write_text(json.dumps(route))
     if drc is not None:
         (reports / "5_route_drc.rpt").write_text(drc)
+    if gds is not None:
+        (tmp_path / "drc").mkdir()
+        (tmp_path / "drc" / "6_final.lyrdb").write_text(gds)
     return str(tmp_path)
 
 
@@ -37,7 +52,8 @@ def build(tmp_path, final=FINAL, route=ROUTE, drc=""):
 
 def test_clean_run(tmp_path):
     values = figures.figures(build(tmp_path))
-    assert values == {"setup_slack_ns": 9.2652, "hold_slack_ns": 0.0946, "route_violations": 0}
+    assert values == {"setup_slack_ns": 9.2652, "hold_slack_ns": 0.0946, "route_violations": 0,
+                      "gds_drc_errors": 0}
 
 
 def test_indented_violations_are_counted(tmp_path):
@@ -45,10 +61,16 @@ def test_indented_violations_are_counted(tmp_path):
     assert figures.figures(work)["route_violations"] == 2
 
 
-def test_cli_prints_three_figures(tmp_path, capsys):
+def test_gds_drc_errors_are_counted(tmp_path):
+    work = build(tmp_path, gds=LYRDB.format(top="wta_decode", items=ITEM * 3))
+    assert figures.figures(work)["gds_drc_errors"] == 3
+
+
+def test_cli_prints_four_figures(tmp_path, capsys):
     assert figures.main(["figures.py", build(tmp_path)]) == 0
     assert capsys.readouterr().out.splitlines() == [
-        "setup_slack_ns = 9.2652", "hold_slack_ns = 0.0946", "route_violations = 0"]
+        "setup_slack_ns = 9.2652", "hold_slack_ns = 0.0946", "route_violations = 0",
+        "gds_drc_errors = 0"]
 
 
 # FAILED RUNS
@@ -57,6 +79,10 @@ def test_cli_prints_three_figures(tmp_path, capsys):
     {"final": None},
     {"route": None},
     {"drc": None},
+    {"gds": None},
+    {"gds": "<report-database>"},
+    {"gds": LYRDB.format(top="other", items="")},
+    {"gds": LYRDB.format(top="wta_decode", items="").replace("<items>", "").replace("</items>", "")},
 ])
 def test_missing_report_fails(tmp_path, parts):
     with pytest.raises(figures.FigureError):

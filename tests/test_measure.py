@@ -197,6 +197,39 @@ def test_resolve_fails_on_a_missing_case(tmp_path):
         measure.resolve(str(tmp_path))
 
 
+# MACRO
+
+def macro_case(tmp_path, low=None, wrong=None):
+    for lta in (0, 1):
+        for cell in range(8):
+            columns = {"vdd": [1.8], "vth": [0.80]}
+            for index in range(9):
+                columns[f"z{index}"] = [0.90 if index == cell else 0.60]
+                columns[WINNERS[index]] = [1.8 if index == cell else 0.0]
+            if low == (lta, cell):
+                columns["vth"] = [0.86]
+            if wrong == (lta, cell):
+                columns[WINNERS[8]] = [1.8]
+            write(str(tmp_path), f"macro_{lta}_{cell}.txt", columns)
+
+
+def test_macro_takes_the_worst_margin_of_both_modes(tmp_path):
+    macro_case(tmp_path, low=(1, 5), wrong=(0, 2))
+    figures = measure.macro(str(tmp_path))
+    assert figures["wta_margin_mv"] == pytest.approx(100)
+    assert figures["lta_margin_mv"] == pytest.approx(40)
+    assert figures["margin_mv"] == pytest.approx(40)
+    assert figures["wta_wrong"] == 1
+    assert figures["lta_wrong"] == 0
+
+
+def test_macro_fails_on_a_missing_case(tmp_path):
+    macro_case(tmp_path)
+    os.remove(tmp_path / "macro_1_6.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.macro(str(tmp_path))
+
+
 # CORE
 
 def test_core_takes_the_worst_separation_and_the_pin_headroom(tmp_path):

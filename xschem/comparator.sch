@@ -71,10 +71,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -60 -100 0 0 {name=l6 lab=INN}
+C {devices/lab_pin.sym} -60 -100 0 0 {name=l6 lab=INP}
 C {devices/lab_pin.sym} -20 -100 0 1 {name=l7 lab=VSS}
-T {W/L 10/1 in weak inversion,
-1.7 mV sigma with the load} -420 -170 0 0 0.2 0.2 {}
+T {W/L 10/1 in weak inversion, 1.7 mV sigma with the load.
+INP drains into the diode, so the output's swing
+kicks VTH through M1 and not z} -420 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -100 0 1 {name=M1
 L=1
 W=10
@@ -87,7 +88,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 260 -100 0 1 {name=l8 lab=INP}
+C {devices/lab_pin.sym} 260 -100 0 1 {name=l8 lab=INN}
 C {devices/lab_pin.sym} 220 -100 0 0 {name=l9 lab=VSS}
 T {10/1 as M2, so the pair
 trips with INP at INN} 300 -90 0 0 0.2 0.2 {}
@@ -151,7 +152,45 @@ spiceprefix=X
 C {devices/lab_pin.sym} 620 -100 0 1 {name=l15 lab=VSS}
 T {L=2 sets the trip
 0.3 V over the tail} 660 -60 0 0 0.2 0.2 {}
-N 620 -270 620 -200 {lab=OUT}
-N 620 -200 620 -130 {lab=OUT}
-N 620 -200 700 -200 {lab=OUT}
-C {devices/lab_pin.sym} 700 -200 0 1 {name=l16 lab=OUT}
+N 620 -270 620 -200 {lab=outb}
+N 620 -200 620 -130 {lab=outb}
+N 620 -200 760 -200 {lab=outb}
+N 760 -300 760 -200 {lab=outb}
+N 760 -200 760 -100 {lab=outb}
+N 760 -300 780 -300 {lab=outb}
+N 760 -100 780 -100 {lab=outb}
+C {devices/lab_pin.sym} 700 -200 0 1 {name=l16 lab=outb}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=M8
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'W*0.29'" pd="'2*(W+0.29)'"
+as="'W*0.29'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -300 0 1 {name=l17 lab=VDD}
+C {devices/lab_pin.sym} 820 -330 0 1 {name=l18 lab=VDD}
+T {minimum inverter, restores the
+output's sense for the flop} 860 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=M9
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'W*0.29'" pd="'2*(W+0.29)'"
+as="'W*0.29'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -100 0 1 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} 820 -70 0 1 {name=l20 lab=VSS}
+N 820 -270 820 -200 {lab=OUT}
+N 820 -200 820 -130 {lab=OUT}
+N 820 -200 900 -200 {lab=OUT}
+C {devices/lab_pin.sym} 900 -200 0 1 {name=l21 lab=OUT}

@@ -21,6 +21,8 @@ The threshold is a current ratio against the MCG replica that sets VMCG, so it t
 | ss_cold | 0.283 V | +69 mV | +80 mV | 3.48 uA | 0.7 pA |
 | ff_hot | 0.259 V | +88 mV | +101 mV | 3.99 uA | 3.5 pA |
 
+The table and the description above predate the mode switches. y_boost has since gained MREFB and MOUTB, which add three quarters of the reference and three MOUT fingers in WTA only, through MSWR and MSWB, and MCLR for the clear phase. The drawn block's own bench (design note on the y_boost and mode buffer layouts) puts the half-current point 87.5, 68.6 and 105.8 mV above the level that VMCG sets at tt, ss_cold and ff_hot, with a full WTA boost of 1.20 uA at ss_cold, where MSWB's gate drive runs short at 1.5 V and -20 C, against 4.4 to 4.6 uA at the other corners (extracted block).
+
 The design review's sweeps of the same block over all ten corners of the crossing runs put the 10 nA point between +63.2 mV (ff, 1.5 V, -20 C, low resistors) and +92.0 mV (ss, 1.5 V, 85 C) above the replica level. The currents at the replica level at -20 C equal ngspice's gmin of 1 pA per volt across MOUT, so the device current there is below what the simulation resolves.
 
 A small lead at a low level is not helped. A 1% lead changing hands at 2 uA moves x by only a few mV, so the boost stays off and the old winner's z falls at its own 20 nA of excess current (29 to 33 us above VTH, review row H4). The boost was left as it is for that case. Less capacitance on z, a shorter M1 and VTH nearer the winner brought it under 6 us, and the project row handover_low_level holds it (design note on decisions at low levels).
