@@ -171,8 +171,18 @@ flow:
 test:
 	python3 -m pytest -q tests
 
+# signoff/wta.toml runs in the background while the drawn blocks' configurations, a few minutes
+# together, take the cores that its benches leave idle. Its output is printed after theirs.
 check: all test
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build
+	@signoff run signoff/wta.toml > build/signoff-wta.log 2>&1 & macro=$$!; \
+	status=0; \
+	for config in $(filter-out signoff/wta.toml,$(CONFIGS)); do \
+	    echo "signoff run $$config"; signoff run $$config || status=1; \
+	done; \
+	wait $$macro || status=1; \
+	echo "signoff run signoff/wta.toml"; cat build/signoff-wta.log; \
+	exit $$status
 
 clean:
 	rm -rf build

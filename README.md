@@ -18,7 +18,7 @@ Every START begins with a clear phase. The logic raises CLEAR for 30 clock cycle
 
 ## Results
 
-Every locked row of the specification and every project row, as printed by `signoff run signoff/wta.toml` (SIGNOFF OPEN, with only lta_step_down_low_level and lta_loop_zero_input failing, both in `signoff/pending`) and `signoff run signoff/wta_core.toml` (SIGNOFF PASS) in the `.ci/run` of 2026-12-26 on a fresh clone of commit 4fc8138 (sign-off spec check 872 s, planted faults 360 s, CI 1339 s on 8 cores, empty HOME). Every locked row passes. The drawn core (eight input mirrors and nine cells) is extracted from its layout with capacitance only, and every bench simulates that netlist except loop, which the specification keeps on the schematic. The bias tree, replica stack, mode buffer, y_boost and comparators are not drawn yet and are simulated from their schematics with junction areas. Rows named lta_ are the loser-take-all mode's, and are project rows. The datasheet (`doc/datasheet.md`) gives the same figures with the operating conditions and the model's curves.
+Every locked row of the specification and every project row, as printed by `signoff run signoff/wta.toml` (SIGNOFF OPEN, with only lta_step_down_low_level and lta_loop_zero_input failing, both in `signoff/pending`), and the rows of the drawn blocks and the macro in their own configurations (each SIGNOFF PASS), in the `.ci/run` of 2026-12-26 on a fresh clone of commit @COMMIT@ (sign-off spec check @SPEC@ s, planted faults @FAULTS@ s, CI @CI@ s on 8 cores, empty HOME). Every locked row passes. The whole analog macro is drawn (design note on the macro layout) and extracted from its layout with capacitance only, and every bench of signoff/wta.toml simulates that netlist, except loop, which the specification keeps on the schematic: it builds its cells from the schematics of input_mirror and wta_cell and takes the bias tree, replica stack, mode buffer and y_boost as extracted. Each drawn block is also checked alone in its own configuration (DRC in Magic's full rules and the kit's KLayout deck, LVS, and its own rows at the three corners). Rows named lta_ are the loser-take-all mode's, and are project rows. The datasheet (`doc/datasheet.md`) gives the same figures with the operating conditions and the model's curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -89,6 +89,18 @@ The short benches were also run once at seven crossings of the supply, temperatu
 | MODE | out of the logic, in to the analog macro | VCCD | the mode flop, 0 under reset; the macro's mode buffer on VDD drives every mode switch from it |
 | CLEAR | out of the logic, in to the analog macro | VCCD | high for 30 cycles after every START, 0 under reset; lifts y to VDD through the mode buffer and MCLR. Tie low to use the macro without its logic |
 
+The analog macro, wta_macro, is 972 by 107.4 um (104,390 um2) and has its pins on metal at its edges, as in its LEF abstract (`build/layout/wta_macro.lef`, written by `make layout`):
+
+| Side | Pins | Layer |
+|---|---|---|
+| top | IIN[7:0] (x = 489 + 60 i um, straight above each input mirror, towards the template array), IBIAS (x = 201.1 um) | met2 |
+| bottom | WIN[7:0], WIN_FLOOR (x = 491.5 + 60 i um, towards the logic) | met2 |
+| left | MODE (y = 11.4 um), CLEAR (y = 14.2 um) | met2 |
+| top and bottom | VDD (x = 363 to 367 um), VSS (x = 357 to 361 um), the ends of two spines beside the core | met4 |
+| right | VDD (y = 52.6 to 65.6 um), VSS (y = 15.2 to 25.2 um), the ends of the core's straps | met2 |
+
+Feed VDD and VSS at both sides. The straps then hold the supply between any two input cells within 58 uV in either mode, and within 92 uV fed from the left side alone (design note on the macro layout).
+
 START clears VALID, raises CLEAR for 30 cycles and loads SETTLE. The count starts when CLEAR falls, and when it runs out the synchronised comparator word is latched into ONE_HOT, and VALID rises. A START while the logic is busy restarts CLEAR and the count. A START whose LTA differs from MODE changes the mode at CLEAR's rise, so the clear phase also covers the change. NONE means that only the floor cell won (in LTA, the ceiling cell: no input under the ceiling). MULTI means that two or more cells read high, that a cell read high together with the floor cell (too close to the floor to count as a winner), or that nothing did. INDEX is the winning cell, and 0 with either flag. SETTLE must cover the slowest decision the application meets, counted from CLEAR's fall, plus two clock periods. The datasheet's section "SETTLE" gives it for each lead and level as the slower of the model and the transistors at the slowest corner: at 50 MHz, 62 cycles for a 10% lead at 10 uA in either mode, and 488 in WTA and 580 in LTA for a 1% lead at 2 uA. For leads of 20% or more the function bench uses 252 cycles at every corner. The hand-over rows (handover_time, handover_low_level, and lta_step_down_low_level, which misses at 15 to 16 us) hold the macro used without its logic, with CLEAR low and the inputs changing under a running array. Smaller leads and lower levels need more (datasheet, "Decision time against lead and level"). The datasheet is `doc/datasheet.md`.
 
 ## Use
@@ -102,17 +114,17 @@ The kit is found through `$PDK_ROOT` (sky130A). The commands are:
 | `make psr CORNER=ff` | the same macro with cell 7 leading by 2% and a 100 mV, 20 MHz square on VDD, printing the false comparator transitions (`MODE=lta`: cell 7 2% under the others) |
 | `make start` | runs the start bench: sixteen decisions from START through the clear phase, with the logic in the loop, each from the state that the one before it left, in both modes, and prints the time of each (same CORNER, VDD and TEMP as `make sim`; about five minutes) |
 | `make noise` | runs ngspice .noise on the whole macro with the extracted core at tt and ss_cold, in both modes at 2, 10 and 20 uA, and writes the input-referred noise at the winner's pin over the loop's band into `build/noise/noise.csv` (not part of CI; design note on noise) |
-| `make layout` | draws the core with Magic into `build/layout/` (`wta_core.mag` and `wta_core.gds`) |
-| `make lvs` | Magic's full DRC, the kit's KLayout DRC deck and LVS of the drawn core against its netlist |
-| `make pex` | extracts the drawn core (capacitance only) and reruns the decision bench on it, printing the winner and the time (same CORNER, VDD and TEMP as `make sim`) |
-| `make picture` | renders the drawn core into `doc/wta_core.png` with KLayout |
+| `make layout` | draws the core and the blocks around it with Magic and places them as wta_macro, into `build/layout/` (`.mag` and `.gds` of each, and the macro's LEF abstract `wta_macro.lef`) |
+| `make lvs` | Magic's full DRC, the kit's KLayout DRC deck and LVS of every drawn block and of the macro against its netlist |
+| `make pex` | extracts the macro (capacitance only) and reruns the decision bench on it, printing the winner and the time (same CORNER, VDD and TEMP as `make sim`) |
+| `make picture` | renders the drawn core and the macro into `doc/wta_core.png` and `doc/wta_macro.png` with KLayout |
 | `make model` | runs the real-number model against the transistors at tt in both modes (benches model and model_lta), prints each mode's decision_error_pct and winner_mismatches, and writes `model/params_tt.txt` with both modes' parameters |
 | `make model-curves` | runs the model_lta bench at the three corners and writes the model's decision time against lead and level, and at a 1% lead at 2 uA, in both modes into `build/model/` (LTA files start with `lta_`) |
 | `make points` | runs the decision benches of both modes on the extracted core at the ten points behind the datasheet's decision-time curves, at the three corners, into `build/points/points.csv` (about 12 minutes with four ngspice runs at a time; not part of CI) |
 | `make flow` | takes wta_decode through the ORFS flow with sky130_fd_sc_hd into `build/flow/` and prints the two slacks and the routing violations (needs `FLOW_HOME`) |
 | `make datasheet` | reruns the model curves, the transistor points, the offset and loop benches, and redraws the datasheet's plots in `doc/` with Python's matplotlib (`pip install matplotlib`; about 40 minutes on 8 cores; not part of CI) |
 | `make test` | the project's own tests with Python's pytest and numpy (`pip install pytest numpy`; about two minutes) |
-| `make check` | `make test`, then `signoff run` on every configuration in `signoff/` |
+| `make check` | `make test`, then `signoff run` on every configuration in `signoff/`, with the macro's rows (`signoff/wta.toml`) in the background beside the others and its output printed last |
 
 CORNER is tt, ss or ff (ss takes resistors and capacitors high, ff low). MODE is wta (the default) or lta, for `make sim`, `make psr` and `make pex`. An unknown corner or mode, a supply outside 1.4 to 1.98 V or a `$PDK_ROOT` without the kit stops with a one-line error.
 
@@ -124,13 +136,13 @@ The project needs `signoff`, the sign-off command installed on the build machine
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells: input_mirror, wta_cell, y_boost and mode_buffer (written by hand), comparator (typed out by `make_comparator_sheet.py`), bias_tree and replica_stack (typed out by `make_bias_sheets.py`) |
+| `xschem/` | leaf cells, each drawn by hand: input_mirror, wta_cell, bias_tree and replica_stack (their unit devices as instance arrays), comparator, y_boost and mode_buffer |
 | `spice/` | hand-written levels above: wta_core (eight mirrors and nine cells) and wta_macro |
-| `layout/` | `wta_core.tcl`, the Magic script that draws the core from the kit's device generators, and `picture.py` |
+| `layout/` | the Magic scripts that draw each block from the kit's device generators (`wta_core.tcl`, `comparator.tcl`, `bias_tree.tcl`, `replica_stack.tcl`, `y_boost.tcl`, `mode_buffer.tcl`, with `procs.tcl` and `bias_procs.tcl`) and place the macro (`wta_macro.tcl`), `strap_drop.py` (the supply straps as resistive lines) and `picture.py` |
 | `rtl/` | wta_decode, the output logic |
 | `model/` | wta_model, the real-number model of the analog part, and its tt parameters written by `make model` |
 | `flow/` | ORFS configuration, constraints and the flow bench's script |
 | `benches/` | ngspice testbenches, their measurements (`measure.py`), the generators of the function and start benches, and the command benches of the model (`model.py`) and the logic (`logic.py`), and the runner of the transistor points (`points.py`) |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `signoff/` | sign-off configurations (the macro's rows in `wta.toml`, each drawn block's and the macro's layout in a file of its own), locked limits and the pending list |
 | `tests/` | tests of the measurements, the make targets and the generated files, the logic bench and reset test (`tests/logic/`), the model's input vectors (`tests/cases/`), planted faults |
 | `doc/` | datasheet, design review, design notes and the plots of `make datasheet` |

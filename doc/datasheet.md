@@ -14,7 +14,7 @@ gopal-argmax is an eight-input current-mode winner-take-all macro for sky130. It
 
 Each match current is sunk from its pin through a common-gate NMOS (MN0) and mirrored by a PMOS pair into the input node z of its cell. The nine cells share the node x (sources of the followers M2 and of the common-gate devices MCG) and the node y (the gates of every input transistor M1). The cell with the largest current holds its z high, and every other z falls towards ground. A ninth cell, the floor cell, takes a fixed 1 uA from the bias tree, so it wins when no input is above it. Each z is compared with VTH, which the replica stack places 59 to 73 mV under the winner's z at 10 uA with a 1% lead (resolve margin in the sign-off run named under "Characteristics", extracted) and about 39 to 53 mV under a lone winner's z at 2 uA (development runs on the schematic), and the nine comparator outputs go to the output logic. VTH sits that close so that a loser 1% behind at 2 uA falls under it within a few microseconds.
 
-y carries the dominant pole, set by a 0.5 pF MIM Miller capacitor with a 400 kohm series resistor from y to each z. Each z carries only 0.25 pF of its own to ground, so that a 1% lead at 2 uA separates on a time constant of about 7 us (6.8 to 8.2 us at the three corners, fitted in development runs on the extracted core; design note on decisions at low levels). When the winner changes, y_boost drives up to 4 uA into y while x sits 70 to 100 mV above its replica level (design note on the hand-over, development runs), so that the old leaders fall within a few microseconds.
+y carries the dominant pole, set by a 0.5 pF MIM Miller capacitor with a 400 kohm series resistor from y to each z. Each z carries only 0.25 pF of its own to ground, so that a 1% lead at 2 uA separates on a time constant of about 7 us (6.8 to 8.2 us at the three corners, fitted in development runs on the extracted core; design note on decisions at low levels). When the winner changes, y_boost drives current into y while x sits well above the level that VMCG sets (half its full current at 69 to 106 mV above it, and a full 4.4 to 4.6 uA at tt and ff_hot and 1.2 uA at ss_cold in y_boost's own bench, extracted; design note on the y_boost and mode buffer layouts), so that the old leaders fall within a few microseconds.
 
 wta_decode starts every decision with a clear phase: CLEAR is high for 30 clock cycles after START, and a switch in y_boost (MCLR) lifts y to VDD meanwhile, so every z falls to VSS and the decision that follows does not depend on the word before it. The logic synchronises the comparator word with two flops, waits SETTLE clock cycles after CLEAR falls, latches the word once and raises VALID. A later START restarts the clear phase and the count with VALID low. The mode flop takes LTA with each START and drives MODE; the loser-take-all mode is described under "Loser-take-all mode" below.
 
@@ -57,7 +57,7 @@ The corners of every figure below are tt (1.8 V, 27 C, VCCD 1.8 V), ss_cold (ss 
 
 ## Characteristics
 
-The drawn core (eight input mirrors and nine cells) is extracted from its layout with capacitance only. The bias tree, replica stack, mode buffer, y_boost and comparators are simulated from their schematics with junction areas. "Extracted" below means the whole macro with the extracted core. Unless noted, every figure in this section and under "Loser-take-all mode" comes from the sign-off runs of `make check` in `.ci/run` on a fresh clone of commit 4fc8138, 2026-12-26 (`signoff run signoff/wta.toml`, SIGNOFF OPEN with only the two LTA rows of the pending list failing, and `signoff run signoff/wta_core.toml`, SIGNOFF PASS), the same run as the README's. The model's rows are under "Model".
+The whole analog macro is drawn and extracted from its layout with capacitance only, and "extracted" below means that netlist. The loop rows keep the array's cells on the schematic, as the specification asks, with the bias tree, replica stack, mode buffer and y_boost extracted. Unless noted, every figure in this section and under "Loser-take-all mode" comes from the sign-off runs of `make check` in `.ci/run` on a fresh clone of commit @COMMIT@, 2026-12-26 (`signoff run signoff/wta.toml`, SIGNOFF OPEN with only the two LTA rows of the pending list failing, and each drawn block's and the macro's own configuration, SIGNOFF PASS), the same run as the README's. The model's rows are under "Model".
 
 | Row | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
@@ -271,7 +271,38 @@ Our own 20 input vectors (tests/cases, 2 to 20 uA, leads of 1 to 25%) run back t
 
 ## Area and layout
 
-The drawn core is 600 by 92.2 um (55,320 um2, from the layout; the sign-off run of `signoff/wta_core.toml` named under "Characteristics" matched 184 devices and 29 ports in LVS). Eight mirror tiles sit in the top row and nine cell tiles below them, each under its mirror, with the floor cell at one end and a dummy tile at the other. Each cell tile holds M1P in its own n-well with its switches and its 1 uA sink, and each mirror tile the two switches of MN0's drain. The VSS strap runs along the bottom of the cell row and the VDD strap along its top, each met1 and met2 (10 and 13 um wide), and each is a port at both ends of the core and must be fed from both. Solved as resistive lines (design note on the core layout), they keep the drop between any two input transistors under 0.1 mV at 20 uA inputs in WTA (computed before the redraw for the loser-take-all mode and not recomputed), and between any two M1P sources at 25 uV with a 10 uA winner and 44 uV with a 20 uA winner in LTA. The bias tree, replica stack, mode buffer, y_boost, comparators and the logic are not drawn in this release. The routed logic, with its mode flop, takes 2,496 um2 of standard cells on a die of 80.2 by 80.2 um (6,426 um2), with 0 routing violations (the flow row of the sign-off run named under "Characteristics"; figures read from its ORFS logs and final DEF).
+The analog macro, wta_macro, is 972 by 107.4 um (104,390 um2, from its layout). The core sits at the right, with the nine comparators abutted under its cell row, one under each cell. The bias tree and replica stack sit to its left above a band of met1 lines that carries the core's buses out to them, with y_boost and the mode buffer below the band, and two supply spines on met4 between the blocks and the core (design note on the macro layout).
+
+| Block | Size | Row on the block alone | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| wta_core | 600 x 92.2 um | core_separation, a 1% leader's z over every other z | @CS@ | 150 mV min |
+| comparator (nine) | 60 x 15.2 um | comparator_offset, INP less INN at the trip | @CO@ | 10 mV either way |
+| | | comparator_delay, 100 mV under VTH to 40 mV over and back, slower edge | @CD@ | 0.5 us max |
+| bias_tree | 198 x 52 um | bias_tree_ratio, worst output against IBIAS times its ratio | @BR@ | 12 % max |
+| | | bias_tree_ceiling, the ceiling current at a winner's z | @BC@ | 21 to 25.5 uA |
+| replica_stack | 134.5 x 50 um | replica_vmcg, VMCG less x against a core cell's MCG | @RV@ | 10 mV max |
+| | | replica_vth, VTH less x against a core cell's M2 | @RT@ | 15 mV max |
+| y_boost | 59.2 x 32.6 um | boost_threshold, x's rise for half the boost | @YB@ | 40 to 115 mV |
+| mode_buffer | 10.4 x 25.4 um | mode_buffer_settle, edge to every output within 10 mV of its rail, at 1.5 and 1.98 V | @MB@ | 100 ns max |
+| wta_macro | 972 x 107.4 um | macro_margin, each cell leading by 1% at 10 uA in both modes, least of z over VTH and VTH over the others | @MM@ | 30 mV min |
+
+Every block and the macro pass Magic's full DRC and the kit's KLayout deck with no error and match their netlists in LVS, each in its own configuration of the same sign-off run. The macro's LEF abstract (`build/layout/wta_macro.lef`, from `make layout`) carries each pin on its own metal and every other shape under obstruction, and passes signoff's LEF check.
+
+| Side | Pins | Layer |
+|---|---|---|
+| top | IIN[7:0] (x = 489 + 60 i um, above each input mirror), IBIAS (x = 201.1 um) | met2 |
+| bottom | WIN[7:0], WIN_FLOOR (x = 491.5 + 60 i um) | met2 |
+| left | MODE (y = 11.4 um), CLEAR (y = 14.2 um) | met2 |
+| top and bottom | VDD (x = 363 to 367 um), VSS (x = 357 to 361 um) | met4 |
+| right | VDD (y = 52.6 to 65.6 um), VSS (y = 15.2 to 25.2 um) | met2 |
+
+VDD and VSS should be fed at both sides. Solved as resistive lines at typical sheet resistances (`python3 layout/strap_drop.py`), the core's straps with the macro's spines and met5 straps keep the supply between any two input cells within 56 uV at 20 uA inputs in WTA and 58 uV at a 25 uA common current in LTA, and within 92 and 78 uV fed from the left side alone. Capacitance-only extraction cannot show these drops.
+
+The routed logic, with its mode flop, takes 2,496 um2 of standard cells on a die of 80.2 by 80.2 um (6,426 um2), with 0 routing violations and @GDSDRC@ errors of the kit's KLayout DRC deck in its GDS (the flow rows of the sign-off run named under "Characteristics"). It has no LVS of its own beyond the router's.
+
+![macro](wta_macro.png)
+
+The drawn core alone:
 
 ![drawn core](wta_core.png)
 
@@ -293,5 +324,4 @@ The winner's loop gain and phase at 10 uA in both modes, broken at the follower 
 - Without CLEAR, the loser-take-all step down to a 1% lead at 2 uA takes 15.3 to 16.2 us against its row's 10 us, and the loser-take-all loop with the winner's input at zero has 28 to 39 deg of phase margin against 50 deg. Both rows stand in the pending list.
 - The resolve rows use nominal devices. With mismatch, a lead must exceed the cell-to-cell offset (sigma 1.17% in WTA and 0.77% in LTA at tt) to be resolved reliably.
 - The crossings of the supply, temperature and passive ranges have not been run in the loser-take-all mode.
-- The bias tree, replica stack, mode buffer, y_boost and comparators are simulated from their schematics, not from a layout.
-- The routed logic has had no DRC or LVS of its own beyond the router's count.
+- The routed logic has no LVS of its own, and its GDS and the macro's are not placed together.

@@ -260,4 +260,4 @@ The first form of the M1 law scaled the saturated current by `1 - (1 - z / V_ov)
 
 ## Planted fault
 
-tests/faults/replica_outputs_swapped.patch swaps the two outputs of the replica stack in spice/wta_macro.spice, so the cells' MCG take VTH as their gate bias and the comparators take VMCG as their threshold. The winner's z rises by the difference and the threshold falls by it, so the seven old leaders of the decision stimulus start about 90 mV above the threshold in place of about 30 mV, and the transistors decide later. The block runs wire the blocks themselves and do not see the slip, while the transistor runs use wta_macro. In `signoff run signoff/wta.toml --only faults` the transistors took 1.70, 1.84 and 1.61 us at tt, ss_cold and ff_hot against 1.15, 1.40 and 0.94 us from the model, so model.decision_error_pct read 32.7, 24.1 and 41.5% against the specification's limit of 20%, and model_decision_time failed at every corner.
+tests/faults/replica_outputs_swapped.patch swaps the two outputs of the replica stack in the macro's placement (layout/wta_macro.tcl takes the VMCG and VTH ports at each other's heights; before the macro was drawn it swapped them in spice/wta_macro.spice), so the cells' MCG take VTH as their gate bias and the comparators take VMCG as their threshold. The winner's z rises by the difference and the threshold falls by it, so the seven old leaders of the decision stimulus start about 90 mV above the threshold in place of about 30 mV, and the transistors decide later. The block runs wire the blocks themselves and do not see the slip, while the transistor runs use the extracted wta_macro. In an earlier `signoff run signoff/wta.toml --only faults`, with the slip in spice/wta_macro.spice, the transistors took 1.70, 1.84 and 1.61 us at tt, ss_cold and ff_hot against 1.15, 1.40 and 0.94 us from the model, so model.decision_error_pct read 32.7, 24.1 and 41.5% against the specification's limit of 20%, and model_decision_time failed at every corner.
