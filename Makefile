@@ -171,15 +171,19 @@ flow:
 test:
 	python3 -m pytest -q tests
 
-# signoff/wta.toml runs in the background while the drawn blocks' configurations, a few minutes
-# together, take the cores that its benches leave idle. Its output is printed after theirs.
-check: all test
+# signoff/wta.toml and the project's tests run in the background while the drawn blocks'
+# configurations, a few minutes together, take the cores that its benches leave idle. Their output
+# is printed after the blocks'.
+check: all
 	@mkdir -p build
 	@signoff run signoff/wta.toml > build/signoff-wta.log 2>&1 & macro=$$!; \
+	python3 -m pytest -q tests > build/test.log 2>&1 & tests=$$!; \
 	status=0; \
 	for config in $(filter-out signoff/wta.toml,$(CONFIGS)); do \
 	    echo "signoff run $$config"; signoff run $$config || status=1; \
 	done; \
+	wait $$tests || status=1; \
+	echo "python3 -m pytest -q tests"; cat build/test.log; \
 	wait $$macro || status=1; \
 	echo "signoff run signoff/wta.toml"; cat build/signoff-wta.log; \
 	exit $$status

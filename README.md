@@ -52,9 +52,9 @@ Every locked row of the specification and every project row, as printed by `sign
 | winner_0p5pct (stretch): wrong words at a 0.5% lead | 0 | 0 | | | extracted core | met |
 | core_area (reported) | | 55,320 um2 | | | layout | 600 x 92.2 um |
 
-signoff's notes call winner_0p5pct "met on the schematic" and low_supply_1v4 "missed on the schematic"; the decks of those runs include the extracted core (their cells.spice, read in the run folders). At 1.4 V, ss and 0 C the ceiling case (every input at 26 uA, LTA) reads MULTI where NONE is due: after the clear phase the ceiling cell crosses VTH 4.9 us after CLEAR's fall, just after the function bench's SETTLE of 252 cycles, with M1P at the end of its headroom (y at 0.35 V, 0.16 V over x). Before the clear phase the same slot read right. The row stands in `signoff/pending` with a reason that starts with 'tool:', because signoff notes that nothing fails under a pending stretch row and asks for its removal, while its figure is missed. Each planted fault was caught in the same runs: the Miller capacitor on VDD by loop_phase_margin (21 deg at ff_hot), a short loop in the index logic by logic_bench (12 failures), the clear switch's gate on the CLEAR pin instead of its inverted phase by function_typical (39 errors), the replica's outputs swapped by model_decision_time (48.5% at ff_hot), M1P's gate switches swapped by lta_winner_1pct (8 wrong words at every corner), and the core's mirror row shifted one tile by LVS.
+signoff's notes call winner_0p5pct "met on the schematic" and low_supply_1v4 "missed on the schematic"; the decks of those runs include the extracted core (their cells.spice, read in the run folders). At 1.4 V, ss and 0 C the ceiling case (every input at 26 uA, LTA) reads MULTI where NONE is due: after the clear phase the ceiling cell crosses VTH 4.9 us after CLEAR's fall, just after the function bench's SETTLE of 252 cycles, with M1P at the end of its headroom (y at 0.35 V, 0.16 V over x). Before the clear phase the same slot read right. The row stands in `signoff/pending` with a reason that starts with 'tool:', because signoff notes that nothing fails under a pending stretch row and asks for its removal, while its figure is missed. Each planted fault was caught in the same runs: the Miller capacitor on VDD by loop_phase_margin (@F1@), a short loop in the index logic by logic_bench (@F2@), y_boost's clear switch carried to the LTAH line in the macro's placement by function_typical (@F3@), the replica's outputs taken at each other's heights in the placement by model_decision_time (@F4@), M1P's gate switches swapped by lta_winner_1pct (@F5@), the core's mirror row shifted one tile by the core's LVS, and the drains of the comparator's second pair diffusion swapped by the comparator's LVS.
 
-The core passes Magic's full DRC and the kit's KLayout deck with no error and matches its netlist in LVS (184 devices, 29 ports). The benches print more than the rows judge. From the same runs:
+Every drawn block and the macro pass Magic's full DRC and the kit's KLayout deck with no error and match their netlists in LVS, each in its own configuration. The benches print more than the rows judge. From the same runs:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -74,7 +74,7 @@ The core passes Magic's full DRC and the kit's KLayout deck with no error and ma
 
 Two project rows of the loser-take-all mode miss and stand in `signoff/pending` after the attempts in the design note on loser-take-all at low levels. Used without its logic, with CLEAR low, the LTA twin of the step down to a 1% lead at 2 uA takes 15 to 16 us, because a loser 1% above the winner at 10 uA runs far down and the new winner must climb back from there. An nfet beside M1P's drain switch kept the losers shallow and took the case to 7 to 11 us (development runs of the hand-over bench, schematic at tt and ff_hot, extracted at ss_cold), but it also took the LTA 1% separation at 10 uA under VTH at ff, 1.5 V, -20 C (resolve bench at that crossing, extracted), so it was taken out. With the winner's input at zero the LTA loop has 28 to 39 deg of phase margin, because its M1P then carries its sink alone, and the levers that reach 50 deg give up the 1% decision at 2 uA (development runs of the loop bench and operating points, schematic). The function bench's slot with input 5 at zero reads right at every corner. handover_low_level is set by the LTA swap of a 1% smallest input at 2 uA, 9.93 us at ff_hot, which leaves 0.07 us of the row. With the logic, the clear phase holds both modes to start_low_level.
 
-The short benches were also run once at seven crossings of the supply, temperature and passive ranges, in both modes, on the circuits of this run, extracted core except loop, which is schematic (`signoff sim benches/crossings.toml`, design note on the crossing runs). Every 1% decision, decision time, loop margin at 1 to 20 uA and supply square held there. Two cases with CLEAR low miss at a crossing, which the pending list cannot hold because they pass at the sign-off corners: at ss, 1.98 V, -20 C the LTA ceiling cell hands over to a 1% smallest input at 2 uA in 11.43 us against handover_low_level's 10 us, and at ff, 1.98 V, 85 C with high resistors and capacitors the LTA ceiling case (every input at 26 uA) ends with an input high instead of the ceiling cell, or with no bit high after the clear phase. start_low_level held at every crossing, at 7.49 us or less. How the 1% cases at 2 uA were brought from 28 to 32 us down to under 8 us is in the design note on decisions at low levels.
+The short benches were also run once at seven crossings of the supply, temperature and passive ranges, in both modes, before the blocks around the core were drawn, with the core extracted and the other blocks from their schematics, except loop, which is schematic (`signoff sim benches/crossings.toml`, design note on the crossing runs). They were not rerun on the drawn macro. Every 1% decision, decision time, loop margin at 1 to 20 uA and supply square held there. Two cases with CLEAR low miss at a crossing, which the pending list cannot hold because they pass at the sign-off corners: at ss, 1.98 V, -20 C the LTA ceiling cell hands over to a 1% smallest input at 2 uA in 11.43 us against handover_low_level's 10 us, and at ff, 1.98 V, 85 C with high resistors and capacitors the LTA ceiling case (every input at 26 uA) ends with an input high instead of the ceiling cell, or with no bit high after the clear phase. start_low_level held at every crossing, at 7.49 us or less. How the 1% cases at 2 uA were brought from 28 to 32 us down to under 8 us is in the design note on decisions at low levels.
 
 ## Pins
 

@@ -127,6 +127,8 @@ The decision time falls with the lead and with the common level, because the new
 
 The curves come from the model with each corner's own parameters (`make model-curves` in `make datasheet`, run on a fresh clone of commit 9e1371d, parameters from block runs on the extracted core). The marks are the transistors at ten points in each mode (`make points`, extracted core, run on commit ae7dc91 with the same circuits; design note on the transistor points). LTA is slower than WTA at small leads, 2.1 to 2.7 times at 0.5 and 1% at 10 uA on the transistors, because the new winner climbs from a low z whose pin has left saturation and carries the pin's capacitance.
 
+These curves, their marks and the SETTLE table below were made before the blocks around the core were drawn, with the bias tree, replica stack, mode buffer, y_boost and comparators from their schematics, and before the comparator's inputs were swapped (design note on comparator kickback). They were not rerun on the drawn macro. On the drawn macro the decision rows under "Characteristics" moved by @DMOVE@, and handover_low_level, the slowest low-level case that a row holds, came down from 9.93 to @HOFF@ us at ff_hot.
+
 ![decision time against lead and level](decision_time.png)
 
 From the model:
@@ -323,5 +325,6 @@ The winner's loop gain and phase at 10 uA in both modes, broken at the follower 
 - At the crossing ff, 1.98 V, 85 C with high resistors and capacitors, the LTA case with every input over the ceiling reads no bit or an input bit instead of NONE, with the clear phase and without it (design note on the crossing runs).
 - Without CLEAR, the loser-take-all step down to a 1% lead at 2 uA takes 15.3 to 16.2 us against its row's 10 us, and the loser-take-all loop with the winner's input at zero has 28 to 39 deg of phase margin against 50 deg. Both rows stand in the pending list.
 - The resolve rows use nominal devices. With mismatch, a lead must exceed the cell-to-cell offset (sigma 1.17% in WTA and 0.77% in LTA at tt) to be resolved reliably.
-- The crossings of the supply, temperature and passive ranges have not been run in the loser-take-all mode.
+- The crossings of the supply, temperature and passive ranges have not been run in the loser-take-all mode, nor on the drawn macro.
+- The decision-time curves, their transistor points and the SETTLE table come from the circuits before the macro was drawn and were not rerun on it.
 - The routed logic has no LVS of its own, and its GDS and the macro's are not placed together.

@@ -95,7 +95,7 @@ Results from `make model-curves` (its `signoff sim signoff/wta.toml model --corn
 | ss_cold | 1.422 us | 1.396 us | 1.8 % | 0 |
 | ff_hot | 0.929 us | 0.943 us | 1.5 % | 0 |
 
-The bench takes about a minute a corner on one core, for four ngspice runs and 21 model runs in turn. Icarus runs the model at about 0.5 ms a step, so the 22 us of the decision stimulus take about 10 s.
+The bench takes about a minute a corner on one core, for four ngspice runs and 21 model runs in turn. Icarus runs the model at about 0.5 ms a step, so the 22 us of the decision stimulus take about 10 s. On the drawn macro the transistors' two runs (the decision stimulus and the vectors, in the subfolder `transistors`) take about as long as the block runs, and they run beside them, since neither needs the other's results.
 
 ## Datasheet curves
 
