@@ -102,7 +102,11 @@ bench keeps the schematic cells).
        critical path. The margin under 30 minutes is not held from run to run. With the model in both
        modes the fresh-clone run of 6452543 took 1974 s, with the model_lta runs alone at the end. With
        the longest benches first in the project rows, the fresh-clone run of 4fc8138 (2026-12-26) took
-       1339 s (spec check 872 s, planted faults 360 s).
+       1339 s (spec check 872 s, planted faults 360 s). With the whole macro extracted every bench
+       ran about 40% slower, and the run of 7e5f8d9 took 1906 s. The blocks' configurations and the
+       tests now run beside the macro's sign-off run, and each model bench runs the transistors'
+       decision and vectors beside its block runs: the fresh-clone run of 3e54510 took 1649 s
+       (spec check 1272 s, planted faults 363 s).
    * - S1
      - An eight-way tie can leave all nine comparator bits low. NONE needs the floor bit and MULTI needs
        two input bits, so VALID would rise with ONE_HOT at 0 and INDEX 0, reading as class 0.
@@ -645,8 +649,9 @@ extracted as one (design note on the macro layout).
      - INP drives the pair's diode side (M2) and INN (VTH) the output side (M1), so the output
        node's swing kicks VTH, which is decoupled and common to nine comparators, rather than z. A
        minimum inverter (M8, M9) restores the output's sense.
-     - handover bench on the extracted macro at every corner (handover_low_level); the comparator's
-       own rows at every corner (comparator_offset, comparator_delay).
+     - handover bench on the extracted macro at every corner (handover_low_level): 9.57, 8.25 and
+       9.88 us; the comparator's own rows at every corner (comparator_offset, comparator_delay):
+       -0.58, 1.95 and -1.56 mV, 40, 40 and 45 ns (sign-off run of 3e54510).
    * - D2
      - The macro's GDS lost the mode buffer's gate contacts after the macro's script had loaded
        the blocks on Magic's 10 nm grid and written them back.

@@ -18,61 +18,72 @@ Every START begins with a clear phase. The logic raises CLEAR for 30 clock cycle
 
 ## Results
 
-Every locked row of the specification and every project row, as printed by `signoff run signoff/wta.toml` (SIGNOFF OPEN, with only lta_step_down_low_level and lta_loop_zero_input failing, both in `signoff/pending`), and the rows of the drawn blocks and the macro in their own configurations (each SIGNOFF PASS), in the `.ci/run` of 2026-12-26 on a fresh clone of commit @COMMIT@ (sign-off spec check @SPEC@ s, planted faults @FAULTS@ s, CI @CI@ s on 8 cores, empty HOME). Every locked row passes. The whole analog macro is drawn (design note on the macro layout) and extracted from its layout with capacitance only, and every bench of signoff/wta.toml simulates that netlist, except loop, which the specification keeps on the schematic: it builds its cells from the schematics of input_mirror and wta_cell and takes the bias tree, replica stack, mode buffer and y_boost as extracted. Each drawn block is also checked alone in its own configuration (DRC in Magic's full rules and the kit's KLayout deck, LVS, and its own rows at the three corners). Rows named lta_ are the loser-take-all mode's, and are project rows. The datasheet (`doc/datasheet.md`) gives the same figures with the operating conditions and the model's curves.
+Every locked row of the specification and every project row, as printed by `signoff run signoff/wta.toml` (SIGNOFF OPEN, with only lta_step_down_low_level and lta_loop_zero_input failing, both in `signoff/pending`), and the rows of the drawn blocks and the macro in their own configurations (each SIGNOFF PASS), in the `.ci/run` of 2026-12-26 on a fresh clone of commit 3e54510 (sign-off spec check 1272 s, planted faults 363 s, CI 1649 s on 8 cores, empty HOME). Every locked row passes. The whole analog macro is drawn (design note on the macro layout) and extracted from its layout with capacitance only, and every bench of signoff/wta.toml simulates that netlist, except loop, which the specification keeps on the schematic: it builds its cells from the schematics of input_mirror and wta_cell and takes the bias tree, replica stack, mode buffer and y_boost as extracted. Each drawn block is also checked alone in its own configuration (DRC in Magic's full rules and the kit's KLayout deck, LVS, and its own rows at the three corners). Rows named lta_ are the loser-take-all mode's, and are project rows. The datasheet (`doc/datasheet.md`) gives the same figures with the operating conditions and the model's curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| function_typical: wrong words, indices or flags, whole macro with its logic, both modes | 0 | 0 | | | extracted core | met |
-| function_corners: the same at every corner | 0 | 0 | 0 | 0 | extracted core | met |
-| winner_1pct: wrong words of 8 cases, each cell leading by 1% at 10 uA | 0 | 0 | 0 | 0 | extracted core | met |
-| offset_sigma: cell-to-cell offset at 10 uA, sigma of 40 samples | 1.5 % | 1.17 % | | | extracted core, its own mismatch | met |
-| decision_time: 9 to 11 uA step to settled comparator outputs | 5 us | 0.77 us | 0.90 us | 0.65 us | extracted core | met |
-| loop_phase_margin: winner loop at 10 uA | 50 deg min | 79.7 deg | 84.6 deg | 77.7 deg | schematic | met |
-| supply_square: false transitions, 100 mV 20 MHz square, 2% lead | 0 | 0 | 0 | 0 | extracted core | met |
-| bias_current: supply less twice the inputs, 1.8 V | 120 uA | 51.7 uA | | | extracted core | met |
-| handover_time (project row): input or mode change to a settled, correct word, seven WTA hand-overs, then a change into LTA, a 25% smallest input changing hands, every input over the ceiling, a step up to a 1% smallest input at 10 uA and the change back, in sequence | 5 us | 2.59 us | 3.49 us | 4.03 us | extracted core | met |
-| handover_low_level (project row): the same for three WTA 1% cases at 2 uA and two LTA 1% cases at 2 uA in the same sequence | 10 us | 9.77 us | 8.96 us | 9.93 us | extracted core | met |
-| start_low_level (project row): START to a settled, correct word through the clear phase, a 1% lead at 2 uA after five different previous words in each mode, the logic in the loop | 10 us | 6.03 us | 6.68 us | 6.14 us | extracted core | met |
-| lta_winner_1pct: wrong words of 8 cases, each cell 1% under the others at 10 uA | 0 | 0 | 0 | 0 | extracted core | met |
-| lta_offset_sigma: the same pair's offset in LTA, on the same 40 draws | 1.5 % | 0.77 % | | | extracted core, its own mismatch | met |
-| lta_decision_time: 11 to 9 uA step to settled comparator outputs | 5 us | 1.08 us | 1.19 us | 0.95 us | extracted core | met |
-| lta_loop_phase_margin: loop at 10 uA in LTA | 50 deg min | 75.7 deg | 84.2 deg | 67.2 deg | schematic | met |
-| lta_supply_square: false transitions, the smallest input 2% under the others | 0 | 0 | 0 | 0 | extracted core | met |
-| lta_bias_current: supply less the summed pin current in LTA, 1.8 V | 120 uA | 65.8 uA | | | extracted core | met |
-| lta_step_down_low_level (project row): LTA with CLEAR low, the smallest input 1% under the others at 10 uA, then another cell 1% under the others at 2 uA | 10 us | 16.2 us | 15.3 us | 16.1 us | extracted core | missed, in `signoff/pending` |
-| lta_loop_zero_input (project row): LTA loop with the winner's input at zero, the others at 2 uA | 50 deg min | 33.2 deg | 39.4 deg | 28.3 deg | schematic | missed, in `signoff/pending` |
-| core_separation (project row, core alone): leader's z over every other z at a 1% lead | 150 mV min | 209 mV | 169 mV | 235 mV | extracted core | met |
-| model_decision_time: model's decision time against the transistors' | 20 % | 0.83 % | 0.91 % | 1.20 % | model against extracted core | met |
-| model_winner: model winner mismatches over 20 vectors | 0 | 0 | 0 | 0 | model against extracted core | met |
-| lta_model_decision_time (project row): the same on the LTA decision stimulus | 20 % | 1.30 % | 1.24 % | 1.44 % | model against extracted core | met |
-| lta_model_winner (project row): model winner mismatches over 20 LTA vectors, six with the smallest input at or under 3 uA | 0 | 0 | 0 | 0 | model against extracted core | met |
+| function_typical: wrong words, indices or flags, whole macro with its logic, both modes | 0 | 0 | | | extracted macro | met |
+| function_corners: the same at every corner | 0 | 0 | 0 | 0 | extracted macro | met |
+| winner_1pct: wrong words of 8 cases, each cell leading by 1% at 10 uA | 0 | 0 | 0 | 0 | extracted macro | met |
+| offset_sigma: cell-to-cell offset at 10 uA, sigma of 40 samples | 1.5 % | 1.24 % | | | extracted macro, its own mismatch | met |
+| decision_time: 9 to 11 uA step to settled comparator outputs | 5 us | 0.76 us | 0.91 us | 0.65 us | extracted macro | met |
+| loop_phase_margin: winner loop at 10 uA | 50 deg min | 79.7 deg | 83.4 deg | 79.3 deg | schematic cells, extracted bias blocks | met |
+| supply_square: false transitions, 100 mV 20 MHz square, 2% lead | 0 | 0 | 0 | 0 | extracted macro | met |
+| bias_current: supply less twice the inputs, 1.8 V | 120 uA | 35.1 uA | | | extracted macro | met |
+| handover_time (project row): input or mode change to a settled, correct word, seven WTA hand-overs, then a change into LTA, a 25% smallest input changing hands, every input over the ceiling, a step up to a 1% smallest input at 10 uA and the change back, in sequence | 5 us | 2.95 us | 4.13 us | 4.48 us | extracted macro | met |
+| handover_low_level (project row): the same for three WTA 1% cases at 2 uA and two LTA 1% cases at 2 uA in the same sequence | 10 us | 9.57 us | 8.25 us | 9.88 us | extracted macro | met |
+| start_low_level (project row): START to a settled, correct word through the clear phase, a 1% lead at 2 uA after five different previous words in each mode, the logic in the loop | 10 us | 5.86 us | 6.78 us | 5.52 us | extracted macro | met |
+| lta_winner_1pct: wrong words of 8 cases, each cell 1% under the others at 10 uA | 0 | 0 | 0 | 0 | extracted macro | met |
+| lta_offset_sigma: the same pair's offset in LTA, on the same 40 draws | 1.5 % | 0.95 % | | | extracted macro, its own mismatch | met |
+| lta_decision_time: 11 to 9 uA step to settled comparator outputs | 5 us | 1.08 us | 1.20 us | 0.95 us | extracted macro | met |
+| lta_loop_phase_margin: loop at 10 uA in LTA | 50 deg min | 77.8 deg | 86.2 deg | 69.2 deg | schematic cells, extracted bias blocks | met |
+| lta_supply_square: false transitions, the smallest input 2% under the others | 0 | 0 | 0 | 0 | extracted macro | met |
+| lta_bias_current: supply less the summed pin current in LTA, 1.8 V | 120 uA | 49.6 uA | | | extracted macro | met |
+| lta_step_down_low_level (project row): LTA with CLEAR low, the smallest input 1% under the others at 10 uA, then another cell 1% under the others at 2 uA | 10 us | 16.0 us | 14.8 us | 15.9 us | extracted macro | missed, in `signoff/pending` |
+| lta_loop_zero_input (project row): LTA loop with the winner's input at zero, the others at 2 uA | 50 deg min | 34.6 deg | 40.9 deg | 29.6 deg | schematic cells, extracted bias blocks | missed, in `signoff/pending` |
+| model_decision_time: model's decision time against the transistors' | 20 % | 1.60 % | 1.43 % | 1.68 % | model against extracted macro | met |
+| model_winner: model winner mismatches over 20 vectors | 0 | 0 | 0 | 0 | model against extracted macro | met |
+| lta_model_decision_time (project row): the same on the LTA decision stimulus | 20 % | 4.16 % | 4.50 % | 3.57 % | model against extracted macro | met |
+| lta_model_winner (project row): model winner mismatches over 20 LTA vectors, six with the smallest input at or under 3 uA | 0 | 0 | 0 | 0 | model against extracted macro | met |
 | logic_bench: logic benches around the model in both modes and on forced words, and the reset test, failures | 0 | 0 | | | RTL in Icarus | met |
 | logic_setup_slack, logic_hold_slack, logic_routed: slow and fast library corners, 5% derate | 0 ns, 0 ns, 0 | 9.28 ns, 0.142 ns, 0 | | | routed logic (ORFS) | met |
-| low_supply_1v4 (stretch): function at 1.4 V, ss, 0 C, both modes | 0 | | 1 | | extracted core | missed, in `signoff/pending` |
-| winner_0p5pct (stretch): wrong words at a 0.5% lead | 0 | 0 | | | extracted core | met |
+| logic_gds_drc (project row): errors of the kit's KLayout DRC deck in the routed logic's GDS | 0 | 0 | | | routed logic (ORFS) | met |
+| core_separation (project row, core alone): leader's z over every other z at a 1% lead | 150 mV min | 209 mV | 169 mV | 235 mV | extracted core | met |
+| comparator_offset (project row, comparator alone): INP less INN at the trip, nominal devices | 10 mV either way | -0.58 mV | 1.95 mV | -1.56 mV | extracted comparator | met |
+| comparator_delay (project row, comparator alone): 100 mV under VTH to 40 mV over and back, slower edge | 0.5 us | 0.040 us | 0.040 us | 0.045 us | extracted comparator | met |
+| bias_tree_ratio (project row, bias tree alone): worst output against IBIAS times its ratio | 12 % | 6.18 % | 1.39 % | 8.71 % | extracted bias tree | met |
+| bias_tree_ceiling (project row, bias tree alone): ceiling current with its z at 1.0 V | 21 to 25.5 uA | 24.23 uA | 24.38 uA | 24.12 uA | extracted bias tree | met |
+| replica_vmcg (project row, replica stack alone): VMCG less x against a core cell's MCG | 10 mV | 0.66 mV | 1.13 mV | 1.34 mV | extracted replica stack | met |
+| replica_vth (project row, replica stack alone): VTH less x against a core cell's M2 | 15 mV | 9.65 mV | 7.56 mV | 12.03 mV | extracted replica stack | met |
+| boost_threshold (project row, y_boost alone): rise of x for half the boost into y, WTA | 40 to 115 mV | 87.5 mV | 68.6 mV | 105.8 mV | extracted y_boost | met |
+| mode_buffer_settle (project row, mode buffer alone): MODE or CLEAR edge to every output within 10 mV of its rail, at 1.5 V and 1.98 V | 100 ns | 71.8, 37.2 ns | 86.6, 38.0 ns | 60.6, 36.3 ns | extracted mode buffer | met |
+| macro_margin (project row, macro alone): each cell leading by 1% at 10 uA in both modes, least of z over VTH and VTH over the others | 30 mV min | 66.7 mV | 59.1 mV | 73.0 mV | extracted macro | met |
+| low_supply_1v4 (stretch): function at 1.4 V, ss, 0 C, both modes | 0 | | 1 | | extracted macro | missed, in `signoff/pending` |
+| winner_0p5pct (stretch): wrong words at a 0.5% lead | 0 | 0 | | | extracted macro | met |
 | core_area (reported) | | 55,320 um2 | | | layout | 600 x 92.2 um |
+| wta_macro.area_um2 (reported by signoff/wta_macro.toml) | | 104,390 um2 | | | layout | 972 x 107.4 um |
 
-signoff's notes call winner_0p5pct "met on the schematic" and low_supply_1v4 "missed on the schematic"; the decks of those runs include the extracted core (their cells.spice, read in the run folders). At 1.4 V, ss and 0 C the ceiling case (every input at 26 uA, LTA) reads MULTI where NONE is due: after the clear phase the ceiling cell crosses VTH 4.9 us after CLEAR's fall, just after the function bench's SETTLE of 252 cycles, with M1P at the end of its headroom (y at 0.35 V, 0.16 V over x). Before the clear phase the same slot read right. The row stands in `signoff/pending` with a reason that starts with 'tool:', because signoff notes that nothing fails under a pending stretch row and asks for its removal, while its figure is missed. Each planted fault was caught in the same runs: the Miller capacitor on VDD by loop_phase_margin (@F1@), a short loop in the index logic by logic_bench (@F2@), y_boost's clear switch carried to the LTAH line in the macro's placement by function_typical (@F3@), the replica's outputs taken at each other's heights in the placement by model_decision_time (@F4@), M1P's gate switches swapped by lta_winner_1pct (@F5@), the core's mirror row shifted one tile by the core's LVS, and the drains of the comparator's second pair diffusion swapped by the comparator's LVS.
+signoff's notes call winner_0p5pct "met on the schematic" and low_supply_1v4 "missed on the schematic"; the decks of those runs include the extracted macro (their cells.spice, read in the run folders). At 1.4 V, ss and 0 C the ceiling case (every input at 26 uA, LTA) reads MULTI where NONE is due (read from the run's function record). In the run before the blocks were drawn, after the clear phase the ceiling cell crossed VTH 4.9 us after CLEAR's fall, just after the function bench's SETTLE of 252 cycles, with M1P at the end of its headroom (y at 0.35 V, 0.16 V over x). Before the clear phase the same slot read right. The row stands in `signoff/pending` with a reason that starts with 'tool:', because signoff notes that nothing fails under a pending stretch row and asks for its removal, while its figure is missed. Each planted fault was caught in the same runs: the Miller capacitor on VDD by loop_phase_margin (22 deg at ff_hot), a short loop in the index logic by logic_bench (12 failures), y_boost's clear switch carried to the LTAH line in the macro's placement by function_typical (28 errors), the replica's outputs taken at each other's heights in the placement by model_decision_time (51.2% at ff_hot), M1P's gate switches swapped by lta_winner_1pct (8 wrong words at every corner), the core's mirror row shifted one tile by the core's LVS, and the drains of the comparator's second pair diffusion swapped by the comparator's LVS.
 
 Every drawn block and the macro pass Magic's full DRC and the kit's KLayout deck with no error and match their netlists in LVS, each in its own configuration. The benches print more than the rows judge. From the same runs:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| resolve margin at 1% (worst of winner over VTH and VTH over the top loser), WTA and LTA | 66, 76 mV | 59, 66 mV | 73, 89 mV |
-| phase margin at 2 uA, and with the losers 1% below | 89, 120 deg | 103, 127 deg | 75, 114 deg |
-| loop unity-gain frequency, WTA and LTA | 1.96 MHz, 575 kHz | 2.21 MHz, 573 kHz | 1.62 MHz, 550 kHz |
-| LTA phase margin at 20, 2 and 1 uA | 86, 74, 83 deg | 94, 81, 87 deg | 77, 66, 78 deg |
+| resolve margin at 1% (worst of winner over VTH and VTH over the top loser), WTA and LTA | 67, 76 mV | 59, 66 mV | 73, 89 mV |
+| phase margin at 2 uA, and with the losers 1% below | 92, 119 deg | 106, 126 deg | 78, 112 deg |
+| loop unity-gain frequency, WTA and LTA | 2.15 MHz, 591 kHz | 2.39 MHz, 592 kHz | 1.75 MHz, 563 kHz |
+| LTA phase margin at 20, 2 and 1 uA | 88, 75, 84 deg | 96, 82, 88 deg | 78, 67, 79 deg |
 | settled lone winner (cell 7 by 1%): x, winner's z, VSD of MP2 | 0.27, 1.00, 0.80 V | 0.27, 1.05, 0.45 V | 0.25, 0.94, 1.04 V |
 | input pin at 10 uA | 0.25 V | 0.25 V | 0.24 V |
 | input pin, and VDS of MN0, at 20 uA | 0.22, 0.51 V | 0.22, 0.12 V | 0.20, 0.82 V |
-| WTA hand-over with every input removed, to the floor cell (worst WTA case of handover_time) | 2.59 us | 3.49 us | 2.39 us |
-| WTA, 1% lead at 2 uA: floor cell handing over, lead changing hands, step down from a 1% lead at 10 uA | 3.77, 5.67, 8.01 us | 2.38, 5.27, 7.51 us | 4.31, 6.06, 8.03 us |
-| LTA: change into LTA, 25% lead changing hands, ceiling, change back to WTA | 1.69, 1.16, 1.72, 1.53 us | 1.11, 0.70, 2.40, 1.16 us | 4.03, 2.29, 1.59, 0.22 us |
-| LTA, 1% lead at 2 uA: from the ceiling cell, changing hands | 6.40, 9.77 us | 6.86, 8.96 us | 3.19, 9.93 us |
-| LTA with CLEAR low: step up to a 1% smallest input at 10 uA, then the step down to a 1% smallest input on another cell at 2 uA | 1.62, 16.24 us | 1.75, 15.28 us | 1.70, 16.11 us |
-| supply current, 1.8 V: WTA with cell 0 at 11 uA, LTA with cell 0 at 9 uA, the others at 10 uA | 213.7, 137.6 uA | | |
+| WTA hand-over with every input removed, to the floor cell (worst WTA case of handover_time) | 2.95 us | 4.13 us | 2.72 us |
+| WTA, 1% lead at 2 uA: floor cell handing over, lead changing hands, step down from a 1% lead at 10 uA | 2.24, 5.45, 7.90 us | 2.43, 5.38, 6.84 us | 2.10, 5.70, 8.06 us |
+| LTA: change into LTA, 25% lead changing hands, ceiling, change back to WTA | 2.01, 1.27, 2.80, 0.52 us | 1.27, 0.71, 3.69, 1.44 us | 4.48, 2.56, 2.24, 0.24 us |
+| LTA, 1% lead at 2 uA: from the ceiling cell, changing hands | 7.11, 9.57 us | 5.98, 8.25 us | 5.41, 9.88 us |
+| LTA with CLEAR low: step up to a 1% smallest input at 10 uA, then the step down to a 1% smallest input on another cell at 2 uA | 1.61, 16.03 us | 1.64, 14.75 us | 1.70, 15.92 us |
+| supply current, 1.8 V: WTA with cell 0 at 11 uA, LTA with cell 0 at 9 uA, the others at 10 uA | 197.1, 121.3 uA | | |
 
-Two project rows of the loser-take-all mode miss and stand in `signoff/pending` after the attempts in the design note on loser-take-all at low levels. Used without its logic, with CLEAR low, the LTA twin of the step down to a 1% lead at 2 uA takes 15 to 16 us, because a loser 1% above the winner at 10 uA runs far down and the new winner must climb back from there. An nfet beside M1P's drain switch kept the losers shallow and took the case to 7 to 11 us (development runs of the hand-over bench, schematic at tt and ff_hot, extracted at ss_cold), but it also took the LTA 1% separation at 10 uA under VTH at ff, 1.5 V, -20 C (resolve bench at that crossing, extracted), so it was taken out. With the winner's input at zero the LTA loop has 28 to 39 deg of phase margin, because its M1P then carries its sink alone, and the levers that reach 50 deg give up the 1% decision at 2 uA (development runs of the loop bench and operating points, schematic). The function bench's slot with input 5 at zero reads right at every corner. handover_low_level is set by the LTA swap of a 1% smallest input at 2 uA, 9.93 us at ff_hot, which leaves 0.07 us of the row. With the logic, the clear phase holds both modes to start_low_level.
+Two project rows of the loser-take-all mode miss and stand in `signoff/pending` after the attempts in the design note on loser-take-all at low levels. Used without its logic, with CLEAR low, the LTA twin of the step down to a 1% lead at 2 uA takes 14.8 to 16.0 us, because a loser 1% above the winner at 10 uA runs far down and the new winner must climb back from there. An nfet beside M1P's drain switch kept the losers shallow and took the case to 7 to 11 us (development runs of the hand-over bench, schematic at tt and ff_hot, extracted at ss_cold), but it also took the LTA 1% separation at 10 uA under VTH at ff, 1.5 V, -20 C (resolve bench at that crossing, extracted), so it was taken out. With the winner's input at zero the LTA loop has 30 to 41 deg of phase margin, because its M1P then carries its sink alone, and the levers that reach 50 deg give up the 1% decision at 2 uA (development runs of the loop bench and operating points, schematic). The function bench's slot with input 5 at zero reads right at every corner. handover_low_level is set by the LTA swap of a 1% smallest input at 2 uA, 9.88 us at ff_hot, which leaves 0.12 us of the row. When the blocks around the core were drawn it read 10.07 us there, because each comparator's output node kicked z back through the drawn input pair; the comparator's input now drives the pair's diode side (design note on comparator kickback). With the logic, the clear phase holds both modes to start_low_level.
 
 The short benches were also run once at seven crossings of the supply, temperature and passive ranges, in both modes, before the blocks around the core were drawn, with the core extracted and the other blocks from their schematics, except loop, which is schematic (`signoff sim benches/crossings.toml`, design note on the crossing runs). They were not rerun on the drawn macro. Every 1% decision, decision time, loop margin at 1 to 20 uA and supply square held there. Two cases with CLEAR low miss at a crossing, which the pending list cannot hold because they pass at the sign-off corners: at ss, 1.98 V, -20 C the LTA ceiling cell hands over to a 1% smallest input at 2 uA in 11.43 us against handover_low_level's 10 us, and at ff, 1.98 V, 85 C with high resistors and capacitors the LTA ceiling case (every input at 26 uA) ends with an input high instead of the ceiling cell, or with no bit high after the clear phase. start_low_level held at every crossing, at 7.49 us or less. How the 1% cases at 2 uA were brought from 28 to 32 us down to under 8 us is in the design note on decisions at low levels.
 
@@ -101,7 +112,7 @@ The analog macro, wta_macro, is 972 by 107.4 um (104,390 um2) and has its pins o
 
 Feed VDD and VSS at both sides. The straps then hold the supply between any two input cells within 58 uV in either mode, and within 92 uV fed from the left side alone (design note on the macro layout).
 
-START clears VALID, raises CLEAR for 30 cycles and loads SETTLE. The count starts when CLEAR falls, and when it runs out the synchronised comparator word is latched into ONE_HOT, and VALID rises. A START while the logic is busy restarts CLEAR and the count. A START whose LTA differs from MODE changes the mode at CLEAR's rise, so the clear phase also covers the change. NONE means that only the floor cell won (in LTA, the ceiling cell: no input under the ceiling). MULTI means that two or more cells read high, that a cell read high together with the floor cell (too close to the floor to count as a winner), or that nothing did. INDEX is the winning cell, and 0 with either flag. SETTLE must cover the slowest decision the application meets, counted from CLEAR's fall, plus two clock periods. The datasheet's section "SETTLE" gives it for each lead and level as the slower of the model and the transistors at the slowest corner: at 50 MHz, 62 cycles for a 10% lead at 10 uA in either mode, and 488 in WTA and 580 in LTA for a 1% lead at 2 uA. For leads of 20% or more the function bench uses 252 cycles at every corner. The hand-over rows (handover_time, handover_low_level, and lta_step_down_low_level, which misses at 15 to 16 us) hold the macro used without its logic, with CLEAR low and the inputs changing under a running array. Smaller leads and lower levels need more (datasheet, "Decision time against lead and level"). The datasheet is `doc/datasheet.md`.
+START clears VALID, raises CLEAR for 30 cycles and loads SETTLE. The count starts when CLEAR falls, and when it runs out the synchronised comparator word is latched into ONE_HOT, and VALID rises. A START while the logic is busy restarts CLEAR and the count. A START whose LTA differs from MODE changes the mode at CLEAR's rise, so the clear phase also covers the change. NONE means that only the floor cell won (in LTA, the ceiling cell: no input under the ceiling). MULTI means that two or more cells read high, that a cell read high together with the floor cell (too close to the floor to count as a winner), or that nothing did. INDEX is the winning cell, and 0 with either flag. SETTLE must cover the slowest decision the application meets, counted from CLEAR's fall, plus two clock periods. The datasheet's section "SETTLE" gives it for each lead and level as the slower of the model and the transistors at the slowest corner: at 50 MHz, 62 cycles for a 10% lead at 10 uA in either mode, and 488 in WTA and 580 in LTA for a 1% lead at 2 uA. For leads of 20% or more the function bench uses 252 cycles at every corner. The hand-over rows (handover_time, handover_low_level, and lta_step_down_low_level, which misses at 14.8 to 16.0 us) hold the macro used without its logic, with CLEAR low and the inputs changing under a running array. Smaller leads and lower levels need more (datasheet, "Decision time against lead and level"). The datasheet is `doc/datasheet.md`.
 
 ## Use
 

@@ -16,3 +16,5 @@ Runs of the hand-over bench at ff_hot, each with some blocks extracted and the r
 Cause. INP drove M1, whose drain is the OTA's output node (ota). When the comparator trips, ota swings about 1.5 V, and the layout's coupling from the M1 gates to the ota columns and track pushes z back against its crossing.
 
 Fix. INP now drives M2, on the load's diode side, where the node moves by tens of millivolts, and INN (VTH) drives M1 on the output side. VTH is decoupled by 1 pF and shared by the nine comparators, so the kick on it is small and common. The sense of the OTA's output is then reversed, and a minimum inverter (M8 1/0.15, M9 0.42/0.15) restores it. The same run with a netlist edited this way gave 9.91 us at ff_hot. The new tile's own rows and the macro's figures are in the design note on the comparator layout and the README.
+
+In the sign-off run of commit 3e54510 (README), with the whole macro extracted, handover_low_level read 9.57, 8.25 and 9.88 us at tt, ss_cold and ff_hot. The swap also took about 16 uA off the supply at 1.8 V (197.1 against 213.7 uA in WTA, 121.3 against 137.6 uA in LTA, bias bench at tt). A loser's output node now sits low rather than near VDD, where M6 (2/0.5) had not quite turned off, so the eight losers' first inverters no longer draw current through M7.

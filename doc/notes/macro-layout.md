@@ -58,6 +58,10 @@ Every case holds the largest drop between two input cells under 0.1 mV, fed from
 
 signoff/wta.toml simulates wta_macro as extracted from this layout in every bench that holds the macro. The model's block runs simulate each block extracted from its own layout. The loop bench builds its winner cell and its eight others from the schematics of input_mirror and wta_cell, as the specification asks, and takes the bias tree, replica stack, mode buffer and y_boost as extracted.
 
+## Results
+
+From the sign-off run of commit 3e54510 named in the README: `signoff run signoff/wta_macro.toml` gave SIGNOFF PASS (DRC, LVS, LEF, pex and macro_margin at 66.7, 59.1 and 73.0 mV at tt, ss_cold and ff_hot, on the extracted macro), and every row of signoff/wta.toml was judged on the extracted macro, with the loop rows' cells from their schematics.
+
 ## Failures on the way
 
 - Magic rounded the generators' half-grid contacts when a session that had started on the 10 nm grid wrote cells that other scripts had drawn on the 5 nm grid (design note on the layout grid).
