@@ -124,14 +124,14 @@ The kit is found through `$PDK_ROOT` (sky130A). The commands are:
 | `make sim MODE=lta` | the same in the loser-take-all mode, cell 7 stepping from 11 to 9 uA with the others at 10 uA and each pin sunk by an nfet_01v8 mirror |
 | `make psr CORNER=ff` | the same macro with cell 7 leading by 2% and a 100 mV, 20 MHz square on VDD, printing the false comparator transitions (`MODE=lta`: cell 7 2% under the others) |
 | `make start` | runs the start bench: sixteen decisions from START through the clear phase, with the logic in the loop, each from the state that the one before it left, in both modes, and prints the time of each (same CORNER, VDD and TEMP as `make sim`; about five minutes) |
-| `make noise` | runs ngspice .noise on the whole macro with the extracted core at tt and ss_cold, in both modes at 2, 10 and 20 uA, and writes the input-referred noise at the winner's pin over the loop's band into `build/noise/noise.csv` (not part of CI; design note on noise) |
+| `make noise` | runs ngspice .noise on the extracted macro at tt and ss_cold, in both modes at 2, 10 and 20 uA, and writes the input-referred noise at the winner's pin over the loop's band into `build/noise/noise.csv` (not part of CI; design note on noise) |
 | `make layout` | draws the core and the blocks around it with Magic and places them as wta_macro, into `build/layout/` (`.mag` and `.gds` of each, and the macro's LEF abstract `wta_macro.lef`) |
 | `make lvs` | Magic's full DRC, the kit's KLayout DRC deck and LVS of every drawn block and of the macro against its netlist |
 | `make pex` | extracts the macro (capacitance only) and reruns the decision bench on it, printing the winner and the time (same CORNER, VDD and TEMP as `make sim`) |
 | `make picture` | renders the drawn core and the macro into `doc/wta_core.png` and `doc/wta_macro.png` with KLayout |
 | `make model` | runs the real-number model against the transistors at tt in both modes (benches model and model_lta), prints each mode's decision_error_pct and winner_mismatches, and writes `model/params_tt.txt` with both modes' parameters |
 | `make model-curves` | runs the model_lta bench at the three corners and writes the model's decision time against lead and level, and at a 1% lead at 2 uA, in both modes into `build/model/` (LTA files start with `lta_`) |
-| `make points` | runs the decision benches of both modes on the extracted core at the ten points behind the datasheet's decision-time curves, at the three corners, into `build/points/points.csv` (about 12 minutes with four ngspice runs at a time; not part of CI) |
+| `make points` | runs the decision benches of both modes on the extracted macro at the ten points behind the datasheet's decision-time curves, at the three corners, into `build/points/points.csv` (about 12 minutes with four ngspice runs at a time; not part of CI) |
 | `make flow` | takes wta_decode through the ORFS flow with sky130_fd_sc_hd into `build/flow/` and prints the two slacks and the routing violations (needs `FLOW_HOME`) |
 | `make datasheet` | reruns the model curves, the transistor points, the offset and loop benches, and redraws the datasheet's plots in `doc/` with Python's matplotlib (`pip install matplotlib`; about 40 minutes on 8 cores; not part of CI) |
 | `make test` | the project's own tests with Python's pytest and numpy (`pip install pytest numpy`; about two minutes) |
