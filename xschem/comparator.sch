@@ -189,6 +189,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 -100 0 1 {name=l19 lab=VSS}
+T {minimum pull-down of the output inverter,
+it drives one flop input} 860 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 -70 0 1 {name=l20 lab=VSS}
 N 820 -270 820 -200 {lab=OUT}
 N 820 -200 820 -130 {lab=OUT}
