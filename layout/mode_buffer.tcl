@@ -100,27 +100,7 @@ foreach {net y} $tracks {
 }
 
 # PORTS
-# Numbered in the schematic's order. VDD and VSS are labelled on met2 at both ends of their bars.
-set index 1
-foreach name {MODE LTAH WTAH CLEAR CLRL VDD VSS} {
-    if {$name in {MODE CLEAR}} {
-        set y [track $name]
-        set spots [list metal2 0 [expr {$y - 0.25}] 0.89 [expr {$y + 0.25}]]
-    } elseif {$name in {LTAH WTAH CLRL}} {
-        set y [track $name]
-        set spots [list metal2 [expr {$width - 0.89}] [expr {$y - 0.25}] $width [expr {$y + 0.25}]]
-    } else {
-        set y0 [expr {$name eq "VDD" ? $height - $bar : 0}]
-        set y1 [expr {$y0 + $bar}]
-        set spots [list metal2 0 $y0 0.5 $y1 metal2 [expr {$width - 0.5}] $y0 $width $y1]
-    }
-    foreach {layer x0 y0 x1 y1} $spots {
-        box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
-        label $name c $layer
-        port make $index
-    }
-    incr index
-}
+edge_ports {MODE LTAH WTAH CLEAR CLRL VDD VSS} {MODE CLEAR} $width $height $bar
 
 select top cell
 drc on

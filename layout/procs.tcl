@@ -104,3 +104,26 @@ proc gates {xj x1 yb yt pad} {
 proc gate_pad {x yb} {
     rect metal1 [expr {$x - 0.19}] [expr {$yb - 0.7}] [expr {$x + 0.19}] [expr {$yb - 0.16}]
 }
+
+# Labels a block's ports in the schematic's order: each signal port on a met2 stub at the left or
+# right edge at its track, VDD and VSS on met2 at both ends of their bars.
+proc edge_ports {order left width height bar} {
+    set index 1
+    foreach name $order {
+        if {$name in {VDD VSS}} {
+            set y0 [expr {$name eq "VDD" ? $height - $bar : 0}]
+            set y1 [expr {$y0 + $bar}]
+            set spots [list 0 $y0 0.5 $y1 [expr {$width - 0.5}] $y0 $width $y1]
+        } else {
+            set y [track $name]
+            set x0 [expr {$name in $left ? 0 : $width - 0.89}]
+            set spots [list $x0 [expr {$y - 0.25}] [expr {$x0 + 0.89}] [expr {$y + 0.25}]]
+        }
+        foreach {x0 y0 x1 y1} $spots {
+            box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
+            label $name c metal2
+            port make $index
+        }
+        incr index
+    }
+}
