@@ -33,11 +33,7 @@ load mode_buffer
 drc off
 
 # SUPPLY BARS
-foreach {y0 y1} [list 0 $bar [expr {$height - $bar}] $height] {
-    rect metal1 0 $y0 $width $y1
-    rect metal2 0 $y0 $width $y1
-    rect via1 0.3 [expr {$y0 + 0.3}] [expr {$width - 0.3}] [expr {$y1 - 0.3}]
-}
+supply_bars $width $height $bar
 
 # N-CHANNEL RING
 ring psd psc 0.4 1.0 [expr {$width - 0.4}] 9.0

@@ -127,3 +127,12 @@ proc edge_ports {order left width height bar} {
         incr index
     }
 }
+
+# VSS and VDD bars of met1 and met2, joined by via1, along the bottom and top of a block
+proc supply_bars {width height bar} {
+    foreach {y0 y1} [list 0 $bar [expr {$height - $bar}] $height] {
+        rect metal1 0 $y0 $width $y1
+        rect metal2 0 $y0 $width $y1
+        rect via1 0.3 [expr {$y0 + 0.3}] [expr {$width - 0.3}] [expr {$y1 - 0.3}]
+    }
+}

@@ -102,11 +102,7 @@ load y_boost
 drc off
 
 # SUPPLY BARS
-foreach {y0 y1} [list 0 $bar [expr {$height - $bar}] $height] {
-    rect metal1 0 $y0 $width $y1
-    rect metal2 0 $y0 $width $y1
-    rect via1 0.3 [expr {$y0 + 0.3}] [expr {$width - 0.3}] [expr {$y1 - 0.3}]
-}
+supply_bars $width $height $bar
 
 # MSENSE
 # Eight fingers of the cell's MCG (2/2), generated as the cell tile generates MCG, with gate
