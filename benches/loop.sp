@@ -144,6 +144,24 @@ let loop_mag = mag(loop_gain)
 let loop_phase = 180 / pi * cph(loop_gain)
 wrdata loop_main.txt loop_mag loop_phase
 
+* winner at 10 uA, the others at 5 uA
+alterparam lost = 5u
+reset
+ac dec 20 10 1G
+let loop_gain = -v(z0) / v(zg0)
+let loop_mag = mag(loop_gain)
+let loop_phase = 180 / pi * cph(loop_gain)
+wrdata loop_mid_losers.txt loop_mag loop_phase
+
+* winner at 10 uA, the others at 2 uA, where the losers' M1 sit deep in triode
+alterparam lost = 2u
+reset
+ac dec 20 10 1G
+let loop_gain = -v(z0) / v(zg0)
+let loop_mag = mag(loop_gain)
+let loop_phase = 180 / pi * cph(loop_gain)
+wrdata loop_far_losers.txt loop_mag loop_phase
+
 * winner at 2 uA, the others at 1.8 uA
 alterparam won = 2u
 alterparam lost = 1.8u

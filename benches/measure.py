@@ -496,19 +496,26 @@ def offset(folder):
 
 
 def loop(folder):
+    # The winner at 10 uA is held wherever the others sit under it, from 1% below down to 2 uA,
+    # and phase_margin_deg is the worst of those cases.
     figures = {}
-    names = {"main": "phase_margin_deg", "low_current": "pm_2ua_deg", "close_losers": "pm_1pct_deg",
+    unity = {}
+    names = {"close_losers": "pm_1pct_deg", "main": "pm_others_9ua_deg", "mid_losers": "pm_others_5ua_deg",
+             "far_losers": "pm_others_2ua_deg", "low_current": "pm_2ua_deg",
              "lta_main": "lta_phase_margin_deg", "lta_20ua": "lta_pm_20ua_deg", "lta_2ua": "lta_pm_2ua_deg",
              "lta_1ua": "lta_pm_1ua_deg", "lta_zero": "lta_pm_zero_deg"}
     for case, name in names.items():
         table = read_table(os.path.join(folder, f"loop_{case}.txt"))
-        margin, unity = phase_margin(column(table, "frequency"), column(table, "loop_mag"),
-                                     column(table, "loop_phase"))
-        figures[name] = margin
+        figures[name], unity[case] = phase_margin(column(table, "frequency"), column(table, "loop_mag"),
+                                                  column(table, "loop_phase"))
         if case in ("main", "lta_main"):
             prefix = "" if case == "main" else "lta_"
-            figures[f"{prefix}unity_gain_khz"] = unity / 1e3
             figures[f"{prefix}dc_gain_db"] = 20 * math.log10(float(column(table, "loop_mag")[0]))
+
+    worst = min(("close_losers", "main", "mid_losers", "far_losers"), key=lambda case: figures[names[case]])
+    figures["phase_margin_deg"] = figures[names[worst]]
+    figures["unity_gain_khz"] = unity[worst] / 1e3
+    figures["lta_unity_gain_khz"] = unity["lta_main"] / 1e3
     return figures
 
 

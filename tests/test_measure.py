@@ -660,25 +660,55 @@ def loop_case(tmp_path, name, gain, pole1, pole2):
                                                "loop_phase": np.degrees(np.unwrap(np.angle(transfer)))})
 
 
+LOOP_CASES = ("close_losers", "main", "mid_losers", "far_losers", "low_current",
+              "lta_main", "lta_20ua", "lta_2ua", "lta_1ua", "lta_zero")
+
+
 def test_loop_two_pole_margin(tmp_path):
     # unity gain at the second pole gives 45 degrees
-    loop_case(tmp_path, "main", 1e4 * np.sqrt(2), 1e2, 1e6)
-    loop_case(tmp_path, "low_current", 1e4, 1e2, 1e7)
-    loop_case(tmp_path, "close_losers", 1e4, 1e2, 1e5)
-    loop_case(tmp_path, "lta_main", 1e4, 1e2, 1e7)
-    for name in ("lta_20ua", "lta_2ua", "lta_1ua", "lta_zero"):
+    for name in LOOP_CASES:
         loop_case(tmp_path, name, 1e4, 1e2, 1e7)
+    loop_case(tmp_path, "main", 1e4 * np.sqrt(2), 1e2, 1e6)
     figures = measure.loop(str(tmp_path))
     assert figures["lta_phase_margin_deg"] > 80
     assert figures["phase_margin_deg"] == pytest.approx(45, abs=1)
+    assert figures["pm_others_9ua_deg"] == pytest.approx(45, abs=1)
     assert figures["unity_gain_khz"] == pytest.approx(1e3, rel=0.05)
+    assert figures["pm_others_2ua_deg"] > 80
     assert figures["pm_2ua_deg"] > 80
-    assert figures["pm_1pct_deg"] < 25
+
+
+@pytest.mark.parametrize("worst", ["close_losers", "main", "mid_losers", "far_losers"])
+def test_loop_takes_the_worst_loser_level(tmp_path, worst):
+    # 45 degrees at 2 MHz in one case at 10 uA, about 84 degrees at 1 MHz in the others
+    for name in LOOP_CASES:
+        loop_case(tmp_path, name, 1e4, 1e2, 1e7)
+    loop_case(tmp_path, worst, 2e4 * np.sqrt(2), 1e2, 2e6)
+    figures = measure.loop(str(tmp_path))
+    assert figures["phase_margin_deg"] == pytest.approx(45, abs=1)
+    assert figures["unity_gain_khz"] == pytest.approx(2e3, rel=0.05)
+
+
+def test_loop_leaves_the_low_current_case_out_of_the_worst(tmp_path):
+    for name in LOOP_CASES:
+        loop_case(tmp_path, name, 1e4, 1e2, 1e7)
+    loop_case(tmp_path, "low_current", 1e4 * np.sqrt(2), 1e2, 1e6)
+    figures = measure.loop(str(tmp_path))
+    assert figures["phase_margin_deg"] > 80
+    assert figures["pm_2ua_deg"] == pytest.approx(45, abs=1)
 
 
 def test_loop_fails_without_unity_gain(tmp_path):
-    for name in ("main", "low_current", "close_losers", "lta_main", "lta_20ua", "lta_2ua", "lta_1ua", "lta_zero"):
+    for name in LOOP_CASES:
         loop_case(tmp_path, name, 0.5, 1e2, 1e6)
+    with pytest.raises(measure.MeasureError):
+        measure.loop(str(tmp_path))
+
+
+def test_loop_fails_without_the_far_losers(tmp_path):
+    for name in LOOP_CASES:
+        if name != "far_losers":
+            loop_case(tmp_path, name, 1e4, 1e2, 1e7)
     with pytest.raises(measure.MeasureError):
         measure.loop(str(tmp_path))
 
