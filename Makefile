@@ -120,9 +120,7 @@ picture: layout
 # DATASHEET CURVES
 datasheet: all picture model-curves points
 	signoff sim signoff/wta.toml offset --corner tt -j 4
-	@# lta_loop_zero_input misses and stands in the pending list, so signoff sim exits with 1 here;
-	@# the plots read the bench's files and stop if any is missing.
-	-signoff sim signoff/wta.toml loop --corner tt,ss_cold,ff_hot -j 3
+	signoff sim signoff/wta.toml loop --corner tt,ss_cold,ff_hot -j 3
 	python3 doc/plots/make_plots.py
 
 # SIMULATION

@@ -219,6 +219,7 @@ proc cell_tile {} {
     place RC 1.08 2.06 {upsidedown} res_high_po_0p35 l 6.19 nx 64 snake 1 guard 0 ;# 400 kohm, zero near crossover
     place CZ 5.3 6.2 {} cap_mim_m3_1 w 11.3 l 11.3                               ;# 0.25 pF against supply edges
     place CC 31.7 7.9 {sideways} cap_mim_m3_1 w 15.6 l 15.6                      ;# 0.5 pF, least for loop margin
+    place CXY 21.3 9.0 {} cap_mim_m3_1 w 7.45 l 7.45                             ;# 0.11 pF from y to x
 
     # SOURCES ON VSS
     # Each finger stays under 3 um wide, because a wider one makes the whole
@@ -281,6 +282,17 @@ proc cell_tile {} {
     rect metal2 32.5 19.3 33.1 19.9
     rect via1 32.64 19.44 32.96 19.76
     rect via2 32.6 19.4 33.0 19.8
+
+    # CXY PLATES
+    # The bottom plate's met4 strip joins CC's, which is y. The top plate rises on met4 past the
+    # bottom plate and drops to the x bus.
+    rect metal4 30.11 12.0 32.2 13.0
+    rect metal4 28.0 16.2 28.9 19.2
+    rect metal3 26.6 18.05 28.9 19.2
+    rect via3 28.1 18.35 28.7 18.95
+    rect via2 27.4 18.2 27.8 18.6
+    rect metal2 26.7 18.1 27.9 18.9
+    via 27.0 18.6
 
     # LOSER-TAKE-ALL ROW
     # Between the buses and the VDD strap: the n-channel switches and the sink in a p-tap ring

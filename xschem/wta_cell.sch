@@ -126,6 +126,11 @@ C {devices/lab_pin.sym} 1340 -450 0 1 {name=l26 lab=Z}
 C {devices/lab_pin.sym} 1340 -390 0 1 {name=l27 lab=VSS}
 T {0.25 pF, holds Z against supply edges
 that RC would otherwise pass} 1380 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -420 0 0 {name=CXY model=cap_mim_m3_1 W=7.45 L=7.45 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 -450 0 1 {name=l28 lab=X}
+C {devices/lab_pin.sym} 1600 -390 0 1 {name=l29 lab=Y}
+T {0.11 pF, bottom plate on Y, nine put 1 pF across MCG,
+whose zero near 2 MHz holds the margin with the losers deep in triode} 1640 -480 0 0 0.2 0.2 {}
 T {LOSER-TAKE-ALL PART} 300 120 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MG1N
 L=0.15

@@ -47,18 +47,19 @@ def offset():
 
 def loop():
     fig, (gain, phase) = plt.subplots(2, 1, figsize=(5.0, 4.0), dpi=110, sharex=True)
-    for mode, style in (("main", "-"), ("lta_main", "--")):
+    cases = (("main", "-", "WTA, others at 9 uA"), ("far_losers", ":", "WTA, others at 2 uA"), ("lta_main", "--", "LTA"))
+    for case, style, name in cases:
         for color, corner in zip(("C0", "C1", "C2"), CORNERS):
-            table = measure.read_table(os.path.join(RUNS, "wta.sim.loop", "spec", "loop", corner, f"loop_{mode}.txt"))
+            table = measure.read_table(os.path.join(RUNS, "wta.sim.loop", "spec", "loop", corner, f"loop_{case}.txt"))
             frequency = measure.column(table, "frequency")
-            label = f"{corner}, {'WTA' if mode == 'main' else 'LTA'}"
+            label = f"{corner}, {name}"
             gain.semilogx(frequency, 20 * np.log10(measure.column(table, "loop_mag")), style, color=color, label=label)
             phase.semilogx(frequency, measure.column(table, "loop_phase"), style, color=color, label=label)
     gain.axhline(0, color="0.6", linewidth=0.8)
     gain.set_ylabel("loop gain (dB)")
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
-    gain.legend(fontsize=7)
+    gain.legend(fontsize=5, ncol=3, loc="lower left")
     gain.set_title("winner loop at 10 uA, broken at M2 of cell 0, both modes", fontsize=9)
     save(fig, "loop_gain.png", "signoff sim signoff/wta.toml loop --corner C, schematic")
 
