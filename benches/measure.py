@@ -125,6 +125,10 @@ def phase_margin(frequency, magnitude, phase_deg):
     fraction = -log_m[0] / (log_m[1] - log_m[0])
     unity = 10 ** (log_f[0] + fraction * (log_f[1] - log_f[0]))
     phase = phase_deg[index] + fraction * (phase_deg[index + 1] - phase_deg[index])
+    # A phase that leads the DC phase at unity gain (a right-half-plane pole, or a wrapped phase)
+    # gives a figure over 180 deg, which would read as a pass.
+    if phase > 0:
+        raise MeasureError(f"phase {phase:.1f} deg at unity gain leads the DC phase, no margin can be read")
     return 180.0 + float(phase), float(unity)
 
 

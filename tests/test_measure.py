@@ -705,6 +705,18 @@ def test_loop_fails_without_unity_gain(tmp_path):
         measure.loop(str(tmp_path))
 
 
+def test_loop_fails_when_the_phase_leads_at_unity_gain(tmp_path):
+    # a right-half-plane pole lifts the phase to +90 deg at unity gain, which would read as 270 deg
+    for name in LOOP_CASES:
+        loop_case(tmp_path, name, 1e4, 1e2, 1e7)
+    frequency = np.logspace(0, 9, 901)
+    transfer = 1e4 / ((1 - 1j * frequency / 1e2) * (1 + 1j * frequency / 1e7))
+    write(str(tmp_path), "loop_far_losers.txt", {"frequency": frequency, "loop_mag": np.abs(transfer),
+                                                 "loop_phase": np.degrees(np.unwrap(np.angle(transfer)))})
+    with pytest.raises(measure.MeasureError):
+        measure.loop(str(tmp_path))
+
+
 def test_loop_fails_without_the_far_losers(tmp_path):
     for name in LOOP_CASES:
         if name != "far_losers":
