@@ -67,7 +67,7 @@ Two rows miss at a crossing, and neither can stand in the pending list, which ho
 - handover_low_level at ss, 1.98 V, -20 C: the ceiling cell handing over to a 1% smallest input at 2 uA takes 11.43 us against 10 us. It is the LTA case that the hand-over bench holds 24 us.
 - At ff, 1.98 V, 85 C with high resistors and capacitors the LTA ceiling case (every input at 26 uA) ends its window with input 2 high and the ceiling cell low, so the hand-over bench stops there (`handover: measure failed: lta_ceiling: word 001000000 at the end of its window, expected 100000000`) and its three rows have no value at that crossing. We did not look further. The likeliest cause is that the ceiling's eleven units sink more there than the array's output gives from its 26 uA reference.
 
-lta_step_down_low_level, already pending, takes 10.3 to 16.2 us where it was measured, and lta_loop_zero_input, pending too, 28.4 to 39.7 deg. The start bench did not run in that call, because the worktree had no cosim build. It ran afterwards on the same circuits with `signoff sim benches/crossings.toml start --corner` (the same seven) `-j 7`, extracted core, the logic in d_cosim:
+lta_step_down_low_level, already pending, takes 10.3 to 16.2 us where it was measured, and lta_loop_zero_input, then pending too, 28.4 to 39.7 deg. The start bench did not run in that call, because the worktree had no cosim build. It ran afterwards on the same circuits with `signoff sim benches/crossings.toml start --corner` (the same seven) `-j 7`, extracted core, the logic in d_cosim:
 
 | Corner | start_low_level | 25% lead at 20 uA from START | wrong words of 16 |
 |---|---|---|---|
@@ -85,3 +85,24 @@ start_low_level holds at every crossing. The one wrong word at ff_hot_rc_high is
 
 The same benches ran at the seven crossings on revision 770acd1, which had MND, a low-threshold nfet beside MPD (design note on loser-take-all at low levels). At ff, 1.5 V, -20 C with low resistors and capacitors the LTA 1% case at 10 uA read no bit high for every cell, with the winner's z 1.4 mV under VTH, where the design without MND keeps 69 mV. That is why MND was taken out. The LTA ceiling case at ff, 1.98 V, 85 C with high resistors and capacitors failed there too, with every bit low, so that failure does not come from MND. With MND the LTA step down took 6.1 to 8.4 us where it was measured, and handover_low_level stayed under 8.3 us where it was measured.
 
+
+## The loop with the losers far under the winner, revision 57b0a2e
+
+The loop bench gained the others at 5 and 2 uA beside 9 and 9.9 uA, with the winner at 10 uA, when the losers deep in triode were found to leave the winner's loop 24 to 36 deg (design note on loop compensation). With CXY in every cell we ran it once at the twelve points where 1.5 and 1.98 V cross -20 and 85 C, in tt, ss and ff devices, with `signoff sim signoff/wta.toml loop --corner tt,ss_cold,ff_hot --at vdd=V --at temp=T` on 2026-12-26. The process corner brings its resistors and capacitors (high with ss, low with ff). The cells are schematic, with the bias blocks extracted, as in the sign-off run.
+
+| Process | Supply | Temperature | WTA, others at 9.9, 9, 5 and 2 uA | worst, and its unity-gain frequency | LTA at 10 uA | LTA, winner at zero |
+|---|---|---|---|---|---|---|
+| tt | 1.5 V | -20 C | 130.7, 115.1, 82.4, 79.3 deg | 79.3 deg, 5.26 MHz | 93.9 deg | 70.0 deg |
+| tt | 1.5 V | 85 C | 127.5, 117.9, 86.9, 83.6 deg | 83.6 deg, 4.15 MHz | 109.8 deg | 63.8 deg |
+| tt | 1.98 V | -20 C | 133.9, 111.4, 81.0, 78.3 deg | 78.3 deg, 5.53 MHz | 93.8 deg | 69.4 deg |
+| tt | 1.98 V | 85 C | 126.8, 113.9, 85.5, 82.3 deg | 82.3 deg, 4.35 MHz | 102.6 deg | 64.2 deg |
+| ss | 1.5 V | -20 C | 133.9, 103.6, 80.7, 77.1 deg | 77.1 deg, 5.17 MHz | 90.8 deg | 76.5 deg |
+| ss | 1.5 V | 85 C | 131.0, 112.1, 85.6, 82.4 deg | 82.4 deg, 4.17 MHz | 103.1 deg | 70.7 deg |
+| ss | 1.98 V | -20 C | 139.4, 106.7, 80.4, 77.8 deg | 77.8 deg, 5.52 MHz | 89.6 deg | 77.3 deg |
+| ss | 1.98 V | 85 C | 131.1, 108.6, 84.2, 81.2 deg | 81.2 deg, 4.38 MHz | 97.9 deg | 70.7 deg |
+| ff | 1.5 V | -20 C | 126.1, 118.7, 84.0, 80.8 deg | 80.8 deg, 5.24 MHz | 100.8 deg | 62.3 deg |
+| ff | 1.5 V | 85 C | 123.3, 116.3, 89.0, 85.5 deg | 85.5 deg, 4.04 MHz | 125.2 deg | 57.4 deg |
+| ff | 1.98 V | -20 C | 127.7, 115.6, 82.3, 79.4 deg | 79.4 deg, 5.49 MHz | 100.7 deg | 61.6 deg |
+| ff | 1.98 V | 85 C | 121.9, 116.1, 87.6, 84.2 deg | 84.2 deg, 4.25 MHz | 111.0 deg | 58.0 deg |
+
+The others at 2 uA set the worst case at every point, and it holds 77.1 deg or more against the 50 deg of loop_phase_margin. The loser-take-all loop holds 89.6 deg or more at 10 uA and 57.4 deg or more with the winner's input at zero. The other benches were not rerun at these points for this change.

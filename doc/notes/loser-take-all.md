@@ -60,4 +60,4 @@ Forty samples at tt on the schematic gave a sigma of 1.21% in WTA and 0.88% in L
 
 ## Where the mode stands
 
-Every LTA row that the mode was built with passes in the sign-off run named in the README. Two project rows added later, lta_step_down_low_level (the step down from a 1% lead at 10 uA to a 1% lead at 2 uA with CLEAR low) and lta_loop_zero_input (the loop with the winner's input at zero), miss and stand in the pending list. Their attempts are in the design note on loser-take-all at low levels, and the runs of both modes at the crossings of the ranges in the design note on the crossing runs. handover_low_level is 9.93 us at ff_hot against its 10 us, set by the LTA case of a 1% smallest input at 2 uA changing hands.
+Every LTA row that the mode was built with passes in the sign-off run named in the README. Of two project rows added later, lta_step_down_low_level (the step down from a 1% lead at 10 uA to a 1% lead at 2 uA with CLEAR low) misses and stands in the pending list, and lta_loop_zero_input (the loop with the winner's input at zero) is met since CXY was added (design note on loop compensation). Their attempts are in the design note on loser-take-all at low levels, and the runs of both modes at the crossings of the ranges in the design note on the crossing runs. handover_low_level is 9.93 us at ff_hot against its 10 us, set by the LTA case of a 1% smallest input at 2 uA changing hands.

@@ -51,4 +51,4 @@ With the winner's input at zero its M1P carries the 1 uA sink alone, while the w
 | W = 180 um, 2 uA sink, Rc at 550 kohm | 59.0 deg | 67.6 deg | 53.0 deg | WTA margin 63 to 68 deg, and the 2 uA sink's separation |
 | Rc at 800 kohm | 40.2 deg | 44.9 deg | 36.5 deg | LTA margin at 20 uA 43 deg at ss_cold |
 
-A larger sink raises the winner's gm at zero input, but it is added to every input. At 2 uA with a 1% lead the common current then grows from 3 to 4 or 5 uA while the lead stays 20 nA, so the separation falls from 169 mV to 87 or 58 mV and the winner stands only 28 or 10 mV over VTH at ss_cold (development operating points, schematic). That gives up the 1% decision at the bottom of the range for the exact match, and we did not take it. Less gate on y and a lower IbCG each gain 5 to 9 deg, and Rc trades the WTA loop's margin for it. No change short of the larger sink reached 50 deg at ff_hot, so lta_loop_zero_input stands in `signoff/pending`. The function bench's slot with input 5 at zero still reads the right word at every corner.
+A larger sink raises the winner's gm at zero input, but it is added to every input. At 2 uA with a 1% lead the common current then grows from 3 to 4 or 5 uA while the lead stays 20 nA, so the separation falls from 169 mV to 87 or 58 mV and the winner stands only 28 or 10 mV over VTH at ss_cold (development operating points, schematic). That gives up the 1% decision at the bottom of the range for the exact match, and we did not take it. Less gate on y and a lower IbCG each gain 5 to 9 deg, and Rc trades the WTA loop's margin for it. No change short of the larger sink reached 50 deg at ff_hot, and none of these was kept. The row was met later by CXY, a capacitor from y to x in every cell that puts a zero near 2 MHz into both modes' loops (design note on loop compensation), with 65.7, 76.5 and 58.0 deg at tt, ss_cold and ff_hot on the schematic. The function bench's slot with input 5 at zero reads the right word at every corner.

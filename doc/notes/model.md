@@ -256,6 +256,7 @@ The first form of the M1 law scaled the saturated current by `1 - (1 - z / V_ov)
 - y collapsing to x when every input is removed is only roughly followed through MCG's saturation factor, and was not compared with the transistors. The losers' z dip to about -0.25 V there, where the drain junctions, which the model leaves out, would start to conduct.
 - The mode change itself. The model switches its laws and parameters at once, while the transistors' input mirrors keep sourcing the last WTA current into z for about half a microsecond after a change into LTA, and VBN dips (design note on the clear phase). A decision that follows a mode change is therefore faster in the model.
 - The LTA cell's laws are fitted about the lone winner at 2 to 20 uA. The climb of a loser from its low z through the cascode's knee is followed only through c_pin's step and the sink's tanh.
+- CXY's path from x to y. x has no state of its own in the model, so the 1 pF of CXY (design note on loop compensation) is counted in c_y as capacitance to ground, and a move of x does not reach y through it. The model keeps to the loop's slow part, where y integrates MCG's current, and its loop is not compared with the transistors' above about 1 MHz.
 - The clear switch is fitted over the last volt under VDD. At CLEAR's release the model's y falls through MCG as fitted near x_rep and at the point where the common-gate devices take the tails, and was not compared with the transistors over the whole fall.
 
 ## Planted fault
