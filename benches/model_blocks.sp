@@ -212,7 +212,11 @@ wrdata y_current.txt into_y into_x z0
 * x, held at its level at 10 uA with every input off, steps up by 150 mV, and y_boost's current
 * into the held y follows.
 alter vhx dc = $x_level
+* CXY joins the held x to the held y, and trapezoidal integration rings on its current for
+* 0.3 us after x's 2 ns edge, so this run integrates by Gear.
+option method=gear
 tran 2n 3u
+option method=trap
 let into_y = i(vhy)
 wrdata boost_step.txt into_y
 .endc
