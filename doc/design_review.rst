@@ -514,6 +514,11 @@ sign-off run named in the README, and the design note on the clear phase, with t
        same mechanism in both modes: a 1% lead at 2 uA after a 1% lead at 10 uA, a 25% lead at 20 uA, the
        floor or ceiling cell, a 1% lead at 2 uA and a word of the other mode, each in another cell, with
        wrong_words 0 and start_low_level 6.68 us at worst.
+   * - W7
+     - SETTLE counts at 10 uA and over, from input steps with CLEAR low, latch MULTI from START.
+     - degrades SETTLE
+     - None in the circuit; the datasheet marks them.
+     - function bench, SETTLE 252: 0 wrong words.
 
 Loser-take-all at low levels
 ----------------------------

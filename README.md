@@ -112,7 +112,7 @@ The analog macro, wta_macro, is 972 by 107.4 um (104,390 um2) and has its pins o
 
 Feed VDD and VSS at both sides. The straps then hold the supply between any two input cells within 58 uV in either mode, and within 92 uV fed from the left side alone (design note on the macro layout).
 
-START clears VALID, raises CLEAR for 30 cycles and loads SETTLE. The count starts when CLEAR falls, and when it runs out the synchronised comparator word is latched into ONE_HOT, and VALID rises. A START while the logic is busy restarts CLEAR and the count. A START whose LTA differs from MODE changes the mode at CLEAR's rise, so the clear phase also covers the change. NONE means that only the floor cell won (in LTA, the ceiling cell: no input under the ceiling). MULTI means that two or more cells read high, that a cell read high together with the floor cell (too close to the floor to count as a winner), or that nothing did. INDEX is the winning cell, and 0 with either flag. SETTLE must cover the slowest decision the application meets, counted from CLEAR's fall, plus two clock periods. The datasheet's section "SETTLE" gives it for each lead and level as the slower of the model and the transistors at the slowest corner: at 50 MHz, 62 cycles for a 10% lead at 10 uA in either mode, and 488 in WTA and 580 in LTA for a 1% lead at 2 uA. For leads of 20% or more the function bench uses 252 cycles at every corner. The hand-over rows (handover_time, handover_low_level, and lta_step_down_low_level, which misses at 14.8 to 16.0 us) hold the macro used without its logic, with CLEAR low and the inputs changing under a running array. Smaller leads and lower levels need more (datasheet, "Decision time against lead and level"). The datasheet is `doc/datasheet.md`.
+START clears VALID, raises CLEAR for 30 cycles and loads SETTLE. The count starts when CLEAR falls, and when it runs out the synchronised comparator word is latched into ONE_HOT, and VALID rises. A START while the logic is busy restarts CLEAR and the count. A START whose LTA differs from MODE changes the mode at CLEAR's rise, so the clear phase also covers the change. NONE means that only the floor cell won (in LTA, the ceiling cell: no input under the ceiling). MULTI means that two or more cells read high, that a cell read high together with the floor cell (too close to the floor to count as a winner), or that nothing did. INDEX is the winning cell, and 0 with either flag. SETTLE must cover the slowest decision the application meets, counted from CLEAR's fall, plus two clock periods. The datasheet's section "SETTLE" gives it for each lead and level from input steps with CLEAR low. From START its counts for a 1% and a 10% lead at 10 uA in WTA, and after a change of mode for a 10% lead at 18 uA in WTA and a 10% lead at 10 uA in LTA, latch MULTI, while at 50 MHz 488 cycles in WTA and 580 in LTA read a 1% lead at 2 uA right. For leads of 20% or more the function bench uses 252 cycles at every corner. The hand-over rows (handover_time, handover_low_level, and lta_step_down_low_level, which misses at 14.8 to 16.0 us) hold the macro used without its logic, with CLEAR low and the inputs changing under a running array. Smaller leads and lower levels need more (datasheet, "Decision time against lead and level"). The datasheet is `doc/datasheet.md`.
 
 ## Use
 

@@ -51,7 +51,7 @@ wta_decode starts every decision with a clear phase: CLEAR is high for 30 clock 
 | IBIAS | | 5 | | uA |
 | CLK | | | 50 | MHz |
 | SETTLE at 50 MHz, a 1% lead at 2 uA in LTA, the slowest point run (see "SETTLE") | 580 | | 1023 | cycles |
-| SETTLE at 50 MHz, a 10% lead at 10 uA in either mode | 62 | | 1023 | cycles |
+| SETTLE at 50 MHz that reads the function bench's leads of 20% or more at 10 to 26 uA right, in either mode and across a change of mode (a count that reads right, not a minimum) | | 252 | 1023 | cycles |
 
 The corners of every figure below are tt (1.8 V, 27 C, VCCD 1.8 V), ss_cold (ss devices, 1.5 V, -20 C, resistors and capacitors high, VCCD 1.6 V) and ff_hot (ff devices, 1.98 V, 85 C, resistors and capacitors low, VCCD 1.95 V).
 
@@ -179,19 +179,19 @@ The count runs from CLEAR's fall, and the latch must come after the word has set
 
 SETTLE = ceil(t_settle / T_CLK) + 2
 
-For the points that both the model and the transistors ran, t_settle below is the slower of the two at the slowest corner, with the source and corner of that figure. The step from an operating point is the slower start. The start bench's decisions from START through the clear phase, after five different previous words, took at most 6.78 us for a 1% lead at 2 uA (start_low_level, 0.6 us of it CLEAR) against 9.72 and 11.54 us here, and 2.58 us for a 25% lead at 20 uA. SETTLE at 50 MHz:
+For the points that both the model and the transistors ran, t_settle below is the slower of the two at the slowest corner, with the source and corner of that figure. The times in the table run from an input step at an operating point with CLEAR low. Through the clear phase a decision at 10 uA or more is slower, because y comes down from VDD and every z climbs from VSS. From START the table's counts latch MULTI for a 1% and a 10% lead at 10 uA in WTA, and after a change of mode for a 10% lead at 18 uA in WTA and a 10% lead at 10 uA in LTA; the table marks those four counts "short from START". The function bench reads each of its decisions, with leads of 20% or more at 10 to 26 uA, right with 252 cycles at every corner, in both modes and across a change of mode. Of the table's other counts, the project's runs took none from START except those of the 2 uA, 1% row, which the start bench covers. The start bench's decisions from START through the clear phase, after five different previous words, took at most 6.78 us for a 1% lead at 2 uA (start_low_level, 0.6 us of it CLEAR) against 9.72 and 11.54 us here, and 2.58 us for a 25% lead at 20 uA. SETTLE at 50 MHz:
 
 | Point | WTA t_settle | WTA SETTLE | LTA t_settle | LTA SETTLE |
 |---|---|---|---|---|
 | 10 uA, 0.5% | 3.54 us (model, ff_hot) | 180 | 8.14 us (transistors, tt) | 410 |
-| 10 uA, 1% | 2.44 us (transistors, ff_hot) | 124 | 6.96 us (model, ss_cold) | 350 |
+| 10 uA, 1% | 2.44 us (transistors, ff_hot) | 124, short from START | 6.96 us (model, ss_cold) | 350 |
 | 10 uA, 2% | 1.99 us (model, ff_hot) | 102 | 4.54 us (model, ss_cold) | 229 |
 | 10 uA, 5% | 1.55 us (model, ss_cold) | 80 | 2.18 us (model, ss_cold) | 112 |
-| 10 uA, 10% | 0.90 us (transistors, ss_cold) | 48 | 1.19 us (transistors, ss_cold) | 62 |
+| 10 uA, 10% | 0.90 us (transistors, ss_cold) | 48, short from START | 1.19 us (transistors, ss_cold) | 62, short from START after a change of mode |
 | 10 uA, 25% | 1.72 us (transistors, tt) | 89 | 0.51 us (transistors, ss_cold) | 28 |
 | 2 uA, 10% | 4.43 us (model, ss_cold) | 224 | 4.93 us (model, ss_cold) | 249 |
 | 4 uA, 10% | 2.27 us (model, ss_cold) | 116 | 2.76 us (model, ss_cold) | 140 |
-| 18 uA, 10% | 0.53 us (transistors, ss_cold) | 29 | 0.65 us (model, ss_cold) | 35 |
+| 18 uA, 10% | 0.53 us (transistors, ss_cold) | 29, short from START after a change of mode | 0.65 us (model, ss_cold) | 35 |
 | 2 uA, 1% | 9.72 us (transistors, ff_hot) | 488 | 11.54 us (transistors, ff_hot) | 580 |
 
 Between the points, take the slower neighbour. For leads over 10% in WTA take the 25% point, whose ring makes it slower than 10%. Under 2 uA, and under a 0.5% lead, the time grows further and no point was run. A lead must also exceed the cell-to-cell offset (sigma 1.24% in WTA and 0.95% in LTA at tt) to be resolved at all.
@@ -267,7 +267,7 @@ START is sampled on a rising CLK edge and must meet the clock's setup and hold l
 
 A cell that reads high together with the floor cell carries a current too close to the floor cell's 1 uA to be told apart from it, so it is flagged MULTI rather than reported as a winner. A word with nothing high comes from an exact tie, where every z sits near nUt ln 8 below the level that a lone winner reaches and so below VTH.
 
-SETTLE must cover the slowest decision that the application meets, counted from CLEAR's fall. The section "SETTLE" gives it for each lead and level. The function bench uses 252 cycles at every corner, with its decisions through the clear phase at 10 to 26 uA and leads of 20% or more.
+SETTLE must cover the slowest decision that the application meets, counted from CLEAR's fall. The section "SETTLE" gives it for each lead and level from input steps with CLEAR low, and marks the counts that are short from START. The function bench uses 252 cycles at every corner, with its decisions through the clear phase at 10 to 26 uA and leads of 20% or more.
 
 With CLEAR held low the macro is a continuous-time array, and a decision then starts from whatever the last one left. The handover bench changes the inputs in that way, with no operating point between them. Seven cases hold 6 to 8 us each (a 25% lead at 20 uA changing hands, every input removed from 20 uA and from 2 uA, a step from 20 uA down to 2 uA with the winner changing and back, and a 1% lead at 10 uA), and the handover_time row holds each of them at 5 us, with the LTA cases that follow them ("Loser-take-all mode"). Three 1% cases at 2 uA follow, each held 14 to 24 us: the floor cell handing over to a 1% lead, that lead changing hands, and a 1% lead at 10 uA stepping down to a 1% lead on another cell at 2 uA. The handover_low_level row holds them at 10 us, with the two LTA cases at 2 uA. In WTA the slowest cases are every input removed (4.13 us at ss_cold) and the step down to a 1% lead at 2 uA (8.06 us at ff_hot). At the crossings of the ranges the step down took up to 9.03 us, at ff, 1.98 V, 85 C with resistors and capacitors high (design note on the crossing runs; runs made before the loser-take-all mode was built). Without CLEAR the loser-take-all twin of that step down takes 14.8 to 16.0 us, against the 10 us of its row (see "Not covered").
 
