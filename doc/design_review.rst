@@ -518,7 +518,7 @@ sign-off run named in the README, and the design note on the clear phase, with t
      - SETTLE counts at 10 uA and over, from input steps with CLEAR low, latch MULTI from START.
      - degrades SETTLE
      - None in the circuit; the datasheet marks them.
-     - function bench, SETTLE 252: 0 wrong words.
+     - function bench, SETTLE 252 (function_typical, function_corners): 0 wrong words.
 
 Loser-take-all at low levels
 ----------------------------

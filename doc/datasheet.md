@@ -179,7 +179,7 @@ The count runs from CLEAR's fall, and the latch must come after the word has set
 
 SETTLE = ceil(t_settle / T_CLK) + 2
 
-For the points that both the model and the transistors ran, t_settle below is the slower of the two at the slowest corner, with the source and corner of that figure. The times in the table run from an input step at an operating point with CLEAR low. Through the clear phase a decision at 10 uA or more is slower, because y comes down from VDD and every z climbs from VSS. From START the table's counts latch MULTI for a 1% and a 10% lead at 10 uA in WTA, and after a change of mode for a 10% lead at 18 uA in WTA and a 10% lead at 10 uA in LTA; the table marks those four counts "short from START". The function bench reads each of its decisions, with leads of 20% or more at 10 to 26 uA, right with 252 cycles at every corner, in both modes and across a change of mode. Of the table's other counts, the project's runs took none from START except those of the 2 uA, 1% row, which the start bench covers. The start bench's decisions from START through the clear phase, after five different previous words, took at most 6.78 us for a 1% lead at 2 uA (start_low_level, 0.6 us of it CLEAR) against 9.72 and 11.54 us here, and 2.58 us for a 25% lead at 20 uA. SETTLE at 50 MHz:
+For the points that both the model and the transistors ran, t_settle below is the slower of the two at the slowest corner, with the source and corner of that figure. The times in the table run from an input step at an operating point with CLEAR low. Through the clear phase a decision at 10 uA or more is slower, because y comes down from VDD and every z climbs from VSS. From START, in runs of the shipped wta_decode at 50 MHz on the extracted macro that the project's benches do not hold, the table's counts latch MULTI for a 1% and a 10% lead at 10 uA in WTA, and after a change of mode for a 10% lead at 18 uA in WTA and a 10% lead at 10 uA in LTA; the table marks those four counts "short from START". The function bench reads each of its decisions, with leads of 20% or more at 10 to 26 uA, right with 252 cycles at every corner, in both modes and across a change of mode (function_typical and function_corners, in the sign-off run named under "Characteristics", extracted). Of the table's other counts, the project's runs took none from START except those of the 2 uA, 1% row, which the start bench covers. The start bench's decisions from START through the clear phase, after five different previous words, took at most 6.78 us for a 1% lead at 2 uA (start_low_level, 0.6 us of it CLEAR) against 9.72 and 11.54 us here, and 2.58 us for a 25% lead at 20 uA. SETTLE at 50 MHz:
 
 | Point | WTA t_settle | WTA SETTLE | LTA t_settle | LTA SETTLE |
 |---|---|---|---|---|
